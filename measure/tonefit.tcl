@@ -1,0 +1,284 @@
+package require Tcl 8.6
+package provide tonefit 1.0
+
+namespace eval tonefit {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# tables written by ngspice wrdata with wr_vecnames and wr_singlescale set
+
+proc tonefit::read_table {path} {
+    if {![file exists $path]} {
+        error "tonefit: no table $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [lmap line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        set line
+    }]
+    if {[llength $lines] < 3} {
+        error "tonefit: $path holds fewer than two rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "tonefit: $path has no header of vector names"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "tonefit: $path line [expr {$row + 1}] has [llength $fields] fields, not [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "tonefit: $path line [expr {$row + 1}] has the field '$field', which is no number"
+            }
+            lset columns $index end+1 $field
+            incr index
+        }
+        incr row
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table [string tolower $name] $column
+    }
+    return $table
+}
+
+proc tonefit::column {table name} {
+    set key [string tolower $name]
+    if {![dict exists $table $key]} {
+        error "tonefit: the table has no vector $name (it has [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $key]
+}
+
+# least-squares fit of dc plus a cosine and a sine at each frequency;
+# returns the dc value and one phasor {re im} per frequency, so that
+# v(t) = dc + sum re*cos(wt) - im*sin(wt)
+
+proc tonefit::fit {times values frequencies {from ""} {to ""}} {
+    variable pi
+    if {[llength $times] != [llength $values]} {
+        error "tonefit: [llength $times] times against [llength $values] values"
+    }
+    if {[llength $frequencies] == 0} {
+        error "tonefit: no frequency to fit"
+    }
+    foreach frequency $frequencies {
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "tonefit: frequency '$frequency' is not positive"
+        }
+    }
+    if {[llength [lsort -unique -real $frequencies]] != [llength $frequencies]} {
+        error "tonefit: a frequency is listed twice"
+    }
+    set size [expr {1 + 2 * [llength $frequencies]}]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    set omegas [lmap frequency $frequencies {expr {2.0 * $pi * $frequency}}]
+    set used 0
+    foreach time $times value $values {
+        if {$from ne "" && $time < $from} continue
+        if {$to ne "" && $time > $to} continue
+        set basis [list 1.0]
+        foreach omega $omegas {
+            lappend basis [expr {cos($omega * $time)}] [expr {-sin($omega * $time)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set bi [lindex $basis $i]
+            lset right $i [expr {[lindex $right $i] + $bi * $value}]
+            for {set j $i} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $bi * [lindex $basis $j]}]
+            }
+        }
+        incr used
+    }
+    if {$used < 2 * $size} {
+        error "tonefit: $used samples in the window, too few for $size unknowns"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j < $i} {incr j} {
+            lset normal $i $j [lindex $normal $j $i]
+        }
+    }
+    set solution [solve $normal $right]
+    set phasors {}
+    for {set index 1} {$index < $size} {incr index 2} {
+        lappend phasors [list [lindex $solution $index] [lindex $solution [expr {$index + 1}]]]
+    }
+    dict create dc [lindex $solution 0] samples $used frequencies $frequencies phasors $phasors
+}
+
+proc tonefit::phasor {result frequency} {
+    foreach listed [dict get $result frequencies] phasor [dict get $result phasors] {
+        if {abs($listed - $frequency) <= 1e-9 * abs($frequency)} {
+            return $phasor
+        }
+    }
+    error "tonefit: $frequency Hz was not fitted"
+}
+
+# gaussian elimination with partial pivoting
+
+proc tonefit::solve {matrix right} {
+    set size [llength $right]
+    set scale 0.0
+    foreach row $matrix {
+        foreach element $row {
+            set scale [expr {max($scale, abs($element))}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $scale} {
+            error "tonefit: the fit is singular; the window is too short to part the frequencies"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        set head [lindex $matrix $column $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / $head}]
+            if {$factor == 0.0} continue
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# clock harmonics below a ceiling, less any frequency already listed
+
+proc tonefit::with_harmonics {tones clock ceiling} {
+    set frequencies $tones
+    for {set n 1} {$n * $clock <= $ceiling} {incr n} {
+        set harmonic [expr {$n * $clock}]
+        set near 0
+        foreach tone $tones {
+            if {abs($tone - $harmonic) < 1e-6 * $harmonic} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            lappend frequencies $harmonic
+        }
+    }
+    return $frequencies
+}
+
+# complex arithmetic on {re im}
+
+proc tonefit::sub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc tonefit::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc tonefit::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0.0} {
+        error "tonefit: division by a zero phasor"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc tonefit::magnitude {a} {
+    lassign $a re im
+    expr {hypot($re, $im)}
+}
+
+proc tonefit::angle {a} {
+    lassign $a re im
+    expr {atan2($im, $re)}
+}
+
+proc tonefit::db {a} {
+    set size [magnitude $a]
+    if {$size <= 0.0} {
+        error "tonefit: zero magnitude has no decibel value"
+    }
+    expr {20.0 * log10($size)}
+}
+
+# group delay from two transfer phasors, phase wrapped to one turn
+
+proc tonefit::delay {f1 h1 f2 h2} {
+    variable pi
+    if {$f2 == $f1} {
+        error "tonefit: group delay needs two frequencies"
+    }
+    set step [expr {[angle $h2] - [angle $h1]}]
+    set step [expr {$step - 2.0 * $pi * round($step / (2.0 * $pi))}]
+    expr {-$step / (2.0 * $pi * ($f2 - $f1))}
+}
+
+# one complex pole, h = a / (1 + j (f - fc) / b): 1/h is a straight line in f,
+# so two points give the centre fc and the half bandwidth b
+
+proc tonefit::centre {f1 h1 f2 h2} {
+    if {$f2 == $f1} {
+        error "tonefit: a centre needs two frequencies"
+    }
+    set g1 [div {1.0 0.0} $h1]
+    set g2 [div {1.0 0.0} $h2]
+    set slope [div [sub $g2 $g1] [list [expr {double($f2 - $f1)}] 0.0]]
+    set offset [sub $g1 [mul $slope [list $f1 0.0]]]
+    lassign [div $offset $slope] re im
+    dict create centre [expr {-$re}] halfwidth [expr {-$im}]
+}
+
+# worst of several figures, with the name of the case it came from
+
+proc tonefit::worst {cases sense} {
+    if {$sense ni {min max}} {
+        error "tonefit: worst takes min or max, not $sense"
+    }
+    if {[dict size $cases] == 0} {
+        error "tonefit: no case to pick the worst from"
+    }
+    set pick ""
+    dict for {name value} $cases {
+        if {![string is double -strict $value]} {
+            error "tonefit: case $name has the value '$value', which is no number"
+        }
+        if {$pick eq "" || ($sense eq "min" && $value < $best) || ($sense eq "max" && $value > $best)} {
+            set pick $name
+            set best $value
+        }
+    }
+    list $pick $best
+}

@@ -1,0 +1,173 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure tonefit.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+proc samples {parts {step 5e-12} {count 20000} {start 0.0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        set time [expr {$start + $i * $step}]
+        set value 0.0
+        foreach {amplitude frequency phase} $parts {
+            set value [expr {$value + $amplitude * cos(2.0 * $::pi * $frequency * $time + $phase)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    list $times $values
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+proc write_file {name text} {
+    set path [makeFile {} $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# two tones 5 MHz apart over 100 ns with clock content
+set clocked {0.3 775e6 0.4   0.1 785e6 -1.0   0.2 780e6 0.0   0.08 1.56e9 0.7   0.03 2.34e9 0.1}
+lassign [samples $clocked] times values
+set frequencies [tonefit::with_harmonics {775e6 785e6} 780e6 3e9]
+set fitted [tonefit::fit $times $values $frequencies]
+
+test fit-amplitude {each tone keeps its own amplitude, not half or twice} {
+    list [near [tonefit::magnitude [tonefit::phasor $fitted 775e6]] 0.3 1e-6] \
+         [near [tonefit::magnitude [tonefit::phasor $fitted 785e6]] 0.1 1e-6]
+} {1 1}
+
+test fit-phase-sign {a leading phase comes back positive} {
+    list [near [tonefit::angle [tonefit::phasor $fitted 775e6]] 0.4 1e-6] \
+         [near [tonefit::angle [tonefit::phasor $fitted 785e6]] -1.0 1e-6]
+} {1 1}
+
+test fit-clock {the clock harmonics are fitted apart from the tones} {
+    list [near [tonefit::magnitude [tonefit::phasor $fitted 780e6]] 0.2 1e-6] \
+         [near [tonefit::magnitude [tonefit::phasor $fitted 1560000000.0]] 0.08 1e-6]
+} {1 1}
+
+test fit-window {only the window is fitted} {
+    lassign [samples {1.0 775e6 0.0} 5e-12 40000] times values
+    set values [lmap time $times value $values {expr {$time < 100e-9 ? 5.0 : $value}}]
+    set result [tonefit::fit $times $values {775e6 785e6} 100e-9 200e-9]
+    near [tonefit::magnitude [tonefit::phasor $result 775e6]] 1.0 1e-6
+} 1
+
+test fit-clock-subtracted {a tone on the clock is read after the clock-only fit is taken away} {
+    lassign [samples {0.2 780e6 0.3   0.05 780e6 1.2}] times both
+    lassign [samples {0.2 780e6 0.3}] times clock
+    set tone [tonefit::sub [tonefit::phasor [tonefit::fit $times $both {780e6}] 780e6] \
+                           [tonefit::phasor [tonefit::fit $times $clock {780e6}] 780e6]]
+    list [near [tonefit::magnitude $tone] 0.05 1e-9] [near [tonefit::angle $tone] 1.2 1e-9]
+} {1 1}
+
+test fit-too-short {a window too short to part the tones fails} -body {
+    lassign [samples {1.0 775e6 0.0} 5e-12 4] times values
+    tonefit::fit $times $values {775e6 785e6}
+} -returnCodes error -match glob -result {*too few*}
+
+test fit-singular {frequencies that the window cannot part fail} -body {
+    lassign [samples {1.0 775e6 0.0} 5e-12 200] times values
+    tonefit::fit $times $values {775e6 775.0001e6}
+} -returnCodes error -match glob -result {*singular*}
+
+test fit-bad-frequency {a frequency that is no positive number fails} -body {
+    tonefit::fit {0 1 2} {0 1 2} {abc}
+} -returnCodes error -match glob -result {*not positive*}
+
+# group delay and centre
+
+proc pole {frequency centre halfwidth {delay 0.0}} {
+    set h [tonefit::div {1.0 0.0} [list 1.0 [expr {($frequency - $centre) / $halfwidth}]]]
+    set turn [expr {-2.0 * $::pi * $frequency * $delay}]
+    tonefit::mul $h [list [expr {cos($turn)}] [expr {sin($turn)}]]
+}
+
+test delay-pure {a pure 10 ns delay reads +10 ns in either order} {
+    set h1 [pole 775e6 780e6 1e15 10e-9]
+    set h2 [pole 785e6 780e6 1e15 10e-9]
+    list [near [tonefit::delay 775e6 $h1 785e6 $h2] 10e-9 1e-15] \
+         [near [tonefit::delay 785e6 $h2 775e6 $h1] 10e-9 1e-15]
+} {1 1}
+
+test delay-pole {a single pole of half width b has 1/(2 pi b) of delay at its centre} {
+    set b 10e6
+    set h1 [pole 779.9e6 780e6 $b]
+    set h2 [pole 780.1e6 780e6 $b]
+    near [tonefit::delay 779.9e6 $h1 780.1e6 $h2] [expr {1.0 / (2.0 * $::pi * $b)}] 1e-12
+} 1
+
+test delay-wrap {a phase step across the branch cut is unwrapped} {
+    set h1 [pole 775e6 780e6 1e15 99e-9]
+    set h2 [pole 785e6 780e6 1e15 99e-9]
+    near [tonefit::delay 775e6 $h1 785e6 $h2] -1e-9 1e-15
+} 1
+
+test centre-offset {an off-centre pole is found from two tones in either order} {
+    set h1 [tonefit::mul {0.3 -0.2} [pole 770e6 786e6 4e6]]
+    set h2 [tonefit::mul {0.3 -0.2} [pole 790e6 786e6 4e6]]
+    set one [tonefit::centre 770e6 $h1 790e6 $h2]
+    set other [tonefit::centre 790e6 $h2 770e6 $h1]
+    list [near [dict get $one centre] 786e6 1] [near [dict get $one halfwidth] 4e6 1] \
+         [near [dict get $other centre] 786e6 1] [near [dict get $other halfwidth] 4e6 1]
+} {1 1 1 1}
+
+test centre-below {a centre below the tones comes out below} {
+    set h1 [pole 770e6 768e6 5e6]
+    set h2 [pole 790e6 768e6 5e6]
+    near [dict get [tonefit::centre 770e6 $h1 790e6 $h2] centre] 768e6 1
+} 1
+
+# picking the worst
+
+test worst-min {the least value is picked in either order} {
+    list [tonefit::worst {a 1.5 b 2.5} min] [tonefit::worst {b 2.5 a 1.5} min]
+} {{a 1.5} {a 1.5}}
+
+test worst-max {the greatest value is picked in either order} {
+    list [tonefit::worst {a 1.5 b 2.5} max] [tonefit::worst {b 2.5 a 1.5} max]
+} {{b 2.5} {b 2.5}}
+
+test worst-garbled {a case with no number fails} -body {
+    tonefit::worst {a 1.5 b nan?} min
+} -returnCodes error -match glob -result {*no number*}
+
+test worst-empty {no case fails} -body {
+    tonefit::worst {} min
+} -returnCodes error -match glob -result {*no case*}
+
+# tables
+
+test table-read {a wrdata table is read by vector name} {
+    set path [write_file good.txt " time v(out) v(in)\n 0.0 1.0 2.0\n 1e-12 1.5 -2.5e-3\n 2e-12 2.0 3.0\n"]
+    set table [tonefit::read_table $path]
+    list [tonefit::column $table V(OUT)] [tonefit::column $table time]
+} {{1.0 1.5 2.0} {0.0 1e-12 2e-12}}
+
+test table-missing {a missing table fails} -body {
+    tonefit::read_table /nonexistent/table.txt
+} -returnCodes error -match glob -result {*no table*}
+
+test table-garbled {a field that is no number fails} -body {
+    tonefit::read_table [write_file garbled.txt " time v(out)\n 0.0 1.0\n 1e-12 1.#IND\n 2e-12 1.0\n"]
+} -returnCodes error -match glob -result {*no number*}
+
+test table-ragged {a short row fails} -body {
+    tonefit::read_table [write_file ragged.txt " time v(out)\n 0.0 1.0\n 1e-12\n 2e-12 1.0\n"]
+} -returnCodes error -match glob -result {*fields*}
+
+test table-empty {a table with a header alone fails} -body {
+    tonefit::read_table [write_file empty.txt " time v(out)\n"]
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
+test table-vector {a vector that the table lacks fails} -body {
+    tonefit::column [tonefit::read_table [write_file good.txt " time v(out)\n 0 1\n 1 2\n"]] v(rx)
+} -returnCodes error -match glob -result {*no vector*}
+
+cleanupTests
