@@ -1,0 +1,37 @@
+source [file join [file dirname [info script]] harness.tcl]
+
+# each case: codes, tone, run length and window start
+set cases {
+    short_zero {{att 0 cc 7 cb 0 shift 0} 790e6 130e-9 30e-9}
+    long_zero {{att 0 cc 7 cb 31 shift 0} 790e6 220e-9 120e-9}
+    long_up {{att 0 cc 7 cb 31 shift 7} 790e6 220e-9 120e-9}
+    long_down {{att 0 cc 7 cb 31 shift 7 dn 1} 770e6 220e-9 120e-9}
+    short_max_atten {{att 31 cc 0 cb 0 shift 0} 790e6 130e-9 30e-9}
+}
+set decks {}
+dict for {name case} $cases {
+    lassign $case codes tone length from
+    foreach level {-20 6} {
+        lappend decks [harness::canceller_deck ${name}_$level $codes tones [list [list $tone $level 0]] length $length from $from]
+    }
+}
+harness::run_all $decks
+
+set drops {}
+dict for {name case} $cases {
+    lassign $case codes tone
+    set gains {}
+    foreach level {-20 6} {
+        lappend gains [tonefit::db [lindex [harness::transfer [file join [harness::folder] ${name}_$level run.sp] [list $tone]] 0]]
+    }
+    set drop [expr {[lindex $gains 0] - [lindex $gains 1]}]
+    harness::figure drop_${name}_db $drop
+    if {$name ne "short_max_atten"} {
+        dict set drops $name $drop
+    }
+}
+
+# the row holds the worst drop at minimum attenuation over delay and shift
+lassign [tonefit::worst $drops max] worst drop
+puts "worst case: $worst"
+harness::figure compression_db $drop

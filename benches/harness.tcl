@@ -1,0 +1,241 @@
+package require Tcl 8.6
+set harness_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $harness_root measure tonefit.tcl]
+source [file join $harness_root measure spicerun.tcl]
+
+namespace eval harness {
+    variable root $::harness_root
+    variable clock 780e6
+    variable defaults {att 0 cc 7 cb 0 quad 0 fine 0 shift 0 dn 0 en 1}
+    variable widths {att 5 cc 3 cb 5 quad 2 fine 5 shift 3}
+    variable jobs 2
+}
+
+proc harness::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "harness: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc harness::folder {} {
+    setting SIGNOFF_DIR
+}
+
+# the corner header, optionally moved to another supply and temperature
+
+proc harness::header {{vdd ""} {temp ""}} {
+    set path [setting SIGNOFF_HEADER]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {$vdd ne ""} {
+        if {![regsub -line {^\.param vdd=.*$} $text ".param vdd=$vdd" text]} {
+            error "harness: the header sets no vdd"
+        }
+    }
+    if {$temp ne ""} {
+        if {![regsub -line {^\.temp .*$} $text ".temp $temp" text]} {
+            error "harness: the header sets no temperature"
+        }
+    }
+    return $text
+}
+
+# one dc source per code bit, lsb first
+
+proc harness::code_sources {settings} {
+    variable widths
+    set lines {}
+    dict for {name width} $widths {
+        set value [dict get $settings $name]
+        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $width)} {
+            error "harness: code $name = $value does not fit $width bits"
+        }
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
+            lappend lines "v$name$bit $name$bit 0 $level"
+        }
+    }
+    lappend lines "vshift_dn shift_dn 0 [expr {[dict get $settings dn] ? {{vdd}} : 0}]"
+    join $lines \n
+}
+
+# tones as {frequency dbm phase_deg}; power is into a matched 50 ohm load
+
+proc harness::tone_source {tones stop} {
+    if {[llength $tones] == 0} {
+        return "vtx tx_src 0 0"
+    }
+    set terms {}
+    foreach tone $tones {
+        lassign $tone frequency dbm phase
+        set peak [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+        lappend terms [format "%.6g*sin(2*pi*%.10g*time+%.6g)" $peak $frequency [expr {$phase * acos(-1.0) / 180.0}]]
+    }
+    set sum [join $terms +]
+    if {$stop ne ""} {
+        set sum "($sum)*(time<$stop ? 1 : 0)"
+    }
+    return "btx tx_src 0 v=$sum"
+}
+
+# a whole-canceller deck: clocks and tx through 50 ohm, rx into 50 ohm
+
+proc harness::canceller_deck {name settings args} {
+    variable defaults
+    variable root
+    set options [dict merge {tones {} stop "" length 130e-9 from 30e-9 save {v(rx_out) v(tx_src)} vdd "" temp "" step 20e-12 drive "rtx tx_src tx_in 50" load "rrx rx_out 0 50"} $args]
+    set settings [dict merge $defaults $settings]
+    set folder [file join [folder] $name]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set table [file join $folder table.txt]
+    set handle [open $deck w]
+    puts $handle "canceller run $name"
+    puts $handle [header [dict get $options vdd] [dict get $options temp]]
+    puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
+    puts $handle ".include \"[file join $root circuits canceller.spice]\""
+    puts $handle "vdd vdd 0 {vdd}"
+    puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
+    puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+    puts $handle "rclk_p clk_p_src clk_p 50"
+    puts $handle "rclk_n clk_n_src clk_n 50"
+    if {[dict get $settings en]} {
+        puts $handle "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
+    } else {
+        puts $handle "ven en_src 0 0"
+    }
+    puts $handle "ren en_src en 50"
+    puts $handle [code_sources $settings]
+    puts $handle [tone_source [dict get $options tones] [dict get $options stop]]
+    puts $handle [dict get $options drive]
+    puts $handle [dict get $options load]
+    puts $handle "xdut tx_in rx_out clk_p clk_n en att0 att1 att2 att3 att4 cc0 cc1 cc2 cb0 cb1 cb2 cb3 cb4"
+    puts $handle "+ quad0 quad1 fine0 fine1 fine2 fine3 fine4 shift0 shift1 shift2 shift_dn vdd 0 canceller"
+    set step [dict get $options step]
+    set length [dict get $options length]
+    set from [dict get $options from]
+    puts $handle ".save [join [dict get $options save]]"
+    puts $handle ".tran $step $length $from"
+    puts $handle ".control"
+    puts $handle "set wr_vecnames"
+    puts $handle "set wr_singlescale"
+    puts $handle "run"
+    puts $handle "linearize [join [dict get $options save]]"
+    puts $handle "wrdata $table [join [dict get $options save]]"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $deck
+}
+
+# runs decks a few at a time, each ngspice on one thread
+
+proc harness::run_all {decks} {
+    variable jobs
+    variable running
+    variable status
+    set pending $decks
+    set running 0
+    set status [dict create]
+    while {[llength $pending] > 0 || $running > 0} {
+        while {[llength $pending] > 0 && $running < $jobs} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set channel [open [list | ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list harness::finished $channel $deck]
+            incr running
+        }
+        vwait harness::running
+    }
+    set failures {}
+    foreach deck $decks {
+        set handle [open [file rootname $deck].log r]
+        set text [read $handle]
+        close $handle
+        if {[dict get $status $deck] ne ""} {
+            lappend failures "$deck: ngspice exited with [dict get $status $deck]"
+        } elseif {[regexp -line {^(Error|ERROR|Fatal|FATAL)\b.*$|^.*Timestep too small.*$|^.*simulation\(s\) aborted.*$} $text line]} {
+            lappend failures "$deck: $line"
+        } elseif {![file exists [file join [file dirname $deck] table.txt]]} {
+            lappend failures "$deck: wrote no table"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "harness: [join $failures {; }]"
+    }
+}
+
+proc harness::finished {channel deck} {
+    variable running
+    variable status
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        dict set status $deck $message
+    } else {
+        dict set status $deck ""
+    }
+    incr running -1
+}
+
+proc harness::table {deck} {
+    tonefit::read_table [file join [file dirname $deck] table.txt]
+}
+
+# frequencies to fit: the tones, the clock harmonics and the n-path images of each tone
+
+proc harness::fit_frequencies {tones {ceiling 6e9}} {
+    variable clock
+    set frequencies [tonefit::with_harmonics $tones $clock $ceiling]
+    foreach tone $tones {
+        set offset [expr {$tone - $clock}]
+        foreach harmonic {3 5 7} sign {-1 1 -1} {
+            set image [expr {abs($harmonic * $clock + $sign * $offset)}]
+            if {$image < $ceiling && abs($image - $tone) > 1e6} {
+                set known 0
+                foreach listed $frequencies {
+                    if {abs($listed - $image) < 1e3} {
+                        set known 1
+                    }
+                }
+                if {!$known} {
+                    lappend frequencies $image
+                }
+            }
+        }
+    }
+    return $frequencies
+}
+
+# phasors of a vector at the tones, over the run's window
+
+proc harness::phasors {deck vector tones} {
+    set table [table $deck]
+    set times [tonefit::column $table time]
+    set values [tonefit::column $table $vector]
+    set result [tonefit::fit $times $values [fit_frequencies $tones]]
+    lmap tone $tones {tonefit::phasor $result $tone}
+}
+
+# transducer gain 2 v(rx_out) / emf for each tone, less a clock-only run where given
+
+proc harness::transfer {deck tones {clock_only ""}} {
+    set outputs [phasors $deck v(rx_out) $tones]
+    if {$clock_only ne ""} {
+        set outputs [lmap output $outputs feed [phasors $clock_only v(rx_out) $tones] {tonefit::sub $output $feed}]
+    }
+    set sources [phasors $deck v(tx_src) $tones]
+    lmap output $outputs source $sources {
+        tonefit::mul {2.0 0.0} [tonefit::div $output $source]
+    }
+}
+
+proc harness::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

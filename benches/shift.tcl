@@ -1,0 +1,97 @@
+source [file join [file dirname [info script]] harness.tcl]
+
+set tones {770e6 790e6}
+set stimulus [lmap tone $tones {list $tone -20 0}]
+set stop 220e-9
+set baseband {v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
+set save [list v(rx_out) v(tx_src) {*}$baseband]
+set runs {
+    zero {shift 0 dn 0}
+    up {shift 7 dn 0}
+    down {shift 7 dn 1}
+    zero_dn {shift 0 dn 1}
+}
+
+# the drift reference is 1.2 V and 27 C on this corner's process, which at tt is this corner itself
+set nominal [expr {[harness::setting SIGNOFF_VDD] == 1.2 && [harness::setting SIGNOFF_TEMP] == 27}]
+set decks {}
+dict for {name codes} $runs {
+    lappend decks [harness::canceller_deck $name [dict merge {att 0 cc 7 cb 31} $codes] \
+                       tones $stimulus stop $stop length 275e-9 from 120e-9 save $save]
+}
+if {!$nominal} {
+    foreach name {zero up down} {
+        lappend decks [harness::canceller_deck nominal_$name [dict merge {att 0 cc 7 cb 31} [dict get $runs $name]] \
+                           tones $stimulus stop $stop length 275e-9 from 120e-9 save $save vdd 1.2 temp 27]
+    }
+}
+harness::run_all $decks
+
+proc centre {name} {
+    set deck [file join [harness::folder] $name run.sp]
+    set table [harness::table $deck]
+    set times [tonefit::column $table time]
+    set frequencies [harness::fit_frequencies $::tones]
+    set fits {}
+    foreach vector {v(rx_out) v(tx_src)} {
+        set result [tonefit::fit $times [tonefit::column $table $vector] $frequencies 120e-9 $::stop]
+        lappend fits [lmap tone $::tones {tonefit::phasor $result $tone}]
+    }
+    lassign $fits outputs sources
+    set gains [lmap output $outputs source $sources {tonefit::div $output $source}]
+    dict get [tonefit::centre [lindex $::tones 0] [lindex $gains 0] [lindex $::tones 1] [lindex $gains 1]] centre
+}
+
+# baseband envelope, one clock period averaged, just after the tones stop and 50 ns later
+proc ringdown {name} {
+    set table [harness::table [file join [harness::folder] $name run.sp]]
+    set times [tonefit::column $table time]
+    lassign [lmap vector $::baseband {tonefit::column $table $vector}] bb1 bb2 bb3 bb4
+    set levels {}
+    foreach start [list [expr {$::stop + 1e-9}] [expr {$::stop + 51e-9}]] {
+        set sum 0.0
+        set count 0
+        foreach time $times a $bb1 b $bb2 c $bb3 d $bb4 {
+            if {$time >= $start && $time < $start + 1.282e-9} {
+                set sum [expr {$sum + hypot($a - $c, $b - $d)}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "shift: no samples at [expr {$start * 1e9}] ns in run $name"
+        }
+        lappend levels [expr {$sum / $count}]
+    }
+    expr {20.0 * log10([lindex $levels 0] / [lindex $levels 1])}
+}
+
+foreach name {zero up down zero_dn} {
+    set centres($name) [centre $name]
+}
+set up [expr {($centres(up) - $centres(zero)) / 1e6}]
+set down [expr {($centres(zero) - $centres(down)) / 1e6}]
+harness::figure zero_centre_mhz [expr {($centres(zero) - 780e6) / 1e6}]
+harness::figure zero_dn_offset_mhz [expr {abs($centres(zero_dn) - $centres(zero)) / 1e6}]
+harness::figure shift_up_mhz $up
+harness::figure shift_down_mhz $down
+
+if {$nominal} {
+    set reference_up $up
+    set reference_down $down
+} else {
+    foreach name {zero up down} {
+        set reference($name) [centre nominal_$name]
+    }
+    set reference_up [expr {($reference(up) - $reference(zero)) / 1e6}]
+    set reference_down [expr {($reference(zero) - $reference(down)) / 1e6}]
+    harness::figure nominal_shift_up_mhz $reference_up
+    harness::figure nominal_shift_down_mhz $reference_down
+}
+harness::figure drift_up_pct [expr {100.0 * ($up - $reference_up) / $reference_up}]
+harness::figure drift_down_pct [expr {100.0 * ($down - $reference_down) / $reference_down}]
+
+set decays [dict create up [ringdown up] down [ringdown down]]
+dict for {name decay} $decays {
+    harness::figure ringdown_${name}_db $decay
+}
+harness::figure ringdown_db [lindex [tonefit::worst $decays min] 1]

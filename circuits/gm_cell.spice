@@ -1,0 +1,96 @@
+.subckt gm_cell inp inn outp outn vcm pbias cm_mid cm_in shift0 shift1 shift2 shift_dn en vdd vss
+
+* slice selects, minimum size
+xie1 en_b en vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xie2 en_b en vss vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xid1 dn_b shift_dn vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xid2 dn_b shift_dn vss vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xna0 off0 shift0 vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnb0 off0 en vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnc0 off0 shift0 and0 vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnd0 and0 en vss vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xna1 off1 shift1 vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnb1 off1 en vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnc1 off1 shift1 and1 vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnd1 and1 en vss vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xna2 off2 shift2 vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnb2 off2 en vdd vdd sg13_lv_pmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnc2 off2 shift2 and2 vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+xnd2 and2 en vss vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u l=0.13u
+
+* each slice has a tail on either side and R between the sources. no tail
+* current crosses the degeneration, which leaves the tails about 0.3 V at ss_cold.
+
+* re-centring slice, four units
+xprca srca inn outp srca sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u $ 150 uA a side per unit, gm/Id near 12
+xprcb srcb inp outn srcb sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xrrc srca srcb vss rppd w=4u l=9.4u b=0 $ R_u over units, trimmed for 4.0/7 mS a unit at tt
+xtrca trca pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u $ 60 um a unit, three times the bias reference
+xtrcb trcb pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xsrca srca en_b trca vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u $ about 50 mV drop at tt
+xsrcb srcb en_b trcb vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
+
+* binary slice 0, one unit
+xp0a s0a inn binp s0a sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
+xp0b s0b inp binn s0b sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
+xr0 s0a s0b vss rppd w=1u l=9.4u b=0
+xt0a t0a pbias vdd vdd sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
+xt0b t0b pbias vdd vdd sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
+xs0a s0a off0 t0a vdd sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+xs0b s0b off0 t0b vdd sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+
+* binary slice 1, two units
+xp1a s1a inn binp s1a sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
+xp1b s1b inp binn s1b sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
+xr1 s1a s1b vss rppd w=2u l=9.4u b=0
+xt1a t1a pbias vdd vdd sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
+xt1b t1b pbias vdd vdd sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
+xs1a s1a off1 t1a vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.13u
+xs1b s1b off1 t1b vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.13u
+
+* binary slice 2, four units
+xp2a s2a inn binp s2a sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xp2b s2b inp binn s2b sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xr2 s2a s2b vss rppd w=4u l=9.4u b=0
+xt2a t2a pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xt2b t2b pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xs2a s2a off2 t2a vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
+xs2b s2b off2 t2b vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
+
+* direction swap
+xwa binp dn_b outp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u $ about 50 ohm, 50 mV at full code
+xwb binn dn_b outn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+xwc binp shift_dn outn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+xwd binn shift_dn outp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+
+* sinks
+xka outp ngate vss vss sg13_lv_nmos w=1200u ng=120 ad=228p as=231p pd=1246u ps=1266u l=0.3u $ near weak inversion, Vgs - Vth under 0.05 V at ff_hot
+xkb outn ngate vss vss sg13_lv_nmos w=1200u ng=120 ad=228p as=231p pd=1246u ps=1266u l=0.3u
+
+* common-mode sense
+xrsa outp cm_mid vss rppd w=0.5u l=38u b=0 $ 20 kohm, light against the 67 ohm baseband load
+xrsb outn cm_mid vss rppd w=0.5u l=38u b=0
+
+* cmfb amplifier
+xct ctail pbias vdd vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.25u $ 100 uA, slews ngate in about 20 ns after en
+xcs csrc en_b ctail vdd sg13_lv_pmos w=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u l=0.13u
+xrca csrc csa vss rppd w=0.5u l=2u b=0 $ sets loop crossover near 15 MHz
+xrcb csrc csb vss rppd w=0.5u l=2u b=0
+xcia mir cm_in csa csa sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.5u $ weak inversion, low offset
+xcib ngate vcm csb csb sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.5u
+
+* the mirror runs at the sinks' current density and length, so ngate sits at
+* the mirror voltage and the mirror adds almost no offset.
+xcma mir mir vss vss sg13_lv_nmos w=36u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u l=0.3u
+xcmb ngate mir vss vss sg13_lv_nmos w=36u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u l=0.3u
+xcoff ngate en_b vss vss sg13_lv_nmos w=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u l=0.13u $ holds the sinks off while en is low
+
+* wire estimates
+cwa outp vss 20f
+cwb outn vss 20f
+cwc binp vss 10f
+cwd binn vss 10f
+cwe cm_mid vss 5f
+cwf ngate vss 10f
+cwg pbias vss 20f
+.ends gm_cell
