@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] harness.tcl]
 
-# 780 MHz sits on the clock, so each setting also runs with the clock alone
+# 780 MHz sits on the clock, so each setting also runs with the clock alone. with the tone
+# on the clock grid a 30 ns window parts it from every harmonic, and the shortest delay
+# has settled long before 40 ns
 set tone 780e6
 set settings {
     min {att 0 cc 7 cb 0}
@@ -8,8 +10,8 @@ set settings {
 }
 set decks {}
 dict for {name codes} $settings {
-    lappend decks [harness::canceller_deck $name $codes tones [list [list $tone -20 0]]]
-    lappend decks [harness::canceller_deck ${name}_clock $codes]
+    lappend decks [harness::canceller_deck $name $codes tones [list [list $tone -20 0]] length 70e-9 from 40e-9]
+    lappend decks [harness::canceller_deck ${name}_clock $codes length 70e-9 from 40e-9]
 }
 harness::run_all $decks
 

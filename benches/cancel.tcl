@@ -1,38 +1,69 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join [file dirname [info script]] cancel_codes.tcl]
 
+# a trial may name its own codes in CANCEL_CODES, and CANCEL_ALONE=1 characterises
+# the canceller alone against the duplexer leakage instead of cancelling
 set corner [harness::setting SIGNOFF_CORNER]
-if {![dict exists $cancel_codes $corner]} {
+if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
+    set codes $env(CANCEL_CODES)
+} elseif {[dict exists $cancel_codes $corner]} {
+    set codes [dict get $cancel_codes $corner]
+} else {
     error "cancel: no codes are chosen for corner $corner yet"
 }
-set codes [dict get $cancel_codes $corner]
+set alone [expr {[info exists env(CANCEL_ALONE)] && $env(CANCEL_ALONE) eq "1"}]
 
 # one tx source through a -6 dB star splitter into the duplexer and the canceller
 set tones {775e6 780e6 785e6}
 set stimulus [lmap tone $tones {list $tone -10 0}]
-set splitter "rsource tx_src split_in 50\nrstar0 split_in star 16.667\nrstar1 star dup_tx 16.667"
+set splitter "rsource tx_src split_in 50\nrstar0 split_in star 16.667"
 set receiver "xduplexer dup_tx antenna rx_out duplexer\nrantenna antenna 0 50\nrrx rx_out 0 50\n.include \"[file join $harness_root tests cases duplexer.spice]\""
-set with "$splitter\nrstar2 star tx_in 16.667"
-set without "$splitter\nrstar2 star can_tx 16.667\nrdummy can_tx 0 50\nrcan tx_in 0 50"
+set both "$splitter\nrstar1 star dup_tx 16.667\nrstar2 star tx_in 16.667"
+set leakage_only "$splitter\nrstar1 star dup_tx 16.667\nrstar2 star can_tx 16.667\nrdummy can_tx 0 50\nrcan tx_in 0 50"
+set canceller_only "$splitter\nrstar1 star dup_arm 16.667\nrdummy dup_arm 0 50\nrdup dup_tx 0 50\nrstar2 star tx_in 16.667"
 set options [list length 220e-9 from 120e-9 load $receiver]
 
+set first [expr {$alone ? "alone" : "with"}]
 set decks [list \
-    [harness::canceller_deck with $codes tones $stimulus drive $with {*}$options] \
-    [harness::canceller_deck without $codes tones $stimulus drive $without {*}$options] \
-    [harness::canceller_deck clock $codes drive $with {*}$options]]
+    [harness::canceller_deck $first $codes tones $stimulus drive [expr {$alone ? $canceller_only : $both}] {*}$options] \
+    [harness::canceller_deck without $codes tones $stimulus drive $leakage_only {*}$options] \
+    [harness::canceller_deck clock $codes drive $both {*}$options]]
 harness::run_all $decks
-lassign $decks with without clock
+lassign $decks first_deck without_deck clock_deck
 
-# residual against the leakage alone, clock feedthrough taken from both
-set feedthrough [harness::phasors $clock v(rx_out) $tones]
-set residual [lmap a [harness::phasors $with v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
-set leakage [lmap a [harness::phasors $without v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
+# clock feedthrough taken away from every reading
+set feedthrough [harness::phasors $clock_deck v(rx_out) $tones]
+set sources [harness::phasors $first_deck v(tx_src) $tones]
+set first_out [lmap a [harness::phasors $first_deck v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
+set leakage [lmap a [harness::phasors $without_deck v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
+harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage 1]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
+
+if {$alone} {
+    foreach name {leakage canceller} outputs [list $leakage $first_out] {
+        set gains [lmap output $outputs source $sources {tonefit::mul {2.0 0.0} [tonefit::div $output $source]}]
+        foreach tone $tones gain $gains {
+            set label [expr {round($tone / 1e6)}]
+            harness::figure ${name}_${label}_db [tonefit::db $gain]
+            harness::figure ${name}_${label}_deg [expr {[tonefit::angle $gain] * 180.0 / acos(-1.0)}]
+        }
+        lassign $gains low middle high
+        set pole [tonefit::centre 775e6 $low 785e6 $high]
+        harness::figure ${name}_centre_mhz [expr {[dict get $pole centre] / 1e6}]
+        harness::figure ${name}_halfwidth_mhz [expr {[dict get $pole halfwidth] / 1e6}]
+        harness::figure ${name}_delay_ns [expr {1e9 * [tonefit::delay 775e6 $low 785e6 $high]}]
+    }
+    foreach tone $tones left $leakage added $first_out {
+        harness::figure predicted_[expr {round($tone / 1e6)}]_db [expr {[tonefit::db $left] - [tonefit::db [tonefit::add $left $added]]}]
+    }
+    exit 0
+}
+
+# residual against the leakage alone
 set results {}
-foreach tone $tones left $residual alone $leakage {
-    set depth [expr {[tonefit::db $alone] - [tonefit::db $left]}]
+foreach tone $tones left $first_out alone_leak $leakage {
+    set depth [expr {[tonefit::db $alone_leak] - [tonefit::db $left]}]
     harness::figure cancel_[expr {round($tone / 1e6)}]_db $depth
     dict set results $tone $depth
 }
-harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage 1]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
 harness::figure cancel_band_db [lindex [tonefit::worst $results min] 1]
 harness::figure cancel_center_db [dict get $results 780e6]

@@ -1,12 +1,15 @@
 source [file join [file dirname [info script]] harness.tcl]
 
-# each case: codes, tone, run length and window start
+# each case: codes, tone, run length and window start. full shift is judged at the longest
+# delay, where it moves the centre by about 10 MHz; at the shortest it moves it by over
+# 100 MHz, out of any band the canceller is used in. one tone 10 MHz off the clock needs
+# no more than 30 to 50 ns of window, because every clock harmonic is fitted with it
 set cases {
-    short_zero {{att 0 cc 7 cb 0 shift 0} 790e6 130e-9 30e-9}
-    long_zero {{att 0 cc 7 cb 31 shift 0} 790e6 220e-9 120e-9}
-    long_up {{att 0 cc 7 cb 31 shift 7} 790e6 220e-9 120e-9}
-    long_down {{att 0 cc 7 cb 31 shift 7 dn 1} 770e6 220e-9 120e-9}
-    short_max_atten {{att 31 cc 0 cb 0 shift 0} 790e6 130e-9 30e-9}
+    short_zero {{att 0 cc 7 cb 0 shift 0} 790e6 70e-9 40e-9}
+    long_zero {{att 0 cc 7 cb 31 shift 0} 790e6 170e-9 120e-9}
+    long_up {{att 0 cc 7 cb 31 shift 7} 790e6 170e-9 120e-9}
+    long_down {{att 0 cc 7 cb 31 shift 7 dn 1} 770e6 170e-9 120e-9}
+    short_max_atten {{att 31 cc 0 cb 0 shift 0} 790e6 70e-9 40e-9}
 }
 set decks {}
 dict for {name case} $cases {

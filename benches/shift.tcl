@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] harness.tcl]
 
 set tones {770e6 790e6}
 set stimulus [lmap tone $tones {list $tone -20 0}]
-set stop 220e-9
+set stop 170e-9
 set baseband {v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
 set save [list v(rx_out) v(tx_src) {*}$baseband]
 set runs {
@@ -17,12 +17,12 @@ set nominal [expr {[harness::setting SIGNOFF_VDD] == 1.2 && [harness::setting SI
 set decks {}
 dict for {name codes} $runs {
     lappend decks [harness::canceller_deck $name [dict merge {att 0 cc 7 cb 31} $codes] \
-                       tones $stimulus stop $stop length 275e-9 from 120e-9 save $save]
+                       tones $stimulus stop $stop length 225e-9 from 120e-9 save $save]
 }
 if {!$nominal} {
     foreach name {zero up down} {
         lappend decks [harness::canceller_deck nominal_$name [dict merge {att 0 cc 7 cb 31} [dict get $runs $name]] \
-                           tones $stimulus stop $stop length 275e-9 from 120e-9 save $save vdd 1.2 temp 27]
+                           tones $stimulus stop $stop length 225e-9 from 120e-9 save $save vdd 1.2 temp 27]
     }
 }
 harness::run_all $decks
@@ -42,27 +42,14 @@ proc centre {name} {
     dict get [tonefit::centre [lindex $::tones 0] [lindex $gains 0] [lindex $::tones 1] [lindex $gains 1]] centre
 }
 
-# baseband envelope, one clock period averaged, just after the tones stop and 50 ns later
+# decay of the baseband state in the 50 ns after the tones stop
 proc ringdown {name} {
     set table [harness::table [file join [harness::folder] $name run.sp]]
     set times [tonefit::column $table time]
     lassign [lmap vector $::baseband {tonefit::column $table $vector}] bb1 bb2 bb3 bb4
-    set levels {}
-    foreach start [list [expr {$::stop + 1e-9}] [expr {$::stop + 51e-9}]] {
-        set sum 0.0
-        set count 0
-        foreach time $times a $bb1 b $bb2 c $bb3 d $bb4 {
-            if {$time >= $start && $time < $start + 1.282e-9} {
-                set sum [expr {$sum + hypot($a - $c, $b - $d)}]
-                incr count
-            }
-        }
-        if {$count == 0} {
-            error "shift: no samples at [expr {$start * 1e9}] ns in run $name"
-        }
-        lappend levels [expr {$sum / $count}]
-    }
-    expr {20.0 * log10([lindex $levels 0] / [lindex $levels 1])}
+    set real [lmap a $bb1 c $bb3 {expr {$a - $c}}]
+    set imaginary [lmap b $bb2 d $bb4 {expr {$b - $d}}]
+    tonefit::decay_db $times $real $imaginary [expr {$::stop + 1e-9}] 50e-9 [expr {1.0 / $harness::clock}]
 }
 
 foreach name {zero up down zero_dn} {

@@ -17,9 +17,9 @@ xcore tx_sw rx_sw bb1 bb2 bb3 bb4 tx1_b tx2_b tx3_b tx4_b rx1_b rx2_b rx3_b rx4_
 xatten tx_in tx_sw vcm att0 att1 att2 att3 att4 en vdd vss rtx_atten
 xcoupler rx_sw rx_out vcm cc0 cc1 cc2 vdd vss rx_coupler
 
-* centre shift, i into q and q into -i
-xgm_iq bb1 bb3 bb2 bb4 vcm pbias cm_iq cm_iq shift0 shift1 shift2 shift_dn en vdd vss gm_cell
-xgm_qi bb2 bb4 bb3 bb1 vcm pbias cm_qi cm_qi shift0 shift1 shift2 shift_dn en vdd vss gm_cell
+* centre shift, i into -q and q into i, so a positive gm raises the centre
+xgm_iq bb1 bb3 bb4 bb2 vcm pbias cm_iq cm_iq shift0 shift1 shift2 shift_dn en vdd vss gm_cell
+xgm_qi bb2 bb4 bb1 bb3 vcm pbias cm_qi cm_qi shift0 shift1 shift2 shift_dn en vdd vss gm_cell
 
 * bias and common mode
 xbias pbias vdd vss bias_gm

@@ -21,14 +21,15 @@ xnd2 and2 en vss vss sg13_lv_nmos w=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68
 * each slice has a tail on either side and R between the sources. no tail
 * current crosses the degeneration, which leaves the tails about 0.3 V at ss_cold.
 
-* re-centring slice, four units
-xprca srca inn outp srca sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u $ 150 uA a side per unit, gm/Id near 12
-xprcb srcb inp outn srcb sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xrrc srca srcb vss rppd w=4u l=9.4u b=0 $ R_u over units, trimmed for 4.0/7 mS a unit at tt
-xtrca trca pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u $ 60 um a unit, three times the bias reference
-xtrcb trcb pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xsrca srca en_b trca vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u $ about 50 mV drop at tt
-xsrcb srcb en_b trcb vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
+* re-centring slice, two and a half units
+* sized to cancel the downward centre pull of the switch nodes, 3.9 MHz at cb 31 in the whole circuit at tt
+xprca srca inn outp srca sg13_lv_pmos w=150u ng=30 ad=28.5p as=30.0p pd=161.4u ps=172.0u l=0.25u $ 150 uA a side per unit, gm/Id near 12
+xprcb srcb inp outn srcb sg13_lv_pmos w=150u ng=30 ad=28.5p as=30.0p pd=161.4u ps=172.0u l=0.25u
+xrrc srca srcb vss rppd w=2.5u l=9.4u b=0 $ R_u over units, trimmed for 4.0/7 mS a unit at tt
+xtrca trca pbias vdd vdd sg13_lv_pmos w=150u ng=30 ad=28.5p as=30.0p pd=161.4u ps=172.0u l=0.25u $ 60 um a unit, three times the bias reference
+xtrcb trcb pbias vdd vdd sg13_lv_pmos w=150u ng=30 ad=28.5p as=30.0p pd=161.4u ps=172.0u l=0.25u
+xsrca srca en_b trca vdd sg13_lv_pmos w=50u ng=10 ad=9.5p as=11.0p pd=53.8u ps=64.4u l=0.13u $ about 50 mV drop at tt
+xsrcb srcb en_b trcb vdd sg13_lv_pmos w=50u ng=10 ad=9.5p as=11.0p pd=53.8u ps=64.4u l=0.13u
 
 * binary slice 0, one unit
 xp0a s0a inn binp s0a sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u

@@ -1,7 +1,7 @@
 .subckt rtx_atten tx_in tx_sw vcm att0 att1 att2 att3 att4 en vdd vss
 
 xcin tx_in tx_top cap_cmim w=81.6u l=81.6u $ 10 pF, 20 ohm at 780 MHz
-xrs tx_top tx_sw vss rppd w=4u l=5.62u b=0 $ r_s 380 ohm, 20 dB at att 0 and cc 7
+xrs tx_top tx_sw vss rppd w=4u l=4.4u b=0 $ r_s about 300 ohm, sets the gain at att 0 and cc 7 against the delay
 
 * shunt legs, 760 ohm lsb, all on about 29 ohm
 * the switches sit at the vcm end, so a leg that is off never sees the tx swing on a switch

@@ -194,6 +194,12 @@ proc tonefit::with_harmonics {tones clock ceiling} {
 
 # complex arithmetic on {re im}
 
+proc tonefit::add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
 proc tonefit::sub {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -281,4 +287,32 @@ proc tonefit::worst {cases sense} {
         }
     }
     list $pick $best
+}
+
+# decay of one complex pole over a span, free of any static offset: the
+# period-averaged state at the start, middle and end of the span gives
+# r = (x3 - x2) / (x2 - x1) = exp(s span / 2), and the decay is -40 log10 |r|
+
+proc tonefit::decay_db {times real imaginary start span period} {
+    set points {}
+    foreach offset [list 0.0 [expr {$span / 2.0}] $span] {
+        set from [expr {$start + $offset}]
+        set sum_real 0.0
+        set sum_imaginary 0.0
+        set count 0
+        foreach time $times x $real y $imaginary {
+            if {$time >= $from && $time < $from + $period} {
+                set sum_real [expr {$sum_real + $x}]
+                set sum_imaginary [expr {$sum_imaginary + $y}]
+                incr count
+            }
+        }
+        if {$count < 4} {
+            error "tonefit: only $count samples in the period at [format %.4g $from] s"
+        }
+        lappend points [list [expr {$sum_real / $count}] [expr {$sum_imaginary / $count}]]
+    }
+    lassign $points first middle last
+    set ratio [div [sub $last $middle] [sub $middle $first]]
+    expr {-40.0 * log10([magnitude $ratio])}
 }

@@ -52,6 +52,13 @@ test fit-clock {the clock harmonics are fitted apart from the tones} {
          [near [tonefit::magnitude [tonefit::phasor $fitted 1560000000.0]] 0.08 1e-6]
 } {1 1}
 
+test fit-short-window {a tone 10 MHz off the clock is read over 30 ns with the clock fitted too} {
+    lassign [samples {0.003 790e6 0.5   0.002 780e6 -0.3   0.001 1.56e9 0.2} 10e-12 3000 40e-9] times values
+    set result [tonefit::fit $times $values [tonefit::with_harmonics {790e6} 780e6 3e9]]
+    set tone [tonefit::phasor $result 790e6]
+    list [near [tonefit::magnitude $tone] 0.003 1e-9] [near [tonefit::angle $tone] 0.5 1e-6]
+} {1 1}
+
 test fit-window {only the window is fitted} {
     lassign [samples {1.0 775e6 0.0} 5e-12 40000] times values
     set values [lmap time $times value $values {expr {$time < 100e-9 ? 5.0 : $value}}]
@@ -123,6 +130,40 @@ test centre-below {a centre below the tones comes out below} {
     set h2 [pole 790e6 768e6 5e6]
     near [dict get [tonefit::centre 770e6 $h1 790e6 $h2] centre] 768e6 1
 } 1
+
+# ring-down of one complex pole
+
+proc ringing {tau rotation offset ripple} {
+    set times {}
+    set real {}
+    set imaginary {}
+    for {set i 0} {$i < 6000} {incr i} {
+        set time [expr {$i * 10e-12}]
+        set envelope [expr {exp(-$time / $tau) * 0.01}]
+        set turn [expr {2.0 * $::pi * $rotation * $time}]
+        set wiggle [expr {$ripple * cos(2.0 * $::pi * 780e6 * $time)}]
+        lappend times $time
+        lappend real [expr {[lindex $offset 0] + $envelope * cos($turn) + $wiggle}]
+        lappend imaginary [expr {[lindex $offset 1] + $envelope * sin($turn) - $wiggle}]
+    }
+    list $times $real $imaginary
+}
+
+test decay-known {a 20 ns pole decays 21.7 dB in 50 ns, whatever its static offset and ripple} {
+    lassign [ringing 20e-9 10e6 {0.002 -0.003} 0.004] times real imaginary
+    set decay [tonefit::decay_db $times $real $imaginary 1e-9 50e-9 1.282e-9]
+    expr {abs($decay - 20.0 * 50.0 / 20.0 / log(10.0)) < 0.3}
+} 1
+
+test decay-growing {a growing response reads negative} {
+    lassign [ringing -40e-9 10e6 {0.0 0.0} 0.0] times real imaginary
+    expr {[tonefit::decay_db $times $real $imaginary 1e-9 50e-9 1.282e-9] < 0}
+} 1
+
+test decay-window {a span beyond the samples fails} -body {
+    lassign [ringing 20e-9 10e6 {0.0 0.0} 0.0] times real imaginary
+    tonefit::decay_db $times $real $imaginary 30e-9 50e-9 1.282e-9
+} -returnCodes error -match glob -result {*samples in the period*}
 
 # picking the worst
 
