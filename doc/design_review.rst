@@ -88,3 +88,43 @@ Second review
      - costs margin
      - compression_db is the worst drop over the shortest delay at zero shift and the longest delay at zero shift and full shift both ways, each tone near that setting's centre.
      - compression at every corner
+
+Review of the clock-path change
+-------------------------------
+
+The clock path was changed from the plan while the first cut was built: quad_rotate now selects two of the four divider outputs, and fine_delay delays those two through four starved stages and makes their complements. The change was reviewed by a reviewer who had no part in it and saw only the specification, the plan and the change with its first block figures. The findings below were worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The fine LSB is 2.54° at ff_hot, so 31 steps reach 79° and leave an 11° hole at every quadrant step. A channel phase in the middle of the hole is 5.7° from the nearest code, which alone limits cancellation to about 20 dB at the centre.
+     - blocks cancel_center at ff_hot for some channels
+     - Not fixed in this landing. The unit capacitance must rise by at least 1.15 times, together with item 2.
+     - listed in signoff/pending (fine_delay_range); the 128-code sweep, not built yet
+   * - 2
+     - At ss_cold the code-0 delay is about one period and the code-31 delay about 1.4 periods, so the later starved stages may turn round before the rail and compress the range at 780 MHz. The block figure of 4.47° may not hold with the divider driving.
+     - bench measures the wrong thing
+     - Not fixed in this landing. The fixed delay must come down (less starving, less fixed node capacitance).
+     - listed in signoff/pending (fine_delay_range); the 128-code sweep, not built yet
+   * - 3
+     - Each RX phase boundary is set by a delayed signal against its complement, so a splitter skew of 8 ps at tt and 12.6 ps at ss_cold comes straight off the non-overlap gap.
+     - costs margin
+     - None yet. The phases bench prints the least gap of each set, and phase_overlap holds every gap above zero over 20 samples at each corner.
+     - phases (phase_overlap)
+   * - 4
+     - The delay σ at code 31 is 3.7 to 7.5 ps against the plan's 3 ps, so the I/Q spacing σ of the RX set is about 3°, an image of −22 dB at 3σ.
+     - costs margin
+     - Not fixed in this landing. The starve devices must grow by about six times in area, which adds no devices.
+     - listed in signoff/pending (fine_delay_matching)
+   * - 5
+     - The reviewer could not see from the description that the change saves devices.
+     - cosmetic
+     - The netlists show it: the clock path went from 396 to 262 MOS (fine_delay 158 to 100, quad_rotate 68 to 32).
+     - doc/datasheet.rst, blocks table

@@ -42,7 +42,14 @@ proc phasegap::least_gap {times phases level} {
         if {[llength $falls] < 2 || [llength $rises] < 2} {
             error "phasegap: phase [expr {$k + 1}] or [expr {($k + 1) % $count + 1}] does not toggle"
         }
+        # a fall within half a period of either end of the record may have lost its partner
+        set period [expr {([lindex $falls end] - [lindex $falls 0]) / ([llength $falls] - 1)}]
+        set first [expr {[lindex $times 0] + $period / 2.0}]
+        set last [expr {[lindex $times end] - $period / 2.0}]
         foreach fall $falls {
+            if {$fall < $first || $fall > $last} {
+                continue
+            }
             set nearest ""
             foreach rise $rises {
                 if {$nearest eq "" || abs($rise - $fall) < abs($nearest - $fall)} {

@@ -54,6 +54,14 @@ test gap-worst {the least gap of the set is found, wherever it lies} {
     list [near $one 17e-12] [near $other 17e-12]
 } {1 1}
 
+test gap-record-ends {a fall whose partner lies past the end of the record is left out} {
+    lassign [phases 25e-12] times waves
+    set cut 4180
+    set times [lrange $times 0 $cut]
+    set waves [lmap wave $waves {lrange $wave 0 $cut}]
+    near [phasegap::least_gap $times $waves 0.5] 25e-12
+} 1
+
 test gap-order {phases out of firing order give another answer} {
     lassign [phases 25e-12] times waves
     set swapped [list [lindex $waves 1] [lindex $waves 0] [lindex $waves 2] [lindex $waves 3]]
