@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 
-.PHONY: all check test signoff cancel pending clean
+.PHONY: all check test signoff cancel characterise pending clean
 
 all: check
 
@@ -22,6 +22,11 @@ pending:
 # transistor cancellation of the duplexer leakage at tt
 cancel:
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt
+
+# the canceller alone against the duplexer leakage at tt, at the codes given, for
+# choosing codes: make characterise CODES="att 0 cc 7 cb 26 quad 3 fine 11 shift 2 dn 0"
+characterise:
+	CANCEL_ALONE=1 CANCEL_CODES="$(CODES)" $(SIGNOFF) sim $(CONFIG) cancel --corner tt --out build/characterise
 
 clean:
 	rm -rf build

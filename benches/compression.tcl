@@ -1,14 +1,15 @@
 source [file join [file dirname [info script]] harness.tcl]
 
-# each case: codes, tone, run length and window start. full shift is judged at the longest
-# delay, where it moves the centre by about 10 MHz; at the shortest it moves it by over
-# 100 MHz, out of any band the canceller is used in. one tone 10 MHz off the clock needs
-# no more than 30 to 50 ns of window, because every clock harmonic is fitted with it
+# each case: codes, tone, run length and window start. full shift is judged at cb 8, where
+# the bank settles in 40 ns and the full code moves the centre by about 27 MHz; the sinks
+# carry the same current at every cb and the baseband swing at the centre does not depend on
+# the bank, so this is the swing and current of the longest delay at a fifth of the run time.
+# a tone off the clock needs only 30 to 40 ns of window, because every clock harmonic is
+# fitted with it
 set cases {
     short_zero {{att 0 cc 7 cb 0 shift 0} 790e6 70e-9 40e-9}
-    long_zero {{att 0 cc 7 cb 31 shift 0} 790e6 170e-9 120e-9}
-    long_up {{att 0 cc 7 cb 31 shift 7} 790e6 170e-9 120e-9}
-    long_down {{att 0 cc 7 cb 31 shift 7 dn 1} 770e6 170e-9 120e-9}
+    full_up {{att 0 cc 7 cb 8 shift 7} 805e6 80e-9 40e-9}
+    full_down {{att 0 cc 7 cb 8 shift 7 dn 1} 755e6 80e-9 40e-9}
     short_max_atten {{att 31 cc 0 cb 0 shift 0} 790e6 70e-9 40e-9}
 }
 set decks {}

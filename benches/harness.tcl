@@ -9,6 +9,7 @@ namespace eval harness {
     variable defaults {att 0 cc 7 cb 0 quad 0 fine 0 shift 0 dn 0 en 1}
     variable widths {att 5 cc 3 cb 5 quad 2 fine 5 shift 3}
     variable jobs 2
+    variable cpu 0.0
 }
 
 proc harness::setting {name} {
@@ -143,7 +144,7 @@ proc harness::run_all {decks} {
         while {[llength $pending] > 0 && $running < $jobs} {
             set deck [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            set channel [open [list | ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
+            set channel [open [list | /usr/bin/time -f %U -o [file rootname $deck].cpu ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list harness::finished $channel $deck]
             incr running
@@ -166,6 +167,19 @@ proc harness::run_all {decks} {
     if {[llength $failures] > 0} {
         error "harness: [join $failures {; }]"
     }
+
+    # cpu seconds of the runs, for the record
+    variable cpu
+    foreach deck $decks {
+        set handle [open [file rootname $deck].cpu r]
+        set seconds [string trim [read $handle]]
+        close $handle
+        if {![string is double -strict $seconds]} {
+            error "harness: no cpu time for $deck"
+        }
+        set cpu [expr {$cpu + $seconds}]
+    }
+    figure cpu_s $cpu
 }
 
 proc harness::finished {channel deck} {
