@@ -81,7 +81,7 @@ Second review
    * - 2
      - The model would be fitted into a bare 50 Ω RX load while the transistor run sees the duplexer's RX port in parallel, so one code set could not meet both rows.
      - blocks cancel_model against cancel_center
-     - Every cancel run keeps the duplexer on the RX node, with the canceller's drive removed for the leakage reading. The canceller-alone run for the model will keep the undriven duplexer on the RX port.
+     - Every cancel run keeps the duplexer on the RX node. The leakage is read with the canceller connected and its drive removed, and the canceller-alone run (make characterise) keeps the undriven duplexer on the RX port. Both hang a replica of the removed path on the splitter arm, so the star and the RX node are loaded as in the cancelling run. The project's duplexer makes the case harsher than the review's example: its RX port is about j12 Ω at 780 MHz.
      - the cancel bench; the model part waits for the model (listed in signoff/pending)
    * - 3
      - Compression was judged only at zero shift, where the Gm sinks carry the least current, so a design that just passed there could fail at full shift.
