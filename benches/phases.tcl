@@ -52,6 +52,11 @@ dict for {name codes} $channels {
     puts $handle "x$name vcm_$name vcm_$name bb1_$name bb2_$name bb3_$name bb4_$name [join [lmap k {1 2 3 4} {string cat tx${k}_b_$name}]]"
     puts $handle "+ [join [lmap k {1 2 3 4} {string cat rx${k}_b_$name}]] 0 0 0 0 0 vdd 0 npath_core"
     puts $handle "x${name}_vcm vcm_$name vdd 0 vcm_gen"
+    # the gm cells' sense resistors hold the banks at the common mode in the whole circuit;
+    # without them the banks float while the switches are off and the operating point fails
+    foreach k {1 2 3 4} {
+        puts $handle "rbank_${name}_$k bb${k}_$name vcm_$name 20k"
+    }
 }
 puts $handle ".save [join $gates]"
 puts $handle ".tran 10p 20n 12n"

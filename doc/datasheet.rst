@@ -95,4 +95,70 @@ Blocks
 Results
 -------
 
-RESULTS_DETAIL
+The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-19 23:35. The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget in the plan
+     - Measured
+     - Source
+   * - zero-code centre, cb 31
+     - within ±1.5 MHz
+     - +0.12 MHz at tt
+     - shift bench (zero_centre_mhz)
+   * - full-code shift, cb 31
+     - 10.5 MHz at tt
+     - +9.34 and −9.45 MHz at tt
+     - shift bench
+   * - longest delay
+     - 16 ns at tt, at least 12 ns at ff_hot
+     - 14.2 ns at tt, 11.8 ns at ff_hot
+     - group_delay bench
+   * - attenuation at att 0, cc 7
+     - 20 dB at tt
+     - 20.9 dB at tt
+     - attenuation bench
+   * - attenuation at att 31, cc 0
+     - 41 dB at tt
+     - 42.7 dB at tt
+     - attenuation bench
+   * - fine LSB
+     - 3.6° tt, at least 3.0° ff_hot, at most 4.4° ss_cold
+     - 3.38°, 2.54°, 4.47°
+     - block test (missed at ff_hot and ss_cold)
+   * - delay σ at fine 31
+     - at most 3 ps
+     - 3.7 to 7.5 ps at tt
+     - block test (missed)
+   * - phase gap at tt
+     - 20 to 30 ps
+     - 26 to 38 ps, least 18 ps over 20 samples
+     - block test, phases bench
+   * - switch Ron
+     - at most 8 Ω tt, 15 Ω ss_cold
+     - 7.4 Ω, 11.4 Ω
+     - block test
+   * - switch gate edges
+     - at most 40 ps tt, 60 ps ss_cold
+     - 32/24 ps, 42/32 ps (rise/fall)
+     - block test with ideal phases
+   * - Gm at full code
+     - 4.0 mS binary, 2.3 mS re-centring
+     - 4.0 mS binary, 1.43 mS re-centring (trimmed to the measured pull)
+     - block test, shift bench
+   * - CMFB phase margin
+     - at least 60°
+     - 82.8° tt, 81.2° ss_cold, 87.2° ff_hot
+     - cmfb bench
+   * - power at tt
+     - 16.7 mW
+     - 15.0 mW
+     - power bench
+   * - whole-circuit run of 300 ns
+     - 5 min of one core
+     - 12.5 to 17 min
+     - doc/cpu.rst
+
+The gain compression at +6 dBm misses the specification's 1 dB at the shortest delay at every corner (1.10, 1.04 and 1.60 dB at tt, ss_cold and ff_hot). At full shift both ways it stays within 0.87 dB.

@@ -17,9 +17,39 @@ The design, its blocks and its figures are described in doc/datasheet.rst. The r
 
 ## Results
 
-RESULTS_TABLE
+The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-19 23:35 (commit be33ebd). Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads; no block is drawn yet. The model, the control logic and the setting solver are not built, so their rows have no figure.
 
-Every figure above comes from transistor-level simulation of the schematic (no block is drawn yet). Figures that are not met, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints at the end of every run.
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| atten_min | ≤ 23 | dB | 20.9 | 21.2 | 21.5 |
+| atten_max | ≥ 38 | dB | 42.7 | 41.6 | 43.7 |
+| delay_long | ≥ 10 | ns | 14.2 | 17 | 11.8 |
+| delay_short | ≤ 3 | ns | 1.24 | 1.18 | 0.863 |
+| compression | ≤ 1 | dB | 1.1 | 1.04 | 1.6 |
+| shift_up | ≥ 8 | MHz | 9.34 | 8.13 | 12.7 |
+| shift_down | ≥ 8 | MHz | 9.45 | 8.29 | 12.7 |
+| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | 9.01 | 2.64 |
+| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | 8.9 | 7.95 |
+| phase_overlap | ≥ 0 | ps | 18.2 (20 samples) | 46.5 (2 of 20 samples ran) | 20.0 (20 samples) |
+| loop_stable | ≥ 10 | dB | 39 | 27.7 | 51.5 |
+| cmfb_stable | ≥ 60 | deg | 82.8 | 81.2 | 87.2 |
+| bias_startup | ≤ 2 | us | 0.00167 | 0.007 | 0 |
+| power | ≤ 30 | mW | 15 | – | – |
+| cancel_band | ≥ 20 | dB | 8 | – | – |
+| cancel_center | ≥ 20 | dB | 8.88 | – | – |
+| cancel_model | ≥ 20 | dB | – | – | – |
+| cancel_model_wide (stretch) | ≥ 20 | dB | – | – | – |
+| model_agreement | ≤ 1.0 | dB | – | – | – |
+| logic_bench | ≤ 0 |  | – | – | – |
+| logic_reset | ≤ 0 |  | – | – | – |
+| flow_routing | ≤ 0 |  | – | – | – |
+| flow_setup | ≥ 0 |  | – | – | – |
+| flow_hold | ≥ 0 |  | – | – | – |
+| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.00817 | 0.0147 | 0.185 |
+
+In that run 18 of the 20 ss_cold samples of the phases bench stopped at the operating point, because the banks of its switch arrays floated while the switches were off. The bench now holds the banks at the common mode through 20 kΩ, as the Gm cells' sense resistors do in the whole circuit, and ss_cold samples 1 and 2 then gave 47.2 and 54.4 ps; the other 58 samples have not been rerun with the change. That run's verdict was SIGNOFF FAIL for this reason.
+
+Rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints at the end of every run. Only SIGNOFF PASS is signed off, and this design is not: it is a first cut at the typical corner.
 
 ## Tools
 
