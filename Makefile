@@ -6,8 +6,11 @@ CONFIG := signoff/canceller.toml
 
 all: check
 
-# the project's own tests, then sign-off on every configuration
-check: test signoff pending
+# the project's own tests, then sign-off on every configuration; the open items are
+# printed whatever the verdict
+check: test
+	@$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -77,5 +77,5 @@ CPU minutes of each bench at each corner (cmfb and startup, small AC and bias ru
      -
      - 434
 
-With the phases fix, ss_cold adds about 13 more minutes for its 18 samples that stopped in this run. The whole CI run took about 75 minutes of wall time on 8 cores, against the 30-minute target. The shift bench costs most, because at ss_cold and ff_hot it repeats its three settings at 1.2 V and 27 °C. The plan put the whole run near 30 minutes on the assumption of 5 minutes a 300 ns run.
+With the phases fix, ss_cold adds about 13 more minutes for its 18 samples that stopped in this run. The whole CI run took 70 minutes of wall time (442 CPU-minutes) on 8 cores, against the 30-minute target. The shift bench costs most, because at ss_cold and ff_hot it repeats its three settings at 1.2 V and 27 °C. The plan put the whole run near 30 minutes on the assumption of 5 minutes a 300 ns run.
 
