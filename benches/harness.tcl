@@ -229,11 +229,11 @@ proc harness::fit_frequencies {tones {ceiling 6e9}} {
 
 # phasors of a vector at the tones, over the run's window
 
-proc harness::phasors {deck vector tones} {
+proc harness::phasors {deck vector tones {from ""} {to ""}} {
     set table [table $deck]
     set times [tonefit::column $table time]
     set values [tonefit::column $table $vector]
-    set result [tonefit::fit $times $values [fit_frequencies $tones]]
+    set result [tonefit::fit $times $values [fit_frequencies $tones] $from $to]
     lmap tone $tones {tonefit::phasor $result $tone}
 }
 

@@ -29,15 +29,8 @@ harness::run_all $decks
 
 proc centre {name} {
     set deck [file join [harness::folder] $name run.sp]
-    set table [harness::table $deck]
-    set times [tonefit::column $table time]
-    set frequencies [harness::fit_frequencies $::tones]
-    set fits {}
-    foreach vector {v(rx_out) v(tx_src)} {
-        set result [tonefit::fit $times [tonefit::column $table $vector] $frequencies 120e-9 $::stop]
-        lappend fits [lmap tone $::tones {tonefit::phasor $result $tone}]
-    }
-    lassign $fits outputs sources
+    set outputs [harness::phasors $deck v(rx_out) $::tones 120e-9 $::stop]
+    set sources [harness::phasors $deck v(tx_src) $::tones 120e-9 $::stop]
     set gains [lmap output $outputs source $sources {tonefit::div $output $source}]
     dict get [tonefit::centre [lindex $::tones 0] [lindex $gains 0] [lindex $::tones 1] [lindex $gains 1]] centre
 }
