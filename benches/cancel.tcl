@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join [file dirname [info script]] cancel_codes.tcl]
 
-# a trial may name its own codes in CANCEL_CODES, and CANCEL_ALONE=1 characterises
-# the canceller alone against the duplexer leakage instead of cancelling
+# a trial may name its own codes in CANCEL_CODES and its own duplexer in CANCEL_DUPLEXER, and
+# CANCEL_ALONE=1 characterises the canceller alone against the duplexer leakage instead of cancelling
 set corner [harness::setting SIGNOFF_CORNER]
 if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     set codes $env(CANCEL_CODES)
@@ -11,23 +11,27 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
 } else {
     error "cancel: no codes are chosen for corner $corner yet"
 }
+set duplexer [file join $harness_root tests cases duplexer.spice]
+if {[info exists env(CANCEL_DUPLEXER)] && $env(CANCEL_DUPLEXER) ne ""} {
+    set duplexer [file normalize $env(CANCEL_DUPLEXER)]
+}
+if {![file readable $duplexer]} {
+    error "cancel: no duplexer netlist at $duplexer"
+}
 set alone [expr {[info exists env(CANCEL_ALONE)] && $env(CANCEL_ALONE) eq "1"}]
+dict for {name value} $codes {
+    harness::figure code_$name $value
+}
 
-# one tx source through a -6 dB star splitter into the duplexer and the canceller. the star
-# has no isolation, so a run that takes one path's drive away hangs a replica of that path on
-# its arm: the leakage run drives a second canceller with the same codes into a dummy load,
-# and the canceller-alone run drives a second duplexer. every run then loads the star and the
-# rx node exactly as the cancelling run does
+# the duplexer and the canceller each have their own 50 ohm source with the same emf, as behind
+# a tx coupler with good isolation. a run that takes one path's drive away grounds that source
+# resistor and leaves its load on the rx node
 set tones {775e6 780e6 785e6}
 set stimulus [lmap tone $tones {list $tone -10 0}]
-set splitter "rsource tx_src split_in 50\nrstar0 split_in star 16.667"
-set receiver "xduplexer dup_tx antenna rx_out duplexer\nrantenna antenna 0 50\nrrx rx_out 0 50\n.include \"[file join $harness_root tests cases duplexer.spice]\""
-set code_nets "att0 att1 att2 att3 att4 cc0 cc1 cc2 cb0 cb1 cb2 cb3 cb4 quad0 quad1 fine0 fine1 fine2 fine3 fine4 shift0 shift1 shift2 shift_dn"
-set both "$splitter\nrstar1 star dup_tx 16.667\nrstar2 star tx_in 16.667"
-set leakage_only "$splitter\nrstar1 star dup_tx 16.667\nrstar2 star replica_in 16.667\nrcan tx_in 0 50
-xreplica replica_in replica_out clk_p clk_n en $code_nets vdd 0 canceller\nrreplica replica_out 0 50"
-set canceller_only "$splitter\nrstar1 star replica_tx 16.667\nrdup dup_tx 0 50\nrstar2 star tx_in 16.667
-xreplica replica_tx replica_antenna replica_rx duplexer\nrreplica_antenna replica_antenna 0 50\nrreplica_rx replica_rx 0 50"
+set receiver "xduplexer dup_tx antenna rx_out duplexer\nrantenna antenna 0 50\nrrx rx_out 0 50\n.include \"$duplexer\""
+set both "rdup_src tx_src dup_tx 50\nrcan_src tx_src tx_in 50"
+set leakage_only "rdup_src tx_src dup_tx 50\nrcan_src 0 tx_in 50"
+set canceller_only "rdup_src 0 dup_tx 50\nrcan_src tx_src tx_in 50"
 set options [list length 220e-9 from 120e-9 load $receiver]
 
 set first [expr {$alone ? "alone" : "with"}]

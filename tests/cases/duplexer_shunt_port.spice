@@ -1,4 +1,4 @@
-* lumped lc duplexer: two-pole butterworth tx and rx filters joined at the antenna
+* lumped lc duplexer whose rx filter ends in a shunt resonator, so the rx port is near a short in the tx band
 .subckt coil a b l=1n f=1g q=40
 lcoil a mid {l}
 rcoil mid b {2*3.14159265*f*l/q}
