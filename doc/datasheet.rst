@@ -162,3 +162,8 @@ The figures of every row at the three corners are in the README's results table,
      - doc/cpu.rst
 
 The gain compression at +6 dBm misses the specification's 1 dB at the shortest delay at every corner (1.10, 1.04 and 1.60 dB at tt, ss_cold and ff_hot). At full shift both ways it stays within 0.87 dB.
+
+Cancellation
+------------
+
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. At tt the codes att 3, cc 1, cb 30, quad 3, fine 10 and shift 2 cancel its leakage on transistors at 775, 780 and 785 MHz. The cases, the bench, the derivation of the codes and the harsher duplexer are described in doc/cancellation.rst, and the figures of the CI run are in the README's results table.

@@ -81,7 +81,7 @@ Second review
    * - 2
      - The model would be fitted into a bare 50 Ω RX load while the transistor run sees the duplexer's RX port in parallel, so one code set could not meet both rows.
      - blocks cancel_model against cancel_center
-     - Every cancel run keeps the duplexer on the RX node. The leakage is read with the canceller connected and its drive removed, and the canceller-alone run (make characterise) keeps the undriven duplexer on the RX port. Both hang a replica of the removed path on the splitter arm, so the star and the RX node are loaded as in the cancelling run. The project's duplexer makes the case harsher than the review's example: its RX port is about j12 Ω at 780 MHz.
+     - Every cancel run keeps the duplexer on the RX node. The leakage is read with the canceller connected and its source grounded through its 50 Ω, and the canceller-alone run (make characterise) keeps the duplexer on the RX port with its source grounded the same way, so the RX node is loaded as in the cancelling run.
      - the cancel bench; the model part waits for the model (listed in signoff/pending)
    * - 3
      - Compression was judged only at zero shift, where the Gm sinks carry the least current, so a design that just passed there could fail at full shift.
@@ -128,3 +128,88 @@ The clock path was changed from the plan while the first cut was built: quad_rot
      - cosmetic
      - The netlists show it: the clock path went from 396 to 262 MOS (fine_delay 158 to 100, quad_rotate 68 to 32).
      - doc/datasheet.rst, blocks table
+
+Review of the first landing
+---------------------------
+
+The whole circuit at typical was reviewed after it landed, by reading its netlists, benches and results, rerunning its CI on a clean clone and measuring the simulator's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - The duplexer's RX filter ended in a shunt resonator, so its RX port was about j12.5 Ω at 780 MHz. Its S21 between 50 Ω ports was 30.0 dB, but the current it drives into a short at the RX port, times 50 Ω and referred to the incident wave, was only 18.3 dB down. Under cancellation the RX node is a virtual ground, so that current is what the canceller must match, and it lay beyond the strongest setting. cancel_band read 8.0 dB at tt.
+     - blocks cancel_band and cancel_center
+     - The duplexer of the cancel rows ends in a series resonator at the RX port and has 30.0 dB of short-circuit isolation, the definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A), with 10.95 ns of peak group delay and coil Q 40. The old duplexer stays in tests/cases as the harsher case duplexer_shunt_port.
+     - tests/duplexer.test (both isolations of both duplexers); the cancel bench at tt; make cancel-harsh, recorded in doc/cancellation.rst
+   * - 11
+     - One CI run cost 442 CPU-minutes and 70 minutes on 8 cores with cancellation at tt alone, about 220 minutes on 2 cores. Cancellation at two more corners, its characterisation and the extracted core add well over 100 CPU-minutes, and device evaluation is 87 % of the time.
+     - blocks landing
+     - A budget of 240 CPU-minutes for the whole run. This landing takes the replica canceller out of the cancel bench (finding 18). The other levers (KLU, settle times that follow each setting, shift and ring-down from the free decay, fewer runs a figure) come with the work on every corner.
+     - doc/cpu.rst, from each landing's CI run
+   * - 12
+     - Compression misses at every corner, worst at the shortest delay and zero shift, where tx_sw swings from −0.19 to +0.71 V at +6 dBm and the conducting TX switch keeps only 0.49 V of gate-source voltage at the crest.
+     - blocks compression
+     - Not fixed in this landing. Less swing at tx_sw or more overdrive at its crest, keeping the attenuation rows.
+     - compression at every corner; listed in signoff/pending
+   * - 13
+     - The fine delay leaves a hole at each quadrant step at ff_hot (LSB 2.54°, 31 steps reach 79°), and its delay σ at code 31 is 3.7 to 7.5 ps.
+     - blocks cancel_center at ff_hot for some channels
+     - Not fixed in this landing. An LSB of at least 2.9° at every corner and σ of at most 3 ps.
+     - the 128-code sweep at each corner, not built yet; phases; listed in signoff/pending (fine_delay_range, fine_delay_matching)
+   * - 14
+     - make check ran sign-off on signoff/canceller.toml alone, so a configuration of the drawn core would never be judged.
+     - blocks the drawn core's sign-off
+     - make check runs signoff run on every configuration in signoff/ other than the included limits.
+     - CI
+   * - 20
+     - The starve reference of fine_delay closes a loop through a differential pair with a mirror load, a PMOS copy and an rppd, with its pole capacitor on pbias, and no bench opened that loop.
+     - blocks the stability requirement
+     - The fine_ref bench opens the loop at the gate of the pair's input device, keeps that gate's load on ref_x and every starve device of both paths with their bias filters on pbias and nbias. The bench copies the reference part of the cell, because ref_x is internal to it, and a test holds the copy to the cell.
+     - fine_ref_stable at every corner; tests/fine_ref.test
+
+Review of the plan for the remaining work
+-----------------------------------------
+
+The plan for the work after the first landing was read by a reviewer who had no part in it. Each finding was checked against the tool, the netlists or a hand calculation before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 15
+     - Magic's extraction writes one transistor a finger, so the extracted core has 560 devices where the schematic has 44 instances, and every whole-circuit run costs about twice as much.
+     - blocks landing
+     - The benches will use the project's own extracted netlist, with parallel fingers merged into one instance with ng and every extracted capacitor kept, after one 40 ns run has been measured on it.
+     - waits for the drawn core (listed in signoff/pending)
+   * - 16
+     - Five 220 ns runs a corner, a clock-only run, a drive-removed run that carries a replica canceller and a fault that reruns the cancel command come to about 6 µs of transient, 260 to 350 CPU-minutes.
+     - blocks landing
+     - The cancel bench drives the duplexer and the canceller from two 50 Ω sources, so no run carries a replica. The model fault will be aimed at a short own row.
+     - the cancel bench; doc/cpu.rst; the model fault waits for the model
+   * - 17
+     - With one Gm output pair swapped, the response at the codes of a tt cancellation (cb near 26, shift near 2) departs from the model's single pole by only 0.45 to 0.9 dB, under the 1.0 dB limit of model_agreement.
+     - blocks the model fault
+     - An own row at tt will hold the model's error at full shift up and cb 31, where the faulty channel departs by 2.5 to 3.4 dB.
+     - waits for the model (listed in signoff/pending)
+   * - 18
+     - A resistive star with 16.7 Ω arms gives the duplexer 3.3 dB and the canceller, whose input is several hundred ohms, 6.9 dB less than their own 50 Ω drive, so codes matched to the isolation leave the canceller 3.6 dB weak.
+     - blocks cancel_center and cancel_band
+     - Two 50 Ω sources with the same EMF, as behind a TX coupler with good isolation. The leakage and the canceller are read at the same RX node with the other source grounded through its 50 Ω.
+     - the cancel bench at tt; the solver's reference to short-circuit current waits for the solver
+   * - 19
+     - After the 25th sclk edge the shift register already holds the new word, so a logic bench that checks only after cs_n rises cannot tell codes taken from the shift register from codes taken from the shadow.
+     - blocks the logic fault
+     - The bench will check after every sclk edge of a write that the codes, gain and phase still hold the previous word.
+     - waits for the control logic (listed in signoff/pending)

@@ -74,3 +74,12 @@ The compression bench did not finish in 30 minutes at tt while other benches ran
 Cause: ten runs, six of them 170 to 220 ns long at the longest delay.
 
 Fix: full shift is run at cb 8, where the bank settles in 40 ns, with the tone near that setting's centre, because the sinks carry the same current at every cb and the swing at the centre does not depend on the bank. Windows of 30 to 40 ns serve a single tone off the clock. The heavy benches have longer limits.
+
+Cancellation short of the leakage
+---------------------------------
+
+The cancel bench at tt read 8.0 dB at the worst tone in the clean-clone CI run of 2026-12-19 23:35, although the canceller's response matched the shape of the leakage within 0.5 dB and 4.4° across 775 to 785 MHz. Its contribution was only 0.61 to 0.64 of the leakage.
+
+Cause: the duplexer's RX filter ended in a shunt resonator, so its RX port was about j12.5 Ω at 780 MHz. Its S21 between 50 Ω ports was 30 dB, but the current it drives into a short, which is what the canceller must match once the RX node is a virtual ground, was only 18.3 dB down. That lay beyond the canceller's strongest setting. The star splitter of the bench cost another 3.6 dB, because it gave the canceller less of its drive than the duplexer.
+
+Fix: the duplexer of the cancel rows ends in a series resonator at the RX port and has 30 dB of short-circuit isolation, and the bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF. The old duplexer stays as a harsher case (make cancel-harsh, doc/cancellation.rst).
