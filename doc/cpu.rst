@@ -1,7 +1,7 @@
 CPU time
 ========
 
-Every whole-circuit run is one ngspice process on one thread. The figures below are the CPU time that the benches printed (cpu_s, the sum of /usr/bin/time's user time over each bench's ngspice runs) in the clean-clone CI run of 2026-12-19 23:35 on the 8-core machine that CI uses. The machine was fully loaded through the run, with up to 16 ngspice processes at once, so each process ran slower than it would alone.
+Every whole-circuit run is one ngspice process on one thread. The figures below are the CPU time that the benches printed (cpu_s, the sum of /usr/bin/time's user time over each bench's ngspice runs) in the clean-clone CI run of 2026-12-20 04:32 (commit 2bc54b7) on the 8-core machine that CI uses. The machine was fully loaded for most of the run, with up to 16 ngspice processes at once, so each process ran slower than it would alone.
 
 Cost of one run
 ---------------
@@ -23,10 +23,53 @@ Because each run costs about three times the plan's figure, the benches were cut
 
 Tests of the measurement cover a single tone over 30 ns beside the clock (tests/measure.test).
 
+Simulated time
+--------------
+
+Whole-circuit transient per corner, as the benches are written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated ns at tt
+     - Simulated ns at ss_cold and ff_hot
+   * - attenuation
+     - 2 settings, each with a clock-only run, 70 ns
+     - 280
+     - 280
+   * - group_delay
+     - 220 and 130 ns
+     - 350
+     - 350
+   * - compression
+     - 4 settings at −20 and +6 dBm, 70 to 80 ns
+     - 600
+     - 600
+   * - shift
+     - 4 settings of 225 ns, and 3 more at 1.2 V and 27 °C away from tt
+     - 900
+     - 1575
+   * - power
+     - 80 ns
+     - 80
+     - –
+   * - cancel
+     - both paths, leakage and clock-only, 220 ns each
+     - 660
+     - none (no codes yet)
+   * - phases
+     - clock path and switch array only, 20 ns a sample
+     - 20 × 20
+     - 20 × 20
+
+The cancel bench used to run the leakage with a replica canceller on the splitter arm, so one of its three runs carried two cancellers. With two 50 Ω sources no run carries a replica, which cut its CPU time from 47.8 to 32.6 minutes.
+
 Table
 -----
 
-CPU minutes of each bench at each corner (cmfb and startup, small AC and bias runs, are not counted):
+CPU minutes of each bench at each corner in the run named above (cmfb, fine_ref and startup, small AC and bias runs, are not counted):
 
 .. list-table::
    :header-rows: 1
@@ -37,45 +80,44 @@ CPU minutes of each bench at each corner (cmfb and startup, small AC and bias ru
      - ff_hot
      - Total
    * - attenuation
-     - 11.8
-     - 9.3
-     - 11.1
-     - 32.2
+     - 12.9
+     - 10.1
+     - 12.3
+     - 35.3
    * - group_delay
-     - 15.6
-     - 12.4
-     - 14.4
-     - 42.4
+     - 17.0
+     - 13.5
+     - 15.7
+     - 46.2
    * - compression
-     - 28.4
-     - 22.8
-     - 28.8
-     - 80.0
+     - 29.6
+     - 24.1
+     - 29.0
+     - 82.7
    * - shift
-     - 48.0
-     - 68.8
-     - 82.2
-     - 199.0
+     - 45.7
+     - 68.4
+     - 84.3
+     - 198.4
    * - phases
-     - 12.9 (20 samples)
-     - 1.1 (2 samples)
-     - 14.5 (20 samples)
-     - 28.5
+     - 13.1 (20 samples)
+     - 11.5 (20 samples)
+     - 11.1 (20 samples)
+     - 35.7
    * - power
-     - 4.1
+     - 4.0
      - –
      - –
-     - 4.1
+     - 4.0
    * - cancel
-     - 47.8
+     - 32.6
      - –
      - –
-     - 47.8
+     - 32.6
    * - all benches that print it
      -
      -
      -
-     - 434
+     - 435.0
 
-With the phases fix, ss_cold adds about 13 more minutes for its 18 samples that stopped in this run. The whole CI run took 70 minutes of wall time (442 CPU-minutes) on 8 cores, against the 30-minute target. The shift bench costs most, because at ss_cold and ff_hot it repeats its three settings at 1.2 V and 27 °C. The plan put the whole run near 30 minutes on the assumption of 5 minutes a 300 ns run.
-
+The whole CI run took 74 minutes of wall time and 439.5 CPU-minutes (user time of .ci/run) on 8 cores. That is 2.5 times the 30-minute target and 1.8 times the budget of 240 CPU-minutes. On a machine with 2 cores it would take about 220 minutes and would not finish inside CI's 120. The shift bench costs most, 46 % of the total, because at ss_cold and ff_hot it repeats its three settings at 1.2 V and 27 °C, and its last run at ff_hot sets the end of the whole run. The cost is not cut in this landing.

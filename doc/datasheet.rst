@@ -95,7 +95,7 @@ Blocks
 Results
 -------
 
-The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-19 23:35. The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above.
+The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-20 04:32 (commit 2bc54b7). The figures of this table that come from CI were the same in that run and in the run of 2026-12-19 23:35. The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,10 @@ The figures of every row at the three corners are in the README's results table,
      - at least 60°
      - 82.8° tt, 81.2° ss_cold, 87.2° ff_hot
      - cmfb bench
+   * - fine-delay reference phase margin
+     - at least 60°
+     - 96.2° tt, 96.1° ss_cold, 105.2° ff_hot (run of 2026-12-20 04:32 alone)
+     - fine_ref bench
    * - power at tt
      - 16.7 mW
      - 15.0 mW
