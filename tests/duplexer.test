@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure spicerun.tcl]
 
-# the same ac deck on either duplexer, run from the cases folder so that its include resolves
+# the same ac deck on either duplexer, its include pointed at the case
 
 proc duplexer_figures {case} {
     set cases [file join $::root tests cases]
