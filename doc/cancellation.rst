@@ -27,7 +27,7 @@ Both duplexers are lumped LC networks in tests/cases, with a two-pole Butterwort
      - 30.0 dB
      - 10.99 ns
 
-An ideal second-order bandpass fitted to the short-circuit leakage of the first case leaves 30.6 dB over 10 MHz and 24.3 dB over 15 MHz, so one channel can meet the specification's cancellation with margin.
+One ideal second-order bandpass, fitted by least squares to the short-circuit leakage of the first case over 775 to 785 MHz, leaves 31.0 dB of cancellation at the worst frequency, and fitted over 772.5 to 787.5 MHz it leaves 24.3 dB. The fit was made on the AC sweep while the duplexer was designed and is not part of the project's tests, but it shows that one channel can reach the specification's cancellation with margin.
 
 Bench
 -----
