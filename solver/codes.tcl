@@ -1,0 +1,461 @@
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] equations.tcl]
+
+# the constants file is a tcl dict in plain text, one per corner, which the cancel bench
+# writes from its characterisation runs. lines that start with # are dropped. gains are the
+# short-circuit current at the rx port times 50 ohm per volt of the 50 ohm source emf, as in
+# the response file, and angles are in degrees.
+#
+#   clock_hz         clock after the divider (780e6)
+#   reference        codes of the characterisation runs (att cc cb quad fine shift dn)
+#   gain             |T| at its centre at the reference codes, linear
+#   phase_deg        angle of T at its centre at the reference codes
+#   centre_hz        centre of T at the reference codes
+#   halfwidth_hz     half the 3 dB bandwidth of T at the reference codes
+#   c0_units         fixed bank capacitance in cb steps, so the bank is c0_units + cb steps
+#   att_gain         32 gains relative to att 0
+#   cc_gain          8 gains relative to cc 0
+#   att_conductance  32 baseband conductances relative to att 0
+#   zero_offset_hz   centre at shift 0 less clock_hz, at the reference cb
+#   shift_hz         centre step per shift code at the reference cb, up with dn 0, down with dn 1
+#   quad_step_deg    change of the angle of T per quad code, near +90 or -90
+#   fine_phase_deg   32 angles of T relative to fine 0, at clock_hz
+#
+# the canceller is modelled as T(f) = g·exp(jθ)/(1 + j(f - fc)/b). g follows att_gain and
+# cc_gain, θ follows quad and fine, and b follows att_conductance. b and the centre offset
+# fc - clock_hz = zero_offset_hz ± shift·shift_hz scale as 1/(c0_units + cb). centre_hz must
+# agree with that law at the reference codes within half a shift step.
+
+namespace eval solver {
+    variable ranges {att 32 cc 8 cb 32 quad 4 fine 32 shift 8 dn 2}
+    variable span 5e6
+}
+
+proc solver::read_constants {path} {
+    if {![file exists $path]} {
+        error "solver: no constants file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set kept [lmap line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "#"} continue
+        set line
+    }]
+    set constants [join $kept \n]
+    if {[string trim $constants] eq ""} {
+        error "solver: the constants file $path is empty"
+    }
+    if {[catch {dict size $constants}]} {
+        error "solver: the constants file $path is not a Tcl dict"
+    }
+
+    set scalars {clock_hz gain phase_deg centre_hz halfwidth_hz c0_units zero_offset_hz shift_hz quad_step_deg}
+    set tables {att_gain 32 cc_gain 8 att_conductance 32 fine_phase_deg 32}
+    set known [concat reference $scalars [dict keys $tables]]
+    foreach key [dict keys $constants] {
+        if {$key ni $known} {
+            error "solver: $path has the unknown key '$key'"
+        }
+    }
+    foreach key $known {
+        if {![dict exists $constants $key]} {
+            error "solver: $path has no $key"
+        }
+    }
+    foreach key $scalars {
+        set value [dict get $constants $key]
+        if {![is_number $value]} {
+            error "solver: $path: $key is '$value', not a number"
+        }
+    }
+    foreach key {clock_hz gain centre_hz halfwidth_hz c0_units shift_hz} {
+        if {[dict get $constants $key] <= 0.0} {
+            error "solver: $path: $key must be positive"
+        }
+    }
+    set step [expr {abs([dict get $constants quad_step_deg])}]
+    if {$step < 60.0 || $step > 120.0} {
+        error "solver: $path: quad_step_deg is [dict get $constants quad_step_deg], not near a quarter turn"
+    }
+    dict for {key length} $tables {
+        set table [dict get $constants $key]
+        if {[catch {llength $table} size] || $size != $length} {
+            error "solver: $path: $key must hold $length numbers"
+        }
+        foreach value $table {
+            if {![is_number $value]} {
+                error "solver: $path: $key holds '$value', not a number"
+            }
+            if {$key ne "fine_phase_deg" && $value <= 0.0} {
+                error "solver: $path: $key holds $value, which is not positive"
+            }
+        }
+    }
+    set reference [dict get $constants reference]
+    check_codes $reference "$path: reference"
+    dict set constants reference [ordered $reference]
+
+    set law [centre $constants [dict get $constants reference]]
+    set measured [dict get $constants centre_hz]
+    if {abs($law - $measured) > 0.5 * [dict get $constants shift_hz]} {
+        error "solver: $path: centre_hz [format %.4g $measured] disagrees with zero_offset_hz and shift_hz, which put the reference centre at [format %.4g $law] Hz"
+    }
+    return $constants
+}
+
+proc solver::check_codes {codes where} {
+    variable ranges
+    if {[catch {dict size $codes}]} {
+        error "solver: $where is not a dict of codes"
+    }
+    dict for {name count} $ranges {
+        if {![dict exists $codes $name]} {
+            error "solver: $where has no code $name"
+        }
+        set value [dict get $codes $name]
+        if {![string is integer -strict $value] || $value < 0 || $value >= $count} {
+            error "solver: $where: $name = $value is outside 0 to [expr {$count - 1}]"
+        }
+    }
+}
+
+# codes in the order of their ranges
+
+proc solver::ordered {codes} {
+    set result [dict create]
+    foreach name [dict keys $::solver::ranges] {
+        dict set result $name [dict get $codes $name]
+    }
+    return $result
+}
+
+# the canceller model at a set of codes
+
+proc solver::scale {constants cb} {
+    set c0 [dict get $constants c0_units]
+    expr {($c0 + [dict get $constants reference cb]) / ($c0 + $cb)}
+}
+
+proc solver::centre {constants codes} {
+    set sign [expr {[dict get $codes dn] ? -1.0 : 1.0}]
+    expr {[dict get $constants clock_hz] + ([dict get $constants zero_offset_hz] \
+        + $sign * [dict get $codes shift] * [dict get $constants shift_hz]) * [scale $constants [dict get $codes cb]]}
+}
+
+proc solver::gain {constants att cc} {
+    set reference [dict get $constants reference]
+    expr {[dict get $constants gain] \
+        * [lindex [dict get $constants att_gain] $att] / [lindex [dict get $constants att_gain] [dict get $reference att]] \
+        * [lindex [dict get $constants cc_gain] $cc] / [lindex [dict get $constants cc_gain] [dict get $reference cc]]}
+}
+
+proc solver::halfwidth {constants att cb} {
+    set conductance [dict get $constants att_conductance]
+    expr {[dict get $constants halfwidth_hz] * [lindex $conductance $att] \
+        / [lindex $conductance [dict get $constants reference att]] * [scale $constants $cb]}
+}
+
+proc solver::angle {constants quad fine} {
+    set reference [dict get $constants reference]
+    set fine_phase [dict get $constants fine_phase_deg]
+    set degrees [expr {[dict get $constants phase_deg] + ($quad - [dict get $reference quad]) * [dict get $constants quad_step_deg] \
+        + [lindex $fine_phase $fine] - [lindex $fine_phase [dict get $reference fine]]}]
+    expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}
+}
+
+proc solver::canceller {constants codes} {
+    dict create gain [gain $constants [dict get $codes att] [dict get $codes cc]] \
+        phase_deg [angle $constants [dict get $codes quad] [dict get $codes fine]] \
+        centre_hz [centre $constants $codes] \
+        halfwidth_hz [halfwidth $constants [dict get $codes att] [dict get $codes cb]]
+}
+
+proc solver::transfer {model frequency} {
+    set theta [expr {[dict get $model phase_deg] * $::solver::pi / 180.0}]
+    set x [expr {($frequency - [dict get $model centre_hz]) / [dict get $model halfwidth_hz]}]
+    set real [expr {[dict get $model gain] * cos($theta)}]
+    set imaginary [expr {[dict get $model gain] * sin($theta)}]
+    set norm [expr {1.0 + $x * $x}]
+    list [expr {($real + $imaginary * $x) / $norm}] [expr {($imaginary - $real * $x) / $norm}]
+}
+
+# worst |H + T| / |H| over the samples of the window
+
+proc solver::residual {window model} {
+    set worst 0.0
+    foreach {frequency real imaginary size} $window {
+        lassign [transfer $model $frequency] tr ti
+        set ratio [expr {hypot($real + $tr, $imaginary + $ti) / $size}]
+        if {$ratio > $worst} {
+            set worst $ratio
+        }
+    }
+    return $worst
+}
+
+proc solver::window {response frequency span} {
+    set window {}
+    foreach sample [dict get $response frequencies] value [dict get $response values] {
+        if {abs($sample - $frequency) > $span} continue
+        lassign $value real imaginary
+        lappend window $sample $real $imaginary [expr {hypot($real, $imaginary)}]
+    }
+    if {[llength $window] < 4 * 5} {
+        error "solver: [dict get $response path] has [expr {[llength $window] / 4}] samples within [expr {$span / 1e6}] MHz of $frequency Hz, fewer than 5"
+    }
+    set first [lindex $window 0]
+    set last [lindex $window end-3]
+    if {$first > $frequency - 0.9 * $span || $last < $frequency + 0.9 * $span} {
+        error "solver: [dict get $response path] covers only $first to $last Hz of the [expr {$span / 1e6}] MHz on each side of $frequency Hz"
+    }
+    return $window
+}
+
+proc solver::reach {parameter message} {
+    return -code error -errorcode [list SOLVER REACH $parameter] "solver: $parameter out of reach: $message"
+}
+
+# target channel, then codes: att, cc and cb for gain and halfwidth, shift and dn for the
+# centre, quad and fine for the phase, and a descent on the residual over the window
+
+proc solver::choose {response constants frequency} {
+    variable span
+    variable pi
+    set target [channel $response $frequency]
+    set window [window $response $frequency $span]
+    set want_gain [dict get $target gain]
+    set want_centre [dict get $target centre_hz]
+    set want_halfwidth [expr {$want_centre / (2.0 * [dict get $target q])}]
+    set want_phase [expr {-[dict get $target phase_deg]}]
+
+    # gain and delay reach
+    set gains {}
+    for {set att 0} {$att < 32} {incr att} {
+        for {set cc 0} {$cc < 8} {incr cc} {
+            lappend gains [gain $constants $att $cc]
+        }
+    }
+    set gains [lsort -real $gains]
+    set low [lindex $gains 0]
+    set high [lindex $gains end]
+
+    # a target up to 3% past the end code is taken, because that miss alone still leaves
+    # 30 dB of cancellation
+    if {$want_gain > $high * 1.03 || $want_gain < $low / 1.03} {
+        reach gain [format "the channel needs %.2f dB; att and cc reach %.2f to %.2f dB" \
+            [decibel $want_gain] [decibel $low] [decibel $high]]
+    }
+    set widths {}
+    for {set att 0} {$att < 32} {incr att} {
+        for {set cb 0} {$cb < 32} {incr cb} {
+            lappend widths [halfwidth $constants $att $cb]
+        }
+    }
+    set widths [lsort -real $widths]
+    set narrow [lindex $widths 0]
+    set wide [lindex $widths end]
+    if {$want_halfwidth < $narrow / 1.03 || $want_halfwidth > $wide * 1.03} {
+        reach delay [format "the channel needs %.2f ns of peak group delay (Q %.1f); att and cb reach %.2f to %.2f ns" \
+            [expr {1e9 / (2.0 * $pi * $want_halfwidth)}] [dict get $target q] \
+            [expr {1e9 / (2.0 * $pi * $wide)}] [expr {1e9 / (2.0 * $pi * $narrow)}]]
+    }
+
+    # seeds from gain and halfwidth alone
+    set scored {}
+    for {set att 0} {$att < 32} {incr att} {
+        for {set cc 0} {$cc < 8} {incr cc} {
+            set miss [expr {abs(log([gain $constants $att $cc] / $want_gain))}]
+            for {set cb 0} {$cb < 32} {incr cb} {
+                lappend scored [list [expr {$miss + abs(log([halfwidth $constants $att $cb] / $want_halfwidth))}] $att $cc $cb]
+            }
+        }
+    }
+    set seeds [lrange [lsort -real -index 0 $scored] 0 5]
+
+    # centre and phase reach at the best seed
+    lassign [lindex $seeds 0] -> att cc cb
+    set centres [lmap pair [centre_codes] {centre $constants [dict create cb $cb {*}$pair]}]
+    set centres [lsort -real $centres]
+    set half_step [expr {0.5 * [dict get $constants shift_hz] * [scale $constants $cb]}]
+    if {$want_centre < [lindex $centres 0] - $half_step || $want_centre > [lindex $centres end] + $half_step} {
+        reach centre [format "the channel is centred at %.3f MHz; shift reaches %.3f to %.3f MHz at cb %d" \
+            [expr {$want_centre / 1e6}] [expr {[lindex $centres 0] / 1e6}] [expr {[lindex $centres end] / 1e6}] $cb]
+    }
+    set angles {}
+    for {set quad 0} {$quad < 4} {incr quad} {
+        for {set fine 0} {$fine < 32} {incr fine} {
+            lappend angles [angle $constants $quad $fine]
+        }
+    }
+    set angles [lsort -real $angles]
+    set steps [lmap first [lrange [dict get $constants fine_phase_deg] 0 end-1] second [lrange [dict get $constants fine_phase_deg] 1 end] {
+        expr {abs($second - $first)}
+    }]
+    set tolerance [expr {0.5 * [tcl::mathfunc::max {*}$steps] + 0.01}]
+    set miss 360.0
+    foreach reached $angles {
+        set miss [expr {min($miss, abs([wrap [expr {$reached - $want_phase}]]))}]
+    }
+    if {$miss > $tolerance} {
+        reach phase [format "T needs an angle of %.1f deg at its centre; the nearest of quad and fine is %.1f deg away, past half the largest fine step; reached arcs %s" \
+            $want_phase $miss [arcs $constants]]
+    }
+
+    # descent on the residual from each seed
+    set best ""
+    foreach seed $seeds {
+        lassign $seed -> att cc cb
+        set codes [dict create att $att cc $cc cb $cb]
+        set codes [dict merge $codes [nearest_centre $constants $codes $want_centre]]
+        set codes [dict merge $codes [nearest_phase $constants $want_phase]]
+        set codes [descend $window $constants $codes]
+        set worst [residual $window [canceller $constants $codes]]
+        if {$best eq "" || $worst < [lindex $best 0]} {
+            set best [list $worst $codes]
+        }
+    }
+    lassign $best worst codes
+    set codes [ordered $codes]
+
+    set model [canceller $constants $codes]
+    set single [residual [sample_at $response $frequency] $model]
+    dict create codes $codes target $target model $model worst_db [expr {-20.0 * log10(max($worst, 1e-15))}] \
+        centre_db [expr {-20.0 * log10(max($single, 1e-15))}]
+}
+
+proc solver::decibel {value} {
+    expr {20.0 * log10($value)}
+}
+
+proc solver::wrap {degrees} {
+    expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}
+}
+
+# shift with its direction; shift 0 is taken with dn 0
+
+proc solver::centre_codes {} {
+    set pairs {}
+    for {set shift 0} {$shift < 8} {incr shift} {
+        lappend pairs [list shift $shift dn 0]
+        if {$shift > 0} {
+            lappend pairs [list shift $shift dn 1]
+        }
+    }
+    return $pairs
+}
+
+proc solver::nearest_centre {constants codes want} {
+    set best ""
+    foreach pair [centre_codes] {
+        set miss [expr {abs([centre $constants [dict merge $codes $pair]] - $want)}]
+        if {$best eq "" || $miss < [lindex $best 0]} {
+            set best [list $miss $pair]
+        }
+    }
+    lindex $best 1
+}
+
+proc solver::nearest_phase {constants want} {
+    set best ""
+    for {set quad 0} {$quad < 4} {incr quad} {
+        for {set fine 0} {$fine < 32} {incr fine} {
+            set miss [expr {abs([wrap [expr {[angle $constants $quad $fine] - $want}]])}]
+            if {$best eq "" || $miss < [lindex $best 0]} {
+                set best [list $miss [list quad $quad fine $fine]]
+            }
+        }
+    }
+    lindex $best 1
+}
+
+# the arcs of phase that each quad code covers over the fine codes
+
+proc solver::arcs {constants} {
+    set fine_phase [dict get $constants fine_phase_deg]
+    set low [tcl::mathfunc::min {*}$fine_phase]
+    set high [tcl::mathfunc::max {*}$fine_phase]
+    set text {}
+    for {set quad 0} {$quad < 4} {incr quad} {
+        set base [expr {[angle $constants $quad 0] - [lindex $fine_phase 0]}]
+        lappend text [format "quad %d: %.1f to %.1f" $quad [wrap [expr {$base + $low}]] [wrap [expr {$base + $high}]]]
+    }
+    join $text ", "
+}
+
+# one code or code pair at a time, every value tried, until no move lowers the residual
+
+proc solver::descend {window constants codes} {
+    set worst [residual $window [canceller $constants $codes]]
+    set moves {}
+    foreach name {att cc cb} {
+        set options {}
+        for {set value 0} {$value < [dict get $::solver::ranges $name]} {incr value} {
+            lappend options [list $name $value]
+        }
+        lappend moves $options
+    }
+    set options {}
+    for {set quad 0} {$quad < 4} {incr quad} {
+        for {set fine 0} {$fine < 32} {incr fine} {
+            lappend options [list quad $quad fine $fine]
+        }
+    }
+    lappend moves $options [centre_codes]
+    for {set sweep 0} {$sweep < 20} {incr sweep} {
+        set moved 0
+        foreach options $moves {
+            foreach option $options {
+                set trial [dict merge $codes $option]
+                set value [residual $window [canceller $constants $trial]]
+                if {$value < $worst * (1.0 - 1e-9)} {
+                    set worst $value
+                    set codes $trial
+                    set moved 1
+                }
+            }
+        }
+        if {!$moved} {
+            return $codes
+        }
+    }
+    error "solver: the code search did not settle in 20 sweeps"
+}
+
+# the response at the frequency itself, as a window of one sample
+
+proc solver::sample_at {response frequency} {
+    set local [local $response $frequency]
+    set magnitude [dict get $local magnitude]
+    set phase [dict get $local phase]
+    list $frequency [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}] $magnitude
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh codes.tcl RESPONSE CONSTANTS FREQ_HZ"
+        exit 1
+    }
+    lassign $argv response_path constants_path frequency
+    if {![solver::is_number $frequency] || $frequency <= 0.0} {
+        puts stderr "solver: the frequency '$frequency' is not a positive number of Hz"
+        exit 1
+    }
+    if {[catch {
+        set result [solver::choose [solver::read_response $response_path] [solver::read_constants $constants_path] $frequency]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    dict for {name value} [dict get $result codes] {
+        puts "$name = $value"
+    }
+    set target [dict get $result target]
+    puts [format "gain_db = %.3f" [solver::decibel [dict get $target gain]]]
+    puts [format "centre_hz = %.6e" [dict get $target centre_hz]]
+    puts [format "q = %.3f" [dict get $target q]]
+    puts [format "phase_deg = %.2f" [dict get $target phase_deg]]
+    puts [format "delay_ns = %.3f" [expr {[dict get $target delay_s] * 1e9}]]
+    puts [format "cancel_worst_db = %.2f" [dict get $result worst_db]]
+    puts [format "cancel_centre_db = %.2f" [dict get $result centre_db]]
+}
