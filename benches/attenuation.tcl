@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] harness.tcl]
 
 # 780 MHz sits on the clock, so each setting also runs with the clock alone. with the tone
-# on the clock grid a 30 ns window parts it from every harmonic, and the shortest delay
-# has settled long before 40 ns
+# on the clock grid a 30 ns window parts it from every harmonic. the shortest delay settles
+# in a few ns. both runs take the same window, because the feedthrough at this level is not
+# quite periodic and the difference of two windows would read as signal
 set tone 780e6
 set settings {
     min {att 0 cc 7 cb 0}
@@ -10,8 +11,8 @@ set settings {
 }
 set decks {}
 dict for {name codes} $settings {
-    lappend decks [harness::canceller_deck $name $codes tones [list [list $tone -20 0]] length 70e-9 from 40e-9]
-    lappend decks [harness::canceller_deck ${name}_clock $codes length 70e-9 from 40e-9]
+    lappend decks [harness::canceller_deck $name $codes tones [list [list $tone -20 0]] length 40e-9 from 10e-9]
+    lappend decks [harness::canceller_deck ${name}_clock $codes length 40e-9 from 10e-9]
 }
 harness::run_all $decks
 

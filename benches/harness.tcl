@@ -8,7 +8,7 @@ namespace eval harness {
     variable clock 780e6
     variable defaults {att 0 cc 7 cb 0 quad 0 fine 0 shift 0 dn 0 en 1}
     variable widths {att 5 cc 3 cb 5 quad 2 fine 5 shift 3}
-    variable jobs 2
+    variable jobs 1
     variable cpu 0.0
 }
 
@@ -38,6 +38,22 @@ proc harness::header {{vdd ""} {temp ""}} {
     if {$temp ne ""} {
         if {![regsub -line {^\.temp .*$} $text ".temp $temp" text]} {
             error "harness: the header sets no temperature"
+        }
+    }
+
+    # a mismatch sample for runs outside sign-off, which draws no samples for a command bench
+    # whose rows have none: the kit's mismatch sections and the seed given
+    if {[info exists ::env(HARNESS_SEED)] && $::env(HARNESS_SEED) ne ""} {
+        set seed $::env(HARNESS_SEED)
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "harness: HARNESS_SEED must be a whole number from 1, not '$seed'"
+        }
+        set count [regsub -all -line {^(\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \S+?)(_mismatch)?$} $text {\1_mismatch} text]
+        if {$count != 5} {
+            error "harness: the header has $count of the five model sections that take mismatch"
+        }
+        if {![regsub -line {^\.option seed=\d+} $text ".option seed=$seed" text]} {
+            error "harness: the header sets no seed"
         }
     }
     return $text
@@ -102,8 +118,11 @@ proc harness::canceller_deck {name settings args} {
     puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
     puts $handle "rclk_p clk_p_src clk_p 50"
     puts $handle "rclk_n clk_n_src clk_n 50"
+    # en is static through a run, as in use, so a run starts from the enabled operating
+    # point. enabling a running channel lifts the baseband common mode by 0.2 V for about
+    # 60 ns, which every run would otherwise spend settling
     if {[dict get $settings en]} {
-        puts $handle "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
+        puts $handle "ven en_src 0 {vdd}"
     } else {
         puts $handle "ven en_src 0 0"
     }
@@ -131,7 +150,8 @@ proc harness::canceller_deck {name settings args} {
     return $deck
 }
 
-# runs decks a few at a time, each ngspice on one thread
+# runs decks on one thread each, as many at once as jobs. signoff hands each bench one
+# core, and two ngspice processes on one core cost a third more cpu per simulated ns
 
 proc harness::run_all {decks} {
     variable jobs

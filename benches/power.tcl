@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] harness.tcl]
 
 # clocks running, full shift, longest delay and fine code: the heaviest clock and gm load
-set deck [harness::canceller_deck power {att 0 cc 7 cb 31 fine 31 shift 7} length 80e-9 from 60e-9 save {i(vdd)}]
+set deck [harness::canceller_deck power {att 0 cc 7 cb 31 fine 31 shift 7} length 30e-9 from 10e-9 save {i(vdd)}]
 harness::run_all [list $deck]
 
 set table [harness::table $deck]

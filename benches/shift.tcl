@@ -1,10 +1,14 @@
 source [file join [file dirname [info script]] harness.tcl]
 
-set tones {770e6 790e6}
-set stimulus [lmap tone $tones {list $tone -20 0}]
-set stop 170e-9
+# each code gets a short burst at the clock and then decays freely. the baseband state
+# z = (bb1 - bb3) + j (bb2 - bb4) turns at the pole's offset from the clock and shrinks at
+# its half width, so one run of about 60 ns gives the centre and the ring-down of a code
+set burst {{780e6 -10 0}}
+set stop 10e-9
+set length [expr {$stop + 52e-9}]
+set period [expr {1.0 / $harness::clock}]
 set baseband {v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
-set save [list v(rx_out) v(tx_src) {*}$baseband]
+set save [list v(tx_src) {*}$baseband]
 set runs {
     zero {shift 0 dn 0}
     up {shift 7 dn 0}
@@ -17,40 +21,48 @@ set nominal [expr {[harness::setting SIGNOFF_VDD] == 1.2 && [harness::setting SI
 set decks {}
 dict for {name codes} $runs {
     lappend decks [harness::canceller_deck $name [dict merge {att 0 cc 7 cb 31} $codes] \
-                       tones $stimulus stop $stop length 225e-9 from 120e-9 save $save]
+                       tones $burst stop $stop length $length from 0 save $save]
 }
 if {!$nominal} {
     foreach name {zero up down} {
         lappend decks [harness::canceller_deck nominal_$name [dict merge {att 0 cc 7 cb 31} [dict get $runs $name]] \
-                           tones $stimulus stop $stop length 225e-9 from 120e-9 save $save vdd 1.2 temp 27]
+                           tones $burst stop $stop length $length from 0 save $save vdd 1.2 temp 27]
     }
 }
 harness::run_all $decks
 
-proc centre {name} {
-    set deck [file join [harness::folder] $name run.sp]
-    set outputs [harness::phasors $deck v(rx_out) $::tones 120e-9 $::stop]
-    set sources [harness::phasors $deck v(tx_src) $::tones 120e-9 $::stop]
-    set gains [lmap output $outputs source $sources {tonefit::div $output $source}]
-    dict get [tonefit::centre [lindex $::tones 0] [lindex $gains 0] [lindex $::tones 1] [lindex $gains 1]] centre
-}
-
-# decay of the baseband state in the 50 ns after the tones stop
-proc ringdown {name} {
+proc state {name} {
     set table [harness::table [file join [harness::folder] $name run.sp]]
     set times [tonefit::column $table time]
     lassign [lmap vector $::baseband {tonefit::column $table $vector}] bb1 bb2 bb3 bb4
     set real [lmap a $bb1 c $bb3 {expr {$a - $c}}]
     set imaginary [lmap b $bb2 d $bb4 {expr {$b - $d}}]
-    tonefit::decay_db $times $real $imaginary [expr {$::stop + 1e-9}] 50e-9 [expr {1.0 / $harness::clock}]
+    list $times $real $imaginary
+}
+
+# with this phase order a centre above the clock turns the state clockwise, as a two-tone
+# fit of the same codes at tt agrees
+proc centre {name} {
+    lassign [state $name] times real imaginary
+    set pole [tonefit::pole $times $real $imaginary [expr {$::stop + 2e-9}] 30e-9 $::period]
+    dict set pole centre [expr {$harness::clock - [dict get $pole rotation]}]
+    return $pole
+}
+
+# decay of the baseband state in the 50 ns after the burst stops
+proc ringdown {name} {
+    lassign [state $name] times real imaginary
+    tonefit::decay_db $times $real $imaginary [expr {$::stop + 1e-9}] 50e-9 $::period
 }
 
 foreach name {zero up down zero_dn} {
-    set centres($name) [centre $name]
+    set pole [centre $name]
+    set centres($name) [dict get $pole centre]
+    harness::figure halfwidth_${name}_mhz [expr {[dict get $pole halfwidth] / 1e6}]
 }
 set up [expr {($centres(up) - $centres(zero)) / 1e6}]
 set down [expr {($centres(zero) - $centres(down)) / 1e6}]
-harness::figure zero_centre_mhz [expr {($centres(zero) - 780e6) / 1e6}]
+harness::figure zero_centre_mhz [expr {($centres(zero) - $harness::clock) / 1e6}]
 harness::figure zero_dn_offset_mhz [expr {abs($centres(zero_dn) - $centres(zero)) / 1e6}]
 harness::figure shift_up_mhz $up
 harness::figure shift_down_mhz $down
@@ -60,7 +72,7 @@ if {$nominal} {
     set reference_down $down
 } else {
     foreach name {zero up down} {
-        set reference($name) [centre nominal_$name]
+        set reference($name) [dict get [centre nominal_$name] centre]
     }
     set reference_up [expr {($reference(up) - $reference(zero)) / 1e6}]
     set reference_down [expr {($reference(zero) - $reference(down)) / 1e6}]

@@ -316,3 +316,64 @@ proc tonefit::decay_db {times real imaginary start span period} {
     set ratio [div [sub $last $middle] [sub $middle $first]]
     expr {-40.0 * log10([magnitude $ratio])}
 }
+
+# one complex pole from the free decay of the baseband state. the state is averaged over
+# each clock period at 32 evenly spaced instants, which takes out the ripple; successive
+# differences take out any static offset, and their ratio r = exp(s T) by least squares
+# gives s. the rotation s_im / 2 pi is the centre's offset from the clock and -s_re / 2 pi
+# the half width
+
+proc tonefit::pole {times real imaginary start span period} {
+    set count [expr {int(floor($span / $period))}]
+    if {$count < 4} {
+        error "tonefit: a pole needs at least 4 periods, the span holds $count"
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $start + $count * $period} {
+        error "tonefit: the samples end before the span at [format %.4g [expr {$start + $span}]] s"
+    }
+    set instants 32
+    set states {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set sum_x 0.0
+        set sum_y 0.0
+        for {set m 0} {$m < $instants} {incr m} {
+            set time [expr {$start + ($k + double($m) / $instants) * $period}]
+            while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} {
+                incr index
+            }
+            set t0 [lindex $times $index]
+            set t1 [lindex $times [expr {$index + 1}]]
+            set weight [expr {$t1 > $t0 ? ($time - $t0) / ($t1 - $t0) : 0.0}]
+            set x0 [lindex $real $index]
+            set y0 [lindex $imaginary $index]
+            set sum_x [expr {$sum_x + $x0 + $weight * ([lindex $real [expr {$index + 1}]] - $x0)}]
+            set sum_y [expr {$sum_y + $y0 + $weight * ([lindex $imaginary [expr {$index + 1}]] - $y0)}]
+        }
+        lappend states [list [expr {$sum_x / $instants}] [expr {$sum_y / $instants}]]
+    }
+    set steps {}
+    for {set k 1} {$k < $count} {incr k} {
+        lappend steps [sub [lindex $states $k] [lindex $states [expr {$k - 1}]]]
+    }
+
+    # r = sum d(k+1) conj d(k) / sum |d(k)|^2
+    set num_re 0.0
+    set num_im 0.0
+    set power 0.0
+    for {set k 0} {$k < [llength $steps] - 1} {incr k} {
+        lassign [lindex $steps $k] a b
+        lassign [lindex $steps [expr {$k + 1}]] c d
+        set num_re [expr {$num_re + $c * $a + $d * $b}]
+        set num_im [expr {$num_im + $d * $a - $c * $b}]
+        set power [expr {$power + $a * $a + $b * $b}]
+    }
+    if {$power <= 0.0} {
+        error "tonefit: the state does not move over the span"
+    }
+    variable pi
+    set rate [expr {log(hypot($num_re, $num_im) / $power) / $period}]
+    set rotation [expr {atan2($num_im, $num_re) / $period / (2.0 * $pi)}]
+    dict create rotation $rotation halfwidth [expr {-$rate / (2.0 * $pi)}]
+}

@@ -165,6 +165,35 @@ test decay-window {a span beyond the samples fails} -body {
     tonefit::decay_db $times $real $imaginary 30e-9 50e-9 1.282e-9
 } -returnCodes error -match glob -result {*samples in the period*}
 
+test pole-known {a 20 ns pole turning at 10 MHz is found whatever its static offset and ripple} {
+    lassign [ringing 20e-9 10e6 {0.002 -0.003} 0.004] times real imaginary
+    set pole [tonefit::pole $times $real $imaginary 1e-9 40e-9 [expr {1.0 / 780e6}]]
+    list [expr {abs([dict get $pole rotation] - 10e6) < 0.02e6}] \
+         [expr {abs([dict get $pole halfwidth] - 1.0 / (2.0 * $pi * 20e-9)) < 0.01e6}]
+} {1 1}
+
+test pole-down {a pole turning the other way reads a negative rotation} {
+    lassign [ringing 20e-9 -9e6 {0.0 0.0} 0.004] times real imaginary
+    set pole [tonefit::pole $times $real $imaginary 1e-9 40e-9 [expr {1.0 / 780e6}]]
+    expr {abs([dict get $pole rotation] + 9e6) < 0.02e6}
+} 1
+
+test pole-short {a span of fewer than four periods fails} -body {
+    lassign [ringing 20e-9 10e6 {0.0 0.0} 0.0] times real imaginary
+    tonefit::pole $times $real $imaginary 1e-9 4e-9 [expr {1.0 / 780e6}]
+} -returnCodes error -match glob -result {*at least 4 periods*}
+
+test pole-beyond {a span beyond the samples fails} -body {
+    lassign [ringing 20e-9 10e6 {0.0 0.0} 0.0] times real imaginary
+    tonefit::pole $times $real $imaginary 30e-9 40e-9 [expr {1.0 / 780e6}]
+} -returnCodes error -match glob -result {*end before the span*}
+
+test pole-still {a state that does not move fails} -body {
+    lassign [ringing 20e-9 10e6 {0.0 0.0} 0.0] times real imaginary
+    set flat [lmap value $real {expr {0.0}}]
+    tonefit::pole $times $flat $flat 1e-9 40e-9 [expr {1.0 / 780e6}]
+} -returnCodes error -match glob -result {*does not move*}
+
 # picking the worst
 
 test worst-min {the least value is picked in either order} {

@@ -1,0 +1,345 @@
+source [file join [file dirname [info script]] harness.tcl]
+source [file join $harness_root measure phasegap.tcl]
+
+# the canceller's constants at this corner, in the form that the setting solver reads. every
+# gain is the short-circuit current at the rx port times 50 ohm per volt of source emf, as the
+# duplexer's isolation is
+
+namespace eval characterise {
+    variable reference {att 3 cc 1 cb 30 quad 3 fine 10 shift 2 dn 0}
+    variable tones {770e6 775e6 785e6 790e6}
+}
+
+proc characterise::bits {name value width} {
+    lmap bit [lrange {0 1 2 3 4} 0 [expr {$width - 1}]] {expr {($value >> $bit) & 1 ? "high" : "0"}}
+}
+
+# attenuator thevenin sources at every att code, one conducting switch, the bank at cb 0 and
+# 31, and the coupler's short-circuit admittance at every cc code, all at 780 MHz
+
+proc characterise::blocks_deck {} {
+    set folder [file join [harness::folder] blocks]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set vectors {}
+    set handle [open $deck w]
+    puts $handle "attenuator, switch, bank and coupler at 780 MHz"
+    puts $handle [harness::header]
+    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
+    puts $handle "vdd vdd 0 {vdd}"
+    puts $handle "vhigh high 0 {vdd}"
+    # the common mode comes from the block's own divider, buffered so that the 75 instances
+    # below neither load it nor talk to each other through it
+    puts $handle "xvcm vcm_level vdd 0 vcm_gen"
+    puts $handle "evcm vcm 0 vcm_level 0 1"
+    for {set att 0} {$att < 32} {incr att} {
+        set bits [bits att $att 5]
+        puts $handle "vso$att so$att 0 dc 0 ac 1"
+        puts $handle "rso$att so$att ino$att 50"
+        puts $handle "xo$att ino$att open$att vcm [join $bits] high vdd 0 rtx_atten"
+        puts $handle "vss$att ss$att 0 dc 0 ac 1"
+        puts $handle "rss$att ss$att ins$att 50"
+        puts $handle "xs$att ins$att short$att vcm [join $bits] high vdd 0 rtx_atten"
+        puts $handle "vsc$att short$att vcm 0"
+        lappend vectors [list open_$att v(open$att)] [list short_$att i(vsc$att)]
+    }
+
+    # tx1 conducts into a bank held at the common mode, every other switch is off
+    foreach {name code} {on 0 full 31 empty 0} {
+        set cb [bits cb $code 5]
+        if {$name eq "on"} {
+            set phases {0 high high high high high high high}
+        } else {
+            set phases {high high high high high high high high}
+        }
+        puts $handle "xcore_$name txsw_$name rxsw_$name bb1_$name bb2_$name bb3_$name bb4_$name [join $phases] [join $cb] vdd 0 npath_core"
+        puts $handle "vrx_$name rxsw_$name vcm 0"
+        foreach k {1 3 4} {
+            puts $handle "vbb${k}_$name bb${k}_$name vcm 0"
+        }
+        if {$name eq "on"} {
+            puts $handle "iron_$name vcm txsw_$name dc 0 ac 1"
+            puts $handle "vbb2_$name bb2_$name vcm 0"
+            lappend vectors [list ron v(txsw_$name)]
+        } else {
+            puts $handle "vtx_$name txsw_$name vcm 0"
+            puts $handle "vbb2_$name bb2_$name vcm dc 0 ac 1"
+            lappend vectors [list bank_$name i(vbb2_$name)]
+        }
+    }
+
+    # the coupler from a stiff source at rx_sw into a short at the rx port
+    for {set cc 0} {$cc < 8} {incr cc} {
+        puts $handle "vcs$cc cs$cc vcm dc 0 ac 1"
+        puts $handle "xcc$cc cs$cc ccout$cc vcm [join [bits cc $cc 3]] vdd 0 rx_coupler"
+        puts $handle "vccshort$cc ccout$cc 0 0"
+        lappend vectors [list coupler_$cc i(vccshort$cc)]
+    }
+
+    set names {}
+    puts $handle ".control"
+    # three points about 780 MHz, because a table of one row reads as empty
+    puts $handle "ac lin 3 779e6 781e6"
+    foreach pair $vectors {
+        lassign $pair name vector
+        puts $handle "let ${name}_re = real($vector)"
+        puts $handle "let ${name}_im = imag($vector)"
+        lappend names ${name}_re ${name}_im
+    }
+    puts $handle "set wr_vecnames"
+    puts $handle "set wr_singlescale"
+    puts $handle "wrdata [file join $folder table.txt] [join $names]"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $deck
+}
+
+# rx-set timing against the tx set on the clock path with the core's gate loads, for the
+# reference code, for fine 31 and for the next quad code
+
+proc characterise::clock_deck {} {
+    variable reference
+    set quad [dict get $reference quad]
+    set channels [dict create base [list 0 $quad] fine [list 31 $quad] quad [list 0 [expr {($quad + 1) % 4}]]]
+    set folder [file join [harness::folder] clock_path]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set saved {}
+    set handle [open $deck w]
+    puts $handle "rx-set timing at three codes"
+    puts $handle [harness::header]
+    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
+    puts $handle "vdd vdd 0 {vdd}"
+    puts $handle "vhigh high 0 {vdd}"
+    puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
+    puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+    puts $handle "ven en_src 0 {vdd}"
+    dict for {name codes} $channels {
+        lassign $codes fine quad
+        puts $handle "rclk_p_$name clk_p_src clk_p_$name 50"
+        puts $handle "rclk_n_$name clk_n_src clk_n_$name 50"
+        puts $handle "ren_$name en_src en_$name 50"
+        puts $handle "x${name}_divider clk_p_$name clk_n_$name en_$name i_$name q_$name ib_$name qb_$name vdd 0 clk_div2"
+        puts $handle "x${name}_quad i_$name q_$name ib_$name qb_$name [join [bits quad $quad 2]] ri_$name rq_$name vdd 0 quad_rotate"
+        puts $handle "x${name}_fine ri_$name rq_$name [join [bits fine $fine 5]] di_$name dq_$name dib_$name dqb_$name vdd 0 fine_delay"
+        puts $handle "x${name}_tx i_$name q_$name ib_$name qb_$name en_$name [join [lmap k {1 2 3 4} {string cat tx${k}_$name}]] vdd 0 phase_and"
+        puts $handle "x${name}_rx di_$name dq_$name dib_$name dqb_$name en_$name [join [lmap k {1 2 3 4} {string cat rx${k}_$name}]] vdd 0 phase_and"
+        puts $handle "x${name}_core vcm_$name vcm_$name bb1_$name bb2_$name bb3_$name bb4_$name [join [lmap k {1 2 3 4} {string cat tx${k}_$name}]]"
+        puts $handle "+ [join [lmap k {1 2 3 4} {string cat rx${k}_$name}]] 0 0 0 0 0 vdd 0 npath_core"
+        puts $handle "x${name}_vcm vcm_$name vdd 0 vcm_gen"
+        foreach k {1 2 3 4} {
+            puts $handle "rbank_${name}_$k bb${k}_$name vcm_$name 20k"
+        }
+        lappend saved v(tx1_$name) v(rx1_$name)
+    }
+    puts $handle ".save [join $saved]"
+    puts $handle ".tran 10p 20n 10n"
+    puts $handle ".control"
+    puts $handle "set wr_vecnames"
+    puts $handle "set wr_singlescale"
+    puts $handle "run"
+    puts $handle "linearize [join $saved]"
+    puts $handle "wrdata [file join $folder table.txt] [join $saved]"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $deck
+}
+
+# the canceller alone into a short at the rx port: four tones about the clock, then the free
+# decay of the baseband state; and a short burst and decay at shift 0 for the zero-code centre
+
+proc characterise::transfer_decks {} {
+    variable reference
+    variable tones
+    set save {i(vshort) v(tx_src) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
+    set short "vshort rx_out 0 0"
+    set stimulus [lmap tone $tones {list $tone -16 0}]
+    list [harness::canceller_deck reference $reference tones $stimulus stop 170e-9 length 232e-9 from 0 save $save load $short] \
+         [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length 62e-9 from 0 save $save load $short]
+}
+
+proc characterise::decks {} {
+    concat [list [blocks_deck] [clock_deck]] [transfer_decks]
+}
+
+proc characterise::complex {table name} {
+    if {abs([lindex [tonefit::column $table frequency] 1] - 780e6) > 1.0} {
+        error "characterise: the block table's middle row is not at 780 MHz"
+    }
+    list [lindex [tonefit::column $table ${name}_re] 1] [lindex [tonefit::column $table ${name}_im] 1]
+}
+
+proc characterise::centre_from_decay {name stop} {
+    set table [harness::table [file join [harness::folder] $name run.sp]]
+    set times [tonefit::column $table time]
+    lassign [lmap k {1 2 3 4} {tonefit::column $table v(xdut.bb$k)}] bb1 bb2 bb3 bb4
+    set real [lmap a $bb1 c $bb3 {expr {$a - $c}}]
+    set imaginary [lmap b $bb2 d $bb4 {expr {$b - $d}}]
+    set pole [tonefit::pole $times $real $imaginary [expr {$stop + 2e-9}] 30e-9 [expr {1.0 / $harness::clock}]]
+    dict set pole centre [expr {$harness::clock - [dict get $pole rotation]}]
+}
+
+# rx edge against tx edge, as a fraction of the period, over the settled periods
+
+proc characterise::lag {table name} {
+    set times [tonefit::column $table time]
+    set half [expr {[harness::setting SIGNOFF_VDD] / 2.0}]
+    set period [expr {1.0 / $harness::clock}]
+    set tx [phasegap::crossings $times [tonefit::column $table v(tx1_$name)] $half fall]
+    set rx [phasegap::crossings $times [tonefit::column $table v(rx1_$name)] $half fall]
+    if {[llength $tx] < 4 || [llength $rx] < 4} {
+        error "characterise: channel $name toggles [llength $tx] and [llength $rx] times in the window"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach edge $rx {
+        set nearest [lindex $tx 0]
+        foreach candidate $tx {
+            if {abs($candidate - $edge) < abs($nearest - $edge)} {
+                set nearest $candidate
+            }
+        }
+        set angle [expr {2.0 * acos(-1.0) * ($edge - $nearest) / $period}]
+        set sum_x [expr {$sum_x + cos($angle)}]
+        set sum_y [expr {$sum_y + sin($angle)}]
+    }
+    expr {atan2($sum_y, $sum_x) * 180.0 / acos(-1.0)}
+}
+
+proc characterise::wrap {degrees} {
+    expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}
+}
+
+# the constants from the runs, written to FOLDER/constants.tcl; the figures go to the log
+
+proc characterise::constants {} {
+    variable reference
+    variable tones
+    set folder [harness::folder]
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * $harness::clock}]
+
+    # blocks
+    set blocks [harness::table [file join $folder blocks run.sp]]
+    set ron [lindex [complex $blocks ron] 0]
+    # series resistance of the bit switches taken out: C = 1 / (omega |Im Z|)
+    set full [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_full]] 1]))}]
+    set empty [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_empty]] 1]))}]
+    set unit [expr {($full - $empty) / 31.0}]
+    set c0_units [expr {$empty / $unit}]
+    harness::figure switch_ron_ohm $ron
+    harness::figure cb_unit_pf [expr {$unit * 1e12}]
+    harness::figure c0_units $c0_units
+    set sources {}
+    set conductances {}
+    for {set att 0} {$att < 32} {incr att} {
+        set open [complex $blocks open_$att]
+        set short [complex $blocks short_$att]
+        set impedance [tonefit::add [tonefit::div $open $short] [list $ron 0.0]]
+        lappend sources [tonefit::magnitude $open]
+        lappend conductances [expr {1.0 / [tonefit::magnitude $impedance]}]
+    }
+    set couplers [lmap cc {0 1 2 3 4 5 6 7} {tonefit::magnitude [complex $blocks coupler_$cc]}]
+
+    # transfer at the reference codes, one pole fitted to 1/T = a + b f
+    set deck [file join $folder reference run.sp]
+    set currents [harness::phasors $deck i(vshort) $tones 70e-9 170e-9]
+    set emfs [harness::phasors $deck v(tx_src) $tones 70e-9 170e-9]
+    set inverse [lmap current $currents emf $emfs {tonefit::div $emf [tonefit::mul {50.0 0.0} $current]}]
+    lassign [line_fit $tones $inverse] intercept slope
+    lassign [tonefit::div $intercept $slope] re im
+    set centre [expr {-$re}]
+    set halfwidth [expr {-$im}]
+    set peak [tonefit::div {0.0 1.0} [tonefit::mul [list $halfwidth 0.0] $slope]]
+    foreach tone $tones value $inverse {
+        harness::figure reference_[expr {round($tone / 1e6)}]_db [expr {-[tonefit::db $value]}]
+    }
+    harness::figure reference_gain_db [tonefit::db $peak]
+    harness::figure reference_phase_deg [expr {[tonefit::angle $peak] * 180.0 / $pi}]
+    harness::figure reference_centre_mhz [expr {$centre / 1e6}]
+    harness::figure reference_halfwidth_mhz [expr {$halfwidth / 1e6}]
+
+    # the pole itself, and the baseband conductance that it implies
+    set decay [centre_from_decay reference 170e-9]
+    set zero [centre_from_decay zero 10e-9]
+    harness::figure reference_pole_mhz [expr {([dict get $decay centre] - $harness::clock) / 1e6}]
+    harness::figure reference_pole_halfwidth_mhz [expr {[dict get $decay halfwidth] / 1e6}]
+    harness::figure zero_pole_mhz [expr {([dict get $zero centre] - $harness::clock) / 1e6}]
+    set bank [expr {($c0_units + [dict get $reference cb]) * $unit}]
+    set total [expr {2.0 * $pi * 4.0 * [dict get $decay halfwidth] * $bank}]
+    set other [expr {$total - [lindex $conductances [dict get $reference att]]}]
+    harness::figure baseband_ms [expr {$total * 1e3}]
+    harness::figure other_ms [expr {$other * 1e3}]
+    if {$other <= 0.0} {
+        error "characterise: the pole's half width implies [format %.2f [expr {$total * 1e3}]] mS, less than the attenuator's own"
+    }
+    set att_conductance [lmap conductance $conductances {
+        expr {($conductance + $other) / ([lindex $conductances 0] + $other)}
+    }]
+    set currents [lmap source $sources conductance $conductances {
+        expr {$source * $conductance / ($conductance + $other)}
+    }]
+    set att_gain [lmap current $currents {expr {$current / [lindex $currents 0]}}]
+    set cc_gain [lmap coupler $couplers {expr {$coupler / [lindex $couplers 0]}}]
+
+    # shift: the pole's move from shift 0, and the offset of the tone fit from the pole
+    set shift [dict get $reference shift]
+    if {$shift == 0} {
+        error "characterise: the reference codes need a shift code above 0"
+    }
+    set sign [expr {[dict get $reference dn] ? -1.0 : 1.0}]
+    set shift_hz [expr {$sign * ([dict get $decay centre] - [dict get $zero centre]) / $shift}]
+    set zero_offset [expr {[dict get $zero centre] - $harness::clock + $centre - [dict get $decay centre]}]
+
+    # phase: a later rx edge delays the read-out, so the angle of T falls with the lag
+    set clock [harness::table [file join $folder clock_path run.sp]]
+    set base [lag $clock base]
+    set fine_step [expr {-[wrap [expr {[lag $clock fine] - $base}]] / 31.0}]
+    set quad_step [expr {-[wrap [expr {[lag $clock quad] - $base}]]}]
+    harness::figure fine_lsb_deg [expr {-$fine_step}]
+    harness::figure quad_step_deg $quad_step
+    set fine_phase {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend fine_phase [expr {$code * $fine_step}]
+    }
+
+    set constants [dict create clock_hz $harness::clock reference $reference \
+        gain [tonefit::magnitude $peak] phase_deg [expr {[tonefit::angle $peak] * 180.0 / $pi}] \
+        centre_hz $centre halfwidth_hz $halfwidth c0_units $c0_units \
+        att_gain $att_gain cc_gain $cc_gain att_conductance $att_conductance \
+        zero_offset_hz $zero_offset shift_hz $shift_hz quad_step_deg $quad_step fine_phase_deg $fine_phase]
+    set path [file join $folder constants.tcl]
+    set handle [open $path w]
+    puts $handle "# canceller constants at corner [harness::setting SIGNOFF_CORNER], written by the cancel bench"
+    dict for {key value} $constants {
+        puts $handle [list $key $value]
+    }
+    close $handle
+    return $path
+}
+
+# complex least-squares line through (f, y)
+
+proc characterise::line_fit {abscissas ordinates} {
+    set count [llength $abscissas]
+    set mean_f 0.0
+    foreach f $abscissas {
+        set mean_f [expr {$mean_f + $f / $count}]
+    }
+    set mean_y {0.0 0.0}
+    foreach y $ordinates {
+        set mean_y [tonefit::add $mean_y [tonefit::mul $y [list [expr {1.0 / $count}] 0.0]]]
+    }
+    set spread 0.0
+    set covariance {0.0 0.0}
+    foreach f $abscissas y $ordinates {
+        set d [expr {$f - $mean_f}]
+        set spread [expr {$spread + $d * $d}]
+        set covariance [tonefit::add $covariance [tonefit::mul [tonefit::sub $y $mean_y] [list $d 0.0]]]
+    }
+    set slope [tonefit::mul $covariance [list [expr {1.0 / $spread}] 0.0]]
+    set intercept [tonefit::sub $mean_y [tonefit::mul $slope [list $mean_f 0.0]]]
+    list $intercept $slope
+}
