@@ -3,27 +3,51 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff cancel cancel-harsh characterise pending clean
+.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch phase-sweep pending clean
 
 all: check
 
 # the project's own tests, then sign-off on every configuration; the open items are
 # printed whatever the verdict
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# the drawn core, its schematic for LVS and its extraction with fingers merged
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/npath_core.gds build/layout/npath_core_merged.spice
+
+# magic returns 0 after a script error, so the GDS is removed first and looked for after
+build/layout/npath_core.gds: layout/npath_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/npath_core.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $@
+
+# the schematic keeps its wire estimates until the extracted core replaces it in the benches
+build/layout/npath_core_lvs.spice: circuits/npath_core.spice
+	mkdir -p build/layout
+	sed '/^cw_/d' $< >$@
+
+build/extracted/npath_core.spice: build/layout/npath_core.gds build/layout/npath_core_lvs.spice signoff/npath_core.toml
+	$(SIGNOFF) extract -D merged= signoff/npath_core.toml npath_core
+
+build/layout/npath_core_merged.spice: build/extracted/npath_core.spice layout/merge_fingers.tcl
+	$(TCLSH) layout/merge_fingers.tcl $< $@
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# transistor cancellation of the duplexer leakage at tt
+# transistor cancellation of the duplexer leakage at tt, with codes from the setting solver
 cancel:
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt
 
@@ -34,10 +58,21 @@ cancel-harsh:
 	CANCEL_DUPLEXER=tests/cases/duplexer_shunt_port.spice CANCEL_CODES="$(HARSH_CODES)" \
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt --out build/cancel_harsh
 
-# the canceller alone against the duplexer leakage at tt, at the codes given, for
-# choosing codes: make characterise CODES="att 0 cc 7 cb 26 quad 3 fine 11 shift 2 dn 0"
-characterise:
-	CANCEL_ALONE=1 CANCEL_CODES="$(CODES)" $(SIGNOFF) sim $(CONFIG) cancel --corner tt --out build/characterise
+# cancellation over fixed-seed mismatch samples with each corner's untrimmed codes
+MISMATCH_SAMPLES ?= 5
+MISMATCH_CORNERS ?= tt ss_cold
+cancel-mismatch:
+	$(TCLSH) benches/cancel_mismatch.tcl build/cancel_mismatch $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS)
+
+# rx-set phase over all 128 quad and fine codes at each corner, and its plot
+PHASE_SWEEP_OUT ?= build/phase_sweep
+phase-sweep:
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim -j 1 $(CONFIG) phase_sweep --corner $$corner --out $(PHASE_SWEEP_OUT)/$$corner; \
+	  cat $$(find $(PHASE_SWEEP_OUT)/$$corner -name command.log); done
+	$(TCLSH) benches/phase_plot.tcl $(PHASE_SWEEP_OUT)/phase_sweep.png \
+	  "phase sweep, $$(date -u +%Y-%m-%d), commit $$(git describe --always --dirty)" \
+	  tt=$(PHASE_SWEEP_OUT)/tt ss_cold=$(PHASE_SWEEP_OUT)/ss_cold ff_hot=$(PHASE_SWEEP_OUT)/ff_hot
 
 clean:
 	rm -rf build
