@@ -4,8 +4,11 @@ source [file join $harness_root solver codes.tcl]
 source [file join $harness_root tests cases solver_duplexer.tcl]
 
 # the canceller is characterised at this corner and the setting solver picks the codes from
-# the duplexer's sampled isolation. a trial may name its own codes in CANCEL_CODES, which
-# skips both, and its own duplexer in CANCEL_DUPLEXER
+# the duplexer's sampled isolation, then picks again around a second look at its first
+# choice with cb held there, because the model's laws in cb are its least accurate part (a
+# move of nine cb codes at ss_cold left the half width 12 % and the gain 0.65 dB off). a
+# trial may name its own codes in CANCEL_CODES, which skips all of that, and its own
+# duplexer in CANCEL_DUPLEXER
 set duplexer [file join $harness_root tests cases duplexer.spice]
 if {[info exists env(CANCEL_DUPLEXER)] && $env(CANCEL_DUPLEXER) ne ""} {
     set duplexer [file normalize $env(CANCEL_DUPLEXER)]
@@ -18,8 +21,14 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
 } else {
     harness::run_all [characterise::decks]
     set constants [characterise::constants]
-    set response [duplexer_response [file join [harness::folder] duplexer] $duplexer]
-    set choice [solver::choose [solver::read_response $response] [solver::read_constants $constants] 780e6]
+    set response [solver::read_response [duplexer_response [file join [harness::folder] duplexer] $duplexer]]
+    set first [dict get [solver::choose $response [solver::read_constants $constants] 780e6] codes]
+    dict for {name value} $first {
+        harness::figure first_$name $value
+    }
+    harness::run_all [list [characterise::recentre_deck $first]]
+    set constants [characterise::recentre [solver::read_constants $constants] $first]
+    set choice [solver::choose $response [solver::read_constants $constants] 780e6 [list cb [dict get $first cb]]]
     set target [dict get $choice target]
     harness::figure isolation_db [solver::decibel [dict get $target gain]]
     harness::figure isolation_centre_mhz [expr {[dict get $target centre_hz] / 1e6}]

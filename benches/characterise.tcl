@@ -216,7 +216,6 @@ proc characterise::wrap {degrees} {
 
 proc characterise::constants {} {
     variable reference
-    variable tones
     set folder [harness::folder]
     set pi [expr {acos(-1.0)}]
     set omega [expr {2.0 * $pi * $harness::clock}]
@@ -243,23 +242,11 @@ proc characterise::constants {} {
     }
     set couplers [lmap cc {0 1 2 3 4 5 6 7} {tonefit::magnitude [complex $blocks coupler_$cc]}]
 
-    # transfer at the reference codes, one pole fitted to 1/T = a + b f
-    set deck [file join $folder reference run.sp]
-    set currents [harness::phasors $deck i(vshort) $tones 70e-9 170e-9]
-    set emfs [harness::phasors $deck v(tx_src) $tones 70e-9 170e-9]
-    set inverse [lmap current $currents emf $emfs {tonefit::div $emf [tonefit::mul {50.0 0.0} $current]}]
-    lassign [line_fit $tones $inverse] intercept slope
-    lassign [tonefit::div $intercept $slope] re im
-    set centre [expr {-$re}]
-    set halfwidth [expr {-$im}]
-    set peak [tonefit::div {0.0 1.0} [tonefit::mul [list $halfwidth 0.0] $slope]]
-    foreach tone $tones value $inverse {
-        harness::figure reference_[expr {round($tone / 1e6)}]_db [expr {-[tonefit::db $value]}]
-    }
-    harness::figure reference_gain_db [tonefit::db $peak]
-    harness::figure reference_phase_deg [expr {[tonefit::angle $peak] * 180.0 / $pi}]
-    harness::figure reference_centre_mhz [expr {$centre / 1e6}]
-    harness::figure reference_halfwidth_mhz [expr {$halfwidth / 1e6}]
+    # transfer at the reference codes
+    set fit [pole_fit reference 70e-9 170e-9 reference]
+    set peak [dict get $fit peak]
+    set centre [dict get $fit centre]
+    set halfwidth [dict get $fit halfwidth]
 
     # the pole itself, and the baseband conductance that it implies
     set decay [centre_from_decay reference 170e-9]
@@ -310,7 +297,11 @@ proc characterise::constants {} {
         centre_hz $centre halfwidth_hz $halfwidth c0_units $c0_units \
         att_gain $att_gain cc_gain $cc_gain att_conductance $att_conductance \
         zero_offset_hz $zero_offset shift_hz $shift_hz quad_step_deg $quad_step fine_phase_deg $fine_phase]
-    set path [file join $folder constants.tcl]
+    write $constants constants.tcl
+}
+
+proc characterise::write {constants name} {
+    set path [file join [harness::folder] $name]
     set handle [open $path w]
     puts $handle "# canceller constants at corner [harness::setting SIGNOFF_CORNER], written by the cancel bench"
     dict for {key value} $constants {
@@ -318,6 +309,59 @@ proc characterise::constants {} {
     }
     close $handle
     return $path
+}
+
+# one pole fitted to 1/T = a + b f over the run's window, with T the short-circuit current
+# times 50 ohm per volt of emf
+
+proc characterise::pole_fit {name from to label} {
+    variable tones
+    set deck [file join [harness::folder] $name run.sp]
+    set currents [harness::phasors $deck i(vshort) $tones $from $to]
+    set emfs [harness::phasors $deck v(tx_src) $tones $from $to]
+    set inverse [lmap current $currents emf $emfs {tonefit::div $emf [tonefit::mul {50.0 0.0} $current]}]
+    lassign [line_fit $tones $inverse] intercept slope
+    lassign [tonefit::div $intercept $slope] re im
+    set centre [expr {-$re}]
+    set halfwidth [expr {-$im}]
+    set peak [tonefit::div {0.0 1.0} [tonefit::mul [list $halfwidth 0.0] $slope]]
+    foreach tone $tones value $inverse {
+        harness::figure ${label}_[expr {round($tone / 1e6)}]_db [expr {-[tonefit::db $value]}]
+    }
+    harness::figure ${label}_gain_db [tonefit::db $peak]
+    harness::figure ${label}_phase_deg [expr {[tonefit::angle $peak] * 180.0 / acos(-1.0)}]
+    harness::figure ${label}_centre_mhz [expr {$centre / 1e6}]
+    harness::figure ${label}_halfwidth_mhz [expr {$halfwidth / 1e6}]
+    dict create peak $peak centre $centre halfwidth $halfwidth
+}
+
+# a second look at the codes that the solver chose first. the steps of the tables are
+# accurate near the reference, but the angle of T also moves a little with cb and across
+# quad codes, so the transfer is measured again at the first choice and taken as the new
+# reference; the relative tables and the shift step carry over
+
+proc characterise::recentre_deck {codes} {
+    variable tones
+    set stimulus [lmap tone $tones {list $tone -16 0}]
+    harness::canceller_deck recentre $codes tones $stimulus length 170e-9 from 70e-9 \
+        save {i(vshort) v(tx_src)} load "vshort rx_out 0 0"
+}
+
+proc characterise::recentre {constants codes} {
+    set fit [pole_fit recentre 70e-9 170e-9 recentre]
+    set c0 [dict get $constants c0_units]
+    set scale [expr {($c0 + [dict get $constants reference cb]) / ($c0 + [dict get $codes cb])}]
+    set shift_hz [expr {[dict get $constants shift_hz] * $scale}]
+    set sign [expr {[dict get $codes dn] ? -1.0 : 1.0}]
+    set centre [dict get $fit centre]
+    dict set constants reference $codes
+    dict set constants gain [tonefit::magnitude [dict get $fit peak]]
+    dict set constants phase_deg [expr {[tonefit::angle [dict get $fit peak]] * 180.0 / acos(-1.0)}]
+    dict set constants centre_hz $centre
+    dict set constants halfwidth_hz [dict get $fit halfwidth]
+    dict set constants shift_hz $shift_hz
+    dict set constants zero_offset_hz [expr {$centre - $harness::clock - $sign * [dict get $codes shift] * $shift_hz}]
+    write $constants recentred.tcl
 }
 
 # complex least-squares line through (f, y)

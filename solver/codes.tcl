@@ -217,11 +217,20 @@ proc solver::reach {parameter message} {
 }
 
 # target channel, then codes: att, cc and cb for gain and halfwidth, shift and dn for the
-# centre, quad and fine for the phase, and a descent on the residual over the window
+# centre, quad and fine for the phase, and a descent on the residual over the window. hold
+# keeps any of att, cc and cb at the value given
 
-proc solver::choose {response constants frequency} {
+proc solver::choose {response constants frequency {hold {}}} {
     variable span
     variable pi
+    dict for {name value} $hold {
+        if {$name ni {att cc cb}} {
+            error "solver: only att, cc and cb can be held, not $name"
+        }
+        if {![string is integer -strict $value] || $value < 0 || $value >= [dict get $::solver::ranges $name]} {
+            error "solver: $name cannot be held at $value"
+        }
+    }
     set target [channel $response $frequency]
     set window [window $response $frequency $span]
     set want_gain [dict get $target gain]
@@ -261,12 +270,15 @@ proc solver::choose {response constants frequency} {
             [expr {1e9 / (2.0 * $pi * $wide)}] [expr {1e9 / (2.0 * $pi * $narrow)}]]
     }
 
-    # seeds from gain and halfwidth alone
+    # seeds from gain and halfwidth alone, with any held code kept
     set scored {}
     for {set att 0} {$att < 32} {incr att} {
+        if {[dict exists $hold att] && $att != [dict get $hold att]} continue
         for {set cc 0} {$cc < 8} {incr cc} {
+            if {[dict exists $hold cc] && $cc != [dict get $hold cc]} continue
             set miss [expr {abs(log([gain $constants $att $cc] / $want_gain))}]
             for {set cb 0} {$cb < 32} {incr cb} {
+                if {[dict exists $hold cb] && $cb != [dict get $hold cb]} continue
                 lappend scored [list [expr {$miss + abs(log([halfwidth $constants $att $cb] / $want_halfwidth))}] $att $cc $cb]
             }
         }
@@ -309,7 +321,7 @@ proc solver::choose {response constants frequency} {
         set codes [dict create att $att cc $cc cb $cb]
         set codes [dict merge $codes [nearest_centre $constants $codes $want_centre]]
         set codes [dict merge $codes [nearest_phase $constants $want_phase]]
-        set codes [descend $window $constants $codes]
+        set codes [descend $window $constants $codes [dict keys $hold]]
         set worst [residual $window [canceller $constants $codes]]
         if {$best eq "" || $worst < [lindex $best 0]} {
             set best [list $worst $codes]
@@ -385,10 +397,11 @@ proc solver::arcs {constants} {
 
 # one code or code pair at a time, every value tried, until no move lowers the residual
 
-proc solver::descend {window constants codes} {
+proc solver::descend {window constants codes {held {}}} {
     set worst [residual $window [canceller $constants $codes]]
     set moves {}
     foreach name {att cc cb} {
+        if {$name in $held} continue
         set options {}
         for {set value 0} {$value < [dict get $::solver::ranges $name]} {incr value} {
             lappend options [list $name $value]

@@ -63,6 +63,20 @@ test round-trip-extreme {codes at the ends of their ranges come back too} {
     dict get [solver::choose [solver::read_response $path] $constants 780e6] codes
 } $extreme
 
+test hold-cb {a held cb stays, and the other codes still come back} {
+    set pick [solver::choose [solver::read_response $exact_path] $constants 780e6 {cb 22}]
+    dict get $pick codes
+} $exact
+
+test hold-cb-moved {a cb held away from the best keeps that cb} {
+    set pick [solver::choose [solver::read_response $exact_path] $constants 780e6 {cb 20}]
+    dict get $pick codes cb
+} 20
+
+test hold-unknown {only att, cc and cb can be held} -body {
+    solver::choose [solver::read_response $exact_path] $constants 780e6 {fine 3}
+} -returnCodes error -match glob -result {*only att, cc and cb*}
+
 set channel_pick [outcome {choose_channel channel 0.016 781.5e6 28 40}]
 set window [outcome {solver::window [solver::read_response [file join $scratch channel.txt]] 780e6 5e6}]
 
