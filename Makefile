@@ -51,11 +51,9 @@ pending:
 cancel:
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt
 
-# the same on the harsher duplexer, whose rx port is near a short in the tx band, at the
-# strongest gain with the tt shape codes
-HARSH_CODES ?= att 0 cc 7 cb 26 quad 3 fine 11 shift 2 dn 0
+# the same on the harsher duplexer, whose rx port is near a short in the tx band
 cancel-harsh:
-	CANCEL_DUPLEXER=tests/cases/duplexer_shunt_port.spice CANCEL_CODES="$(HARSH_CODES)" \
+	CANCEL_DUPLEXER=tests/cases/duplexer_shunt_port.spice \
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt --out build/cancel_harsh
 
 # cancellation over fixed-seed mismatch samples with each corner's untrimmed codes

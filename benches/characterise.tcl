@@ -121,6 +121,7 @@ proc characterise::clock_deck {} {
         puts $handle "rclk_n_$name clk_n_src clk_n_$name 50"
         puts $handle "ren_$name en_src en_$name 50"
         puts $handle "x${name}_divider clk_p_$name clk_n_$name en_$name i_$name q_$name ib_$name qb_$name vdd 0 clk_div2"
+        puts $handle [harness::divider_nodeset x${name}_divider [harness::setting SIGNOFF_VDD]]
         puts $handle "x${name}_quad i_$name q_$name ib_$name qb_$name [join [bits quad $quad 2]] ri_$name rq_$name vdd 0 quad_rotate"
         puts $handle "x${name}_fine ri_$name rq_$name [join [bits fine $fine 5]] di_$name dq_$name dib_$name dqb_$name vdd 0 fine_delay"
         puts $handle "x${name}_tx i_$name q_$name ib_$name qb_$name en_$name [join [lmap k {1 2 3 4} {string cat tx${k}_$name}]] vdd 0 phase_and"

@@ -7,20 +7,20 @@ vss vss 0 0
 * the reference part of fine_delay is copied here, because ref_x cannot be parted from the gate of xref_in_x inside the cell
 
 * starve reference
-xref_top vdd ref_set vss rppd w=0.5u l=27u b=0
-xref_bottom ref_set ref_level vss rppd w=0.5u l=12u b=0
-xref_level ref_level ref_level vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xref_r ref_x vss vss rppd w=1u l=37u b=0
-xref_tail ref_tail vss vss rppd w=0.5u l=52u b=0
-xref_in_x ref_d ref_gate ref_tail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xref_in_set pbias ref_set ref_tail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xref_load_d ref_d ref_d vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xref_load_o pbias ref_d vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xref_mirror_r ref_x pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xref_mirror_n nbias pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xref_diode_n nbias nbias vss vss sg13_lv_nmos w=6u l=1.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xref_cap_p vdd pbias cap_cmim w=20u l=20u
+xref_level ref_level ref_level vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xref_top ref_level ref_set vss rppd w=0.5u l=22.9u b=0
+xref_bottom ref_set vss vss rppd w=0.5u l=185.1u b=0
+xref_r vdd ref_x vss rppd w=8u l=58u b=0
+xref_tail vdd ref_tail vss rppd w=0.5u l=29u b=0
+xref_in_x ref_d ref_gate ref_tail vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xref_in_set nbias ref_set ref_tail vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xref_load_d ref_d ref_d vss vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xref_load_o nbias ref_d vss vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xref_mirror_r ref_x nbias vss vss sg13_lv_nmos w=24u l=1.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+xref_mirror_p pbias nbias vss vss sg13_lv_nmos w=24u l=1.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+xref_diode_p pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 xref_cap_n nbias vss cap_cmim w=20u l=20u
+xref_cap_p vdd pbias cap_cmim w=20u l=20u
 
 * bias split
 xbias_p_i pbias pbias_i vss rppd w=0.5u l=39u b=0
@@ -55,7 +55,7 @@ xq4_starve_n vss nbias_q vss vss sg13_lv_nmos w=24u l=1.5u ng=4 ad=4.56p as=6.36
 * gate load of xref_in_x
 * a copy of xref_in_x stays on ref_x, with its drain and source following the real ones. near the
 * crossing the gate loads ref_x enough to move the margin by about 3 deg.
-xgate_load drain_copy ref_x tail_copy vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xgate_load drain_copy ref_x tail_copy vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 edrain drain_copy 0 ref_d 0 1
 etail tail_copy 0 ref_tail 0 1
 

@@ -80,10 +80,11 @@ xrcb csrc csb vss rppd w=0.5u l=2u b=0
 xcia mir cm_in csa csa sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.5u $ weak inversion, low offset
 xcib ngate vcm csb csb sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.5u
 
-* the mirror runs at the sinks' current density and length, so ngate sits at
-* the mirror voltage and the mirror adds almost no offset.
-xcma mir mir vss vss sg13_lv_nmos w=36u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u l=0.3u
-xcmb ngate mir vss vss sg13_lv_nmos w=36u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u l=0.3u
+* the mirror is long so that it hardly sees its drain voltage. ngate sits up to 90 mV
+* below mir at code 0, and a 0.3 um mirror turned that into a common mode 12 mV low at
+* tt and 31 mV low at ff_hot, which the +6 dBm trough then took out of the sinks.
+xcma mir mir vss vss sg13_lv_nmos w=120u ng=12 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=1u
+xcmb ngate mir vss vss sg13_lv_nmos w=120u ng=12 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=1u
 xcoff ngate en_b vss vss sg13_lv_nmos w=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u l=0.13u $ holds the sinks off while en is low
 
 * wire estimates

@@ -20,12 +20,16 @@ xdrv_rx4_p grx4 rx4_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p p
 xdrv_rx4_n grx4 rx4_b vss vss sg13_lv_nmos w=20u l=0.13u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u
 
 * tx switches
-xsw_tx1 tx_sw gtx1 bb1 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u $ ron 7.4 ohm at tt, 11.4 ohm at ss_cold, baseband at 0.2 V
-xsw_tx2 tx_sw gtx2 bb2 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
-xsw_tx3 tx_sw gtx3 bb3 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
-xsw_tx4 tx_sw gtx4 bb4 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
+* 1.5 times the rx width. At ss_cold and +6 dBm a 120 um switch whose bank sat at the crest
+* could not pass the source current, and tx_sw rose to 1.0 V.
+xsw_tx1 tx_sw gtx1 bb1 vss sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.9u ps=204.5u
+xsw_tx2 tx_sw gtx2 bb2 vss sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.9u ps=204.5u
+xsw_tx3 tx_sw gtx3 bb3 vss sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.9u ps=204.5u
+xsw_tx4 tx_sw gtx4 bb4 vss sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.9u ps=204.5u
 
-* rx switches, same size as tx
+* rx switches
+* ron 7.4 ohm at tt, 11.4 ohm at ss_cold, baseband at 0.2 V. wider rx switches cost more
+* gain through the rx_sw capacitance than their overdrive buys
 xsw_rx1 rx_sw grx1 bb1 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
 xsw_rx2 rx_sw grx2 bb2 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
 xsw_rx3 rx_sw grx3 bb3 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u

@@ -151,18 +151,18 @@ The whole circuit at typical was reviewed after it landed, by reading its netlis
    * - 11
      - One CI run cost 442 CPU-minutes and 70 minutes on 8 cores with cancellation at tt alone, about 220 minutes on 2 cores. Cancellation at two more corners, its characterisation and the extracted core add well over 100 CPU-minutes, and device evaluation is 87 % of the time.
      - blocks landing
-     - A budget of 240 CPU-minutes for the whole run. This landing takes the replica canceller out of the cancel bench (finding 18). The other levers (KLU, settle times that follow each setting, shift and ring-down from the free decay, fewer runs a figure) come with the work on every corner.
+     - A budget of 240 CPU-minutes for the whole run. The replica canceller left the cancel bench (finding 18). Every whole-circuit run now starts from the enabled operating point, which removes a 60 ns enable transient of the baseband common mode, and settles only as long as its own pole needs. Shift and ring-down come from the free decay of the baseband state after a 10 ns burst, one 62 ns run a code. Each bench runs one ngspice at a time on the one core that signoff gives it. KLU was tried and dropped, because with it the operating point of a clock-path deck failed at ss_cold and in one mismatch sample at tt.
      - doc/cpu.rst, from each landing's CI run
    * - 12
      - Compression misses at every corner, worst at the shortest delay and zero shift, where tx_sw swings from −0.19 to +0.71 V at +6 dBm and the conducting TX switch keeps only 0.49 V of gate-source voltage at the crest.
      - blocks compression
-     - Not fixed in this landing. Less swing at tx_sw or more overdrive at its crest, keeping the attenuation rows.
-     - compression at every corner; listed in signoff/pending
+     - The larger cause was the Gm sinks, which lost their current at the baseband trough, with a CMFB mirror that held one cell's common mode up to 31 mV low. The mirror is now 1 µm long, vcm rises with temperature (0.18 V at ss_cold to 0.29 V at ff_hot) and the TX switches are 180 µm wide. The compression bench also reads its tone on an exact 20 MHz grid now, because the earlier 30 ns fit beside the clock moved by ±0.6 dB with its window. See the design failure notes.
+     - compression at every corner
    * - 13
      - The fine delay leaves a hole at each quadrant step at ff_hot (LSB 2.54°, 31 steps reach 79°), and its delay σ at code 31 is 3.7 to 7.5 ps.
      - blocks cancel_center at ff_hot for some channels
-     - Not fixed in this landing. An LSB of at least 2.9° at every corner and σ of at most 3 ps.
-     - the 128-code sweep at each corner, not built yet; phases; listed in signoff/pending (fine_delay_range, fine_delay_matching)
+     - The starve current now rises from ff_hot to ss_cold against 1/R, which offsets the stages' own slowing. The LSB is 3.05 to 4.43° over the corners and every quadrant wrap overlaps the next. The delay σ at code 31 is still 4.1 ps at tt, against 3 ps.
+     - the 128-code sweep at each corner (make phase-sweep, recorded in the phase sweep note); phases; fine_delay_matching in signoff/pending
    * - 14
      - make check ran sign-off on signoff/canceller.toml alone, so a configuration of the drawn core would never be judged.
      - blocks the drawn core's sign-off
@@ -191,13 +191,13 @@ The plan for the work after the first landing was read by a reviewer who had no 
    * - 15
      - Magic's extraction writes one transistor a finger, so the extracted core has 560 devices where the schematic has 44 instances, and every whole-circuit run costs about twice as much.
      - blocks landing
-     - The benches will use the project's own extracted netlist, with parallel fingers merged into one instance with ng and every extracted capacitor kept, after one 40 ns run has been measured on it.
-     - waits for the drawn core (listed in signoff/pending)
+     - The drawn core's configuration signs off its own netlist with parallel fingers merged (608 fingers into 44 instances, every extracted capacitor kept). One 40 ns whole-circuit run at tt on the core as first drawn, with 120 µm TX switches, took 88.5 CPU-s against 72.1 with the schematic core, 23 % more, presumably from the extra wiring capacitors, since the transistor count is the same. The benches of the whole circuit still use the schematic core, because the CI budget cannot yet hold that 23 %.
+     - signoff/npath_core.toml (DRC, LVS, its on-resistance row and the layout fault); the whole-circuit rows on the extracted core are listed in signoff/pending
    * - 16
      - Five 220 ns runs a corner, a clock-only run, a drive-removed run that carries a replica canceller and a fault that reruns the cancel command come to about 6 µs of transient, 260 to 350 CPU-minutes.
      - blocks landing
      - The cancel bench drives the duplexer and the canceller from two 50 Ω sources, so no run carries a replica. The model fault will be aimed at a short own row.
-     - the cancel bench; doc/cpu.rst; the model fault waits for the model
+     - the cancel bench at every corner; doc/cpu.rst; the model fault waits for the model
    * - 17
      - With one Gm output pair swapped, the response at the codes of a tt cancellation (cb near 26, shift near 2) departs from the model's single pole by only 0.45 to 0.9 dB, under the 1.0 dB limit of model_agreement.
      - blocks the model fault
@@ -207,7 +207,7 @@ The plan for the work after the first landing was read by a reviewer who had no 
      - A resistive star with 16.7 Ω arms gives the duplexer 3.3 dB and the canceller, whose input is several hundred ohms, 6.9 dB less than their own 50 Ω drive, so codes matched to the isolation leave the canceller 3.6 dB weak.
      - blocks cancel_center and cancel_band
      - Two 50 Ω sources with the same EMF, as behind a TX coupler with good isolation. The leakage and the canceller are read at the same RX node with the other source grounded through its 50 Ω.
-     - the cancel bench at tt; the solver's reference to short-circuit current waits for the solver
+     - the cancel bench at every corner, whose characterisation reads the canceller's short-circuit current at the RX port per volt of EMF, the reference of the isolation
    * - 19
      - After the 25th sclk edge the shift register already holds the new word, so a logic bench that checks only after cs_n rises cannot tell codes taken from the shift register from codes taken from the shadow.
      - blocks the logic fault

@@ -83,3 +83,41 @@ The cancel bench at tt read 8.0 dB at the worst tone in the clean-clone CI run o
 Cause: the duplexer's RX filter ended in a shunt resonator, so its RX port was about j12.5 Ω at 780 MHz. Its S21 between 50 Ω ports was 30 dB, but the current it drives into a short, which is what the canceller must match once the RX node is a virtual ground, was only 18.3 dB down. That lay beyond the canceller's strongest setting. The star splitter of the bench cost another 3.6 dB, because it gave the canceller less of its drive than the duplexer.
 
 Fix: the duplexer of the cancel rows ends in a series resonator at the RX port and has 30 dB of short-circuit isolation, and the bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF. The old duplexer stays as a harsher case (make cancel-harsh, doc/cancellation.rst).
+
+Fine delay short of a quadrant
+------------------------------
+
+The fine_delay of the first landing stepped 2.65 to 2.70° per code at 780 MHz at ff_hot, so its 31 steps spanned only 82 to 84° and every quadrant wrap left a step of 5.5 to 8.6°, the largest from quad 2 to 3 (phase_sweep bench on that cell at ff_hot, run of 2026-12-20 10:21). The carry from fine 15 to 16 added a step of 6.4 to 6.6°. The step was 3.38° at tt, and block runs with ideal divider phases gave 2.55° at ff_hot and 4.57° at ss_cold. The delay σ at code 31 was 4.5 ps at tt over 10 fixed-seed samples.
+
+Cause: from ff_hot to ss_cold the step grew by 1.79 times in the block runs, where the starve current, rppd × cmim and the supply together account for 1.28. At ss_cold the series switches dropped 0.4 to 0.5 V and left the starve devices near triode, so the ramp current sagged as the ramp neared the trip point (262 to 241 µA in stage 2), and the shape inverters slowed with the slower ramps, by 27 to 35 ps per 8 LSB in stage 2 at ss_cold against 0 to 17 ps at ff_hot. The reference took its current from (0.31 vdd + 0.69 Vgs)/R, with an NMOS diode at a current density where Vgs hardly moves between the corners, so it did not offset the stages. Its NMOS input pair sat near 0.7 V while its output, pbias, fell to 0.31 V at ss_cold, which left xref_in_set 0.06 V of drain-source voltage.
+
+Fix: the loop now holds the drop across xref_r at the drop from vdd to ref_set, which is the Vsg of a PMOS diode at low current density plus a tenth of vdd. That current rises from ff_hot to ss_cold by about a fifth against 1/R and offsets the stages' own slowing. The error amplifier has a PMOS pair and drives nbias, which leaves xref_in_set 0.43 V at ss_cold and 0.56 V at tt, and every copy in the reference is a full starve device. The series switches are 1.5 times wider, and the 8 LSB capacitors lost a 7 % trim that had widened the fine 15 to 16 carry. The phase sweep of the new cell (doc/phase_sweep.rst) gives an LSB of 3.53 to 3.69° at tt, 4.34 to 4.43° at ss_cold and 3.05 to 3.29° at ff_hot, so 31 steps span 94 to 137° and every quadrant wrap overlaps the next quadrant. The largest step is 5.6°, at the fine 15 to 16 carry at ff_hot. The transistor count is unchanged at 100.
+
+The delay σ at code 31 is not fixed. It is 4.1 ps at tt over 20 samples (i path 4.1 ps, q path 3.8 ps, correlation 0.4, phase_sweep bench at code 31, run of 2026-12-20 10:00), against 3 ps. Runs at code 0 on an earlier version of the new cell, with mismatch on one group of devices alone, put about 2 ps each on the shape inverters and on the series switches and 1.5 ps on the reference, out of a delay of 0.8 to 1.2 ns. In trial versions, larger devices in either group lengthened that delay by about as much as they gained, so the fix needs a shorter fixed delay, and the item stays listed as fine_delay_matching.
+
+Compression at the shortest delay
+---------------------------------
+
+The gain drop at +6 dBm at minimum attenuation was 1.10, 1.04 and 1.60 dB at tt, ss_cold and ff_hot, against the specification's 1 dB, always worst at cb 0 with no shift (clean-clone CI run of 2026-12-20 04:32). At tt, tx_sw swung from −0.19 to +0.71 V.
+
+Cause: the TX switches were the smaller part. With both Gm cells taken out of the whole circuit, a deck of the cb 0 case dropped 0.02 dB at tt and 0.56 dB at ff_hot. At +6 dBm each baseband node swings about 0.18 V around the common mode, and at cb 0 every visit of a switch adds up to 0.1 V of ripple on the 5 pF bank, so the trough reaches 0 V. The NMOS sinks of the Gm cells, which run near weak inversion, lose their current there, and that current lifts the node at its trough. The CMFB mirror made it worse. Its 0.3 µm devices sat at drain voltages up to 90 mV apart at code 0, which held the common mode of one gm_cell 12 mV below vcm at tt and 31 mV below at ff_hot in a DC run. At ss_cold the conducting TX switch could not pass the source current while its bank sat at the crest, and tx_sw rose to 1.0 V. The excursions of tx_sw beyond its tone are the phase gaps, in which no switch is on and the source current charges the node through about 370 Ω.
+
+Fix: the CMFB mirror is 1 µm long, which leaves an offset of +3, +5 and −6 mV at tt, ss_cold and ff_hot at code 0 in the same DC run. vcm comes from a divider with an rhigh top, so it rises with temperature, from 0.18 V at ss_cold to 0.23 V at tt and 0.29 V at ff_hot. That gives the sinks headroom when hot and keeps the switch overdrive when cold. The TX switches are 180 µm wide, 1.5 times the RX switches. Wider RX switches were tried and cost 0.4 dB of gain at tt through the capacitance on rx_sw. A third of R_s in rhigh, to cut the drive at ss_cold, took 0.15 dB off ss_cold but added 0.2 dB at ff_hot, and was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 1.10 dB
+     - 0.66 dB
+   * - ss_cold
+     - 1.04 dB
+     - 0.82 dB
+   * - ff_hot
+     - 1.60 dB
+     - 0.85 dB
+
+The figures after the fix are the compression bench at each corner (runs of 2026-12-20 at 11:21, 10:57 and 11:11 for tt, ss_cold and ff_hot), with the bench that starts enabled and reads an 800 MHz tone, and the fine_delay of that time. On that bench the old circuit read 1.97 dB at ff_hot in a deck of the short_zero case alone, so the bench change and the fix are not separable in the table. The full-shift cases stay within 0.23 to 0.65 dB.

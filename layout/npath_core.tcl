@@ -1,7 +1,9 @@
 # sizes of circuits/npath_core.spice (um)
 set length 0.13
-set switch_w 120
-set switch_nf 24
+set tx_switch_w 180
+set tx_switch_nf 36
+set rx_switch_w 120
+set rx_switch_nf 24
 set driver_p_w 40
 set driver_p_nf 10
 set driver_n_w 20
@@ -183,7 +185,7 @@ set slot_names {tx1 rx1 tx2 rx2 tx3 rx3 tx4 rx4}
 set input_index {tx1 7 tx2 8 tx3 9 tx4 10 rx1 11 rx2 12 rx3 13 rx4 14}
 # a pair sits on a boundary between unit columns, so its strap runs between two column lines;
 # wider switches move the pairs to every second boundary or further
-set switch_extent [mos_extent sg13_lv_nmos $switch_w $switch_nf]
+set switch_extent [mos_extent sg13_lv_nmos $tx_switch_w $tx_switch_nf]
 set slot_offset [expr {max($unit_pitch / 4.0, [dict get $switch_extent half_x] + 2.0)}]
 set pair_step [expr {int(ceil((2 * $slot_offset + 2 * [dict get $switch_extent half_x] + 3.0) / $unit_pitch))}]
 set pair_columns {}
@@ -211,7 +213,8 @@ foreach name $slot_names {
 
     set pmos [mos sg13_lv_pmos $driver_p_w $driver_p_nf $x $y_pmos]
     set nmos [mos sg13_lv_nmos $driver_n_w $driver_n_nf $x $y_nmos]
-    set switch [mos sg13_lv_nmos $switch_w $switch_nf $x $y_switch]
+    set side [string range $name 0 1]
+    set switch [mos sg13_lv_nmos [set ${side}_switch_w] [set ${side}_switch_nf] $x $y_switch]
     lappend pmos_row $pmos
     lappend nmos_row $nmos
     lappend switches $switch

@@ -1,0 +1,63 @@
+Phase sweep
+===========
+
+The RX set is rotated in quadrants by quad[1:0] and delayed by fine[4:0], so the 128 codes 32 quad + fine step the phase of the RX switch gates against the TX set by one fine LSB at a time. Each quadrant's 31 steps must reach past 90°, or a channel phase near a quadrant wrap lies in a gap that no code reaches. `make phase-sweep` measures the phase of every code at tt, ss_cold and ff_hot on transistors. It runs outside CI.
+
+Bench
+-----
+
+The phase_sweep bench builds the clock path of the top as the phases bench does: clk_div2 from a 1.56 GHz clock through 50 Ω, quad_rotate, fine_delay, one phase_and for each set and the core's final drivers and switches, with the banks held at the common mode. One channel steps through its codes in a single transient, 64 codes to a deck. Each code is held four periods of 1.282 ns, and six more after a change of quad, and is read over the last period it is held. The phase of a set is the 780 MHz fundamental of its four switch gates, each turned back by its quarter period, and the RX-set phase is the RX lag behind the TX set, from 0 to 360°. The period before the one read gives the drift, which shows whether the edges had settled. The bench also gives the delay of fine_delay at 780 MHz from ri to di and from rq to dq.
+
+The bench has a [[bench]] entry in signoff/canceller.toml. No row reads it, so `signoff run` leaves it out. `signoff sim` runs it at one corner, and PHASE_SWEEP_CODES limits it to some codes, which is how the mismatch runs of fine_delay at code 31 are made (`--samples`). benches/phase_plot.tcl draws the figure from the three runs.
+
+Results
+-------
+
+The run of `make phase-sweep` started on 2026-12-20 at 10:29, on the cells of commit f2c88aa with the new fine_delay. It ran from a copy of the tree whose [spice] options lack klu, because with klu the operating point of this deck fails at ss_cold (see below). The LSB of a quadrant is its 31-step span over 31. A step is the phase of the next code in the order 0 to 127 and back to 0, less the phase of the code, so a quadrant wrap that overlaps gives a negative step. The largest gap is the widest space between neighbouring phases of all 128 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB
+     - 31 steps
+     - Largest step
+     - Quadrant wraps
+     - Largest gap
+     - Drift
+     - CPU
+   * - tt
+     - 3.53 to 3.69°
+     - 109.6 to 114.5°
+     - 4.33° (71 to 72)
+     - −26.1 to −17.9°
+     - 4.33°
+     - 0.25°
+     - 13.7 min
+   * - ss_cold
+     - 4.34 to 4.43°
+     - 134.4 to 137.4°
+     - 5.20° (16 to 17)
+     - −49.9 to −41.8°
+     - 5.20°
+     - 0.67°
+     - 10.6 min
+   * - ff_hot
+     - 3.05 to 3.29°
+     - 94.4 to 101.9°
+     - 5.58° (15 to 16)
+     - −14.2 to −2.1°
+     - 5.58°
+     - 0.25°
+     - 14.3 min
+
+.. figure:: phase_sweep.png
+
+   RX-set phase from code 0 against code, and the step to the next code at each corner (make phase-sweep, run of 2026-12-20 10:29).
+
+Every quadrant spans more than 90° at every corner, so each wrap overlaps the next quadrant and leaves no gap. The largest step comes from the carry of fine 15 to 16 at ff_hot, where the 8 LSB capacitors of stages 1 and 3 add more delay than the 15 LSB of stages 2 and 4 take away. At ss_cold the same carry steps only 0.9 to 1.3°, so no trim of those capacitors suits both corners. At ss_cold quadrants 0 and 2 step 4.43°, 0.03° above the plan's 4.4°. Quadrants 1 and 3, whose edges reach fine_delay through the odd branch of quad_rotate, step about 4 % less than quadrants 0 and 2. The same bench on the first-landing fine_delay spanned 82 to 84° at ff_hot and left wrap steps of 5.5 to 8.6° (doc/failures.rst).
+
+Not run
+-------
+
+The sweep runs without mismatch. Mismatch of fine_delay is run at code 31 at tt only, and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. With the project's klu option the operating point of the sweep deck fails at ss_cold. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.
