@@ -1,7 +1,7 @@
 .subckt npath_core tx_sw rx_sw bb1 bb2 bb3 bb4 tx1_b tx2_b tx3_b tx4_b rx1_b rx2_b rx3_b rx4_b cb0 cb1 cb2 cb3 cb4 vdd vss
 
 * final drivers
-* 40u/20u inverters give gate edges near 30 ps into one switch gate, and the pre-drivers are sized for this load
+* 40u/20u inverters give gate edges near 30 ps into one 120u switch gate, and the pre-drivers are sized for this load
 xdrv_tx1_p gtx1 tx1_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 xdrv_tx1_n gtx1 tx1_b vss vss sg13_lv_nmos w=20u l=0.13u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u
 xdrv_tx2_p gtx2 tx2_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u

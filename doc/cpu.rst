@@ -1,27 +1,26 @@
 CPU time
 ========
 
-Every whole-circuit run is one ngspice process on one thread. The figures below are the CPU time that the benches printed (cpu_s, the sum of /usr/bin/time's user time over each bench's ngspice runs) in the clean-clone CI run of 2026-12-20 04:32 (commit 2bc54b7) on the 8-core machine that CI uses. The machine was fully loaded for most of the run, with up to 16 ngspice processes at once, so each process ran slower than it would alone.
+Every whole-circuit run is one ngspice process on one thread, and each bench runs its decks one after another on the one core that signoff gives it. The figures below are the CPU time that the benches printed (cpu_s, the sum of /usr/bin/time's user time over each bench's ngspice runs) in the clean-clone CI run named under the table, on the 8-core machine that CI uses.
 
 Cost of one run
 ---------------
 
-One sg13_lv transistor costs about 12 µs per Newton iteration with the kit's PSP model, measured on a chain of 500 inverters. The canceller has 453 transistors, and its clock edges hold the time step near 10 ps through the whole run, at about 3.3 iterations a step. A whole-circuit transient therefore takes 2.5 s of CPU per ns of simulated time when it runs alone (the power and attenuation benches at tt while designing) and about 3.4 s per ns with the machine loaded. A 300 ns run takes 12.5 to 17 minutes of one core, against the plan's 5 minutes.
+One sg13_lv transistor costs about 12 µs per Newton iteration with the kit's PSP model, measured on a chain of 500 inverters. The canceller has 453 transistors, and its clock edges hold the time step near 10 ps through the whole run, at about 3.3 iterations a step. A whole-circuit transient takes about 1.7 to 2.5 s of CPU per ns of simulated time, less when one process runs on each core and more when two share one. The first landing ran two ngspice processes for each bench and so up to 16 on 8 cores, at 3.4 s per ns.
 
-The first cut was slower still. reltol went from 1e-4 to 1e-3, which halved the iterations, and the clock path lost 134 transistors (doc/failures.rst).
+The simulator's own settings save little (signoff-notes, "Simulation cost"). `.option klu` was tried and dropped: with it the operating point of a clock-path deck failed at ss_cold and in one mismatch sample at tt, while every such case converged without it.
 
-Shorter methods
----------------
+What the benches do now
+-----------------------
 
-Because each run costs about three times the plan's figure, the benches were cut before more were added:
+The cost is in simulated ns, so the benches were cut there:
 
-- attenuation reads its 780 MHz tone over 30 ns of a 70 ns run, because a tone on the clock grid is parted from every clock harmonic in any whole number of periods;
-- compression reads a single tone 10 to 25 MHz from the clock over 30 to 40 ns, and judges full shift at cb 8 (a 40 ns settle) instead of cb 31 (120 ns);
-- shift reads 770 and 790 MHz over 50 ns;
-- phases runs one RX setting for each mismatch sample, chosen by the seed, so the three settings share the 20 samples of each corner;
-- group_delay and cancel keep the plan's 100 ns windows, because their tones sit 5 MHz from the clock.
-
-Tests of the measurement cover a single tone over 30 ns beside the clock (tests/measure.test).
+- Every whole-circuit run starts from the enabled operating point, because en is static in use. Enabling a running channel lifted the baseband common mode by about 0.2 V and took about 60 ns to settle, which every run of the first landing spent before its window. The divider's latches are given their reset state as a nodeset, because at ss_cold the holding latch found no operating point without it.
+- Each run settles only as long as its own pole needs: under 10 ns at the shortest delay, 60 to 70 ns at the longest and for cancellation.
+- Shift and ring-down come from the free decay of the baseband state after a 10 ns burst at 780 MHz. The state z = (bb1 − bb3) + j(bb2 − bb4), averaged over each clock period, turns at the pole's offset from the clock and shrinks at its half width, so one 62 ns run a code gives both. At tt this reads shifts of 10.07 MHz up and down, where the two-tone fit of the first landing read 9.34 and 9.45 MHz (runs of 2026-12-20 at 08:45 on the sources of commit efc8275). The fit of two tones 10 MHz from the clock over 50 ns also takes in the slope of the RF networks around the filter, which moves the fitted centre of the wider pole at full shift less than the pole itself.
+- Compression reads each tone 20 MHz from the clock over exactly 50 ns, so the tone, every clock harmonic and all their products fall on a 20 MHz grid that the window parts exactly. The first landing's 30 ns fit of a tone 10 MHz from the clock moved by ±0.6 dB with its window at cb 0. The case at maximum attenuation, which no row read, is gone.
+- Attenuation keeps its 30 ns window on the clock grid, with the clock-only run over the same window, because at −62 dBm the feedthrough is not quite periodic and two different windows read as signal.
+- The short group delay is read with 0 dBm tones, because at 42 dB of attenuation the −20 dBm tones were near the simulator's own noise and the delay moved by ±2 ns with the window.
 
 Simulated time
 --------------
@@ -33,43 +32,51 @@ Whole-circuit transient per corner, as the benches are written:
 
    * - Bench
      - Runs
-     - Simulated ns at tt
-     - Simulated ns at ss_cold and ff_hot
+     - ns at tt
+     - ns at ss_cold and ff_hot
+     - ns in the first landing (tt, others)
    * - attenuation
-     - 2 settings, each with a clock-only run, 70 ns
-     - 280
-     - 280
+     - 2 settings and their clock-only runs, 40 ns each
+     - 160
+     - 160
+     - 280, 280
    * - group_delay
-     - 220 and 130 ns
-     - 350
-     - 350
+     - 160 and 110 ns
+     - 270
+     - 270
+     - 350, 350
    * - compression
-     - 4 settings at −20 and +6 dBm, 70 to 80 ns
-     - 600
-     - 600
+     - 3 cases at −20 and +6 dBm, 60 to 70 ns
+     - 400
+     - 400
+     - 600, 600
    * - shift
-     - 4 settings of 225 ns, and 3 more at 1.2 V and 27 °C away from tt
-     - 900
-     - 1575
+     - 4 codes of 62 ns, and 3 more at 1.2 V and 27 °C away from tt
+     - 248
+     - 434
+     - 900, 1575
    * - power
-     - 80 ns
-     - 80
+     - 30 ns
+     - 30
      - –
+     - 80, –
    * - cancel
-     - both paths, leakage and clock-only, 220 ns each
-     - 660
-     - none (no codes yet)
-   * - phases
-     - clock path and switch array only, 20 ns a sample
-     - 20 × 20
-     - 20 × 20
+     - reference 232 ns, zero shift 62 ns, second look 170 ns, then with, without and clock-only at 170 ns each
+     - 974
+     - 974
+     - 660, none
+   * - total
+     -
+     - 2082
+     - 2238
+     - 2870, 2805
 
-The cancel bench used to run the leakage with a replica canceller on the splitter arm, so one of its three runs carried two cancellers. With two 50 Ω sources no run carries a replica, which cut its CPU time from 47.8 to 32.6 minutes.
+The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s) and 20 ns of the clock path in three channels (about 90 CPU-s). phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner.
 
 Table
 -----
 
-CPU minutes of each bench at each corner in the run named above (cmfb, fine_ref and startup, small AC and bias runs, are not counted):
+CPU minutes of each bench at each corner in the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9). cmfb, fine_ref and startup, small AC and bias runs, are not counted. The cancel bench stopped at ss_cold after its first runs, because its reference run found no operating point, so a whole cancel bench there would add about 30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -79,45 +86,54 @@ CPU minutes of each bench at each corner in the run named above (cmfb, fine_ref 
      - ss_cold
      - ff_hot
      - Total
+     - First landing
    * - attenuation
-     - 12.9
-     - 10.1
-     - 12.3
+     - 5.7
+     - 6.2
+     - 5.7
+     - 17.6
      - 35.3
    * - group_delay
-     - 17.0
-     - 13.5
-     - 15.7
+     - 9.1
+     - 8.7
+     - 9.5
+     - 27.3
      - 46.2
    * - compression
-     - 29.6
-     - 24.1
-     - 29.0
+     - 13.4
+     - 12.2
+     - 13.1
+     - 38.7
      - 82.7
    * - shift
-     - 45.7
-     - 68.4
-     - 84.3
+     - 8.3
+     - 12.8
+     - 15.0
+     - 36.1
      - 198.4
-   * - phases
-     - 13.1 (20 samples)
-     - 11.5 (20 samples)
-     - 11.1 (20 samples)
+   * - phases (20 samples a corner)
+     - 8.4
+     - 5.6
+     - 6.7
+     - 20.8
      - 35.7
    * - power
-     - 4.0
+     - 1.2
      - –
      - –
+     - 1.2
      - 4.0
    * - cancel
-     - 32.6
-     - –
-     - –
-     - 32.6
+     - 31.3
+     - stopped
+     - 27.7
+     - 59.0
+     - 32.6 (tt alone)
    * - all benches that print it
      -
      -
      -
+     - 200.6
      - 435.0
 
-The whole CI run took 74 minutes of wall time and 439.5 CPU-minutes (user time of .ci/run) on 8 cores. That is 2.5 times the 30-minute target and 1.8 times the budget of 240 CPU-minutes. On a machine with 2 cores it would take about 220 minutes and would not finish inside CI's 120. The shift bench costs most, 46 % of the total, because at ss_cold and ff_hot it repeats its three settings at 1.2 V and 27 °C, and its last run at ff_hot sets the end of the whole run. The cost is not cut in this landing.
+The whole CI run took 48.5 minutes of wall time and 208 CPU-minutes (user time of .ci/run, tests, the drawn core's DRC and LVS and the planted faults included) on 8 cores, against the budget of 240 CPU-minutes. With a whole cancel bench at ss_cold it would be about 238. On a machine with 2 cores it would take about 120 minutes, at CI's limit, so there is no room left for the extracted core, whose whole-circuit runs cost 23 % more. The cancel bench is now the largest cost and sets the end of the run: it starts last and runs nine decks one after another at each corner.

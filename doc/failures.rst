@@ -100,7 +100,7 @@ Compression at the shortest delay
 
 The gain drop at +6 dBm at minimum attenuation was 1.10, 1.04 and 1.60 dB at tt, ss_cold and ff_hot, against the specification's 1 dB, always worst at cb 0 with no shift (clean-clone CI run of 2026-12-20 04:32). At tt, tx_sw swung from −0.19 to +0.71 V.
 
-Cause: the TX switches were the smaller part. With both Gm cells taken out of the whole circuit, a deck of the cb 0 case dropped 0.02 dB at tt and 0.56 dB at ff_hot. At +6 dBm each baseband node swings about 0.18 V around the common mode, and at cb 0 every visit of a switch adds up to 0.1 V of ripple on the 5 pF bank, so the trough reaches 0 V. The NMOS sinks of the Gm cells, which run near weak inversion, lose their current there, and that current lifts the node at its trough. The CMFB mirror made it worse. Its 0.3 µm devices sat at drain voltages up to 90 mV apart at code 0, which held the common mode of one gm_cell 12 mV below vcm at tt and 31 mV below at ff_hot in a DC run. At ss_cold the conducting TX switch could not pass the source current while its bank sat at the crest, and tx_sw rose to 1.0 V. The excursions of tx_sw beyond its tone are the phase gaps, in which no switch is on and the source current charges the node through about 370 Ω.
+Cause: the TX switches were the smaller part. With both Gm cells taken out of the whole circuit, a deck of the cb 0 case dropped 0.02 dB at tt and 0.56 dB at ff_hot. At +6 dBm each baseband node swings about 0.18 V around the common mode, and at cb 0 every visit of a switch adds up to 0.1 V of ripple on the 5 pF bank, so the trough reaches 0 V. The NMOS sinks of the Gm cells, which run near weak inversion, lose their current there, and that current lifts the node at its trough. The CMFB mirror made it worse. Its 0.3 µm devices sat at drain voltages up to 90 mV apart at code 0, which held the common mode of one gm_cell 12 mV below vcm at tt and 31 mV below at ff_hot in a DC run. At ss_cold the conducting TX switch could not pass the source current while its bank sat at the crest, and tx_sw rose to 1.0 V. The excursions of tx_sw beyond its tone are the phase gaps, in which no switch is on and the source current, through about 370 Ω, charges the node alone.
 
 Fix: the CMFB mirror is 1 µm long, which leaves an offset of +3, +5 and −6 mV at tt, ss_cold and ff_hot at code 0 in the same DC run. vcm comes from a divider with an rhigh top, so it rises with temperature, from 0.18 V at ss_cold to 0.23 V at tt and 0.29 V at ff_hot. That gives the sinks headroom when hot and keeps the switch overdrive when cold. The TX switches are 180 µm wide, 1.5 times the RX switches. Wider RX switches were tried and cost 0.4 dB of gain at tt through the capacitance on rx_sw. A third of R_s in rhigh, to cut the drive at ss_cold, took 0.15 dB off ss_cold but added 0.2 dB at ff_hot, and was dropped.
 
@@ -121,3 +121,13 @@ Fix: the CMFB mirror is 1 µm long, which leaves an offset of +3, +5 and −6 mV
      - 0.85 dB
 
 The figures after the fix are the compression bench at each corner (runs of 2026-12-20 at 11:21, 10:57 and 11:11 for tt, ss_cold and ff_hot), with the bench that starts enabled and reads an 800 MHz tone, and the fine_delay of that time. On that bench the old circuit read 1.97 dB at ff_hot in a deck of the short_zero case alone, so the bench change and the fix are not separable in the table. The full-shift cases stay within 0.23 to 0.65 dB.
+
+Operating point with en high at ss_cold
+---------------------------------------
+
+To spare every run the 60 ns enable transient of the baseband common mode, the whole-circuit runs start from the operating point with en high. At ss_cold that operating point fails to converge in some decks ("Transient op failed, timestep too small", trouble with node en or clk_p). A nodeset that puts the divider's latches in their reset state fixed the shift bench's decks, but not the cancel bench's reference run at ss_cold in the clean-clone CI run of 2026-12-20 11:49. Raising the iteration limits (itl1 1000, 50 gmin and source steps) or starting the clock in its other phase did not help either, while the same deck with en low at the operating point and a 0.1 ns rise ran (trial decks of 2026-12-20 12:30). The cancel bench therefore gives no figure at ss_cold. The fix is still open: either an enable transient short enough that runs can start with en low, or an operating point that the simulator finds with en high.
+
+Cancellation with solver codes
+------------------------------
+
+With the canceller characterised at each corner and its codes picked by the setting solver, the clean-clone CI run of 2026-12-20 11:49 cancelled the leakage by 19.7 dB at the worst tone at tt and 14.4 dB at 780 MHz at ff_hot, where the solver had predicted 25.3 and 26.3 dB. At both corners the first choice already put cb at its top code, so the second choice could move only att, cc, quad, fine and shift. Cause, as far as it is known: the one-pole model with laws in cb and att is not accurate enough near the longest delay, where the canceller's half width is at its least and the Gm shift widens it. Trial runs on earlier circuits met 20 dB at tt (28.0 dB) and ff_hot (31.4 dB) with the first choice alone. No fix has been tried yet. The rows stay listed with these figures.

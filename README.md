@@ -17,27 +17,27 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 04:32 (commit 2bc54b7), whose verdict was SIGNOFF OPEN. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads; no block is drawn yet. The model, the control logic and the setting solver are not built, so their rows have no figure. The cancel bench has codes for tt alone, so at ss_cold and ff_hot it stops with an error and cancel_center is not measured there.
+The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9), whose verdict was SIGNOFF FAIL on one row: cancel_band read 19.7 dB at tt. That row is now listed in signoff/pending with its figure, which makes the verdict OPEN; the commits after b8652f9 change only documents, comments and that list. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| atten_min | ≤ 23 | dB | 20.9 | 21.2 | 21.5 |
-| atten_max | ≥ 38 | dB | 42.7 | 41.6 | 43.7 |
-| delay_long | ≥ 10 | ns | 14.2 | 17.0 | 11.8 |
-| delay_short | ≤ 3 | ns | 1.24 | 1.18 | 0.863 |
-| compression | ≤ 1 | dB | 1.10 | 1.04 | 1.60 |
-| shift_up | ≥ 8 | MHz | 9.34 | 8.13 | 12.7 |
-| shift_down | ≥ 8 | MHz | 9.45 | 8.29 | 12.7 |
-| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | 9.01 | 2.64 |
-| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | 8.90 | 7.95 |
-| phase_overlap | ≥ 0 | ps | 18.2 (20 samples) | 30.1 (20 samples) | 20.0 (20 samples) |
-| loop_stable | ≥ 10 | dB | 39.0 | 27.7 | 51.5 |
-| cmfb_stable | ≥ 60 | deg | 82.8 | 81.2 | 87.2 |
-| fine_ref_stable | ≥ 60 | deg | 96.2 | 96.1 | 105.2 |
-| bias_startup | ≤ 2 | us | 0.00167 | 0.007 | 0 |
-| power | ≤ 30 | mW | 15.0 | – | – |
-| cancel_band | ≥ 20 | dB | 31.3 | – | – |
-| cancel_center | ≥ 20 | dB | 31.3 | no codes | no codes |
+| atten_min | ≤ 23 | dB | 20.9 | 20.3 | 21.6 |
+| atten_max | ≥ 38 | dB | 42.4 | 40.0 | 43.5 |
+| delay_long | ≥ 10 | ns | 14.5 | 16.4 | 12.2 |
+| delay_short | ≤ 3 | ns | 1.52 | 1.10 | 1.61 |
+| compression | ≤ 1 | dB | 0.64 | 0.82 | 0.85 |
+| shift_up | ≥ 8 | MHz | 10.09 | 8.30 | 12.07 |
+| shift_down | ≥ 8 | MHz | 10.15 | 8.30 | 12.37 |
+| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | 1.90 | -2.63 |
+| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | -1.94 | 3.34 |
+| phase_overlap | ≥ 0 | ps | 16.6 (20 samples) | 28.6 (20 samples) | 18.1 (20 samples) |
+| loop_stable | ≥ 10 | dB | 34.4 | 22.3 | 46.8 |
+| cmfb_stable | ≥ 60 | deg | 78.7 | 78.3 | 81.4 |
+| fine_ref_stable | ≥ 60 | deg | 93.4 | 82.5 | 113.7 |
+| bias_startup | ≤ 2 | us | 0.001 | 0.007 | 0 |
+| power | ≤ 30 | mW | 16.0 | – | – |
+| cancel_band | ≥ 20 | dB | 19.7 (missed) | – | – |
+| cancel_center | ≥ 20 | dB | 19.7 (missed) | no figure (operating point) | 14.4 (missed) |
 | cancel_model | ≥ 20 | dB | – | – | – |
 | cancel_model_wide (stretch) | ≥ 20 | dB | – | – | – |
 | model_agreement | ≤ 1.0 | dB | – | – | – |
@@ -46,11 +46,12 @@ The table holds the worst figure of each row at each corner from `signoff run si
 | flow_routing | ≤ 0 |  | – | – | – |
 | flow_setup | ≥ 0 |  | – | – | – |
 | flow_hold | ≥ 0 |  | – | – | – |
-| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.00817 | 0.0147 | 0.185 |
+| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.061 | 0.015 | 0.224 |
+| switch_ron (own row, signoff/npath_core.toml, TX switch of the extracted core) | ≤ 15 | ohm | 4.87 | 7.62 | 4.69 |
 
-The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A), at 775, 780 and 785 MHz (33.6, 31.3 and 40.1 dB at tt). The bench, the codes and a harsher duplexer are described in doc/cancellation.rst.
+The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench now characterises the canceller at each corner and takes its codes from the setting solver, with no hand table. Its codes reach 19.7 dB at tt and 14.4 dB at ff_hot, short of the 20 dB that hand-picked codes exceeded on earlier circuits (31.3 dB at tt), and at ss_cold its reference run finds no operating point. The bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
-Rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints at the end of every run. Only SIGNOFF PASS is signed off, and this design is not: it is a first cut at the typical corner.
+Rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints at the end of every run. Only SIGNOFF PASS is signed off, and this design is not.
 
 ## Tools
 
@@ -61,6 +62,7 @@ Rows that are not met, and every part of the specification that is not built yet
 | IHP SG13G2 PDK under $PDK_ROOT | models of sg13_lv MOS, rppd and cap_cmim |
 | tclsh 8.6 with tcllib | benches, measurement code and tests |
 | GNU make, patch | the make targets; planted faults |
+| Magic, Netgen, KLayout | the drawn n-path core, its extraction, DRC and LVS (signoff drives them) |
 
 ## Use
 
@@ -72,4 +74,4 @@ The project's own tests, then `signoff run` on every configuration in signoff/, 
 
     make check
 
-`make test` runs the project's own tests alone, and `make cancel-harsh` runs the cancellation at tt on the harsher duplexer. Runs land in build/.
+`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, and `make phase-sweep` sweeps all 128 quad and fine codes at each corner. Runs land in build/.
