@@ -117,22 +117,9 @@ proc characterise::clock_deck {} {
     puts $handle "ven en_src 0 {vdd}"
     dict for {name codes} $channels {
         lassign $codes fine quad
-        puts $handle "rclk_p_$name clk_p_src clk_p_$name 50"
-        puts $handle "rclk_n_$name clk_n_src clk_n_$name 50"
-        puts $handle "ren_$name en_src en_$name 50"
-        puts $handle "x${name}_divider clk_p_$name clk_n_$name en_$name i_$name q_$name ib_$name qb_$name vdd 0 clk_div2"
+        harness::clock_channel $handle $name $fine $quad
         puts $handle [harness::divider_nodeset x${name}_divider [harness::setting SIGNOFF_VDD]]
-        puts $handle "x${name}_quad i_$name q_$name ib_$name qb_$name [join [bits quad $quad 2]] ri_$name rq_$name vdd 0 quad_rotate"
-        puts $handle "x${name}_fine ri_$name rq_$name [join [bits fine $fine 5]] di_$name dq_$name dib_$name dqb_$name vdd 0 fine_delay"
-        puts $handle "x${name}_tx i_$name q_$name ib_$name qb_$name en_$name [join [lmap k {1 2 3 4} {string cat tx${k}_$name}]] vdd 0 phase_and"
-        puts $handle "x${name}_rx di_$name dq_$name dib_$name dqb_$name en_$name [join [lmap k {1 2 3 4} {string cat rx${k}_$name}]] vdd 0 phase_and"
-        puts $handle "x${name}_core vcm_$name vcm_$name bb1_$name bb2_$name bb3_$name bb4_$name [join [lmap k {1 2 3 4} {string cat tx${k}_$name}]]"
-        puts $handle "+ [join [lmap k {1 2 3 4} {string cat rx${k}_$name}]] 0 0 0 0 0 vdd 0 npath_core"
-        puts $handle "x${name}_vcm vcm_$name vdd 0 vcm_gen"
-        foreach k {1 2 3 4} {
-            puts $handle "rbank_${name}_$k bb${k}_$name vcm_$name 20k"
-        }
-        lappend saved v(tx1_$name) v(rx1_$name)
+        lappend saved v(tx1_b_$name) v(rx1_b_$name)
     }
     puts $handle ".save [join $saved]"
     puts $handle ".tran 10p 20n 10n"
@@ -188,8 +175,8 @@ proc characterise::lag {table name} {
     set times [tonefit::column $table time]
     set half [expr {[harness::setting SIGNOFF_VDD] / 2.0}]
     set period [expr {1.0 / $harness::clock}]
-    set tx [phasegap::crossings $times [tonefit::column $table v(tx1_$name)] $half fall]
-    set rx [phasegap::crossings $times [tonefit::column $table v(rx1_$name)] $half fall]
+    set tx [phasegap::crossings $times [tonefit::column $table v(tx1_b_$name)] $half fall]
+    set rx [phasegap::crossings $times [tonefit::column $table v(rx1_b_$name)] $half fall]
     if {[llength $tx] < 4 || [llength $rx] < 4} {
         error "characterise: channel $name toggles [llength $tx] and [llength $rx] times in the window"
     }
