@@ -17,7 +17,7 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9), whose verdict was SIGNOFF FAIL on one row: cancel_band read 19.7 dB at tt. That row is now listed in signoff/pending with its figure, which makes the verdict OPEN; the commits after b8652f9 change only documents, comments and that list. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
+The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9), whose verdict was SIGNOFF FAIL on one row: cancel_band read 19.7 dB at tt. That row is now listed in signoff/pending with its figure, which makes the verdict OPEN; the commits after b8652f9 change documents, comments and that list, and move the clock-path channel of the phases and cancel benches into one harness procedure (the phases deck is the same line for line, and the cancel bench's clock-path run gives the same figures at tt). Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
