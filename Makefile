@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch phase-sweep pending clean
+.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch phase-sweep crossed pending clean
 
 all: check
 
@@ -71,6 +71,14 @@ phase-sweep:
 	$(TCLSH) benches/phase_plot.tcl $(PHASE_SWEEP_OUT)/phase_sweep.png \
 	  "phase sweep, $$(date -u +%Y-%m-%d), commit $$(git describe --always --dirty)" \
 	  tt=$(PHASE_SWEEP_OUT)/tt ss_cold=$(PHASE_SWEEP_OUT)/ss_cold ff_hot=$(PHASE_SWEEP_OUT)/ff_hot
+
+# the shortest bench of each block at the crossings of supply, temperature and process
+# corners in corners/crossed.toml, three signoff sims at once
+CROSSED_OUT ?= build/crossed
+CROSSED_JOBS ?= 3
+CROSSED_BENCHES ?=
+crossed:
+	$(TCLSH) corners/crossed.tcl $(CROSSED_OUT) $(CROSSED_JOBS) "$(CROSSED_BENCHES)"
 
 clean:
 	rm -rf build
