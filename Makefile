@@ -59,8 +59,9 @@ cancel-harsh:
 # cancellation over fixed-seed mismatch samples with each corner's untrimmed codes
 MISMATCH_SAMPLES ?= 5
 MISMATCH_CORNERS ?= tt ss_cold
+MISMATCH_JOBS ?= 4
 cancel-mismatch:
-	$(TCLSH) benches/cancel_mismatch.tcl build/cancel_mismatch $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS)
+	MISMATCH_JOBS=$(MISMATCH_JOBS) $(TCLSH) benches/cancel_mismatch.tcl build/cancel_mismatch $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS)
 
 # rx-set phase over all 128 quad and fine codes at each corner, and its plot
 PHASE_SWEEP_OUT ?= build/phase_sweep

@@ -4,10 +4,11 @@ source [file join $harness_root solver codes.tcl]
 source [file join $harness_root tests cases solver_duplexer.tcl]
 
 # the canceller is characterised at this corner and the setting solver picks the codes from
-# the duplexer's sampled isolation, then picks again around a second look at its first
-# choice with cb held there, because the model's laws in cb are its least accurate part (a
-# move of nine cb codes at ss_cold left the half width 12 % and the gain 0.65 dB off). a
-# trial may name its own codes in CANCEL_CODES, which skips all of that, and its own
+# the duplexer's sampled isolation. it then picks again, with cb and cc held, around the
+# canceller's transfer at its first choice read in place with the duplexer on the rx port.
+# into a short that transfer reads about 4 degrees and 0.3 dB away from what the canceller
+# gives in place, and codes set from the short left 19.7 dB at tt where 30 was predicted.
+# a trial may name its own codes in CANCEL_CODES, which skips all of that, and its own
 # duplexer in CANCEL_DUPLEXER
 set duplexer [file join $harness_root tests cases duplexer.spice]
 if {[info exists env(CANCEL_DUPLEXER)] && $env(CANCEL_DUPLEXER) ne ""} {
@@ -15,31 +16,6 @@ if {[info exists env(CANCEL_DUPLEXER)] && $env(CANCEL_DUPLEXER) ne ""} {
 }
 if {![file readable $duplexer]} {
     error "cancel: no duplexer netlist at $duplexer"
-}
-if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
-    set codes $env(CANCEL_CODES)
-} else {
-    harness::run_all [characterise::decks]
-    set constants [characterise::constants]
-    set response [solver::read_response [duplexer_response [file join [harness::folder] duplexer] $duplexer]]
-    set first [dict get [solver::choose $response [solver::read_constants $constants] 780e6] codes]
-    dict for {name value} $first {
-        harness::figure first_$name $value
-    }
-    harness::run_all [list [characterise::recentre_deck $first]]
-    set constants [characterise::recentre [solver::read_constants $constants] $first]
-    set choice [solver::choose $response [solver::read_constants $constants] 780e6 [list cb [dict get $first cb]]]
-    set target [dict get $choice target]
-    harness::figure isolation_db [solver::decibel [dict get $target gain]]
-    harness::figure isolation_centre_mhz [expr {[dict get $target centre_hz] / 1e6}]
-    harness::figure isolation_q [dict get $target q]
-    harness::figure isolation_delay_ns [expr {[dict get $target delay_s] * 1e9}]
-    harness::figure predicted_band_db [dict get $choice worst_db]
-    harness::figure predicted_center_db [dict get $choice centre_db]
-    set codes [dict get $choice codes]
-}
-dict for {name value} $codes {
-    harness::figure code_$name $value
 }
 
 # the duplexer and the canceller each have their own 50 ohm source with the same emf, as behind
@@ -56,22 +32,93 @@ set leakage_only "rdup_src tx_src dup_tx 50\nrcan_src 0 tx_in 50"
 # quite periodic at this level
 set options [list length 170e-9 from 70e-9 load $receiver]
 
-set decks [list \
-    [harness::canceller_deck with $codes tones $stimulus drive $both {*}$options] \
-    [harness::canceller_deck without $codes tones $stimulus drive $leakage_only {*}$options] \
-    [harness::canceller_deck clock $codes drive $both {*}$options]]
-harness::run_all $decks
-lassign $decks first_deck without_deck clock_deck
+proc place_decks {label codes} {
+    global stimulus both leakage_only options
+    list [harness::canceller_deck ${label}with $codes tones $stimulus drive $both {*}$options] \
+         [harness::canceller_deck ${label}without $codes tones $stimulus drive $leakage_only {*}$options] \
+         [harness::canceller_deck ${label}clock $codes drive $both {*}$options]
+}
 
-# clock feedthrough taken away from every reading
-set feedthrough [harness::phasors $clock_deck v(rx_out) $tones]
-set first_out [lmap a [harness::phasors $first_deck v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
-set leakage [lmap a [harness::phasors $without_deck v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
+# rx-port phasors with the clock feedthrough taken away: the residual and the leakage alone
+proc place_readings {decks} {
+    global tones
+    lassign $decks with without clock
+    set feedthrough [harness::phasors $clock v(rx_out) $tones]
+    set residual [lmap a [harness::phasors $with v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
+    set leakage [lmap a [harness::phasors $without v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
+    dict create residual $residual leakage $leakage
+}
+
+if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
+    set codes $env(CANCEL_CODES)
+    set decks [place_decks "" $codes]
+    harness::run_all $decks
+} else {
+    harness::run_all [characterise::decks]
+    set constants [characterise::constants]
+    set response [solver::read_response [duplexer_response [file join [harness::folder] duplexer] $duplexer]]
+    set first [dict get [solver::choose $response [solver::read_constants $constants] 780e6] codes]
+    dict for {name value} $first {
+        harness::figure first_$name $value
+    }
+
+    # the canceller's share of the rx voltage, over the leakage's, scaled by the duplexer's
+    # short-circuit transfer
+    set look [place_decks look_ $first]
+    harness::run_all $look
+    set reading [place_readings $look]
+    set transfers {}
+    foreach tone $tones left [dict get $reading residual] alone [dict get $reading leakage] {
+        set local [solver::local $response $tone]
+        set isolation [list [expr {[dict get $local magnitude] * cos([dict get $local phase])}] \
+                            [expr {[dict get $local magnitude] * sin([dict get $local phase])}]]
+        lappend transfers [tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]]
+        harness::figure look_cancel_[expr {round($tone / 1e6)}]_db [expr {[tonefit::db $alone] - [tonefit::db $left]}]
+    }
+    set fit [characterise::fit_transfers $tones $transfers in_place]
+    set constants [solver::read_constants [characterise::recentre [solver::read_constants $constants] $first $fit]]
+
+    # the final choice is made on the three tones, each with its own factor over the fitted
+    # pole, with cb and cc held, so that the leakage run of the look serves the final codes
+    set model [solver::canceller $constants $first]
+    set trim [lmap tone $tones transfer $transfers {
+        set factor [tonefit::div $transfer [solver::transfer $model $tone]]
+        harness::figure in_place_factor_[expr {round($tone / 1e6)}]_db [tonefit::db $factor]
+        harness::figure in_place_factor_[expr {round($tone / 1e6)}]_deg [expr {[tonefit::angle $factor] * 180.0 / acos(-1.0)}]
+        list $tone {*}$factor
+    }]
+    set choice [solver::choose $response $constants 780e6 [dict filter $first key cb cc] $trim]
+    set target [dict get $choice target]
+    harness::figure isolation_db [solver::decibel [dict get $target gain]]
+    harness::figure isolation_centre_mhz [expr {[dict get $target centre_hz] / 1e6}]
+    harness::figure isolation_q [dict get $target q]
+    harness::figure isolation_delay_ns [expr {[dict get $target delay_s] * 1e9}]
+    harness::figure predicted_band_db [dict get $choice worst_db]
+    harness::figure predicted_center_db [dict get $choice centre_db]
+    set codes [dict get $choice codes]
+
+    # the leakage run keeps the first codes: with cb and cc unchanged, the undriven
+    # canceller's load on the rx port moved the leakage by under 0.04 dB and 0.3 degrees
+    # between first and final codes in trial runs at tt and ss_cold. the clock feedthrough
+    # moved by 2 dB, so it is run again
+    if {$codes eq [solver::ordered $first]} {
+        set decks $look
+    } else {
+        lassign [place_decks "" $codes] with without clock
+        harness::run_all [list $with $clock]
+        set decks [list $with [lindex $look 1] $clock]
+    }
+}
+dict for {name value} $codes {
+    harness::figure code_$name $value
+}
+set reading [place_readings $decks]
+set leakage [dict get $reading leakage]
 harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage 1]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
 
 # residual against the leakage alone
 set results {}
-foreach tone $tones left $first_out alone_leak $leakage {
+foreach tone $tones left [dict get $reading residual] alone_leak $leakage {
     set depth [expr {[tonefit::db $alone_leak] - [tonefit::db $left]}]
     harness::figure cancel_[expr {round($tone / 1e6)}]_db $depth
     dict set results $tone $depth

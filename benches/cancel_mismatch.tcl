@@ -1,5 +1,6 @@
 # cancellation over mismatch samples at each corner named, with the codes that the solver
 # picks on the corner's nominal circuit and no trim: tclsh benches/cancel_mismatch.tcl OUT SAMPLES CORNER...
+# MISMATCH_JOBS runs that many signoff sims at once
 
 if {[llength $argv] < 3} {
     puts stderr "usage: tclsh benches/cancel_mismatch.tcl OUT SAMPLES CORNER..."
@@ -23,22 +24,74 @@ proc figures {text} {
     return $values
 }
 
-proc simulate {folder environment corner} {
+# signoff sim runs in the background, as many at once as jobs, each with its own folder and
+# environment. each one runs its ngspice decks one after another on one thread
+proc simulate_all {runs jobs} {
     global signoff env
-    set saved [array get env]
-    array set env $environment
-    set status [catch {exec $signoff sim signoff/canceller.toml cancel --corner $corner --out $folder 2>@1} text]
-    array unset env
-    array set env $saved
-    set handle [open $folder.log w]
-    puts $handle $text
-    close $handle
-    list $status [figures $text]
+    set pending $runs
+    set ::running 0
+    set ::results [dict create]
+    while {[llength $pending] > 0 || $::running > 0} {
+        while {[llength $pending] > 0 && $::running < $jobs} {
+            set pending [lassign $pending run]
+            lassign $run key folder environment corner
+            set saved [array get env]
+            array set env $environment
+            set channel [open [list | $signoff sim signoff/canceller.toml cancel --corner $corner --out $folder 2>@1] r]
+            array unset env
+            array set env $saved
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list finished $channel $key $folder]
+            dict set ::results $key ""
+            incr ::running
+        }
+        vwait ::running
+    }
+    return $::results
 }
 
-set rows {}
+proc finished {channel key folder} {
+    dict append ::results $key [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    set handle [open $folder.log w]
+    puts $handle [dict get $::results $key]
+    close $handle
+    dict set ::results $key [figures [dict get $::results $key]]
+    incr ::running -1
+}
+
+set jobs [expr {[info exists env(MISMATCH_JOBS)] ? $env(MISMATCH_JOBS) : 1}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "cancel_mismatch: MISMATCH_JOBS must be a whole number from 1, not '$jobs'"
+    exit 1
+}
+
+# nominal circuits first, for each corner's codes. with MISMATCH_REUSE=1 a nominal log left
+# in OUT by an earlier run is read again instead, which is only right on the same sources
+set reuse [expr {[info exists env(MISMATCH_REUSE)] && $env(MISMATCH_REUSE) eq "1"}]
+set nominals [dict create]
+set runs {}
 foreach corner $corners {
-    lassign [simulate [file join $out ${corner}_nominal] {} $corner] status nominal
+    set log [file join $out ${corner}_nominal.log]
+    if {$reuse && [file readable $log]} {
+        set handle [open $log r]
+        dict set nominals $corner [figures [read $handle]]
+        close $handle
+        puts "$corner: nominal codes read from $log"
+    } else {
+        lappend runs [list $corner [file join $out ${corner}_nominal] {} $corner]
+    }
+}
+set nominals [dict merge $nominals [simulate_all $runs $jobs]]
+
+set rows {}
+set runs {}
+foreach corner $corners {
+    set nominal [dict get $nominals $corner]
     if {![dict exists $nominal code_att] || ![dict exists $nominal cancel_center_db]} {
         lappend rows [list $corner nominal failed "" "" ""]
         continue
@@ -47,14 +100,22 @@ foreach corner $corners {
     foreach name {att cc cb quad fine shift dn} {
         lappend codes $name [dict get $nominal code_$name]
     }
+    dict set codes_of $corner $codes
     lappend rows [list $corner nominal ok [dict get $nominal cancel_center_db] [dict get $nominal cancel_band_db] $codes]
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        lassign [simulate [file join $out ${corner}_seed$seed] [list CANCEL_CODES $codes HARNESS_SEED $seed] $corner] status sample
-        if {![dict exists $sample cancel_center_db]} {
-            lappend rows [list $corner seed$seed failed "" "" $codes]
-        } else {
-            lappend rows [list $corner seed$seed ok [dict get $sample cancel_center_db] [dict get $sample cancel_band_db] $codes]
-        }
+        lappend runs [list $corner/$seed [file join $out ${corner}_seed$seed] [list CANCEL_CODES $codes HARNESS_SEED $seed] $corner]
+    }
+}
+set samples_out [simulate_all $runs $jobs]
+foreach run $runs {
+    lassign $run key
+    lassign [split $key /] corner seed
+    set sample [dict get $samples_out $key]
+    set codes [dict get $codes_of $corner]
+    if {![dict exists $sample cancel_center_db]} {
+        lappend rows [list $corner seed$seed failed "" "" $codes]
+    } else {
+        lappend rows [list $corner seed$seed ok [dict get $sample cancel_center_db] [dict get $sample cancel_band_db] $codes]
     }
 }
 

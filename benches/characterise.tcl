@@ -268,6 +268,16 @@ proc characterise::constants {} {
     set shift_hz [expr {$sign * ([dict get $decay centre] - [dict get $zero centre]) / $shift}]
     set zero_offset [expr {[dict get $zero centre] - $harness::clock + $centre - [dict get $decay centre]}]
 
+    # the gm cells' load on the baseband per shift code, from the half widths of the two
+    # decays, in the units of att_conductance
+    set shift_conductance [expr {[lindex $att_conductance [dict get $reference att]] \
+        * (1.0 - [dict get $zero halfwidth] / [dict get $decay halfwidth]) / $shift}]
+    harness::figure zero_pole_halfwidth_mhz [expr {[dict get $zero halfwidth] / 1e6}]
+    harness::figure shift_conductance $shift_conductance
+    if {$shift_conductance < 0.0} {
+        error "characterise: the pole's half width at shift $shift is narrower than at shift 0"
+    }
+
     # phase: a later rx edge delays the read-out, so the angle of T falls with the lag
     set clock [harness::table [file join $folder clock_path run.sp]]
     set base [lag $clock base]
@@ -284,7 +294,8 @@ proc characterise::constants {} {
         gain [tonefit::magnitude $peak] phase_deg [expr {[tonefit::angle $peak] * 180.0 / $pi}] \
         centre_hz $centre halfwidth_hz $halfwidth c0_units $c0_units \
         att_gain $att_gain cc_gain $cc_gain att_conductance $att_conductance \
-        zero_offset_hz $zero_offset shift_hz $shift_hz quad_step_deg $quad_step fine_phase_deg $fine_phase]
+        zero_offset_hz $zero_offset shift_hz $shift_hz shift_conductance $shift_conductance \
+        quad_step_deg $quad_step fine_phase_deg $fine_phase]
     write $constants constants.tcl
 }
 
@@ -307,14 +318,19 @@ proc characterise::pole_fit {name from to label} {
     set deck [file join [harness::folder] $name run.sp]
     set currents [harness::phasors $deck i(vshort) $tones $from $to]
     set emfs [harness::phasors $deck v(tx_src) $tones $from $to]
-    set inverse [lmap current $currents emf $emfs {tonefit::div $emf [tonefit::mul {50.0 0.0} $current]}]
+    set transfers [lmap current $currents emf $emfs {tonefit::div [tonefit::mul {50.0 0.0} $current] $emf}]
+    fit_transfers $tones $transfers $label
+}
+
+proc characterise::fit_transfers {tones transfers label} {
+    set inverse [lmap value $transfers {tonefit::div {1.0 0.0} $value}]
     lassign [line_fit $tones $inverse] intercept slope
     lassign [tonefit::div $intercept $slope] re im
     set centre [expr {-$re}]
     set halfwidth [expr {-$im}]
     set peak [tonefit::div {0.0 1.0} [tonefit::mul [list $halfwidth 0.0] $slope]]
-    foreach tone $tones value $inverse {
-        harness::figure ${label}_[expr {round($tone / 1e6)}]_db [expr {-[tonefit::db $value]}]
+    foreach tone $tones value $transfers {
+        harness::figure ${label}_[expr {round($tone / 1e6)}]_db [tonefit::db $value]
     }
     harness::figure ${label}_gain_db [tonefit::db $peak]
     harness::figure ${label}_phase_deg [expr {[tonefit::angle $peak] * 180.0 / acos(-1.0)}]
@@ -323,20 +339,12 @@ proc characterise::pole_fit {name from to label} {
     dict create peak $peak centre $centre halfwidth $halfwidth
 }
 
-# a second look at the codes that the solver chose first. the steps of the tables are
-# accurate near the reference, but the angle of T also moves a little with cb and across
-# quad codes, so the transfer is measured again at the first choice and taken as the new
-# reference; the relative tables and the shift step carry over
+# a second look at the codes that the solver chose first, fitted by the caller from the
+# canceller in place. the steps of the tables are accurate near the reference, but the
+# transfer moves a little with cb and across quad codes, so the fit at the first choice
+# becomes the new reference and the relative tables and the shift step carry over
 
-proc characterise::recentre_deck {codes} {
-    variable tones
-    set stimulus [lmap tone $tones {list $tone -16 0}]
-    harness::canceller_deck recentre $codes tones $stimulus length 170e-9 from 70e-9 \
-        save {i(vshort) v(tx_src)} load "vshort rx_out 0 0"
-}
-
-proc characterise::recentre {constants codes} {
-    set fit [pole_fit recentre 70e-9 170e-9 recentre]
+proc characterise::recentre {constants codes fit} {
     set c0 [dict get $constants c0_units]
     set scale [expr {($c0 + [dict get $constants reference cb]) / ($c0 + [dict get $codes cb])}]
     set shift_hz [expr {[dict get $constants shift_hz] * $scale}]

@@ -111,6 +111,9 @@ proc harness::canceller_deck {name settings args} {
     set handle [open $deck w]
     puts $handle "canceller run $name"
     puts $handle [header [dict get $options vdd] [dict get $options temp]]
+    # klu only where the operating point comes from optran below: under klu, gmin stepping
+    # stopped on a singular matrix in clk_div2 in clock-path decks at ss_cold
+    puts $handle ".option klu"
     puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
     puts $handle ".include \"[file join $root circuits canceller.spice]\""
     puts $handle "vdd vdd 0 {vdd}"
@@ -133,9 +136,7 @@ proc harness::canceller_deck {name settings args} {
     puts $handle [dict get $options load]
     puts $handle "xdut tx_in rx_out clk_p clk_n en att0 att1 att2 att3 att4 cc0 cc1 cc2 cb0 cb1 cb2 cb3 cb4"
     puts $handle "+ quad0 quad1 fine0 fine1 fine2 fine3 fine4 shift0 shift1 shift2 shift_dn vdd 0 canceller"
-    # the divider's latches start from their reset state, which let the shift decks at
-    # ss_cold find an operating point with en high. the cancel bench's reference run at
-    # ss_cold still finds none
+    # the divider's latches start from their reset state
     set level [expr {[dict get $options vdd] ne "" ? [dict get $options vdd] : [setting SIGNOFF_VDD]}]
     puts $handle [divider_nodeset xdut.xdivider $level]
     set step [dict get $options step]
@@ -144,6 +145,11 @@ proc harness::canceller_deck {name settings args} {
     puts $handle ".save [join [dict get $options save]]"
     puts $handle ".tran $step $length $from"
     puts $handle ".control"
+    # the operating point comes from a transient with the supplies ramped over 100 ns and
+    # held to 1 us. newton and gmin stepping failed at ss_cold with en high, and where they
+    # converged they left the divider at mid-rail. a hold of 300 ns left the rx delay line
+    # in another state at ss_cold, which the clocked run kept
+    puts $handle "optran 0 0 0 1n 1u 100n"
     puts $handle "set wr_vecnames"
     puts $handle "set wr_singlescale"
     puts $handle "run"

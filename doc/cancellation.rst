@@ -32,7 +32,11 @@ One ideal second-order bandpass, fitted by least squares to the short-circuit le
 Bench
 -----
 
-The cancel bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF, as a TX coupler with good isolation would, and joins the duplexer's RX port and the canceller's output at one RX node loaded by 50 Ω. It first characterises the canceller at the corner, lets the setting solver pick the codes, and then makes three runs of 170 ns at those codes: both paths driven, the canceller's source grounded through its 50 Ω (the leakage), and no tone (the clock feedthrough, which is taken from every reading). Every run starts from the enabled operating point. The tones are 775, 780 and 785 MHz at −10 dBm each, read by a least-squares fit over the last 100 ns, after 70 ns in which the canceller's pole (time constant near 15 ns) and the duplexer settle. The cancellation at each tone is the leakage against the residual. The bench prints the codes it used (code_att and so on) and the solver's first choice (first_att and so on).
+The cancel bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF, as a TX coupler with good isolation would, and joins the duplexer's RX port and the canceller's output at one RX node loaded by 50 Ω. The tones are 775, 780 and 785 MHz at −10 dBm each, read by a least-squares fit over the last 100 ns of a 170 ns run, after 70 ns in which the canceller's pole (time constant near 15 ns) and the duplexer settle. Three kinds of run are made at a set of codes: both paths driven, the canceller's source grounded through its 50 Ω (the leakage), and no tone (the clock feedthrough, which is taken from every reading). The cancellation at each tone is the leakage against the residual.
+
+The bench first characterises the canceller at the corner and lets the setting solver pick codes (first_att and so on). It then makes the three runs at that first choice, the look in place, and reads from them the canceller's transfer with the duplexer on the RX node. The solver chooses again from that reading with cb and cc held, and the bench runs both paths and the clock feedthrough at the final codes (code_att and so on). The leakage run of the look serves the final codes, because with cb and cc unchanged it moved by under 0.04 dB and 0.3° between first and final codes in trial runs at tt and ss_cold.
+
+Every run starts from an operating point that the simulator finds by a transient with the supplies ramped over 100 ns and held to 1 µs, with en high. Newton iteration and gmin stepping failed on some decks at ss_cold and, where they converged, left the divider at mid-rail.
 
 Characterisation
 ----------------
@@ -52,14 +56,18 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
      - g, θ, f_c and b at the reference codes, and the pole itself
    * - the same codes at shift 0, a 10 ns burst and free decay, 62 ns
      - the zero-code centre, and so the centre step per shift code
-   * - whole circuit at the solver's first choice, four tones, 170 ns
-     - g, θ, f_c and b again, as the reference of the second choice
+   * - the look in place at the solver's first choice, three runs of 170 ns
+     - g, θ, f_c and b in place, and a factor at each tone for what the one pole leaves
 
-The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseband conductance follows from the pole's half width and the bank, b = G/(2π·4·C_B), and what the attenuator does not supply is taken as fixed, so the gain and the half width at every att code follow from its Thevenin source. The cc gains are the coupler's admittances, because its unselected units are grounded and rx_sw sees the same load at every cc code. The fine phase is linear between fine 0 and fine 31, and one quad code turns T by the measured step (near −90°).
+The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseband conductance follows from the pole's half width and the bank, b = G/(2π·4·C_B), and what the attenuator does not supply is taken as fixed, so the gain and the half width at every att code follow from its Thevenin source. The cc gains are the coupler's admittances, because its unselected units are grounded and rx_sw sees the same load at every cc code. The Gm cells load the baseband more at each shift code, in either direction: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner. The two decays give that load per shift code, and it adds to the baseband conductance, so a lower shift code raises the gain and narrows the pole. The fine phase is linear between fine 0 and fine 31, and one quad code turns T by the measured step (near −90°).
 
-The model's laws in cb are its least accurate part. In a trial at ss_cold a move of nine cb codes from the reference left the half width 12 % and the gain 0.65 dB from the model, and the phase 11° off, so the first choice gave only 13.7 dB. The bench therefore measures the transfer again at the first choice, takes it as the new reference and lets the solver choose again with cb held there (trial runs at ss_cold of 2026-12-20 09:48 and 10:18, on circuits that later changed). The figures of the current circuits are in the README and the datasheet, from the CI run that they name.
+The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.05 dB and 0.7° in trial runs at tt and ss_cold). The final choice minimises the worst of the three tones with those factors.
+
+The look replaced a second look into a short. Into a short, the canceller at the final codes of the CI run of 2026-12-20 11:49 read within 0.3 dB and 1.1° of the duplexer at every tone, which predicts 30 dB, but in place the same codes left 19.7 dB. Its share in place was 0.35 dB and 5.4° from the leakage at 780 MHz (trial runs of 2026-12-20 14:00 on the sources of commit 8e33c36). The cause of the difference was not isolated. A likely one is that a short also shorts the N-path output at the clock's harmonics, where the duplexer and the 50 Ω load do not.
+
+The figures of the current circuits are in the README and the datasheet, from the CI run that they name.
 
 Harsher case
 ------------
 
-`make cancel-harsh` runs the same bench on duplexer_shunt_port at tt, with its codes from the setting solver. Its only run so far predates both the solver and the present fine_delay: with the strongest gain (att 0, cc 7) and shape codes picked by hand (cb 26, quad 3, fine 11, shift 2), the run of 2026-12-20 04:17 on the sources of commit 0038322 gave 20.5, 24.9 and 20.9 dB at 775, 780 and 785 MHz. The canceller was at its strongest setting there, so no margin in gain was left for this case. It has not been run on the present circuits, and it stays in signoff/pending under its own key.
+`make cancel-harsh` runs the same bench on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-20 15:18 (sources of this landing, before commit) the solver refused the case after the characterisation: "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". The fitted channel needs 0.29 dB more gain than the strongest codes give, just past the 3 % that the solver accepts, so the bench gives no cancellation figure for it. An earlier run, before both the solver and the present fine_delay, used the strongest gain (att 0, cc 7) with shape codes picked by hand and gave 20.5, 24.9 and 20.9 dB at 775, 780 and 785 MHz (run of 2026-12-20 04:17 on the sources of commit 0038322). The case stays in signoff/pending under its own key.

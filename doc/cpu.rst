@@ -8,14 +8,14 @@ Cost of one run
 
 One sg13_lv transistor costs about 12 µs per Newton iteration with the kit's PSP model, measured on a chain of 500 inverters. The canceller has 453 transistors, and its clock edges hold the time step near 10 ps through the whole run, at about 3.3 iterations a step. A whole-circuit transient takes about 1.7 to 2.5 s of CPU per ns of simulated time, less when one process runs on each core and more when two share one. The first landing ran two ngspice processes for each bench and so up to 16 on 8 cores, at 3.4 s per ns.
 
-The simulator's own settings save little (signoff-notes, "Simulation cost"). `.option klu` was tried and dropped: with it the operating point of a clock-path deck failed at ss_cold and in one mismatch sample at tt, while every such case converged without it.
+The simulator's own settings save little. The whole-circuit decks use `.option klu`, which saved 4 to 7 % in trial runs, now that their operating point comes from a ramped transient (optran). The clock-path decks keep the sparse solver, because under KLU their gmin stepping stopped on a singular matrix at ss_cold and in one mismatch sample at tt.
 
 What the benches do now
 -----------------------
 
 The cost is in simulated ns, so the benches were cut there:
 
-- Every whole-circuit run starts from the enabled operating point, because en is static in use. Enabling a running channel lifted the baseband common mode by about 0.2 V and took about 60 ns to settle, which every run of the first landing spent before its window. The divider's latches are given their reset state as a nodeset, because at ss_cold the holding latch found no operating point without it.
+- Every whole-circuit run starts from the enabled operating point, because en is static in use. Enabling a running channel lifted the baseband common mode by about 0.2 V and took about 60 ns to settle, which every run of the first landing spent before its window. That operating point comes from a transient with the supplies ramped over 100 ns and held to 1 µs, which costs 10 to 15 CPU-s a run, because Newton iteration and gmin stepping failed at ss_cold on some decks.
 - Each run settles only as long as its own pole needs: under 10 ns at the shortest delay, 60 to 70 ns at the longest and for cancellation.
 - Shift and ring-down come from the free decay of the baseband state after a 10 ns burst at 780 MHz. The state z = (bb1 − bb3) + j(bb2 − bb4), averaged over each clock period, turns at the pole's offset from the clock and shrinks at its half width, so one 62 ns run a code gives both. At tt this reads shifts of 10.07 MHz up and down, where the two-tone fit of the first landing read 9.34 and 9.45 MHz (runs of 2026-12-20 at 08:45 on the sources of commit efc8275). The fit of two tones 10 MHz from the clock over 50 ns also takes in the slope of the RF networks around the filter, which moves the fitted centre of the wider pole at full shift less than the pole itself.
 - Compression reads each tone 20 MHz from the clock over exactly 50 ns, so the tone, every clock harmonic and all their products fall on a 20 MHz grid that the window parts exactly. The first landing's 30 ns fit of a tone 10 MHz from the clock moved by ±0.6 dB with its window at cb 0. The case at maximum attenuation, which no row read, is gone.
@@ -61,14 +61,14 @@ Whole-circuit transient per corner, as the benches are written:
      - –
      - 80, –
    * - cancel
-     - reference 232 ns, zero shift 62 ns, second look 170 ns, then with, without and clock-only at 170 ns each
-     - 974
-     - 974
+     - reference 232 ns, zero shift 62 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes
+     - 1144
+     - 1144
      - 660, none
    * - total
      -
-     - 2082
-     - 2238
+     - 2252
+     - 2408
      - 2870, 2805
 
 The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s) and 20 ns of the clock path in three channels (about 90 CPU-s). phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner.

@@ -151,7 +151,7 @@ The whole circuit at typical was reviewed after it landed, by reading its netlis
    * - 11
      - One CI run cost 442 CPU-minutes and 70 minutes on 8 cores with cancellation at tt alone, about 220 minutes on 2 cores. Cancellation at two more corners, its characterisation and the extracted core add well over 100 CPU-minutes, and device evaluation is 87 % of the time.
      - blocks landing
-     - A budget of 240 CPU-minutes for the whole run. The replica canceller left the cancel bench (finding 18). Every whole-circuit run now starts from the enabled operating point, which removes a 60 ns enable transient of the baseband common mode, and settles only as long as its own pole needs. Shift and ring-down come from the free decay of the baseband state after a 10 ns burst, one 62 ns run a code. Each bench runs one ngspice at a time on the one core that signoff gives it. KLU was tried and dropped, because with it the operating point of a clock-path deck failed at ss_cold and in one mismatch sample at tt.
+     - A budget of 240 CPU-minutes for the whole run. The replica canceller left the cancel bench (finding 18). Every whole-circuit run now starts from the enabled operating point, which removes a 60 ns enable transient of the baseband common mode, and settles only as long as its own pole needs. Shift and ring-down come from the free decay of the baseband state after a 10 ns burst, one 62 ns run a code. Each bench runs one ngspice at a time on the one core that signoff gives it. The whole-circuit decks take their operating point from a ramped transient and use KLU. The clock-path decks keep the sparse solver, because under KLU their operating point failed at ss_cold and in one mismatch sample at tt.
      - doc/cpu.rst, from each landing's CI run
    * - 12
      - Compression misses at every corner, worst at the shortest delay and zero shift, where tx_sw swings from −0.19 to +0.71 V at +6 dBm and the conducting TX switch keeps only 0.49 V of gate-source voltage at the crest.

@@ -125,9 +125,41 @@ The figures after the fix are the compression bench at each corner (runs of 2026
 Operating point with en high at ss_cold
 ---------------------------------------
 
-To spare every run the 60 ns enable transient of the baseband common mode, the whole-circuit runs start from the operating point with en high. At ss_cold that operating point fails to converge in some decks ("Transient op failed, timestep too small", trouble with node en or clk_p). A nodeset that puts the divider's latches in their reset state fixed the shift bench's decks, but not the cancel bench's reference run at ss_cold in the clean-clone CI run of 2026-12-20 11:49. Raising the iteration limits (itl1 1000, 50 gmin and source steps) or starting the clock in its other phase did not help either, while the same deck with en low at the operating point and a 0.1 ns rise ran (trial decks of 2026-12-20 12:30). The cancel bench therefore gives no figure at ss_cold. The fix is still open: either an enable transient short enough that runs can start with en low, or an operating point that the simulator finds with en high.
+To spare every run the 60 ns enable transient of the baseband common mode, the whole-circuit runs start from the operating point with en high. At ss_cold that operating point failed to converge in some decks ("Transient op failed, timestep too small", trouble with node en or clk_p). A nodeset that puts the divider's latches in their reset state fixed the shift bench's decks, but not the cancel bench's reference run at ss_cold in the clean-clone CI run of 2026-12-20 11:49, so the cancel bench gave no figure there.
+
+Cause: the two Gm cells' common-mode loops. With a nodeset on the two cells' sink gates (ngate) alone, gmin stepping converged on the failing deck, but the same nodeset 10 mV lower failed again. Where Newton and gmin stepping did converge, they left the divider outputs at mid-rail, a state that the circuit never holds (operating-point trials of 2026-12-20 13:50 to 14:10 on decks of that CI run).
+
+Fix: every whole-circuit run takes its operating point from a transient with the supplies ramped over 100 ns and held to 1 µs (ngspice's optran with its iteration, gmin and source stepping off). It converged on every failing deck, it puts the divider in a defined state, and at tt it lands within 0.1 mV of the operating point that source stepping finds on the baseband nodes. The cost is 10 to 15 CPU-s a run against about 5 before. A hold of 300 ns, at 6 CPU-s, was tried first and dropped: at ss_cold it left the outputs of the RX delay line in the other state, the clocked run kept that state, and the canceller alone into a short read 71 dB down where it should read 36 (cancel bench runs of 2026-12-20 15:00). Against a hold of 3 µs, the 1 µs operating point differs by more than 5 mV only on internal nodes of the divider, the phase gates and the starved inverters, at every corner. With it the whole-circuit decks also take `.option klu`, which had made their operating point fail before. A 30 ns run of the cancel bench's reference deck then gave the same currents to 3e-11 A under KLU and the sparse solver, and cost 4 % less at tt and 7 % less at ss_cold (trial runs of 2026-12-20 14:50). The clock-path decks keep the sparse solver and Newton iteration.
 
 Cancellation with solver codes
 ------------------------------
 
-With the canceller characterised at each corner and its codes picked by the setting solver, the clean-clone CI run of 2026-12-20 11:49 cancelled the leakage by 19.7 dB at the worst tone at tt and 14.4 dB at 780 MHz at ff_hot, where the solver had predicted 25.3 and 26.3 dB. At both corners the first choice already put cb at its top code, so the second choice could move only att, cc, quad, fine and shift. Cause, as far as it is known: the one-pole model with laws in cb and att is not accurate enough near the longest delay, where the canceller's half width is at its least and the Gm shift widens it. Trial runs on earlier circuits met 20 dB at tt (28.0 dB) and ff_hot (31.4 dB) with the first choice alone. No fix has been tried yet. The rows stay listed with these figures.
+With the canceller characterised at each corner and its codes picked by the setting solver, the clean-clone CI run of 2026-12-20 11:49 cancelled the leakage by 19.7 dB at the worst tone at tt and 14.4 dB at 780 MHz at ff_hot, where the solver had predicted 25.3 and 26.3 dB.
+
+Cause: the second look at the first choice was taken with the canceller alone into a short. In place, with the duplexer and the 50 Ω load on the RX node, the canceller's share of the RX voltage at the CI run's final codes at tt was 0.35 dB and 5.4° from the leakage, while into a short at the same codes and tones it was within 0.3 dB and 1.1° of the duplexer's short-circuit isolation. Why the two differ was not isolated (see the cancellation chapter).
+
+Fix: the second look is taken in place, from the leakage, residual and feedthrough runs at the first choice, and the final choice is made on the three tones with a factor at each for what one pole leaves. With that alone, cancel bench runs of 2026-12-20 15:18 gave 36.0, 25.8 and 35.7 dB at tt, 28.3, 22.7 and 22.7 dB at ss_cold, and 19.1, 17.2 and 21.7 dB at ff_hot (775, 780 and 785 MHz), where the solver had predicted at least 32.1, 26.5 and 27.5 dB.
+
+The miss at ff_hot had a second cause. Between the look and the final codes (att 2 to 1, fine 8 to 5, shift 3 to 1) the canceller's gain rose 0.65 to 0.7 dB more than the model said at every tone, while its phase moved as predicted within 2°. The Gm cells load the baseband more at each shift code: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner, and the model had taken gain and half width as independent of shift. The characterisation now reads that load from the two decays it already makes, and the solver adds it to the baseband conductance. Runs of the bench with the load in the model (2026-12-20 16:30, the characterisation and the look reused where their decks were unchanged) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final codes
+     - Predicted worst
+     - 775, 780, 785 MHz
+   * - tt
+     - att 4, cc 1, cb 30, quad 2, fine 22, shift 2
+     - 27.0 dB
+     - 30.6, 37.5, 28.3 dB
+   * - ss_cold
+     - att 3, cc 1, cb 24, quad 1, fine 14, shift 2
+     - 26.5 dB
+     - 28.3, 22.7, 22.7 dB
+   * - ff_hot
+     - att 3, cc 1, cb 30, quad 3, fine 6, shift 1
+     - 25.7 dB
+     - 31.3, 34.2, 25.3 dB
+
+At ss_cold the result stays about 4 dB under the prediction at 780 and 785 MHz, with no shift move, and its cause is not known.

@@ -50,7 +50,7 @@ proc solver::read_constants {path} {
         error "solver: the constants file $path is not a Tcl dict"
     }
 
-    set scalars {clock_hz gain phase_deg centre_hz halfwidth_hz c0_units zero_offset_hz shift_hz quad_step_deg}
+    set scalars {clock_hz gain phase_deg centre_hz halfwidth_hz c0_units zero_offset_hz shift_hz shift_conductance quad_step_deg}
     set tables {att_gain 32 cc_gain 8 att_conductance 32 fine_phase_deg 32}
     set known [concat reference $scalars [dict keys $tables]]
     foreach key [dict keys $constants] {
@@ -73,6 +73,9 @@ proc solver::read_constants {path} {
         if {[dict get $constants $key] <= 0.0} {
             error "solver: $path: $key must be positive"
         }
+    }
+    if {[dict get $constants shift_conductance] < 0.0} {
+        error "solver: $path: shift_conductance must not be negative"
     }
     set step [expr {abs([dict get $constants quad_step_deg])}]
     if {$step < 60.0 || $step > 120.0} {
@@ -143,17 +146,33 @@ proc solver::centre {constants codes} {
         + $sign * [dict get $codes shift] * [dict get $constants shift_hz]) * [scale $constants [dict get $codes cb]]}
 }
 
-proc solver::gain {constants att cc} {
+# baseband conductance at att and shift, in the units of att_conductance. the gm cells load
+# the baseband more at each shift code, whatever its direction
+
+proc solver::conductance {constants att shift} {
+    expr {[lindex [dict get $constants att_conductance] $att] \
+        + [dict get $constants shift_conductance] * ($shift - [dict get $constants reference shift])}
+}
+
+# the attenuator's current into the baseband over its conductance
+proc solver::gain {constants att cc {shift ""}} {
     set reference [dict get $constants reference]
-    expr {[dict get $constants gain] \
+    if {$shift eq ""} {
+        set shift [dict get $reference shift]
+    }
+    set ratio [expr {[lindex [dict get $constants att_conductance] $att] / [conductance $constants $att $shift]}]
+    expr {[dict get $constants gain] * $ratio \
         * [lindex [dict get $constants att_gain] $att] / [lindex [dict get $constants att_gain] [dict get $reference att]] \
         * [lindex [dict get $constants cc_gain] $cc] / [lindex [dict get $constants cc_gain] [dict get $reference cc]]}
 }
 
-proc solver::halfwidth {constants att cb} {
-    set conductance [dict get $constants att_conductance]
-    expr {[dict get $constants halfwidth_hz] * [lindex $conductance $att] \
-        / [lindex $conductance [dict get $constants reference att]] * [scale $constants $cb]}
+proc solver::halfwidth {constants att cb {shift ""}} {
+    set reference [dict get $constants reference]
+    if {$shift eq ""} {
+        set shift [dict get $reference shift]
+    }
+    expr {[dict get $constants halfwidth_hz] * [conductance $constants $att $shift] \
+        / [conductance $constants [dict get $reference att] [dict get $reference shift]] * [scale $constants $cb]}
 }
 
 proc solver::angle {constants quad fine} {
@@ -165,10 +184,10 @@ proc solver::angle {constants quad fine} {
 }
 
 proc solver::canceller {constants codes} {
-    dict create gain [gain $constants [dict get $codes att] [dict get $codes cc]] \
+    dict create gain [gain $constants [dict get $codes att] [dict get $codes cc] [dict get $codes shift]] \
         phase_deg [angle $constants [dict get $codes quad] [dict get $codes fine]] \
         centre_hz [centre $constants $codes] \
-        halfwidth_hz [halfwidth $constants [dict get $codes att] [dict get $codes cb]]
+        halfwidth_hz [halfwidth $constants [dict get $codes att] [dict get $codes cb] [dict get $codes shift]]
 }
 
 proc solver::transfer {model frequency} {
@@ -180,12 +199,19 @@ proc solver::transfer {model frequency} {
     list [expr {($real + $imaginary * $x) / $norm}] [expr {($imaginary - $real * $x) / $norm}]
 }
 
-# worst |H + T| / |H| over the samples of the window
+# worst |H + T| / |H| over the samples of the window, with T scaled at each sample by its
+# factor where factors are given
 
-proc solver::residual {window model} {
+proc solver::residual {window model {factors {}}} {
     set worst 0.0
+    set index 0
     foreach {frequency real imaginary size} $window {
         lassign [transfer $model $frequency] tr ti
+        if {[llength $factors] > 0} {
+            lassign [lindex $factors $index] fr fi
+            lassign [list [expr {$tr * $fr - $ti * $fi}] [expr {$tr * $fi + $ti * $fr}]] tr ti
+        }
+        incr index
         set ratio [expr {hypot($real + $tr, $imaginary + $ti) / $size}]
         if {$ratio > $worst} {
             set worst $ratio
@@ -218,9 +244,12 @@ proc solver::reach {parameter message} {
 
 # target channel, then codes: att, cc and cb for gain and halfwidth, shift and dn for the
 # centre, quad and fine for the phase, and a descent on the residual over the window. hold
-# keeps any of att, cc and cb at the value given
+# keeps any of att, cc and cb at the value given. trim, a list of {frequency real imaginary},
+# puts the descent on those frequencies alone, with the model's transfer at each one scaled
+# by the complex factor given, where a measurement in place has shown how far the one-pole
+# model misses there
 
-proc solver::choose {response constants frequency {hold {}}} {
+proc solver::choose {response constants frequency {hold {}} {trim {}}} {
     variable span
     variable pi
     dict for {name value} $hold {
@@ -232,7 +261,20 @@ proc solver::choose {response constants frequency {hold {}}} {
         }
     }
     set target [channel $response $frequency]
-    set window [window $response $frequency $span]
+    set factors {}
+    if {[llength $trim] == 0} {
+        set window [window $response $frequency $span]
+    } else {
+        set window {}
+        foreach entry $trim {
+            if {[llength $entry] != 3 || ![is_number [lindex $entry 0]] || ![is_number [lindex $entry 1]] || ![is_number [lindex $entry 2]]} {
+                error "solver: a trim entry must be frequency, real and imaginary, not '$entry'"
+            }
+            lassign $entry at real imaginary
+            lappend window {*}[sample_at $response $at]
+            lappend factors [list $real $imaginary]
+        }
+    }
     set want_gain [dict get $target gain]
     set want_centre [dict get $target centre_hz]
     set want_halfwidth [expr {$want_centre / (2.0 * [dict get $target q])}]
@@ -242,7 +284,9 @@ proc solver::choose {response constants frequency {hold {}}} {
     set gains {}
     for {set att 0} {$att < 32} {incr att} {
         for {set cc 0} {$cc < 8} {incr cc} {
-            lappend gains [gain $constants $att $cc]
+            foreach shift {0 7} {
+                lappend gains [gain $constants $att $cc $shift]
+            }
         }
     }
     set gains [lsort -real $gains]
@@ -258,7 +302,9 @@ proc solver::choose {response constants frequency {hold {}}} {
     set widths {}
     for {set att 0} {$att < 32} {incr att} {
         for {set cb 0} {$cb < 32} {incr cb} {
-            lappend widths [halfwidth $constants $att $cb]
+            foreach shift {0 7} {
+                lappend widths [halfwidth $constants $att $cb $shift]
+            }
         }
     }
     set widths [lsort -real $widths]
@@ -270,16 +316,23 @@ proc solver::choose {response constants frequency {hold {}}} {
             [expr {1e9 / (2.0 * $pi * $wide)}] [expr {1e9 / (2.0 * $pi * $narrow)}]]
     }
 
-    # seeds from gain and halfwidth alone, with any held code kept
+    # seeds from gain and halfwidth alone, with any held code kept, each cb at the shift
+    # that puts the centre nearest the channel's
+    set shifts {}
+    for {set cb 0} {$cb < 32} {incr cb} {
+        lappend shifts [dict get [nearest_centre $constants [dict create cb $cb] $want_centre] shift]
+    }
     set scored {}
     for {set att 0} {$att < 32} {incr att} {
         if {[dict exists $hold att] && $att != [dict get $hold att]} continue
         for {set cc 0} {$cc < 8} {incr cc} {
             if {[dict exists $hold cc] && $cc != [dict get $hold cc]} continue
-            set miss [expr {abs(log([gain $constants $att $cc] / $want_gain))}]
             for {set cb 0} {$cb < 32} {incr cb} {
                 if {[dict exists $hold cb] && $cb != [dict get $hold cb]} continue
-                lappend scored [list [expr {$miss + abs(log([halfwidth $constants $att $cb] / $want_halfwidth))}] $att $cc $cb]
+                set shift [lindex $shifts $cb]
+                set miss [expr {abs(log([gain $constants $att $cc $shift] / $want_gain)) \
+                    + abs(log([halfwidth $constants $att $cb $shift] / $want_halfwidth))}]
+                lappend scored [list $miss $att $cc $cb]
             }
         }
     }
@@ -321,8 +374,8 @@ proc solver::choose {response constants frequency {hold {}}} {
         set codes [dict create att $att cc $cc cb $cb]
         set codes [dict merge $codes [nearest_centre $constants $codes $want_centre]]
         set codes [dict merge $codes [nearest_phase $constants $want_phase]]
-        set codes [descend $window $constants $codes [dict keys $hold]]
-        set worst [residual $window [canceller $constants $codes]]
+        set codes [descend $window $constants $codes [dict keys $hold] $factors]
+        set worst [residual $window [canceller $constants $codes] $factors]
         if {$best eq "" || $worst < [lindex $best 0]} {
             set best [list $worst $codes]
         }
@@ -332,6 +385,11 @@ proc solver::choose {response constants frequency {hold {}}} {
 
     set model [canceller $constants $codes]
     set single [residual [sample_at $response $frequency] $model]
+    foreach entry $trim {
+        if {abs([lindex $entry 0] - $frequency) < 1.0} {
+            set single [residual [sample_at $response $frequency] $model [list [lrange $entry 1 2]]]
+        }
+    }
     dict create codes $codes target $target model $model worst_db [expr {-20.0 * log10(max($worst, 1e-15))}] \
         centre_db [expr {-20.0 * log10(max($single, 1e-15))}]
 }
@@ -397,8 +455,8 @@ proc solver::arcs {constants} {
 
 # one code or code pair at a time, every value tried, until no move lowers the residual
 
-proc solver::descend {window constants codes {held {}}} {
-    set worst [residual $window [canceller $constants $codes]]
+proc solver::descend {window constants codes {held {}} {factors {}}} {
+    set worst [residual $window [canceller $constants $codes] $factors]
     set moves {}
     foreach name {att cc cb} {
         if {$name in $held} continue
@@ -414,13 +472,29 @@ proc solver::descend {window constants codes {held {}}} {
             lappend options [list quad $quad fine $fine]
         }
     }
-    lappend moves $options [centre_codes]
+    lappend moves $options
+
+    # shift moves the gain and the half width too, so each centre is tried with every att
+    set atts [list [dict get $codes att]]
+    if {"att" ni $held} {
+        set atts {}
+        for {set value 0} {$value < 32} {incr value} {
+            lappend atts $value
+        }
+    }
+    set options {}
+    foreach pair [centre_codes] {
+        foreach att $atts {
+            lappend options [list {*}$pair att $att]
+        }
+    }
+    lappend moves $options
     for {set sweep 0} {$sweep < 20} {incr sweep} {
         set moved 0
         foreach options $moves {
             foreach option $options {
                 set trial [dict merge $codes $option]
-                set value [residual $window [canceller $constants $trial]]
+                set value [residual $window [canceller $constants $trial] $factors]
                 if {$value < $worst * (1.0 - 1e-9)} {
                     set worst $value
                     set codes $trial

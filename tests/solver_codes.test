@@ -73,6 +73,31 @@ test hold-cb-moved {a cb held away from the best keeps that cb} {
     dict get $pick codes cb
 } 20
 
+# trim on three tones, as the cancel bench gives it after its look in place
+proc trim_by {degrees} {
+    set radians [expr {$degrees * acos(-1.0) / 180.0}]
+    lmap tone {775e6 780e6 785e6} {list $tone [expr {cos($radians)}] [expr {sin($radians)}]}
+}
+
+test trim-unity {unit factors on the three tones give the codes back} {
+    dict get [solver::choose [solver::read_response $exact_path] $constants 780e6 {cc 2 cb 22} [trim_by 0.0]] codes
+} $exact
+
+test trim-fine-step {a factor of one fine step moves fine by one code the other way and nothing else} {
+    set fine_phase [dict get $constants fine_phase_deg]
+    set step [expr {[lindex $fine_phase 10] - [lindex $fine_phase 9]}]
+    set pick [solver::choose [solver::read_response $exact_path] $constants 780e6 {cc 2 cb 22} [trim_by [expr {-$step}]]]
+    dict get $pick codes
+} [dict replace $exact fine 10]
+
+test trim-garbled {a trim entry that is not frequency, real and imaginary is refused} -body {
+    solver::choose [solver::read_response $exact_path] $constants 780e6 {} {{780e6 1.0}}
+} -returnCodes error -match glob -result {*trim entry*}
+
+test trim-outside {a trim frequency outside the response is refused} -body {
+    solver::choose [solver::read_response $exact_path] $constants 780e6 {} {{700e6 1.0 0.0}}
+} -returnCodes error -match glob -result {*needs two samples*}
+
 test hold-unknown {only att, cc and cb can be held} -body {
     solver::choose [solver::read_response $exact_path] $constants 780e6 {fine 3}
 } -returnCodes error -match glob -result {*only att, cc and cb*}
@@ -119,18 +144,27 @@ test channel-model-codes {the model at the chosen codes follows the constants' l
     set model [dict get $channel_pick model]
     set scale [expr {(2.82 + 30) / (2.82 + [dict get $codes cb])}]
     set sign [expr {[dict get $codes dn] ? -1 : 1}]
-    set gain [expr {0.0153 * (1.0 + 0.3) / (1.0 + 0.1 * [dict get $codes att]) * (1.0 + 0.6 * [dict get $codes cc]) / 1.6}]
-    set halfwidth [expr {14.1e6 * (1.0 + 0.012 * [dict get $codes att]) / 1.036 * $scale}]
+    set loading [expr {1.0 + 0.012 * [dict get $codes att] + 0.05 * ([dict get $codes shift] - 2)}]
+    set gain [expr {0.0153 * (1.0 + 0.012 * [dict get $codes att]) / $loading \
+        * (1.0 + 0.3) / (1.0 + 0.1 * [dict get $codes att]) * (1.0 + 0.6 * [dict get $codes cc]) / 1.6}]
+    set halfwidth [expr {14.1e6 * $loading / 1.036 * $scale}]
     set centre [expr {780e6 + (0.2e6 + $sign * [dict get $codes shift] * 1.3e6) * $scale}]
     list [expr {[relative [dict get $model gain] $gain] < 1e-5}] \
          [expr {[relative [dict get $model halfwidth_hz] $halfwidth] < 1e-5}] \
          [expr {abs([dict get $model centre_hz] - $centre) < 1.0}]
 } {1 1 1}
 
+test shift-loading {each shift code loads the baseband, whatever its direction} {
+    set low [solver::canceller $constants {att 3 cc 1 cb 30 quad 3 fine 10 shift 0 dn 0}]
+    set high [solver::canceller $constants {att 3 cc 1 cb 30 quad 3 fine 10 shift 4 dn 1}]
+    list [format %.4f [expr {[dict get $high halfwidth_hz] / [dict get $low halfwidth_hz]}]] \
+         [format %.4f [expr {[dict get $high gain] / [dict get $low gain]}]]
+} [list [format %.4f [expr {(1.036 + 0.1) / (1.036 - 0.1)}]] [format %.4f [expr {(1.036 - 0.1) / (1.036 + 0.1)}]]]
+
 # targets out of reach
 test reach-delay {40 ns of delay, past cb 31, is an error that names the delay and its range} -body {
     choose_channel long 0.016 780e6 98 40
-} -returnCodes error -match glob -result {solver: delay out of reach: the channel needs 39.99 ns * att and cb reach 0.73 to 12.05 ns}
+} -returnCodes error -match glob -result {solver: delay out of reach: the channel needs 39.99 ns * att and cb reach 0.62 to 13.39 ns}
 
 test reach-delay-code {the error code names the parameter} {
     catch {choose_channel long 0.016 780e6 98 40}
@@ -139,7 +173,7 @@ test reach-delay-code {the error code names the parameter} {
 
 test reach-gain {a gain past the strongest att and cc is an error with its range} -body {
     choose_channel strong 0.2 780e6 28 40
-} -returnCodes error -match glob -result {solver: gain out of reach: the channel needs -13.98 dB; att and cc reach -50.37 to -23.79 dB}
+} -returnCodes error -match glob -result {solver: gain out of reach: the channel needs -13.98 dB; att and cc reach -51.82 to -22.87 dB}
 
 test reach-gain-weak {a gain below the weakest att and cc is an error too} -body {
     choose_channel weak 0.0005 780e6 28 40

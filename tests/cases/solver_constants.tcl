@@ -29,6 +29,7 @@ proc synthetic_constants {} {
         att_conductance $att_conductance \
         zero_offset_hz 0.2e6 \
         shift_hz 1.3e6 \
+        shift_conductance 0.05 \
         quad_step_deg -90.0 \
         fine_phase_deg $fine_phase
 }
