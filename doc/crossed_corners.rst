@@ -778,4 +778,4 @@ The runs set aside under Runs took another 69 CPU-minutes, and the trial decks u
 Not run
 -------
 
-The cancel, group_delay and phase_sweep benches were not run at the crossings. Compression was run at the two 1.08 V crossings alone, and shift at the four supply and temperature crossings alone. The phases bench ran 6 mismatch samples where the row asks for 20. Power was not run at the skewed corners, and the skewed corners were not run at −40 or 125 °C. The benches that stopped at ss_cold_high were run again on 2026-12-20 at 16:20, after harness::canceller_deck took the transient operating point (held to 1 µs) with KLU, on the uncommitted sources that followed commit b887c26. Power read 15.86 mW, atten_min 20.41 dB and atten_max 41.48 dB, and the shift bench read shift_up 8.58 MHz, shift_down 8.43 MHz, drift −4.9 and +6.3 %, loop_stable 29.2 dB and shift_zero_dn 0.017 MHz, all within their rows. The other crossings were not run again with that start.
+The cancel, group_delay and phase_sweep benches were not run at the crossings. Compression was run at the two 1.08 V crossings alone, and shift at the four supply and temperature crossings alone. The phases bench ran 6 mismatch samples where the row asks for 20. Power was not run at the skewed corners, and the skewed corners were not run at −40 or 125 °C. The benches that stopped at ss_cold_high were run again on 2026-12-20 from 15:25, after harness::canceller_deck took the transient operating point (held to 1 µs) with KLU, on the uncommitted sources that followed commit b887c26. Power read 15.86 mW, atten_min 20.41 dB and atten_max 41.48 dB, and the shift bench read shift_up 8.58 MHz, shift_down 8.43 MHz, drift −4.9 and +6.3 %, loop_stable 29.2 dB and shift_zero_dn 0.017 MHz, all within their rows. The other crossings were not run again with that start.

@@ -140,7 +140,7 @@ Cause: the second look at the first choice was taken with the canceller alone in
 
 Fix: the second look is taken in place, from the leakage, residual and feedthrough runs at the first choice, and the final choice is made on the three tones with a factor at each for what one pole leaves. With that alone, cancel bench runs of 2026-12-20 15:18 gave 36.0, 25.8 and 35.7 dB at tt, 28.3, 22.7 and 22.7 dB at ss_cold, and 19.1, 17.2 and 21.7 dB at ff_hot (775, 780 and 785 MHz), where the solver had predicted at least 32.1, 26.5 and 27.5 dB.
 
-The miss at ff_hot had a second cause. Between the look and the final codes (att 2 to 1, fine 8 to 5, shift 3 to 1) the canceller's gain rose 0.65 to 0.7 dB more than the model said at every tone, while its phase moved as predicted within 2°. The Gm cells load the baseband more at each shift code: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner, and the model had taken gain and half width as independent of shift. The characterisation now reads that load from the two decays it already makes, and the solver adds it to the baseband conductance. Runs of the bench with the load in the model (2026-12-20 16:30, the characterisation and the look reused where their decks were unchanged) gave:
+The miss at ff_hot had a second cause. Between the look and the final codes (att 2 to 1, fine 8 to 5, shift 3 to 1) the canceller's gain rose 0.65 to 0.7 dB more than the model said at every tone, while its phase moved as predicted within 2°. The Gm cells load the baseband more at each shift code: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner, and the model had taken gain and half width as independent of shift. The characterisation now reads that load from the two decays it already makes, and the solver adds it to the baseband conductance. Runs of the bench with the load in the model (2026-12-20 15:52, the characterisation and the look reused where their decks were unchanged) gave:
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,13 @@ The miss at ff_hot had a second cause. Between the look and the final codes (att
      - 31.3, 34.2, 25.3 dB
 
 At ss_cold the result stays about 4 dB under the prediction at 780 and 785 MHz, with no shift move, and its cause is not known.
+
+Shift at ss_cold with the ramped start
+--------------------------------------
+
+In the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), the first with the operating point from a ramped transient, the full-code shift up read 7.69 MHz at ss_cold, under the 8 MHz of its row, where the run of 11:49 had read 8.30 MHz. The zero-code centre moved from 0.28 to 0.48 MHz and the up centre from 8.58 to 8.16 MHz.
+
+Cause, as far as it is known: at ss_cold the decay estimate of the pole depends on the state that the run starts from by several tenths of a MHz. The up and zero decks of that CI run, run again with the transient held 1, 3 and 10 µs, read zero centres of 0.48, −0.09 and 0.10 MHz and up centres of 8.16, 8.47 and 8.36 MHz, so shift_up of 7.69, 8.56 and 8.26 MHz. Starting the fit 8 ns later moved the centres by a further 0.1 to 0.6 MHz. A fit that also removes a linear drift of the state scattered more (trial runs of 2026-12-20 17:00). The burst of −10 dBm for 10 ns leaves a baseband state small enough that a disturbance of the start state weighs on the 30 ns fit.
+
+Not fixed. The shift's margin at ss_cold is under the measurement's spread, and the crossing ss_hot_low misses as well, so the design needs more full-code Gm (about 8 %, see the crossed corners). The bench needs a larger burst or a run without the burst taken from the decay, to make its reading independent of the start. shift_up stays listed with its figure.
+
