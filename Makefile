@@ -56,7 +56,8 @@ cancel-harsh:
 	CANCEL_DUPLEXER=tests/cases/duplexer_shunt_port.spice \
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt --out build/cancel_harsh
 
-# cancellation over fixed-seed mismatch samples with each corner's untrimmed codes
+# cancellation over fixed-seed mismatch samples with each corner's untrimmed codes. with
+# MISMATCH_REUSE=1 the nominal runs left in build/cancel_mismatch are read again
 MISMATCH_SAMPLES ?= 5
 MISMATCH_CORNERS ?= tt ss_cold
 MISMATCH_JOBS ?= 4

@@ -14,20 +14,26 @@ if {![string is integer -strict $samples] || $samples < 1} {
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 file mkdir $out
 
-# figures that signoff sim prints for the bench, as name=value pairs on the bench's line. a
-# missed row still prints its figures, so only a run without them counts as failed
-proc figures {text} {
+# figures from the bench's own log in the run's folder, because signoff sim shortens its
+# list of figures on the terminal. a run that printed none counts as failed
+proc figures {folder corner} {
     set values [dict create]
-    foreach {all name value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $text] {
+    set path [file join $folder spec cancel $corner command.log]
+    if {![file readable $path]} {
+        return $values
+    }
+    set handle [open $path r]
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} [read $handle]] {
         dict set values $name $value
     }
+    close $handle
     return $values
 }
 
 # signoff sim runs in the background, as many at once as jobs, each with its own folder and
 # environment. each one runs its ngspice decks one after another on one thread
 proc simulate_all {runs jobs} {
-    global signoff env
+    global signoff
     set pending $runs
     set ::running 0
     set ::results [dict create]
@@ -35,13 +41,12 @@ proc simulate_all {runs jobs} {
         while {[llength $pending] > 0 && $::running < $jobs} {
             set pending [lassign $pending run]
             lassign $run key folder environment corner
-            set saved [array get env]
-            array set env $environment
-            set channel [open [list | $signoff sim signoff/canceller.toml cancel --corner $corner --out $folder 2>@1] r]
-            array unset env
-            array set env $saved
+            # the settings go to the child through env(1): after an array unset of env, Tcl
+            # stopped passing changes of env to children, and every sample ran with the first
+            set settings [lmap {name value} $environment {string cat $name = $value}]
+            set channel [open [list | env {*}$settings $signoff sim signoff/canceller.toml cancel --corner $corner --out $folder 2>@1] r]
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list finished $channel $key $folder]
+            fileevent $channel readable [list finished $channel $key $folder $corner]
             dict set ::results $key ""
             incr ::running
         }
@@ -50,7 +55,7 @@ proc simulate_all {runs jobs} {
     return $::results
 }
 
-proc finished {channel key folder} {
+proc finished {channel key folder corner} {
     dict append ::results $key [read $channel]
     if {![eof $channel]} {
         return
@@ -60,7 +65,7 @@ proc finished {channel key folder} {
     set handle [open $folder.log w]
     puts $handle [dict get $::results $key]
     close $handle
-    dict set ::results $key [figures [dict get $::results $key]]
+    dict set ::results $key [figures $folder $corner]
     incr ::running -1
 }
 
@@ -70,18 +75,17 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     exit 1
 }
 
-# nominal circuits first, for each corner's codes. with MISMATCH_REUSE=1 a nominal log left
+# nominal circuits first, for each corner's codes. with MISMATCH_REUSE=1 a nominal run left
 # in OUT by an earlier run is read again instead, which is only right on the same sources
 set reuse [expr {[info exists env(MISMATCH_REUSE)] && $env(MISMATCH_REUSE) eq "1"}]
 set nominals [dict create]
 set runs {}
 foreach corner $corners {
-    set log [file join $out ${corner}_nominal.log]
-    if {$reuse && [file readable $log]} {
-        set handle [open $log r]
-        dict set nominals $corner [figures [read $handle]]
-        close $handle
-        puts "$corner: nominal codes read from $log"
+    set folder [file join $out ${corner}_nominal]
+    set earlier [figures $folder $corner]
+    if {$reuse && [dict exists $earlier cancel_center_db]} {
+        dict set nominals $corner $earlier
+        puts "$corner: nominal codes read from $folder"
     } else {
         lappend runs [list $corner [file join $out ${corner}_nominal] {} $corner]
     }

@@ -70,4 +70,6 @@ The figures of the current circuits are in the README and the datasheet, from th
 Harsher case
 ------------
 
-`make cancel-harsh` runs the same bench on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-20 15:18 (sources of this landing, before commit) the solver refused the case after the characterisation: "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". The fitted channel needs 0.29 dB more gain than the strongest codes give, just past the 3 % that the solver accepts, so the bench gives no cancellation figure for it. An earlier run, before both the solver and the present fine_delay, used the strongest gain (att 0, cc 7) with shape codes picked by hand and gave 20.5, 24.9 and 20.9 dB at 775, 780 and 785 MHz (run of 2026-12-20 04:17 on the sources of commit 0038322). The case stays in signoff/pending under its own key.
+`make cancel-harsh` runs the same bench on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-20 16:13 (commit 555d205) the solver put the canceller at its strongest gain (att 0, cc 7) with cb 25, quad 2, fine 22 and shift 2, and the bench cancelled the leakage by 23.2, 24.5 and 20.4 dB at 775, 780 and 785 MHz, where the solver had predicted 21.9 dB at the worst tone. No gain is left for a harsher case. The target ends with an error, because signoff sim also reports the model rows of the bench, which are not built.
+
+Before the solver's model held the Gm cells' load per shift code, it refused this case (run of 2026-12-20 15:18): "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". With the load in the model, lower shift codes give more gain, and the reach takes them in. The case stays in signoff/pending under its own key.

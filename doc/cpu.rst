@@ -76,7 +76,7 @@ The cancel bench also runs an AC analysis of the attenuator, switch, bank and co
 Table
 -----
 
-CPU minutes of each bench at each corner in the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9). cmfb, fine_ref and startup, small AC and bias runs, are not counted. The cancel bench stopped at ss_cold after its first runs, because its reference run found no operating point, so a whole cancel bench there would add about 30 minutes.
+CPU minutes of each bench at each corner in the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), beside the run of 11:49 (commit b8652f9) before the cancel bench took its look in place and the whole-circuit runs took KLU and the ramped operating point. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -86,54 +86,65 @@ CPU minutes of each bench at each corner in the clean-clone CI run of 2026-12-20
      - ss_cold
      - ff_hot
      - Total
+     - Run of 11:49
      - First landing
    * - attenuation
-     - 5.7
-     - 6.2
-     - 5.7
+     - 4.8
+     - 4.5
+     - 5.5
+     - 14.8
      - 17.6
      - 35.3
    * - group_delay
-     - 9.1
-     - 8.7
-     - 9.5
+     - 8.3
+     - 7.2
+     - 8.9
+     - 24.4
      - 27.3
      - 46.2
    * - compression
-     - 13.4
-     - 12.2
-     - 13.1
+     - 12.1
+     - 11.0
+     - 12.0
+     - 35.1
      - 38.7
      - 82.7
    * - shift
-     - 8.3
-     - 12.8
-     - 15.0
+     - 7.7
+     - 11.6
+     - 11.8
+     - 31.1
      - 36.1
      - 198.4
    * - phases (20 samples a corner)
-     - 8.4
-     - 5.6
-     - 6.7
+     - 7.4
+     - 7.1
+     - 6.4
+     - 20.9
      - 20.8
      - 35.7
    * - power
-     - 1.2
+     - 0.7
      - –
      - –
+     - 0.7
      - 1.2
      - 4.0
    * - cancel
-     - 31.3
-     - stopped
      - 27.7
-     - 59.0
+     - 24.9
+     - 25.6
+     - 78.2
+     - 59.0 (stopped at ss_cold)
      - 32.6 (tt alone)
    * - all benches that print it
      -
      -
      -
+     - 205.2
      - 200.6
      - 435.0
 
-The whole CI run took 48.5 minutes of wall time and 208 CPU-minutes (user time of .ci/run, tests, the drawn core's DRC and LVS and the planted faults included) on 8 cores, against the budget of 240 CPU-minutes. With a whole cancel bench at ss_cold it would be about 238. On a machine with 2 cores it would take about 120 minutes, at CI's limit, so there is no room left for the extracted core, whose whole-circuit runs cost 23 % more. The cancel bench is now the largest cost and sets the end of the run: it starts last and runs nine decks one after another at each corner.
+The whole CI run took 47.3 minutes of wall time and 209.5 CPU-minutes (user time of .ci/run, tests, the drawn core's DRC and LVS and the planted faults included) on 8 cores, against the budget of 240 CPU-minutes. Other simulations shared the machine during about 10 minutes at its start and during its cancel benches, which may have raised its CPU time a little. On a machine with 2 cores it would take about 105 minutes. The cancel bench is the largest cost and sets the end of the run: it starts last and runs its decks one after another at each corner, for about 40 minutes of wall time. The benches whose simulated time did not change (attenuation, group_delay, compression) cost 9 to 16 % less than in the run of 11:49, with KLU on their runs. How much of that comes from KLU and how much from a different load on the machine was not separated.
+
+The extracted core would raise every whole-circuit run by about 23 %, some 44 CPU-minutes on this run, which would put the whole run near 254 CPU-minutes, 14 over the budget. The rows therefore still run on the schematic core.

@@ -95,7 +95,7 @@ Blocks
 Results
 -------
 
-The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9). The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
+The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-20 16:12 (commit 555d205). The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -106,15 +106,15 @@ The figures of every row at the three corners are in the README's results table,
      - Source
    * - zero-code centre, cb 31
      - within ±1.5 MHz
-     - 0.06 MHz or less between the two shift_dn settings at every corner
+     - 0.20 MHz or less between the two shift_dn settings at every corner
      - shift bench (free decay)
    * - full-code shift, cb 31
      - 10.5 MHz at tt
-     - +10.09 and −10.15 MHz at tt, 8.30 MHz both ways at ss_cold
+     - +9.84 and −10.35 MHz at tt, +7.69 and −8.18 MHz at ss_cold (missed up, see the design failure notes)
      - shift bench (free decay)
    * - longest delay
      - 16 ns at tt, at least 12 ns at ff_hot
-     - 14.5 ns at tt, 12.2 ns at ff_hot
+     - 14.5 ns at tt, 12.1 ns at ff_hot
      - group_delay bench
    * - attenuation at att 0, cc 7
      - 20 dB at tt
@@ -122,7 +122,7 @@ The figures of every row at the three corners are in the README's results table,
      - attenuation bench
    * - attenuation at att 31, cc 0
      - 41 dB at tt
-     - 42.4 dB at tt, 40.0 dB at ss_cold
+     - 42.3 dB at tt, 40.0 dB at ss_cold
      - attenuation bench
    * - fine LSB
      - 3.6° tt, at least 3.0° ff_hot, at most 4.4° ss_cold
@@ -158,12 +158,12 @@ The figures of every row at the three corners are in the README's results table,
      - power bench
    * - CPU of one CI run
      - 240 CPU-minutes
-     - 208 CPU-minutes, 48.5 minutes on 8 cores
+     - 209.5 CPU-minutes, 47.3 minutes on 8 cores
      - doc/cpu.rst
 
-The gain compression at +6 dBm is 0.64, 0.82 and 0.85 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift. Its cause and fix are in the design failure notes.
+The gain compression at +6 dBm is 0.65, 0.83 and 0.49 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift. Its cause and fix are in the design failure notes.
 
 Cancellation
 ------------
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner and takes its codes from the setting solver. Those codes cancel the leakage by 21.9, 19.7 and 21.1 dB at 775, 780 and 785 MHz at tt and by 14.4 dB at 780 MHz at ff_hot, short of the specification's 20 dB, and at ss_cold the bench finds no operating point. The cases, the bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. The final codes cancel the leakage by 30.6, 37.5 and 28.3 dB at 775, 780 and 785 MHz at tt, and by 22.7 dB at ss_cold and 34.2 dB at ff_hot at 780 MHz, against the specification's 20 dB. The cases, the bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.

@@ -60,4 +60,4 @@ Every quadrant spans more than 90° at every corner, so each wrap overlaps the n
 Not run
 -------
 
-The sweep runs without mismatch. Mismatch of fine_delay is run at code 31 at tt only, and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. With the project's klu option the operating point of the sweep deck fails at ss_cold. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.
+The sweep runs without mismatch. Mismatch of fine_delay is run at code 31 at tt only, and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. Under KLU the operating point of the sweep deck fails at ss_cold, which is why the clock-path decks keep the sparse solver while the whole-circuit decks use KLU. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.

@@ -17,27 +17,27 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 11:49 (commit b8652f9), whose verdict was SIGNOFF FAIL on one row: cancel_band read 19.7 dB at tt. That row is now listed in signoff/pending with its figure, which makes the verdict OPEN; the commits after b8652f9 change documents, comments and that list, and move the clock-path channel of the phases and cancel benches into one harness procedure (the phases deck is the same line for line, and the cancel bench's clock-path run gives the same figures at tt). Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
+The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), whose verdict was SIGNOFF FAIL on one row besides those of the unbuilt parts: shift_up read 7.69 MHz at ss_cold. That row is now listed in signoff/pending with its figure and the spread of its measurement, which makes the verdict OPEN; the commit after 555d205 changes only that list and documents. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| atten_min | ≤ 23 | dB | 20.9 | 20.3 | 21.6 |
-| atten_max | ≥ 38 | dB | 42.4 | 40.0 | 43.5 |
-| delay_long | ≥ 10 | ns | 14.5 | 16.4 | 12.2 |
-| delay_short | ≤ 3 | ns | 1.52 | 1.10 | 1.61 |
-| compression | ≤ 1 | dB | 0.64 | 0.82 | 0.85 |
-| shift_up | ≥ 8 | MHz | 10.09 | 8.30 | 12.07 |
-| shift_down | ≥ 8 | MHz | 10.15 | 8.30 | 12.37 |
-| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | 1.90 | -2.63 |
-| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | -1.94 | 3.34 |
+| atten_min | ≤ 23 | dB | 20.9 | 20.4 | 21.5 |
+| atten_max | ≥ 38 | dB | 42.3 | 40.0 | 43.6 |
+| delay_long | ≥ 10 | ns | 14.5 | 16.2 | 12.1 |
+| delay_short | ≤ 3 | ns | 1.50 | 1.14 | 1.28 |
+| compression | ≤ 1 | dB | 0.65 | 0.83 | 0.49 |
+| shift_up | ≥ 8 | MHz | 9.84 | 7.69 (missed) | 12.03 |
+| shift_down | ≥ 8 | MHz | 10.35 | 8.18 | 12.22 |
+| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | -14.8 | -3.24 |
+| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | 3.27 | -1.92 |
 | phase_overlap | ≥ 0 | ps | 16.6 (20 samples) | 28.6 (20 samples) | 18.1 (20 samples) |
-| loop_stable | ≥ 10 | dB | 34.4 | 22.3 | 46.8 |
+| loop_stable | ≥ 10 | dB | 34.7 | 26.4 | 47.7 |
 | cmfb_stable | ≥ 60 | deg | 78.7 | 78.3 | 81.4 |
 | fine_ref_stable | ≥ 60 | deg | 93.4 | 82.5 | 113.7 |
 | bias_startup | ≤ 2 | us | 0.001 | 0.007 | 0 |
 | power | ≤ 30 | mW | 16.0 | – | – |
-| cancel_band | ≥ 20 | dB | 19.7 (missed) | – | – |
-| cancel_center | ≥ 20 | dB | 19.7 (missed) | no figure (operating point) | 14.4 (missed) |
+| cancel_band | ≥ 20 | dB | 28.3 | – | – |
+| cancel_center | ≥ 20 | dB | 37.5 | 22.7 | 34.2 |
 | cancel_model | ≥ 20 | dB | – | – | – |
 | cancel_model_wide (stretch) | ≥ 20 | dB | – | – | – |
 | model_agreement | ≤ 1.0 | dB | – | – | – |
@@ -46,10 +46,10 @@ The table holds the worst figure of each row at each corner from `signoff run si
 | flow_routing | ≤ 0 |  | – | – | – |
 | flow_setup | ≥ 0 |  | – | – | – |
 | flow_hold | ≥ 0 |  | – | – | – |
-| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.061 | 0.015 | 0.224 |
+| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.003 | 0.038 | 0.197 |
 | switch_ron (own row, signoff/npath_core.toml, TX switch of the extracted core) | ≤ 15 | ohm | 4.87 | 7.62 | 4.69 |
 
-The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench now characterises the canceller at each corner and takes its codes from the setting solver, with no hand table. Its codes reach 19.7 dB at tt and 14.4 dB at ff_hot, short of the 20 dB that hand-picked codes exceeded on earlier circuits (31.3 dB at tt), and at ss_cold its reference run finds no operating point. The bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. At tt it cancels the leakage by 30.6, 37.5 and 28.3 dB at 775, 780 and 785 MHz. The bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints at the end of every run. Only SIGNOFF PASS is signed off, and this design is not.
 
