@@ -67,6 +67,38 @@ The look replaced a second look into a short. Into a short, the canceller at the
 
 The figures of the current circuits are in the README and the datasheet, from the CI run that they name.
 
+Mismatch
+--------
+
+`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim. At tt (run of 2026-12-20 17:45 on commit f2983fa, nominal codes att 4, cc 1, cb 30, quad 2, fine 22, shift 2 from the nominal run of 16:13 on commit 555d205, read again with MISMATCH_REUSE=1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - cancel_center
+     - cancel_band (worst of 775, 780, 785 MHz)
+   * - nominal
+     - 37.5 dB
+     - 28.3 dB
+   * - seed 1
+     - 29.7 dB
+     - 24.1 dB
+   * - seed 2
+     - 33.7 dB
+     - 33.7 dB
+   * - seed 3
+     - 37.4 dB
+     - 27.2 dB
+   * - seed 4
+     - 28.0 dB
+     - 24.1 dB
+   * - seed 5
+     - 36.0 dB
+     - 31.7 dB
+
+Every sample keeps more than 20 dB with the nominal codes. The samples at ss_cold, the worse of ss_cold and ff_hot, have not been run. A first run of the target passed every sample the first sample's settings, because the script unset Tcl's env array, after which Tcl no longer handed changes of env to its children; every tt sample then read as seed 1, and the ss_cold samples ran with the tt codes. The script now passes each run's settings through env(1), and that first run is not counted.
+
 Harsher case
 ------------
 

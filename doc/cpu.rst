@@ -147,4 +147,6 @@ CPU minutes of each bench at each corner in the clean-clone CI run of 2026-12-20
 
 The whole CI run took 47.3 minutes of wall time and 209.5 CPU-minutes (user time of .ci/run, tests, the drawn core's DRC and LVS and the planted faults included) on 8 cores, against the budget of 240 CPU-minutes. Other simulations shared the machine during about 10 minutes at its start and during its cancel benches, which may have raised its CPU time a little. On a machine with 2 cores it would take about 105 minutes. The cancel bench is the largest cost and sets the end of the run: it starts last and runs its decks one after another at each corner, for about 40 minutes of wall time. The benches whose simulated time did not change (attenuation, group_delay, compression) cost 9 to 16 % less than in the run of 11:49, with KLU on their runs. How much of that comes from KLU and how much from a different load on the machine was not separated.
 
+A second clean-clone CI run of 2026-12-20 17:07 (commit 1f40f5f, which changed only signoff/pending and documents) ended SIGNOFF OPEN, but it shared the machine with the mismatch and harsher-duplexer runs throughout, so its 72 minutes and 270 CPU-minutes measure that load and not the project.
+
 The extracted core would raise every whole-circuit run by about 23 %, some 44 CPU-minutes on this run, which would put the whole run near 254 CPU-minutes, 14 over the budget. The rows therefore still run on the schematic core.

@@ -17,7 +17,7 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), whose verdict was SIGNOFF FAIL on one row besides those of the unbuilt parts: shift_up read 7.69 MHz at ss_cold. That row is now listed in signoff/pending with its figure and the spread of its measurement, which makes the verdict OPEN; the commit after 555d205 changes only that list and documents. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
+The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), whose verdict was SIGNOFF FAIL on one row besides those of the unbuilt parts: shift_up read 7.69 MHz at ss_cold. That row is now listed in signoff/pending with its figure and the spread of its measurement, and the clean-clone CI run of 17:07 on the next commit (1f40f5f), which changes only that list and documents, ended SIGNOFF OPEN with the same figures. Later commits change documents, signoff/pending and the mismatch script, which CI does not run. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
