@@ -136,7 +136,8 @@ proc harness::canceller_deck {name settings args} {
     puts $handle [dict get $options load]
     puts $handle "xdut tx_in rx_out clk_p clk_n en att0 att1 att2 att3 att4 cc0 cc1 cc2 cb0 cb1 cb2 cb3 cb4"
     puts $handle "+ quad0 quad1 fine0 fine1 fine2 fine3 fine4 shift0 shift1 shift2 shift_dn vdd 0 canceller"
-    # the divider's latches start from their reset state
+    # the divider's reset state as a nodeset, kept from before the ramped start below, which
+    # may not use it
     set level [expr {[dict get $options vdd] ne "" ? [dict get $options vdd] : [setting SIGNOFF_VDD]}]
     puts $handle [divider_nodeset xdut.xdivider $level]
     set step [dict get $options step]
