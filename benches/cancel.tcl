@@ -55,9 +55,9 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     harness::run_all $decks
 } else {
     harness::run_all [characterise::decks]
-    set constants [characterise::constants]
+    set constants [solver::read_constants [characterise::constants]]
     set response [solver::read_response [duplexer_response [file join [harness::folder] duplexer] $duplexer]]
-    set first [dict get [solver::choose $response [solver::read_constants $constants] 780e6] codes]
+    set first [dict get [solver::choose $response $constants 780e6] codes]
     dict for {name value} $first {
         harness::figure first_$name $value
     }
@@ -69,14 +69,12 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     set reading [place_readings $look]
     set transfers {}
     foreach tone $tones left [dict get $reading residual] alone [dict get $reading leakage] {
-        set local [solver::local $response $tone]
-        set isolation [list [expr {[dict get $local magnitude] * cos([dict get $local phase])}] \
-                            [expr {[dict get $local magnitude] * sin([dict get $local phase])}]]
+        set isolation [lrange [solver::sample_at $response $tone] 1 2]
         lappend transfers [tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]]
         harness::figure look_cancel_[expr {round($tone / 1e6)}]_db [expr {[tonefit::db $alone] - [tonefit::db $left]}]
     }
     set fit [characterise::fit_transfers $tones $transfers in_place]
-    set constants [solver::read_constants [characterise::recentre [solver::read_constants $constants] $first $fit]]
+    set constants [solver::read_constants [characterise::recentre $constants $first $fit]]
 
     # the final choice is made on the three tones, each with its own factor over the fitted
     # pole, with cb and cc held, so that the leakage run of the look serves the final codes

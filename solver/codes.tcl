@@ -384,12 +384,13 @@ proc solver::choose {response constants frequency {hold {}} {trim {}}} {
     set codes [ordered $codes]
 
     set model [canceller $constants $codes]
-    set single [residual [sample_at $response $frequency] $model]
+    set factor {}
     foreach entry $trim {
         if {abs([lindex $entry 0] - $frequency) < 1.0} {
-            set single [residual [sample_at $response $frequency] $model [list [lrange $entry 1 2]]]
+            set factor [list [lrange $entry 1 2]]
         }
     }
+    set single [residual [sample_at $response $frequency] $model $factor]
     dict create codes $codes target $target model $model worst_db [expr {-20.0 * log10(max($worst, 1e-15))}] \
         centre_db [expr {-20.0 * log10(max($single, 1e-15))}]
 }
