@@ -32,12 +32,7 @@ build/layout/npath_core.gds: layout/npath_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/npath_core.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s $@
 
-# the schematic keeps its wire estimates until the extracted core replaces it in the benches
-build/layout/npath_core_lvs.spice: circuits/npath_core.spice
-	mkdir -p build/layout
-	sed '/^cw_/d' $< >$@
-
-build/extracted/npath_core.spice: build/layout/npath_core.gds build/layout/npath_core_lvs.spice signoff/npath_core.toml
+build/extracted/npath_core.spice: build/layout/npath_core.gds circuits/npath_core.spice signoff/npath_core.toml
 	$(SIGNOFF) extract -D merged= signoff/npath_core.toml npath_core
 
 build/layout/npath_core_merged.spice: build/extracted/npath_core.spice layout/merge_fingers.tcl

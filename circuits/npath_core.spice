@@ -85,17 +85,4 @@ xbit1_4 bot1_4 cb1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21
 xbit2_4 bot2_4 cb2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 xbit3_4 bot3_4 cb3 vss vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 xbit4_4 bot4_4 cb4 vss vss sg13_lv_nmos w=160u l=0.13u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
-
-* wire estimates, switch nodes span four switches
-cw_tx tx_sw vss 20f
-cw_rx rx_sw vss 20f
-cw_gtx1 gtx1 vss 5f
-cw_gtx2 gtx2 vss 5f
-cw_gtx3 gtx3 vss 5f
-cw_gtx4 gtx4 vss 5f
-cw_grx1 grx1 vss 5f
-cw_grx2 grx2 vss 5f
-cw_grx3 grx3 vss 5f
-cw_grx4 grx4 vss 5f
-
 .ends npath_core
