@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch phase-sweep crossed pending clean
+.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch phase-sweep crossed shift-start pending clean
 
 all: check
 
@@ -76,6 +76,18 @@ CROSSED_JOBS ?= 3
 CROSSED_BENCHES ?=
 crossed:
 	$(TCLSH) corners/crossed.tcl $(CROSSED_OUT) $(CROSSED_JOBS) "$(CROSSED_BENCHES)"
+
+# the shift bench at ss_cold from operating-point transients held 1, 3 and 10 us, three at
+# once, which shows how far its reading depends on the state that a run starts from
+SHIFT_START_OUT ?= build/shift_start
+shift-start:
+	@mkdir -p $(SHIFT_START_OUT); pids=""; \
+	for hold in 1u 3u 10u; do \
+	  HARNESS_HOLD=$$hold $(SIGNOFF) sim -j 1 $(CONFIG) shift --corner ss_cold --out $(SHIFT_START_OUT)/$$hold \
+	    >$(SHIFT_START_OUT)/$$hold.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for hold in 1u 3u 10u; do echo "hold $$hold: $$(grep -h '^shift ss_cold' $(SHIFT_START_OUT)/$$hold.log)"; done; \
+	exit $$status
 
 clean:
 	rm -rf build

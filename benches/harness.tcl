@@ -59,6 +59,20 @@ proc harness::header {{vdd ""} {temp ""}} {
     return $text
 }
 
+# the supply hold of the operating-point transient. HARNESS_HOLD moves it for trials of a
+# reading's dependence on the start, outside sign-off
+
+proc harness::hold {} {
+    if {![info exists ::env(HARNESS_HOLD)] || $::env(HARNESS_HOLD) eq ""} {
+        return 1u
+    }
+    set hold $::env(HARNESS_HOLD)
+    if {![regexp {^[0-9]+(\.[0-9]+)?u$} $hold]} {
+        error "harness: HARNESS_HOLD must be a time in us such as 3u, not '$hold'"
+    }
+    return $hold
+}
+
 # one dc source per code bit, lsb first
 
 proc harness::code_sources {settings} {
@@ -150,7 +164,7 @@ proc harness::canceller_deck {name settings args} {
     # held to 1 us. newton and gmin stepping failed at ss_cold with en high, and where they
     # converged they left the divider at mid-rail. a hold of 300 ns left the rx delay line
     # in another state at ss_cold, which the clocked run kept
-    puts $handle "optran 0 0 0 1n 1u 100n"
+    puts $handle "optran 0 0 0 1n [hold] 100n"
     puts $handle "set wr_vecnames"
     puts $handle "set wr_singlescale"
     puts $handle "run"

@@ -2,8 +2,10 @@ source [file join [file dirname [info script]] harness.tcl]
 
 # each code gets a short burst at the clock and then decays freely. the baseband state
 # z = (bb1 - bb3) + j (bb2 - bb4) turns at the pole's offset from the clock and shrinks at
-# its half width, so one run of about 60 ns gives the centre and the ring-down of a code
-set burst {{780e6 -10 0}}
+# its half width, so one run of about 60 ns gives the centre and the ring-down of a code.
+# the burst is 0 dBm because the simulator's own error at reltol 1e-3, about 0.05 mV on z,
+# moved the rotation fitted after a -10 dBm burst by up to 0.1 MHz from one start to another
+set burst {{780e6 0 0}}
 set stop 10e-9
 set length [expr {$stop + 52e-9}]
 set period [expr {1.0 / $harness::clock}]
