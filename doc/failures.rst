@@ -171,5 +171,28 @@ In the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), the first with t
 
 Cause, as far as it is known: at ss_cold the decay estimate of the pole depends on the state that the run starts from by several tenths of a MHz. The up and zero decks of that CI run, run again with the transient held 1, 3 and 10 µs, read zero centres of 0.48, −0.09 and 0.10 MHz and up centres of 8.16, 8.47 and 8.36 MHz, so shift_up of 7.69, 8.56 and 8.26 MHz. Starting the fit 8 ns later moved the centres by a further 0.1 to 0.6 MHz. A fit that also removes a linear drift of the state scattered more (trial runs of 2026-12-20 17:00). The burst of −10 dBm for 10 ns leaves a baseband state small enough that a disturbance of the start state weighs on the 30 ns fit.
 
-Not fixed. The shift's margin at ss_cold is under the measurement's spread, and the crossing ss_hot_low misses as well, so the design needs more full-code Gm (about 8 %, see the crossed corners). The bench needs a larger burst or a run without the burst taken from the decay, to make its reading independent of the start. shift_up stays listed with its figure.
+Fix: the shift bench's burst is 0 dBm in place of −10 dBm (commit 63f1cdd). With the whole-circuit benches on the extracted core, the start transient itself turned out not to bias the fit. A run without the burst showed the state coming out of the operating-point transient about 10 mV from rest and decaying with the code's own pole, so it adds to the burst's response as one pole and leaves the fitted rotation alone. What moved with the start was the simulator's own error. At reltol 1e-3 the period-averaged state of the same deck differed by 0.03 to 0.07 mV from one hold to another, against a state of 3 to 15 mV in the fit window after a −10 dBm burst. Taking a run without the burst from the one with it added that run's own error, and shift_up and shift_down then moved by 0.16 and 0.20 MHz between the 1 and 3 µs holds, against 0.01 and 0.02 MHz without it, so that method was dropped. A 0 dBm burst gives the fit a state about three times larger.
 
+.. list-table:: The shift bench at ss_cold from operating-point transients held 1, 3 and 10 µs (make shift-start; runs of 2026-12-20 at 21:15 and 22:00 on the extracted core, with the sources of commits 6e54dc5 and 63f1cdd)
+   :header-rows: 1
+
+   * - Burst
+     - Hold
+     - shift_up
+     - shift_down
+     - shift_up at 1.2 V, 27 °C
+     - shift_down at 1.2 V, 27 °C
+   * - −10 dBm
+     - 1, 3, 10 µs
+     - 8.030, 8.040, 8.051 MHz
+     - 8.059, 8.078, 8.026 MHz
+     - 8.345, 8.322, 8.172 MHz
+     - 8.347, 8.331, 8.017 MHz
+   * - 0 dBm
+     - 1, 3, 10 µs
+     - 8.171, 8.181, 8.170 MHz
+     - 7.890, 7.922, 7.924 MHz
+     - 8.273, 8.270, 8.228 MHz
+     - 8.149, 8.174, 8.176 MHz
+
+With the 0 dBm burst every figure spreads by 0.045 MHz or less over the three starts, where the −10 dBm burst spread by up to 0.33 MHz in the 1.2 V, 27 °C runs that the drift rows use. The 0 dBm burst reads the zero-code centre about 0.07 MHz higher than the −10 dBm one, so shift_down reads about 0.15 MHz lower and missed 8 MHz at ss_cold in these runs. The spread of 0.87 MHz that the runs on the schematic core showed was not run again on that core. The margin itself comes from more full-code Gm, which is described under the compression and shift changes of the Gm cell.
