@@ -6,7 +6,10 @@ if {$out eq "" || ![string is integer -strict $jobs] || $jobs < 1} {
     exit 2
 }
 set config corners/crossed.toml
+
+# the phase_overlap row's 20 samples where fine_delay lost a phase, 6 elsewhere
 set samples 6
+set full_samples {ff_wcs_hot ss_hot_low}
 
 set supply_temperature {ss_cold_high ss_hot_low ff_hot_low ff_cold_high}
 set passives {ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot}
@@ -42,13 +45,13 @@ set running 0
 set records {}
 
 proc start {bench corner} {
-    global out config samples running
+    global out config samples full_samples running
     set name $bench.$corner
     set log [file join $out logs $name.log]
     set command [list /usr/bin/time -f "%U %S %e" -o [file join $out logs $name.time] \
                      signoff sim -j 1 $config $bench --corner $corner --out [file join $out $bench $corner]]
     if {$bench eq "phases"} {
-        lappend command --samples $samples
+        lappend command --samples [expr {$corner in $full_samples ? 20 : $samples}]
     }
     set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -timezone :UTC]
     set channel [open |[concat $command [list 2>@1]] r]
