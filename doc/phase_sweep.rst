@@ -13,7 +13,7 @@ The bench has a [[bench]] entry in signoff/canceller.toml. No row reads it, so `
 Results
 -------
 
-The run of `make phase-sweep` started on 2026-12-20 at 10:29, on the cells of commit f2c88aa with the new fine_delay. It ran from a copy of the tree whose [spice] options lack klu, because with klu the operating point of this deck fails at ss_cold (see below). The LSB of a quadrant is its 31-step span over 31. A step is the phase of the next code in the order 0 to 127 and back to 0, less the phase of the code, so a quadrant wrap that overlaps gives a negative step. The largest gap is the widest space between neighbouring phases of all 128 codes.
+The run of `make phase-sweep` started on 2026-12-20 at 21:35 and ended at 22:17, on commit 3376aef, with the fine_delay whose snap devices finish every ramp (see the failure notes). The tree held uncommitted edits to the failure notes alone while it ran, which is why the figure names the commit as dirty. The LSB of a quadrant is its 31-step span over 31. A step is the phase of the next code in the order 0 to 127 and back to 0, less the phase of the code, so a quadrant wrap that overlaps gives a negative step. The largest gap is the widest space between neighbouring phases of all 128 codes.
 
 .. list-table::
    :header-rows: 1
@@ -27,37 +27,39 @@ The run of `make phase-sweep` started on 2026-12-20 at 10:29, on the cells of co
      - Drift
      - CPU
    * - tt
-     - 3.53 to 3.69°
-     - 109.6 to 114.5°
-     - 4.33° (71 to 72)
-     - −26.1 to −17.9°
-     - 4.33°
-     - 0.25°
-     - 13.7 min
+     - 3.86 to 3.94°
+     - 119.5 to 122.2°
+     - 4.28° (90 to 91)
+     - −32.6 to −29.2°
+     - 4.22°
+     - 0.14°
+     - 15.5 min
    * - ss_cold
-     - 4.34 to 4.43°
-     - 134.4 to 137.4°
-     - 5.20° (16 to 17)
-     - −49.9 to −41.8°
+     - 4.82 to 4.89°
+     - 149.4 to 151.7°
+     - 5.51° (7 to 8)
+     - −62.6 to −58.2°
      - 5.20°
-     - 0.67°
-     - 10.6 min
+     - 0.42°
+     - 10.8 min
    * - ff_hot
-     - 3.05 to 3.29°
-     - 94.4 to 101.9°
-     - 5.58° (15 to 16)
-     - −14.2 to −2.1°
-     - 5.58°
-     - 0.25°
-     - 14.3 min
+     - 3.30 to 3.42°
+     - 102.4 to 106.0°
+     - 3.95° (65 to 66)
+     - −16.3 to −12.0°
+     - 3.68°
+     - 0.08°
+     - 13.5 min
 
 .. figure:: phase_sweep.png
 
-   RX-set phase from code 0 against code, and the step to the next code at each corner (make phase-sweep, run of 2026-12-20 10:29).
+   RX-set phase from code 0 against code, and the step to the next code at each corner (make phase-sweep, run of 2026-12-20 21:35, commit 3376aef).
 
-Every quadrant spans more than 90° at every corner, so each wrap overlaps the next quadrant and leaves no gap. The largest step comes from the carry of fine 15 to 16 at ff_hot, where the 8 LSB capacitors of stages 1 and 3 add more delay than the 15 LSB of stages 2 and 4 take away. At ss_cold the same carry steps only 0.9 to 1.3°, so no trim of those capacitors suits both corners. At ss_cold quadrants 0 and 2 step 4.43°, 0.03° above the plan's 4.4°. Quadrants 1 and 3, whose edges reach fine_delay through the odd branch of quad_rotate, step about 4 % less than quadrants 0 and 2. The same bench on the first-landing fine_delay spanned 82 to 84° at ff_hot and left wrap steps of 5.5 to 8.6° (doc/failures.rst).
+Every quadrant spans more than 102° at every corner, so each wrap overlaps the next quadrant and leaves no gap. The carry of fine 15 to 16 steps 3.25 to 3.42° at ff_hot and 3.73 to 4.11° at tt, close to the LSB, and 2.49 to 3.00° at ss_cold, where it is the smallest step of each quadrant. The LSB at ss_cold is 1.45 times that at ff_hot, and the largest step of the sweep (5.51°) is at ss_cold. Quadrants 1 and 3, whose edges reach fine_delay through the odd branch of quad_rotate, span 2 to 4° less than quadrants 0 and 2.
+
+The fine_delay before the snap devices (run of 2026-12-20 10:29, commit f2c88aa) stepped 3.53 to 3.69° at tt, 4.34 to 4.43° at ss_cold and 3.05 to 3.29° at ff_hot, spanned 94.4 to 101.9° at ff_hot, and stepped 5.58° at the carry of fine 15 to 16 at ff_hot.
 
 Not run
 -------
 
-The sweep runs without mismatch. Mismatch of fine_delay is run at code 31 at tt only, and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. Under KLU the operating point of the sweep deck fails at ss_cold, which is why the clock-path decks keep the sparse solver while the whole-circuit decks use KLU. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.
+The sweep runs without mismatch. The delay σ at code 31 was last measured on the fine_delay before the snap devices, and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. Under KLU the operating point of the sweep deck fails at ss_cold, which is why the clock-path decks keep the sparse solver while the whole-circuit decks use KLU. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.
