@@ -201,10 +201,10 @@ RX phase 4 disappeared at fine 31 at ff_wcs_hot and ss_hot_low (crossed corners,
      - 52.8, 58.9 %
      - 47.7, 51.0 %
 
-Cause: trial decks of that bench with the nodes of fine_delay saved (2026-12-20 21:16 to 21:26) showed two faults. First, in every stage and at every corner, a falling ramp (NMOS starve) reached mid-supply earlier after its input edge than a rising ramp (PMOS starve). At tt the four stages of the i path took 167, 124, 151 and 124 ps from input to ramp mid-supply when falling and 215, 195, 205 and 183 ps when rising. While its series switch is off, a starve device's drain rests at its rail with the channel in triode. When the switch turns on, the drain jumps to the ramp, and the charge that the starve device gives up starts the ramp with a step. The NMOS starve devices had 36 µm² of gate (24 by 1.5 µm) against 12 µm² for the PMOS ones (24 by 0.5 µm), so the falling ramps got the larger step. Holding both bias lines with 100 pF left the differences at 53 to 70 ps, so the kicks on the bias lines were not the cause. With NMOS starve devices of 4, 12 and 16 µm² at the same W/L the differences at tt were −32 to +16 ps, −5 to −3 ps and −15 to −11 ps.
+Cause: trial decks of that bench with the nodes of fine_delay saved (2026-12-20 21:16 to 21:26) showed two faults. First, in every stage at tt, ff_hot and ff_wcs_hot, a falling ramp (NMOS starve) reached mid-supply earlier after its input edge than a rising ramp (PMOS starve). At tt the four stages of the i path took 167, 124, 151 and 124 ps from input to ramp mid-supply when falling and 215, 195, 205 and 183 ps when rising. While its series switch is off, a starve device's drain rests at its rail with the channel in triode. When the switch turns on, the drain jumps to the ramp, and the charge that the starve device gives up starts the ramp with a step. The NMOS starve devices had 36 µm² of gate (24 by 1.5 µm) against 12 µm² for the PMOS ones (24 by 0.5 µm), so the falling ramps got the larger step. Holding both bias lines with 100 pF left the rising ramps 53 to 70 ps behind, so the kicks on the bias lines were not the cause. With the snap devices described below and NMOS starve devices of 4, 12 and 16 µm² (8 by 0.5, 12 by 1 and 16 by 1 µm), the rising ramps at tt lagged by −30 to −16 ps, 3 to 5 ps and 11 to 15 ps.
 
-Second, the stages ramped in the order falling, falling, rising, rising for a rising output edge, which cancels the difference only when every ramp reaches its rail. A ramp that stops short starts its next edge nearer the trip point, so the edge that ends the longer half of the period comes earlier and any duty error grows in every stage. At ff_wcs_hot the ramps of stages 1 and 2 stopped 115 and 148 mV below vdd and those of stages 3 and 4 160 and 175 mV above ground, and stages 1 and 2 alone moved the duty from 51 to 64 %. At full code about half of each ramp's capacitance did not depend on the code (in a trial deck at tt the ramp slope at fine 0 was twice that at fine 31), and by the device sizes the largest share of that fixed part was the gate of the 7 by 3 µm shape inverter.
+Second, the stages ramped in the order falling, falling, rising, rising for a rising output edge, which cancels the difference only when every ramp reaches its rail. A ramp that stops short starts its next edge nearer the trip point, so the edge that ends the longer half of the period comes earlier and any duty error grows in every stage. At ff_wcs_hot the ramps of stages 1 and 2 stopped 115 and 148 mV below vdd and those of stages 3 and 4 158 and 175 mV above ground, and stages 1 and 2 alone moved the duty from 51 to 64 %. At full code about half of each ramp's capacitance did not depend on the code (in a trial deck at tt the ramp slope at fine 0 was twice that at fine 31), and by the device sizes the largest share of that fixed part was the gate of the 7 by 3 µm shape inverter.
 
-Fix: the NMOS starve devices and their copies in the reference are 12 by 1 µm, the gate area of the PMOS starve. Each stage has two snap devices, gated by its shape inverter's output, which bypass the starve devices once the stage has switched, so the ramp reaches its rail before the next edge whatever its length. The shape inverters are 4 by 2 µm at 0.13 µm, which halves their load on the ramp. The faster edges left more span than needed, so xref_r went from 58 to 48.5 µm, about 20 % more starve current at every corner. Without the smaller shape inverters the duty at ss_hot_low still came to 41 % (trial deck of 21:33). The transistor count went from 100 to 116.
+Fix: the NMOS starve devices and their copies in the reference are 12 by 1 µm, the gate area of the PMOS starve. Each stage has two snap devices, gated by its shape inverter's output, which bypass the starve devices once the stage has switched, so the ramp reaches its rail before the next edge whatever its length. The shape inverters are 4 by 2 µm at 0.13 µm, which cuts their gate area to two fifths. These changes lengthened the LSB (a trial of the quadrant end codes at ff_hot, with xref_r at 58 µm and narrower series switches, spanned 119°), so xref_r went from 58 to 48.5 µm, about 20 % more starve current at every corner. Without the smaller shape inverters the duty at ss_hot_low still came to 41 % (trial deck of 21:33). The transistor count went from 100 to 116.
 
 On commit 3376aef the phases bench kept a least gap of 21.1, 35.2 and 18.3 ps over 20 samples at tt, ss_cold and ff_hot, and of 20.2 and 39.2 ps over 20 samples at ff_wcs_hot and ss_hot_low, where RX phase 4 now toggles in every sample (runs of 2026-12-20 21:35 to 22:12). The phase sweep of the same commit gives an LSB of 3.30 to 4.89° and quadrant spans of 102.4 to 151.7° over the three corners (phase sweep note). The starve reference keeps a phase margin of 101.1, 90.4 and 109.5° at tt, ss_cold and ff_hot (fine_ref runs of 22:20).
