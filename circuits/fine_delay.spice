@@ -41,8 +41,8 @@ xi1_starve_p i_high1 pbias_i vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xi1_switch_p i_ramp1 ri i_high1 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xi1_switch_n i_ramp1 ri i_low1 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xi1_starve_n i_low1 nbias_i vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xi1_snap_p i_high1 i_out1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xi1_snap_n i_low1 i_out1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xi1_snap_p i_high1 i_out1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xi1_snap_n i_low1 i_out1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xi1_cap4 i_ramp1 i_bottom1_4 cap_cmim w=5.78u l=5.78u $ 8 lsb
 xi1_bit4 i_bottom1_4 fine4 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ scaled with its capacitor
 xi1_shape_p i_out1 i_ramp1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ trip near mid-supply, little load on the ramp
@@ -52,8 +52,8 @@ xi2_starve_p i_high2 pbias_i vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xi2_switch_p i_ramp2 i_out1 i_high2 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xi2_switch_n i_ramp2 i_out1 i_low2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xi2_starve_n i_low2 nbias_i vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xi2_snap_p i_high2 i_out2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xi2_snap_n i_low2 i_out2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xi2_snap_p i_high2 i_out2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xi2_snap_n i_low2 i_out2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xi2_cap3 i_ramp2 i_bottom2_3 cap_cmim w=4.07u l=4.07u $ 4 lsb
 xi2_bit3 i_bottom2_3 fine3 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ scaled with its capacitor
 xi2_cap2 i_ramp2 i_bottom2_2 cap_cmim w=2.86u l=2.86u $ 2 lsb
@@ -71,8 +71,8 @@ xi3_starve_p i_high3 pbias_i vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xi3_switch_p i_ramp3 i_turn i_high3 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xi3_switch_n i_ramp3 i_turn i_low3 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xi3_starve_n i_low3 nbias_i vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xi3_snap_p i_high3 i_out3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xi3_snap_n i_low3 i_out3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xi3_snap_p i_high3 i_out3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xi3_snap_n i_low3 i_out3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xi3_cap4 i_ramp3 i_bottom3_4 cap_cmim w=5.78u l=5.78u $ 8 lsb
 xi3_bit4 i_bottom3_4 fine4 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ scaled with its capacitor
 xi3_shape_p i_out3 i_ramp3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ trip near mid-supply, little load on the ramp
@@ -82,8 +82,8 @@ xi4_starve_p i_high4 pbias_i vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xi4_switch_p i_ramp4 i_out3 i_high4 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xi4_switch_n i_ramp4 i_out3 i_low4 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xi4_starve_n i_low4 nbias_i vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xi4_snap_p i_high4 i_out4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xi4_snap_n i_low4 i_out4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xi4_snap_p i_high4 i_out4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xi4_snap_n i_low4 i_out4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xi4_cap3 i_ramp4 i_bottom4_3 cap_cmim w=4.07u l=4.07u $ 4 lsb
 xi4_bit3 i_bottom4_3 fine3 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ scaled with its capacitor
 xi4_cap2 i_ramp4 i_bottom4_2 cap_cmim w=2.86u l=2.86u $ 2 lsb
@@ -112,8 +112,8 @@ xq1_starve_p q_high1 pbias_q vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xq1_switch_p q_ramp1 rq q_high1 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xq1_switch_n q_ramp1 rq q_low1 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xq1_starve_n q_low1 nbias_q vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xq1_snap_p q_high1 q_out1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xq1_snap_n q_low1 q_out1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xq1_snap_p q_high1 q_out1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xq1_snap_n q_low1 q_out1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xq1_cap4 q_ramp1 q_bottom1_4 cap_cmim w=5.78u l=5.78u $ 8 lsb
 xq1_bit4 q_bottom1_4 fine4 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ scaled with its capacitor
 xq1_shape_p q_out1 q_ramp1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ trip near mid-supply, little load on the ramp
@@ -123,8 +123,8 @@ xq2_starve_p q_high2 pbias_q vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xq2_switch_p q_ramp2 q_out1 q_high2 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xq2_switch_n q_ramp2 q_out1 q_low2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xq2_starve_n q_low2 nbias_q vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xq2_snap_p q_high2 q_out2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xq2_snap_n q_low2 q_out2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xq2_snap_p q_high2 q_out2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xq2_snap_n q_low2 q_out2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xq2_cap3 q_ramp2 q_bottom2_3 cap_cmim w=4.07u l=4.07u $ 4 lsb
 xq2_bit3 q_bottom2_3 fine3 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ scaled with its capacitor
 xq2_cap2 q_ramp2 q_bottom2_2 cap_cmim w=2.86u l=2.86u $ 2 lsb
@@ -142,8 +142,8 @@ xq3_starve_p q_high3 pbias_q vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xq3_switch_p q_ramp3 q_turn q_high3 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xq3_switch_n q_ramp3 q_turn q_low3 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xq3_starve_n q_low3 nbias_q vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xq3_snap_p q_high3 q_out3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xq3_snap_n q_low3 q_out3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xq3_snap_p q_high3 q_out3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xq3_snap_n q_low3 q_out3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xq3_cap4 q_ramp3 q_bottom3_4 cap_cmim w=5.78u l=5.78u $ 8 lsb
 xq3_bit4 q_bottom3_4 fine4 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ scaled with its capacitor
 xq3_shape_p q_out3 q_ramp3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ trip near mid-supply, little load on the ramp
@@ -153,8 +153,8 @@ xq4_starve_p q_high4 pbias_q vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56p as=
 xq4_switch_p q_ramp4 q_out3 q_high4 vdd sg13_lv_pmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ wide, to keep its drop small at ss_cold
 xq4_switch_n q_ramp4 q_out3 q_low4 vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u $ wide, to keep its drop small at ss_cold
 xq4_starve_n q_low4 nbias_q vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ the gate area of the pmos starve, so both ramps start alike
-xq4_snap_p q_high4 q_out4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ brings the ramp to vdd within about 100 ps
-xq4_snap_n q_low4 q_out4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ brings the ramp to vss within about 100 ps
+xq4_snap_p q_high4 q_out4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ramp within 50 mV of vdd about 150 ps after the stage switches
+xq4_snap_n q_low4 q_out4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ramp within 50 mV of vss about 150 ps after the stage switches
 xq4_cap3 q_ramp4 q_bottom4_3 cap_cmim w=4.07u l=4.07u $ 4 lsb
 xq4_bit3 q_bottom4_3 fine3 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ scaled with its capacitor
 xq4_cap2 q_ramp4 q_bottom4_2 cap_cmim w=2.86u l=2.86u $ 2 lsb
