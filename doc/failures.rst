@@ -207,4 +207,6 @@ Second, the stages ramped in the order falling, falling, rising, rising for a ri
 
 Fix: the NMOS starve devices and their copies in the reference are 12 by 1 µm, the gate area of the PMOS starve. Each stage has two snap devices, gated by its shape inverter's output, which bypass the starve devices once the stage has switched, so the ramp reaches its rail before the next edge whatever its length. The shape inverters are 4 by 2 µm at 0.13 µm, which cuts their gate area to two fifths. These changes lengthened the LSB (a trial of the quadrant end codes at ff_hot, with xref_r at 58 µm and narrower series switches, spanned 119°), so xref_r went from 58 to 48.5 µm, about 20 % more starve current at every corner. Without the smaller shape inverters the duty at ss_hot_low still came to 41 % (trial deck of 21:33). The transistor count went from 100 to 116.
 
+The fix costs matching. The delay σ at code 31 at tt came to 6.4 ps on the i path and 6.8 ps on the q path over 20 fixed-seed samples (phase_sweep bench at code 31, run of 2026-12-20 22:22 on commit b98f52d, whose devices are those of 3376aef), against 4.1 and 3.8 ps before, so the open item on fine_delay matching is further from the plan's 3 ps. Which devices add the spread was not isolated. The smaller shape inverters and NMOS starve devices are the changes that lower device area.
+
 On commit 3376aef the phases bench kept a least gap of 21.1, 35.2 and 18.3 ps over 20 samples at tt, ss_cold and ff_hot, and of 20.2 and 39.2 ps over 20 samples at ff_wcs_hot and ss_hot_low, where RX phase 4 now toggles in every sample (runs of 2026-12-20 21:35 to 22:12). The phase sweep of the same commit gives an LSB of 3.30 to 4.89° and quadrant spans of 102.4 to 151.7° over the three corners (phase sweep note). The starve reference keeps a phase margin of 101.1, 90.4 and 109.5° at tt, ss_cold and ff_hot (fine_ref runs of 22:20).

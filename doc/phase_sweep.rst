@@ -62,4 +62,4 @@ The fine_delay before the snap devices (run of 2026-12-20 10:29, commit f2c88aa)
 Not run
 -------
 
-The sweep runs without mismatch. The delay σ at code 31 was last measured on the fine_delay before the snap devices, and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. Under KLU the operating point of the sweep deck fails at ss_cold, which is why the clock-path decks keep the sparse solver while the whole-circuit decks use KLU. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.
+The sweep runs without mismatch. Mismatch of fine_delay is run at code 31 at tt only (6.4 and 6.8 ps of delay σ on the i and q paths, see the failure notes), and the phases bench covers fine 0 and 31 and one quadrant wrap with mismatch at every corner. The crossings of process, supply and temperature are not swept. Under KLU the operating point of the sweep deck fails at ss_cold, which is why the clock-path decks keep the sparse solver while the whole-circuit decks use KLU. The direct Newton iteration does not converge there, and gmin stepping under KLU stops on a singular matrix at an internal node of clk_div2. Whether it fails turns on small changes (an xref_r 0.2 µm longer makes it fail in a cell that passes), and the sparse solver converges in every case tried.
