@@ -23,7 +23,7 @@ foreach bench {startup cmfb fine_ref power} {
     }
 }
 foreach corner [concat $supply_temperature $passives $skewed] {
-    lappend runs [list phases $corner]
+    lappend runs [list fine_duty $corner] [list phases $corner]
 }
 foreach corner [concat $supply_temperature $passives] {
     lappend runs [list attenuation $corner]
