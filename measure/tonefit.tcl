@@ -377,3 +377,86 @@ proc tonefit::pole {times real imaginary start span period} {
     set rotation [expr {atan2($num_im, $num_re) / $period / (2.0 * $pi)}]
     dict create rotation $rotation halfwidth [expr {-$rate / (2.0 * $pi)}]
 }
+
+# worst of one figure read several ways, and its spread over them
+
+proc tonefit::spread {cases sense} {
+    lassign [worst $cases $sense] pick value
+    lassign [worst $cases [expr {$sense eq "min" ? "max" : "min"}]] far other
+    list $pick $value [expr {abs($other - $value)}]
+}
+
+# the shortest window that holds whole cycles of every frequency, from their greatest common
+# divisor in whole Hz
+
+proc tonefit::whole_cycles {frequencies} {
+    if {[llength $frequencies] == 0} {
+        error "tonefit: no frequency to take whole cycles of"
+    }
+    set divisor 0
+    foreach frequency $frequencies {
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "tonefit: frequency '$frequency' is not positive"
+        }
+        set hertz [expr {round($frequency)}]
+        if {abs($frequency - $hertz) > 1e-6} {
+            error "tonefit: frequency $frequency is not a whole number of Hz"
+        }
+        set a $divisor
+        set b $hertz
+        while {$b != 0} {
+            lassign [list $b [expr {$a % $b}]] a b
+        }
+        set divisor $a
+    }
+    expr {1.0 / $divisor}
+}
+
+# image rejection: the direct output at the tone over the output at its mirror about the
+# clock, in dB
+
+proc tonefit::rejection {direct image} {
+    foreach phasor [list $direct $image] {
+        if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
+            error "tonefit: '$phasor' is no phasor"
+        }
+    }
+    expr {[db $direct] - [db $image]}
+}
+
+proc tonefit::mirror {tone clock} {
+    if {![string is double -strict $tone] || ![string is double -strict $clock] || $tone <= 0 || $clock <= 0} {
+        error "tonefit: a mirror needs a positive tone and clock, not '$tone' and '$clock'"
+    }
+    set image [expr {2.0 * $clock - $tone}]
+    if {$image <= 0} {
+        error "tonefit: the mirror of $tone about $clock is not positive"
+    }
+    return $image
+}
+
+# one record fitted several ways: readings holds, for each name, the frequencies to fit and
+# the window's start and end
+
+proc tonefit::fit_each {times values readings} {
+    if {[catch {dict size $readings}] || [dict size $readings] == 0} {
+        error "tonefit: no reading to fit"
+    }
+    set results [dict create]
+    dict for {name reading} $readings {
+        if {[llength $reading] != 3} {
+            error "tonefit: reading $name must be frequencies, start and end, not '$reading'"
+        }
+        lassign $reading frequencies from to
+        foreach edge [list $from $to] {
+            if {![string is double -strict $edge]} {
+                error "tonefit: reading $name has the window edge '$edge', which is no number"
+            }
+        }
+        if {$to <= $from} {
+            error "tonefit: reading $name ends at $to, not after its start at $from"
+        }
+        dict set results $name [fit $times $values $frequencies $from $to]
+    }
+    return $results
+}

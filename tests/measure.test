@@ -212,6 +212,133 @@ test worst-empty {no case fails} -body {
     tonefit::worst {} min
 } -returnCodes error -match glob -result {*no case*}
 
+# one record fitted several ways
+
+set settling {2.7e-3 775e6 0.2   90e-6 780e6 1.0   60e-6 785e6 -0.4   20e-6 790e6 0.9   0.02 1.56e9 0.0}
+lassign [samples $settling 20e-12 10001 70e-9] times values
+set ways [dict create \
+    whole [list [tonefit::with_harmonics {775e6 780e6 785e6} 780e6 2e9] 70e-9 170e-9] \
+    products [list [tonefit::with_harmonics {770e6 775e6 780e6 785e6 790e6} 780e6 2e9] 70e-9 170e-9] \
+    late_start [list [tonefit::with_harmonics {770e6 775e6 780e6 785e6 790e6} 780e6 2e9] 90e-9 170e-9] \
+    whole_cycles [list [tonefit::with_harmonics {775e6 780e6 785e6} 780e6 2e9] 70e-9 [expr {270e-9 - 10e-12}]]]
+set each [tonefit::fit_each $times $values $ways]
+
+test fit-each-known {a reading that fits every tone present reads each tone exactly, over either window} {
+    lmap name {products late_start} {
+        near [tonefit::magnitude [tonefit::phasor [dict get $each $name] 785e6]] 60e-6 1e-10
+    }
+} {1 1}
+
+test fit-each-left-out {a 790 MHz product left out of a 100 ns fit moves the 785 MHz reading, a window of whole cycles does not} {
+    set whole [tonefit::magnitude [tonefit::phasor [dict get $each whole] 785e6]]
+    set cycles [tonefit::magnitude [tonefit::phasor [dict get $each whole_cycles] 785e6]]
+    list [expr {abs($whole - 60e-6) > 2e-6}] [near $cycles 60e-6 0.2e-6]
+} {1 1}
+
+test fit-each-names {every reading comes back under its own name} {
+    lsort [dict keys $each]
+} {late_start products whole whole_cycles}
+
+test fit-each-edge {a window edge that is no number fails} -body {
+    tonefit::fit_each $times $values [dict create whole [list {775e6} 70e-9 abc]]
+} -returnCodes error -match glob -result {*no number*}
+
+test fit-each-reversed {a window that ends before it starts fails} -body {
+    tonefit::fit_each $times $values [dict create whole [list {775e6} 170e-9 70e-9]]
+} -returnCodes error -match glob -result {*not after its start*}
+
+test fit-each-short {a reading with a field missing fails} -body {
+    tonefit::fit_each $times $values [dict create whole [list {775e6} 70e-9]]
+} -returnCodes error -match glob -result {*frequencies, start and end*}
+
+test fit-each-empty {no reading fails} -body {
+    tonefit::fit_each $times $values {}
+} -returnCodes error -match glob -result {*no reading*}
+
+# spread of a figure read several ways
+
+test spread-min {the least value and the spread to the greatest, in either order} {
+    list [tonefit::spread {whole 30.5 products 27.5 late 31.0} min] \
+         [tonefit::spread {late 31.0 products 27.5 whole 30.5} min]
+} {{products 27.5 3.5} {products 27.5 3.5}}
+
+test spread-max {the greatest value and the spread to the least, in either order} {
+    list [tonefit::spread {a 1.0 b 4.0} max] [tonefit::spread {b 4.0 a 1.0} max]
+} {{b 4.0 3.0} {b 4.0 3.0}}
+
+test spread-one {one reading has no spread} {
+    tonefit::spread {whole 22.7} min
+} {whole 22.7 0.0}
+
+test spread-garbled {a reading with no number fails} -body {
+    tonefit::spread {whole 22.7 products {}} min
+} -returnCodes error -match glob -result {*no number*}
+
+test spread-empty {no reading fails} -body {
+    tonefit::spread {} min
+} -returnCodes error -match glob -result {*no case*}
+
+test spread-sense {a sense other than min or max fails} -body {
+    tonefit::spread {a 1.0} least
+} -returnCodes error -match glob -result {*min or max*}
+
+# whole cycles
+
+test whole-cycles-tones {tones 5 MHz apart about a 780 MHz clock repeat together every 200 ns} {
+    list [near [tonefit::whole_cycles {775e6 780e6 785e6 1560e6}] 200e-9 1e-18] \
+         [near [tonefit::whole_cycles {1560e6 785e6 775e6}] 200e-9 1e-18]
+} {1 1}
+
+test whole-cycles-pair {tones 10 MHz apart repeat every 100 ns, one tone every period} {
+    list [near [tonefit::whole_cycles {770e6 780e6}] 100e-9 1e-18] \
+         [near [tonefit::whole_cycles {780e6}] [expr {1.0 / 780e6}] 1e-21]
+} {1 1}
+
+test whole-cycles-fraction {a frequency off the hertz grid fails} -body {
+    tonefit::whole_cycles {775e6 780.0000005e6}
+} -returnCodes error -match glob -result {*whole number of Hz*}
+
+test whole-cycles-garbled {a frequency that is no positive number fails} -body {
+    tonefit::whole_cycles {775e6 abc}
+} -returnCodes error -match glob -result {*not positive*}
+
+test whole-cycles-empty {no frequency fails} -body {
+    tonefit::whole_cycles {}
+} -returnCodes error -match glob -result {*no frequency*}
+
+# image rejection
+
+test mirror-sides {the mirror of a tone about the clock lies on its other side} {
+    list [tonefit::mirror 775e6 780e6] [tonefit::mirror 785e6 780e6]
+} {785000000.0 775000000.0}
+
+test mirror-garbled {a tone that is no positive number fails} -body {
+    tonefit::mirror {} 780e6
+} -returnCodes error -match glob -result {*positive tone*}
+
+test rejection-known {an image a sixtieth of the direct output, at any phase, is 35.56 dB down} {
+    set direct {0.0 2.665e-3}
+    set image [list [expr {-2.665e-3 / 60.0 * cos(1.1)}] [expr {2.665e-3 / 60.0 * sin(1.1)}]]
+    list [near [tonefit::rejection $direct $image] [expr {20.0 * log10(60.0)}] 1e-9] \
+         [near [tonefit::rejection $image $direct] [expr {-20.0 * log10(60.0)}] 1e-9]
+} {1 1}
+
+test rejection-fitted {the image of a fitted pair over whole cycles is read to 0.01 dB} {
+    lassign [samples {2.665e-3 775e6 0.3   45e-6 785e6 -2.0   0.01 780e6 0.0   0.004 1.56e9 1.0} 20e-12 10000 70e-9] times values
+    set window [tonefit::whole_cycles {775e6 785e6 780e6}]
+    set result [tonefit::fit $times $values [tonefit::with_harmonics {775e6 785e6} 780e6 3e9] 70e-9 [expr {70e-9 + $window}]]
+    near [tonefit::rejection [tonefit::phasor $result 775e6] [tonefit::phasor $result 785e6]] \
+         [expr {20.0 * log10(2.665e-3 / 45e-6)}] 0.01
+} 1
+
+test rejection-zero {an image of nothing fails} -body {
+    tonefit::rejection {1e-3 0.0} {0.0 0.0}
+} -returnCodes error -match glob -result {*zero magnitude*}
+
+test rejection-garbled {a phasor with a field missing fails} -body {
+    tonefit::rejection {1e-3 0.0} {4.5e-5}
+} -returnCodes error -match glob -result {*no phasor*}
+
 # tables
 
 test table-read {a wrdata table is read by vector name} {
