@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch phase-sweep crossed pending clean
+.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch image phase-sweep crossed pending clean
 
 all: check
 
@@ -58,6 +58,25 @@ MISMATCH_CORNERS ?= tt ss_cold
 MISMATCH_JOBS ?= 4
 cancel-mismatch:
 	MISMATCH_JOBS=$(MISMATCH_JOBS) $(TCLSH) benches/cancel_mismatch.tcl build/cancel_mismatch $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS)
+
+# image rejection of the canceller in place at each corner, at the codes of that corner's cancel
+# run in IMAGE_OUT/CORNER/cancel. signoff sim ends in an error on the cancel bench, whose model
+# rows are not built, so the run is judged by the codes in its log. with IMAGE_REUSE=1 a cancel
+# run left there is read again, which is only right on the same sources
+IMAGE_OUT ?= build/image
+IMAGE_CORNERS ?= tt ss_cold ff_hot
+image:
+	@set -e; for corner in $(IMAGE_CORNERS); do \
+	  log=$(IMAGE_OUT)/$$corner/cancel/spec/cancel/$$corner/command.log; \
+	  if [ "$(IMAGE_REUSE)" != 1 ] || [ ! -s $$log ]; then \
+	    rm -rf $(IMAGE_OUT)/$$corner/cancel; \
+	    $(SIGNOFF) sim $(CONFIG) cancel --corner $$corner --out $(IMAGE_OUT)/$$corner/cancel || true; fi; \
+	  codes=$$(sed -n 's/^code_\([a-z]*\) = \([0-9]*\)$$/\1 \2/p' $$log | tr '\n' ' '); \
+	  if [ $$(echo $$codes | wc -w) -ne 14 ]; then echo "image: no codes in $$log" >&2; exit 1; fi; \
+	  rm -rf $(IMAGE_OUT)/$$corner/image; \
+	  CANCEL_CODES="$$codes" $(SIGNOFF) sim $(CONFIG) image --corner $$corner --out $(IMAGE_OUT)/$$corner/image; \
+	  grep -E '^(code_|cancel_center|cancel_band)' $$log; \
+	  grep -E '^(image_|direct_|window|cpu_s)' $(IMAGE_OUT)/$$corner/image/spec/image/$$corner/command.log; done
 
 # rx-set phase over all 128 quad and fine codes at each corner, and its plot
 PHASE_SWEEP_OUT ?= build/phase_sweep
