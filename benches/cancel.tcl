@@ -39,14 +39,63 @@ proc place_decks {label codes} {
          [harness::canceller_deck ${label}clock $codes drive $both {*}$options]
 }
 
-# rx-port phasors with the clock feedthrough taken away: the residual and the leakage alone
+# every reading is made four ways from the same runs: over the whole window, with 770 and
+# 790 MHz added to the fit, and over the window less 20 ns at its start or at its end. a
+# 100 ns window parts tones 5 MHz apart, but not orthogonally, so content left out of the fit
+# (the canceller's own settling near 780 MHz, products at 770 and 790 MHz) moves a residual
+# of 40 to 110 uV by several dB. each figure is the worst of the four, printed with its spread.
+# the extra tones are fitted without their own images, which keeps the fit's cost down
+set from [dict get $options from]
+set to [dict get $options length]
+set readings [dict create \
+    whole [list {} $from $to] \
+    products [list {770e6 790e6} $from $to] \
+    late_start [list {} [expr {$from + 20e-9}] $to] \
+    early_end [list {} $from [expr {$to - 20e-9}]]]
+
+proc rx_phasors {deck} {
+    global tones readings
+    set table [harness::table $deck]
+    set fits [tonefit::fit_each [tonefit::column $table time] [tonefit::column $table v(rx_out)] \
+        [dict map {name reading} $readings {
+            lassign $reading extra start stop
+            list [concat [harness::fit_frequencies $tones] $extra] $start $stop
+        }]]
+    dict map {name fit} $fits {lmap tone $tones {tonefit::phasor $fit $tone}}
+}
+
+# rx-port phasors with the clock feedthrough taken away, the residual and the leakage alone,
+# for each reading
 proc place_readings {decks} {
+    lassign [lmap deck $decks {rx_phasors $deck}] with without clock
+    set result [dict create]
+    foreach name [dict keys $with] {
+        set feedthrough [dict get $clock $name]
+        set residual [lmap a [dict get $with $name] b $feedthrough {tonefit::sub $a $b}]
+        set leakage [lmap a [dict get $without $name] b $feedthrough {tonefit::sub $a $b}]
+        dict set result $name [dict create residual $residual leakage $leakage]
+    }
+    return $result
+}
+
+# cancellation at each tone under each reading, printed with the worst and its spread
+proc cancellation {reading label} {
     global tones
-    lassign $decks with without clock
-    set feedthrough [harness::phasors $clock v(rx_out) $tones]
-    set residual [lmap a [harness::phasors $with v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
-    set leakage [lmap a [harness::phasors $without v(rx_out) $tones] b $feedthrough {tonefit::sub $a $b}]
-    dict create residual $residual leakage $leakage
+    set depths [dict create]
+    foreach tone $tones index {0 1 2} {
+        set mhz [expr {round($tone / 1e6)}]
+        dict for {name values} $reading {
+            set left [lindex [dict get $values residual] $index]
+            set alone [lindex [dict get $values leakage] $index]
+            set depth [expr {[tonefit::db $alone] - [tonefit::db $left]}]
+            harness::figure ${label}_${mhz}_${name}_db $depth
+            dict set depths $tone $name $depth
+        }
+        lassign [tonefit::spread [dict get $depths $tone] min] pick value spread
+        harness::figure ${label}_${mhz}_db $value
+        harness::figure ${label}_${mhz}_spread_db $spread
+    }
+    return $depths
 }
 
 if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
@@ -66,12 +115,25 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     # short-circuit transfer
     set look [place_decks look_ $first]
     harness::run_all $look
+    # the solver takes the transfers of the whole window, and the spread of each is printed
     set reading [place_readings $look]
+    cancellation $reading look_cancel
     set transfers {}
-    foreach tone $tones left [dict get $reading residual] alone [dict get $reading leakage] {
+    foreach tone $tones index {0 1 2} {
+        set mhz [expr {round($tone / 1e6)}]
         set isolation [lrange [solver::sample_at $response $tone] 1 2]
-        lappend transfers [tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]]
-        harness::figure look_cancel_[expr {round($tone / 1e6)}]_db [expr {[tonefit::db $alone] - [tonefit::db $left]}]
+        set transfer_of [dict map {name values} $reading {
+            set left [lindex [dict get $values residual] $index]
+            set alone [lindex [dict get $values leakage] $index]
+            tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]
+        }]
+        set magnitudes [dict map {name transfer} $transfer_of {tonefit::db $transfer}]
+        set angles [dict map {name transfer} $transfer_of {
+            expr {[tonefit::angle [tonefit::div $transfer [dict get $transfer_of whole]]] * 180.0 / acos(-1.0)}
+        }]
+        harness::figure in_place_${mhz}_spread_db [lindex [tonefit::spread $magnitudes min] 2]
+        harness::figure in_place_${mhz}_spread_deg [lindex [tonefit::spread $angles min] 2]
+        lappend transfers [dict get $transfer_of whole]
     }
     set fit [characterise::fit_transfers $tones $transfers in_place]
     set constants [solver::read_constants [characterise::recentre $constants $first $fit]]
@@ -111,15 +173,18 @@ dict for {name value} $codes {
     harness::figure code_$name $value
 }
 set reading [place_readings $decks]
-set leakage [dict get $reading leakage]
+set leakage [dict get $reading whole leakage]
 harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage 1]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
 
-# residual against the leakage alone
-set results {}
-foreach tone $tones left [dict get $reading residual] alone_leak $leakage {
-    set depth [expr {[tonefit::db $alone_leak] - [tonefit::db $left]}]
-    harness::figure cancel_[expr {round($tone / 1e6)}]_db $depth
-    dict set results $tone $depth
+# residual against the leakage alone. the band figure under each reading is its worst tone
+set depths [cancellation $reading cancel]
+set band [dict create]
+foreach name [dict keys $readings] {
+    dict set band $name [lindex [tonefit::worst [dict map {tone cases} $depths {dict get $cases $name}] min] 1]
 }
-harness::figure cancel_band_db [lindex [tonefit::worst $results min] 1]
-harness::figure cancel_center_db [dict get $results 780e6]
+lassign [tonefit::spread $band min] pick value spread
+harness::figure cancel_band_db $value
+harness::figure cancel_band_spread_db $spread
+lassign [tonefit::spread [dict get $depths 780e6] min] pick value spread
+harness::figure cancel_center_db $value
+harness::figure cancel_center_spread_db $spread

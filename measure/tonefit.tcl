@@ -436,13 +436,19 @@ proc tonefit::mirror {tone clock} {
 }
 
 # one record fitted several ways: readings holds, for each name, the frequencies to fit and
-# the window's start and end
+# the window's start and end. the samples are taken once, over every frequency of any
+# reading, and summed apart for each set of windows that holds them, so each reading costs
+# one solve rather than one pass over the record; the answer is that of fit
 
 proc tonefit::fit_each {times values readings} {
+    variable pi
+    if {[llength $times] != [llength $values]} {
+        error "tonefit: [llength $times] times against [llength $values] values"
+    }
     if {[catch {dict size $readings}] || [dict size $readings] == 0} {
         error "tonefit: no reading to fit"
     }
-    set results [dict create]
+    set union {}
     dict for {name reading} $readings {
         if {[llength $reading] != 3} {
             error "tonefit: reading $name must be frequencies, start and end, not '$reading'"
@@ -456,7 +462,94 @@ proc tonefit::fit_each {times values readings} {
         if {$to <= $from} {
             error "tonefit: reading $name ends at $to, not after its start at $from"
         }
-        dict set results $name [fit $times $values $frequencies $from $to]
+        if {[llength $frequencies] == 0} {
+            error "tonefit: reading $name has no frequency to fit"
+        }
+        foreach frequency $frequencies {
+            if {![string is double -strict $frequency] || $frequency <= 0} {
+                error "tonefit: frequency '$frequency' is not positive"
+            }
+        }
+        if {[llength [lsort -unique -real $frequencies]] != [llength $frequencies]} {
+            error "tonefit: a frequency is listed twice in reading $name"
+        }
+        lappend union {*}$frequencies
+    }
+    set union [lsort -unique -real $union]
+    set omegas [lmap frequency $union {expr {2.0 * $pi * $frequency}}]
+    set size [expr {1 + 2 * [llength $union]}]
+    set names [dict keys $readings]
+    set windows [lmap name $names {lrange [dict get $readings $name] 1 2}]
+
+    # sums over the samples of each set of windows
+    array set normal {}
+    array set right {}
+    array set count {}
+    foreach time $times value $values {
+        set pattern [lmap window $windows {
+            expr {$time >= [lindex $window 0] && $time <= [lindex $window 1]}
+        }]
+        if {1 ni $pattern} continue
+        if {![info exists count($pattern)]} {
+            set normal($pattern) [lrepeat $size [lrepeat $size 0.0]]
+            set right($pattern) [lrepeat $size 0.0]
+            set count($pattern) 0
+        }
+        set basis [list 1.0]
+        foreach omega $omegas {
+            lappend basis [expr {cos($omega * $time)}] [expr {-sin($omega * $time)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set bi [lindex $basis $i]
+            lset right($pattern) $i [expr {[lindex $right($pattern) $i] + $bi * $value}]
+            for {set j $i} {$j < $size} {incr j} {
+                lset normal($pattern) $i $j [expr {[lindex $normal($pattern) $i $j] + $bi * [lindex $basis $j]}]
+            }
+        }
+        incr count($pattern)
+    }
+
+    # each reading from the sets that its window takes, on its own frequencies
+    set results [dict create]
+    foreach name $names position [lsearch -all $names *] {
+        set frequencies [lindex [dict get $readings $name] 0]
+        set columns [list 0]
+        foreach frequency $frequencies {
+            set k [lsearch -exact -real $union $frequency]
+            lappend columns [expr {2 * $k + 1}] [expr {2 * $k + 2}]
+        }
+        set width [llength $columns]
+        set matrix [lrepeat $width [lrepeat $width 0.0]]
+        set vector [lrepeat $width 0.0]
+        set used 0
+        foreach pattern [array names count] {
+            if {![lindex $pattern $position]} continue
+            incr used $count($pattern)
+            for {set i 0} {$i < $width} {incr i} {
+                set row [lindex $columns $i]
+                lset vector $i [expr {[lindex $vector $i] + [lindex $right($pattern) $row]}]
+                for {set j $i} {$j < $width} {incr j} {
+                    # the sums hold the upper triangle alone, and columns need not be in order
+                    set column [lindex $columns $j]
+                    set element [lindex $normal($pattern) [expr {min($row, $column)}] [expr {max($row, $column)}]]
+                    lset matrix $i $j [expr {[lindex $matrix $i $j] + $element}]
+                }
+            }
+        }
+        if {$used < 2 * $width} {
+            error "tonefit: $used samples in the window of reading $name, too few for $width unknowns"
+        }
+        for {set i 0} {$i < $width} {incr i} {
+            for {set j 0} {$j < $i} {incr j} {
+                lset matrix $i $j [lindex $matrix $j $i]
+            }
+        }
+        set solution [solve $matrix $vector]
+        set phasors {}
+        for {set index 1} {$index < $width} {incr index 2} {
+            lappend phasors [list [lindex $solution $index] [lindex $solution [expr {$index + 1}]]]
+        }
+        dict set results $name [dict create dc [lindex $solution 0] samples $used frequencies $frequencies phasors $phasors]
     }
     return $results
 }

@@ -220,7 +220,8 @@ set ways [dict create \
     whole [list [tonefit::with_harmonics {775e6 780e6 785e6} 780e6 2e9] 70e-9 170e-9] \
     products [list [tonefit::with_harmonics {770e6 775e6 780e6 785e6 790e6} 780e6 2e9] 70e-9 170e-9] \
     late_start [list [tonefit::with_harmonics {770e6 775e6 780e6 785e6 790e6} 780e6 2e9] 90e-9 170e-9] \
-    whole_cycles [list [tonefit::with_harmonics {775e6 780e6 785e6} 780e6 2e9] 70e-9 [expr {270e-9 - 10e-12}]]]
+    whole_cycles [list [tonefit::with_harmonics {775e6 780e6 785e6} 780e6 2e9] 70e-9 [expr {270e-9 - 10e-12}]] \
+    out_of_order [list {1.56e9 790e6 775e6 785e6 770e6 780e6} 70e-9 170e-9]]
 set each [tonefit::fit_each $times $values $ways]
 
 test fit-each-known {a reading that fits every tone present reads each tone exactly, over either window} {
@@ -235,9 +236,23 @@ test fit-each-left-out {a 790 MHz product left out of a 100 ns fit moves the 785
     list [expr {abs($whole - 60e-6) > 2e-6}] [near $cycles 60e-6 0.2e-6]
 } {1 1}
 
+test fit-each-same {each reading equals a fit of its own frequencies over its own window} {
+    lmap name {whole products late_start whole_cycles out_of_order} {
+        lassign [dict get $ways $name] frequencies from to
+        set alone [tonefit::fit $times $values $frequencies $from $to]
+        set shared [dict get $each $name]
+        set worst 0.0
+        foreach frequency $frequencies {
+            set error [tonefit::magnitude [tonefit::sub [tonefit::phasor $alone $frequency] [tonefit::phasor $shared $frequency]]]
+            set worst [expr {max($worst, $error)}]
+        }
+        list [expr {$worst < 1e-12}] [expr {[dict get $alone samples] == [dict get $shared samples]}]
+    }
+} {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
 test fit-each-names {every reading comes back under its own name} {
     lsort [dict keys $each]
-} {late_start products whole whole_cycles}
+} {late_start out_of_order products whole whole_cycles}
 
 test fit-each-edge {a window edge that is no number fails} -body {
     tonefit::fit_each $times $values [dict create whole [list {775e6} 70e-9 abc]]
@@ -250,6 +265,14 @@ test fit-each-reversed {a window that ends before it starts fails} -body {
 test fit-each-short {a reading with a field missing fails} -body {
     tonefit::fit_each $times $values [dict create whole [list {775e6} 70e-9]]
 } -returnCodes error -match glob -result {*frequencies, start and end*}
+
+test fit-each-twice {a frequency listed twice in one reading fails} -body {
+    tonefit::fit_each $times $values [dict create whole [list {775e6 775e6} 70e-9 170e-9]]
+} -returnCodes error -match glob -result {*listed twice*}
+
+test fit-each-outside {a window that holds too few samples fails} -body {
+    tonefit::fit_each $times $values [dict create whole [list {775e6 785e6} 300e-9 400e-9]]
+} -returnCodes error -match glob -result {*too few*}
 
 test fit-each-empty {no reading fails} -body {
     tonefit::fit_each $times $values {}
