@@ -8,6 +8,7 @@ source [file join $harness_root measure phasegap.tcl]
 namespace eval characterise {
     variable reference {att 3 cc 1 cb 30 quad 3 fine 10 shift 2 dn 0}
     variable tones {770e6 775e6 785e6 790e6}
+    variable decay 30e-9
 }
 
 proc characterise::bits {name value width} {
@@ -141,11 +142,16 @@ proc characterise::clock_deck {} {
 proc characterise::transfer_decks {} {
     variable reference
     variable tones
+    variable decay
     set save {i(vshort) v(tx_src) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
     set short "vshort rx_out 0 0"
     set stimulus [lmap tone $tones {list $tone -16 0}]
-    list [harness::canceller_deck reference $reference tones $stimulus stop 170e-9 length 232e-9 from 0 save $save load $short] \
-         [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length 62e-9 from 0 save $save load $short]
+
+    # each run ends 3 ns after the decay that centre_from_decay reads, 2 ns after the stop
+    set reference_length [format %.4g [expr {170e-9 + 2e-9 + $decay + 3e-9}]]
+    set zero_length [format %.4g [expr {10e-9 + 2e-9 + $decay + 3e-9}]]
+    list [harness::canceller_deck reference $reference tones $stimulus stop 170e-9 length $reference_length from 0 save $save load $short] \
+         [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length $zero_length from 0 save $save load $short]
 }
 
 proc characterise::decks {} {
@@ -165,7 +171,8 @@ proc characterise::centre_from_decay {name stop} {
     lassign [lmap k {1 2 3 4} {tonefit::column $table v(xdut.bb$k)}] bb1 bb2 bb3 bb4
     set real [lmap a $bb1 c $bb3 {expr {$a - $c}}]
     set imaginary [lmap b $bb2 d $bb4 {expr {$b - $d}}]
-    set pole [tonefit::pole $times $real $imaginary [expr {$stop + 2e-9}] 30e-9 [expr {1.0 / $harness::clock}]]
+    variable decay
+    set pole [tonefit::pole $times $real $imaginary [expr {$stop + 2e-9}] $decay [expr {1.0 / $harness::clock}]]
     dict set pole centre [expr {$harness::clock - [dict get $pole rotation]}]
 }
 
