@@ -32,9 +32,121 @@ One ideal second-order bandpass, fitted by least squares to the short-circuit le
 Bench
 -----
 
-The cancel bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF, as a TX coupler with good isolation would, and joins the duplexer's RX port and the canceller's output at one RX node loaded by 50 Ω. The tones are 775, 780 and 785 MHz at −10 dBm each, read by a least-squares fit over the last 100 ns of a 170 ns run, after 70 ns in which the canceller's pole (time constant near 15 ns) and the duplexer settle. Three kinds of run are made at a set of codes: both paths driven, the canceller's source grounded through its 50 Ω (the leakage), and no tone (the clock feedthrough, which is taken from every reading). The cancellation at each tone is the leakage against the residual.
+The cancel bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF, as a TX coupler with good isolation would, and joins the duplexer's RX port and the canceller's output at one RX node loaded by 50 Ω. The tones are 775, 780 and 785 MHz at −10 dBm each, read by least-squares fits over the last 100 ns of a 170 ns run, after 70 ns in which the canceller's pole (time constant near 15 ns) and the duplexer settle. Three kinds of run are made at a set of codes: both paths driven, the canceller's source grounded through its 50 Ω (the leakage), and no tone (the clock feedthrough, which is taken from every reading). The cancellation at each tone is the leakage against the residual.
 
 The bench first characterises the canceller at the corner and lets the setting solver pick codes (first_att and so on). It then makes the three runs at that first choice, the look in place, and reads from them the canceller's transfer with the duplexer on the RX node. The solver chooses again from that reading with cb and cc held, and the bench runs both paths and the clock feedthrough at the final codes (code_att and so on). The leakage run of the look serves the final codes, because with cb and cc unchanged it moved by under 0.04 dB and 0.3° between first and final codes in trial runs at tt and ss_cold.
+
+Reading
+-------
+
+Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 100 ns window a least-squares fit of the tones and of the clock's harmonics and images still parts them, but content that the fit leaves out (the canceller's own settling near 780 MHz, third-order products at 770 and 790 MHz) leaks into a residual of only 67 to 234 µV against 2.6 to 2.9 mV of leakage. The bench therefore reads every figure four ways from the same runs and takes the worst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Fitted frequencies
+     - Window
+   * - whole
+     - the tones, the clock harmonics to 6 GHz and the tones' images about the 3rd, 5th and 7th harmonics
+     - 70 to 170 ns
+   * - products
+     - those of whole, and 770 and 790 MHz
+     - 70 to 170 ns
+   * - late_start
+     - those of whole
+     - 90 to 170 ns
+   * - early_end
+     - those of whole
+     - 70 to 150 ns
+
+Each of the residual, the leakage and the clock feedthrough is read the same way before they are combined. The bench prints the cancellation at each tone under every reading (cancel_780_late_start_db and so on), the worst of the four (cancel_780_db) and their spread, the worst less the best (cancel_780_spread_db). cancel_center_db is the worst at 780 MHz. cancel_band_db is the worst, over the readings, of each reading's worst tone, and cancel_band_spread_db its spread. The look in place is read the same way (look_cancel_780_db and its spread), and for each tone the bench prints the spread of the canceller's transfer in place in dB and degrees (in_place_780_spread_db, in_place_780_spread_deg). The solver takes the transfers of the whole reading.
+
+The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. Reading both stages of the tt run above took 10.7 CPU-s in place of 5.8 CPU-s for the single reading. The characterisation's reference and zero-shift runs now end 3 ns after the 30 ns of decay that they are read over, 44 ns a corner less than before (the tables of the tt run are identical up to their last sample), so the bench simulates 1100 ns a corner in place of 1144 ns. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner or 44 % more simulated time. The image bench's 270 ns runs took 1.1 to 1.7 CPU-s per simulated ns, so that is 9 to 14 CPU-minutes a corner.
+
+The readings of the cancel runs of 2026-12-20 at 21:14 (commit 6e54dc5, `signoff sim signoff/canceller.toml cancel --corner CORNER --out build/base_CORNER`), refitted from their own tables by the reading of commit 244cc4e, are below in dB. That commit changes only the reading, and the solver takes the same whole reading as before, so its bench makes exactly these runs and prints these figures. The whole reading is the figure that the bench printed before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - whole
+     - products
+     - late_start
+     - early_end
+     - Worst (the row's figure)
+     - Spread
+   * - tt
+     - 775 MHz
+     - 31.45
+     - 35.54
+     - 28.57
+     - 37.33
+     - 28.57
+     - 8.75
+   * - tt
+     - 780 MHz (cancel_center)
+     - 32.66
+     - 31.61
+     - 27.40
+     - 38.26
+     - 27.40
+     - 10.87
+   * - tt
+     - 785 MHz
+     - 28.17
+     - 34.48
+     - 25.72
+     - 28.36
+     - 25.72
+     - 8.77
+   * - tt
+     - cancel_band
+     - 28.17
+     - 31.61
+     - 25.72
+     - 28.36
+     - 25.72
+     - 5.89
+   * - ss_cold
+     - 775 MHz
+     - 26.01
+     - 23.92
+     - 25.01
+     - 26.89
+     - 23.92
+     - 2.97
+   * - ss_cold
+     - 780 MHz (cancel_center)
+     - 24.16
+     - 30.18
+     - 23.14
+     - 23.82
+     - 23.14
+     - 7.04
+   * - ss_cold
+     - 785 MHz
+     - 21.87
+     - 23.89
+     - 21.50
+     - 22.07
+     - 21.50
+     - 2.39
+   * - ss_cold
+     - cancel_band
+     - 21.87
+     - 23.89
+     - 21.50
+     - 22.07
+     - 21.50
+     - 2.39
+
+ff_hot has not been read this way yet.
+
+The spread is several dB wherever the residual is small, because the four readings differ by a few microvolts on a residual of 67 to 114 µV at tt and 132 to 234 µV at ss_cold. No reading is always the lowest, but late_start, which keeps the last 80 ns of the window, is lowest in five of the six cases and products in the sixth (775 MHz at ss_cold). The look in place spreads the same way: its cancellation at the first codes spread by 3.5 to 11.6 dB at tt and 0.8 to 1.0 dB at ss_cold, and the canceller's transfer in place, which sets the final codes, by up to 0.17 dB and 2.3° at tt and 0.48 dB and 1.0° at ss_cold. An error of 0.48 dB or 2.3° alone limits a cancellation to about 25 or 28 dB, so the final codes are chosen from a reading no steadier than the margin that they aim at. At tt the solver, fed the transfers of late_start, keeps the first codes and predicts 30.8 dB over the band, and fed those of whole it moves to the final codes and predicts 27.0 dB (the same look refitted and passed to the solver, with no new simulation). Read in the look, the first codes cancelled 29.6 dB at their worst tone in the whole reading and 27.5 dB at the worst reading, and the final codes 28.2 and 25.7 dB.
+
+Refitting the same tables with every clock harmonic and image up to 24.5 GHz in place of 6 GHz moved no worst figure of either corner by more than 0.15 dB and no single reading by more than 0.3 dB, so the spread does not come from the clock's harmonics.
 
 Every run starts from an operating point that the simulator finds by a transient with the supplies ramped over 100 ns and held to 1 µs, with en high. Newton iteration and gmin stepping failed on some decks at ss_cold and, where they converged, left the divider at mid-rail.
 
@@ -52,9 +164,9 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
      - the Thevenin source and resistance of the attenuator at every att code, the switch's on-resistance, C_u and C_0, the coupler's short-circuit admittance at every cc code
    * - clock path with the core's gate loads, three channels, 20 ns
      - the RX-set lag against the TX set at the reference codes, at fine 31 and at the next quad code
-   * - whole circuit at the reference codes, canceller alone into a short, four tones at 770, 775, 785 and 790 MHz, then the free decay of the baseband state, 232 ns
+   * - whole circuit at the reference codes, canceller alone into a short, four tones at 770, 775, 785 and 790 MHz, then the free decay of the baseband state, 205 ns
      - g, θ, f_c and b at the reference codes, and the pole itself
-   * - the same codes at shift 0, a 10 ns burst and free decay, 62 ns
+   * - the same codes at shift 0, a 10 ns burst and free decay, 45 ns
      - the zero-code centre, and so the centre step per shift code
    * - the look in place at the solver's first choice, three runs of 170 ns
      - g, θ, f_c and b in place, and a factor at each tone for what the one pole leaves
@@ -66,6 +178,49 @@ The look in place gives the canceller's transfer as it acts on the RX node. The 
 The look replaced a second look into a short. Into a short, the canceller at the final codes of the CI run of 2026-12-20 11:49 read within 0.3 dB and 1.1° of the duplexer at every tone, which predicts 30 dB, but in place the same codes left 19.7 dB. Its share in place was 0.35 dB and 5.4° from the leakage at 780 MHz (trial runs of 2026-12-20 14:00 on the sources of commit 8e33c36). The cause of the difference was not isolated. A likely one is that a short also shorts the N-path output at the clock's harmonics, where the duplexer and the 50 Ω load do not.
 
 The figures of the current circuits are in the README and the datasheet, from the CI run that they name.
+
+Image rejection
+---------------
+
+A 4-path filter folds its input about the clock, so a tone at 775 MHz also leaves an output at 785 MHz, and the reverse. The tones of the cancel bench sit symmetrically about the clock, so each one's image lands on the other's residual, and the image limits the cancellation of a wideband TX signal. `make image` measures it at each corner at that corner's final codes. It runs the cancel bench (or, with IMAGE_REUSE=1, reads a cancel run left in IMAGE_OUT/CORNER/cancel), takes the code_* figures from its log and passes them to the image bench in CANCEL_CODES. The image bench keeps the canceller in place, with the duplexer and the 50 Ω load on the RX node and the duplexer's source grounded through its 50 Ω, and drives the canceller alone with one tone at 775 MHz at −10 dBm and then with one at 785 MHz. Each run settles for 70 ns and is read over the next 200 ns, which holds whole cycles of the tone, its mirror and every clock harmonic, so the fit parts them exactly. The image rejection is the direct output at the tone over the output at its mirror.
+
+The figures below come from `make image IMAGE_CORNERS=CORNER IMAGE_REUSE=1` on commit f3261f1, run on 2026-12-20 at 21:47 (ss_cold) and 21:53 (tt), with the codes of the cancel runs of 21:14 on commit 6e54dc5 at the same corner (build/base_CORNER, linked as IMAGE_OUT/CORNER/cancel).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (att, cc, cb, quad, fine, shift, dn)
+     - Tone
+     - Direct output
+     - Image
+     - Image rejection
+   * - tt
+     - 3, 1, 30, 2, 21, 2, 0
+     - 775 MHz
+     - 2676 µV
+     - 62.7 µV at 785 MHz
+     - 32.6 dB
+   * - tt
+     - 3, 1, 30, 2, 21, 2, 0
+     - 785 MHz
+     - 2848 µV
+     - 26.3 µV at 775 MHz
+     - 40.7 dB
+   * - ss_cold
+     - 2, 1, 25, 1, 14, 3, 0
+     - 775 MHz
+     - 2613 µV
+     - 16.8 µV at 785 MHz
+     - 43.8 dB
+   * - ss_cold
+     - 2, 1, 25, 1, 14, 3, 0
+     - 785 MHz
+     - 2965 µV
+     - 16.6 µV at 775 MHz
+     - 45.0 dB
+
+At tt the image of the 775 MHz tone is about half the residual that the same codes leave at 785 MHz (113.5 µV in the whole reading), so it is part of that residual and limits the cancellation of a wideband TX signal to about 33 dB. The image bench took 789 CPU-s at tt and 764 CPU-s at ss_cold for its two 270 ns runs. ff_hot was not run.
 
 Mismatch
 --------
