@@ -142,9 +142,48 @@ The readings of the cancel runs of 2026-12-20 at 21:14 (commit 6e54dc5, `signoff
      - 21.50
      - 2.39
 
-ff_hot has not been read this way yet.
+At ff_hot the bench of commit 244cc4e printed the figures itself, in its run of 2026-12-20 at 22:12 (`signoff sim signoff/canceller.toml cancel --corner ff_hot --out build/image/ff_hot/cancel`), at the final codes att 1, cc 1, cb 31, quad 3, fine 6, shift 2, dn 0:
 
-The spread is several dB wherever the residual is small, because the four readings differ by a few microvolts on a residual of 67 to 114 µV at tt and 132 to 234 µV at ss_cold. No reading is always the lowest, but late_start, which keeps the last 80 ns of the window, is lowest in five of the six cases and products in the sixth (775 MHz at ss_cold). The look in place spreads the same way: its cancellation at the first codes spread by 3.5 to 11.6 dB at tt and 0.8 to 1.0 dB at ss_cold, and the canceller's transfer in place, which sets the final codes, by up to 0.17 dB and 2.3° at tt and 0.48 dB and 1.0° at ss_cold. An error of 0.48 dB or 2.3° alone limits a cancellation to about 25 or 28 dB, so the final codes are chosen from a reading no steadier than the margin that they aim at. At tt the solver, fed the transfers of late_start, keeps the first codes and predicts 30.8 dB over the band, and fed those of whole it moves to the final codes and predicts 27.0 dB (the same look refitted and passed to the solver, with no new simulation). Read in the look, the first codes cancelled 29.6 dB at their worst tone in the whole reading and 27.5 dB at the worst reading, and the final codes 28.2 and 25.7 dB.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - whole
+     - products
+     - late_start
+     - early_end
+     - Worst (the row's figure)
+     - Spread
+   * - 775 MHz
+     - 37.72
+     - 28.69
+     - 32.47
+     - 48.68
+     - 28.69
+     - 19.99
+   * - 780 MHz (cancel_center)
+     - 28.57
+     - 29.12
+     - 33.75
+     - 24.73
+     - 24.73
+     - 9.02
+   * - 785 MHz
+     - 25.19
+     - 24.61
+     - 26.56
+     - 23.49
+     - 23.49
+     - 3.07
+   * - worst tone (cancel_band, a row at tt alone)
+     - 25.19
+     - 24.61
+     - 26.56
+     - 23.49
+     - 23.49
+     - 3.07
+
+The spread is several dB wherever the residual is small, because the four readings differ by a few microvolts on a residual of 67 to 114 µV at tt and 132 to 234 µV at ss_cold. No reading is always the lowest. At tt and ss_cold late_start, which keeps the last 80 ns of the window, is lowest in five of the six cases and products in the sixth (775 MHz at ss_cold), but at ff_hot early_end is lowest at 780 and 785 MHz and products at 775 MHz. The look in place spreads the same way: its cancellation at the first codes spread by 3.5 to 11.6 dB at tt and 0.8 to 1.0 dB at ss_cold, and the canceller's transfer in place, which sets the final codes, by up to 0.17 dB and 2.3° at tt, 0.48 dB and 1.0° at ss_cold and 0.33 dB and 1.9° at ff_hot. An error of 0.48 dB or 2.3° alone limits a cancellation to about 25 or 28 dB, so the final codes are chosen from a reading no steadier than the margin that they aim at. At tt the solver, fed the transfers of late_start, keeps the first codes and predicts 30.8 dB over the band, and fed those of whole it moves to the final codes and predicts 27.0 dB (the same look refitted and passed to the solver, with no new simulation). Read in the look, the first codes cancelled 29.6 dB at their worst tone in the whole reading and 27.5 dB at the worst reading, and the final codes 28.2 and 25.7 dB.
 
 Refitting the same tables with every clock harmonic and image up to 24.5 GHz in place of 6 GHz moved no worst figure of either corner by more than 0.15 dB and no single reading by more than 0.3 dB, so the spread does not come from the clock's harmonics.
 
