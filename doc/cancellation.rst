@@ -64,7 +64,7 @@ Each of the residual, the leakage and the clock feedthrough is read the same way
 
 The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. Reading both stages of the tt run above took 10.7 CPU-s in place of 5.8 CPU-s for the single reading. The characterisation's reference and zero-shift runs now end 3 ns after the 30 ns of decay that they are read over, 44 ns a corner less than before (the tables of the tt run are identical up to their last sample), so the bench simulates 1100 ns a corner in place of 1144 ns. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner or 44 % more simulated time. The image bench's 270 ns runs took 1.1 to 1.7 CPU-s per simulated ns, so that is 9 to 14 CPU-minutes a corner.
 
-The readings of the cancel runs of 2026-12-20 at 21:14 (commit 6e54dc5, `signoff sim signoff/canceller.toml cancel --corner CORNER --out build/base_CORNER`), refitted from their own tables by the reading of commit 244cc4e, are below in dB. That commit changes only the reading, and the solver takes the same whole reading as before, so its bench makes exactly these runs and prints these figures. The whole reading is the figure that the bench printed before.
+The readings of the cancel runs of 2026-12-20 at 21:14 (commit 6e54dc5, `signoff sim signoff/canceller.toml cancel --corner CORNER --out build/base_CORNER`), refitted from their own tables by the reading of commit 244cc4e, are below in dB. That commit changes only the reading, and the solver takes the same whole reading as before, so its bench makes exactly these runs and prints these figures. The whole reading is the figure that the bench printed before. The bench of commit cc4d2f8, with the shorter characterisation runs, printed every tt figure of the table to the last digit in its own run of 2026-12-20 at 22:16 (`signoff sim signoff/canceller.toml cancel --corner tt --out build/new_tt`).
 
 .. list-table::
    :header-rows: 1
