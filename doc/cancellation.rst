@@ -223,7 +223,7 @@ Image rejection
 
 A 4-path filter folds its input about the clock, so a tone at 775 MHz also leaves an output at 785 MHz, and the reverse. The tones of the cancel bench sit symmetrically about the clock, so each one's image lands on the other's residual, and the image limits the cancellation of a wideband TX signal. `make image` measures it at each corner at that corner's final codes. It runs the cancel bench (or, with IMAGE_REUSE=1, reads a cancel run left in IMAGE_OUT/CORNER/cancel), takes the code_* figures from its log and passes them to the image bench in CANCEL_CODES. The image bench keeps the canceller in place, with the duplexer and the 50 Ω load on the RX node and the duplexer's source grounded through its 50 Ω, and drives the canceller alone with one tone at 775 MHz at −10 dBm and then with one at 785 MHz. Each run settles for 70 ns and is read over the next 200 ns, which holds whole cycles of the tone, its mirror and every clock harmonic, so the fit parts them exactly. The image rejection is the direct output at the tone over the output at its mirror.
 
-The figures below come from `make image IMAGE_CORNERS=CORNER IMAGE_REUSE=1` on commit f3261f1, run on 2026-12-20 at 21:47 (ss_cold) and 21:53 (tt), with the codes of the cancel runs of 21:14 on commit 6e54dc5 at the same corner (build/base_CORNER, linked as IMAGE_OUT/CORNER/cancel).
+The figures below come from `make image IMAGE_CORNERS=CORNER IMAGE_REUSE=1`, run on 2026-12-20 at 21:47 (ss_cold) and 21:53 (tt) on commit f3261f1 with the codes of the cancel runs of 21:14 on commit 6e54dc5 at the same corner (build/base_CORNER, linked as IMAGE_OUT/CORNER/cancel), and at 22:44 (ff_hot) on commit e02818b, whose image bench is that of f3261f1, with the codes of the cancel run of 22:12 on commit 244cc4e.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +258,22 @@ The figures below come from `make image IMAGE_CORNERS=CORNER IMAGE_REUSE=1` on c
      - 2965 µV
      - 16.6 µV at 775 MHz
      - 45.0 dB
+   * - ff_hot
+     - 1, 1, 31, 3, 6, 2, 0
+     - 775 MHz
+     - 2692 µV
+     - 28.2 µV at 785 MHz
+     - 39.6 dB
+   * - ff_hot
+     - 1, 1, 31, 3, 6, 2, 0
+     - 785 MHz
+     - 2945 µV
+     - 6.8 µV at 775 MHz
+     - 52.8 dB
 
-At tt the image of the 775 MHz tone is about half the residual that the same codes leave at 785 MHz (113.5 µV in the whole reading), so it is part of that residual and limits the cancellation of a wideband TX signal to about 33 dB. The image bench took 789 CPU-s at tt and 764 CPU-s at ss_cold for its two 270 ns runs. ff_hot was not run.
+At tt the image of the 775 MHz tone is about half the residual that the same codes leave at 785 MHz (113.5 µV in the whole reading), so it is part of that residual and limits the cancellation of a wideband TX signal to about 33 dB. The image bench took 789 CPU-s at tt, 764 CPU-s at ss_cold and 827 CPU-s at ff_hot for its two 270 ns runs, beside the cancel run whose codes it takes.
+
+No clock-only run is subtracted from the image runs. The clock feedthrough is periodic at 780 MHz and its harmonics, which the window parts exactly, but the cancel bench's clock-only runs at the final codes, fitted over their 100 ns window, held 10.7 and 13.2 µV at 775 and 785 MHz at tt and 5.9 and 0.8 µV at ss_cold. If as much lay under the image runs' window, an image of 17 µV could read a few dB off, so the ss_cold figures are the least certain.
 
 Mismatch
 --------
