@@ -31,9 +31,17 @@ xtrcb trcb pbias vdd vdd sg13_lv_pmos w=150u ng=30 ad=28.5p as=30.0p pd=161.4u p
 xsrca srca en_b trca vdd sg13_lv_pmos w=50u ng=10 ad=9.5p as=11.0p pd=53.8u ps=64.4u l=0.13u $ about 50 mV drop at tt
 xsrcb srcb en_b trcb vdd sg13_lv_pmos w=50u ng=10 ad=9.5p as=11.0p pd=53.8u ps=64.4u l=0.13u
 
+* direction swap at the gates of the binary slices
+* no dc current flows here, so the switches cost the pairs no headroom at the crest.
+* the re-centring slice is never swapped, so code 0 keeps its centre in both directions.
+xga_up gate_a dn_b inn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u $ under 100 ohm into about 1 pF of gates
+xga_dn gate_a shift_dn inp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+xgb_up gate_b dn_b inp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+xgb_dn gate_b shift_dn inn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+
 * binary slice 0, one unit
-xp0a s0a inn binp s0a sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
-xp0b s0b inp binn s0b sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
+xp0a s0a gate_a outp s0a sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
+xp0b s0b gate_b outn s0b sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
 xr0 s0a s0b vss rppd w=1u l=9.4u b=0
 xt0a t0a pbias vdd vdd sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
 xt0b t0b pbias vdd vdd sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
@@ -41,8 +49,8 @@ xs0a s0a off0 t0a vdd sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12
 xs0b s0b off0 t0b vdd sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
 
 * binary slice 1, two units
-xp1a s1a inn binp s1a sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
-xp1b s1b inp binn s1b sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
+xp1a s1a gate_a outp s1a sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
+xp1b s1b gate_b outn s1b sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
 xr1 s1a s1b vss rppd w=2u l=9.4u b=0
 xt1a t1a pbias vdd vdd sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
 xt1b t1b pbias vdd vdd sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
@@ -50,19 +58,13 @@ xs1a s1a off1 t1a vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64
 xs1b s1b off1 t1b vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.13u
 
 * binary slice 2, four units
-xp2a s2a inn binp s2a sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xp2b s2b inp binn s2b sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xp2a s2a gate_a outp s2a sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
+xp2b s2b gate_b outn s2b sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
 xr2 s2a s2b vss rppd w=4u l=9.4u b=0
 xt2a t2a pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
 xt2b t2b pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
 xs2a s2a off2 t2a vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
 xs2b s2b off2 t2b vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
-
-* direction swap
-xwa binp dn_b outp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u $ about 50 ohm, 50 mV at full code
-xwb binn dn_b outn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
-xwc binp shift_dn outn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
-xwd binn shift_dn outp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
 
 * sinks
 xka outp ngate vss vss sg13_lv_nmos w=1200u ng=120 ad=228p as=231p pd=1246u ps=1266u l=0.3u $ near weak inversion, Vgs - Vth under 0.05 V at ff_hot
@@ -90,8 +92,8 @@ xcoff ngate en_b vss vss sg13_lv_nmos w=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 * wire estimates
 cwa outp vss 20f
 cwb outn vss 20f
-cwc binp vss 10f
-cwd binn vss 10f
+cwc gate_a vss 10f
+cwd gate_b vss 10f
 cwe cm_mid vss 5f
 cwf ngate vss 10f
 cwg pbias vss 20f
