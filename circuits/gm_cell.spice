@@ -39,32 +39,34 @@ xga_dn gate_a shift_dn inp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u
 xgb_up gate_b dn_b inp vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
 xgb_dn gate_b shift_dn inn vss sg13_lv_nmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
 
+* binary slices, whose unit is 1.12 re-centring units so that full code shifts at least
+* 8.8 MHz with slow devices and wcs passives
 * binary slice 0, one unit
-xp0a s0a gate_a outp s0a sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
-xp0b s0b gate_b outn s0b sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
-xr0 s0a s0b vss rppd w=1u l=9.4u b=0
-xt0a t0a pbias vdd vdd sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
-xt0b t0b pbias vdd vdd sg13_lv_pmos w=60u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u l=0.25u
-xs0a s0a off0 t0a vdd sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
-xs0b s0b off0 t0b vdd sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.13u
+xp0a s0a gate_a outp s0a sg13_lv_pmos w=67.2u ng=12 ad=12.77p as=14.45p pd=71.76u ps=83.56u l=0.25u
+xp0b s0b gate_b outn s0b sg13_lv_pmos w=67.2u ng=12 ad=12.77p as=14.45p pd=71.76u ps=83.56u l=0.25u
+xr0 s0a s0b vss rppd w=1.12u l=9.4u b=0
+xt0a t0a pbias vdd vdd sg13_lv_pmos w=67.2u ng=12 ad=12.77p as=14.45p pd=71.76u ps=83.56u l=0.25u
+xt0b t0b pbias vdd vdd sg13_lv_pmos w=67.2u ng=12 ad=12.77p as=14.45p pd=71.76u ps=83.56u l=0.25u
+xs0a s0a off0 t0a vdd sg13_lv_pmos w=22.4u ng=4 ad=4.256p as=5.936p pd=23.92u ps=35.72u l=0.13u
+xs0b s0b off0 t0b vdd sg13_lv_pmos w=22.4u ng=4 ad=4.256p as=5.936p pd=23.92u ps=35.72u l=0.13u
 
 * binary slice 1, two units
-xp1a s1a gate_a outp s1a sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
-xp1b s1b gate_b outn s1b sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
-xr1 s1a s1b vss rppd w=2u l=9.4u b=0
-xt1a t1a pbias vdd vdd sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
-xt1b t1b pbias vdd vdd sg13_lv_pmos w=120u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=0.25u
-xs1a s1a off1 t1a vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.13u
-xs1b s1b off1 t1b vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.13u
+xp1a s1a gate_a outp s1a sg13_lv_pmos w=134.4u ng=24 ad=25.54p as=27.22p pd=143.5u ps=155.3u l=0.25u
+xp1b s1b gate_b outn s1b sg13_lv_pmos w=134.4u ng=24 ad=25.54p as=27.22p pd=143.5u ps=155.3u l=0.25u
+xr1 s1a s1b vss rppd w=2.24u l=9.4u b=0
+xt1a t1a pbias vdd vdd sg13_lv_pmos w=134.4u ng=24 ad=25.54p as=27.22p pd=143.5u ps=155.3u l=0.25u
+xt1b t1b pbias vdd vdd sg13_lv_pmos w=134.4u ng=24 ad=25.54p as=27.22p pd=143.5u ps=155.3u l=0.25u
+xs1a s1a off1 t1a vdd sg13_lv_pmos w=44.8u ng=8 ad=8.512p as=10.19p pd=47.84u ps=59.64u l=0.13u
+xs1b s1b off1 t1b vdd sg13_lv_pmos w=44.8u ng=8 ad=8.512p as=10.19p pd=47.84u ps=59.64u l=0.13u
 
 * binary slice 2, four units
-xp2a s2a gate_a outp s2a sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xp2b s2b gate_b outn s2b sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xr2 s2a s2b vss rppd w=4u l=9.4u b=0
-xt2a t2a pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xt2b t2b pbias vdd vdd sg13_lv_pmos w=240u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u l=0.25u
-xs2a s2a off2 t2a vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
-xs2b s2b off2 t2b vdd sg13_lv_pmos w=80u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u l=0.13u
+xp2a s2a gate_a outp s2a sg13_lv_pmos w=268.8u ng=48 ad=51.07p as=52.75p pd=287u ps=298.8u l=0.25u
+xp2b s2b gate_b outn s2b sg13_lv_pmos w=268.8u ng=48 ad=51.07p as=52.75p pd=287u ps=298.8u l=0.25u
+xr2 s2a s2b vss rppd w=4.48u l=9.4u b=0
+xt2a t2a pbias vdd vdd sg13_lv_pmos w=268.8u ng=48 ad=51.07p as=52.75p pd=287u ps=298.8u l=0.25u
+xt2b t2b pbias vdd vdd sg13_lv_pmos w=268.8u ng=48 ad=51.07p as=52.75p pd=287u ps=298.8u l=0.25u
+xs2a s2a off2 t2a vdd sg13_lv_pmos w=89.6u ng=16 ad=17.02p as=18.7p pd=95.68u ps=107.5u l=0.13u
+xs2b s2b off2 t2b vdd sg13_lv_pmos w=89.6u ng=16 ad=17.02p as=18.7p pd=95.68u ps=107.5u l=0.13u
 
 * sinks
 xka outp ngate vss vss sg13_lv_nmos w=1200u ng=120 ad=228p as=231p pd=1246u ps=1266u l=0.3u $ near weak inversion, Vgs - Vth under 0.05 V at ff_hot
