@@ -173,3 +173,94 @@ Cause, as far as it is known: at ss_cold the decay estimate of the pole depends 
 
 Not fixed. The shift's margin at ss_cold is under the measurement's spread, and the crossing ss_hot_low misses as well, so the design needs more full-code Gm (about 8 %, see the crossed corners). The bench needs a larger burst or a run without the burst taken from the decay, to make its reading independent of the start. shift_up stays listed with its figure.
 
+
+Direction swap in the Gm output path
+------------------------------------
+
+Compression at +6 dBm missed the specification's 1 dB at both 1.08 V crossings, with 1.22 dB at ss_hot_low and 1.52 dB at ff_hot_low in the crossed-corner runs on commit 4b1c461. On commit 6e54dc5, with the ramped start and the extracted core, the compression bench at ff_hot_low read 0.77 dB at short_zero, 1.25 dB at full_up and 1.37 dB at full_down (run of 2026-12-20 21:15).
+
+Cause: the direction swap of gm_cell was four NMOS switches between the drains of the binary slices and the outputs, with their gates at vdd. They carried the full-code output current, and at 1.08 V the crest of the output left them little overdrive. In a copy of that run's full_down deck at +6 dBm with the gm_cell nodes saved, the switch from the slice drains to outp dropped up to 0.53 V against its design value of 50 mV, and the source-drain voltage of the four-unit input pair was under 0.1 V for 21 % of the window. The short_zero case runs with the binary slices off, and there the sinks were the weak part. Averaged over a clock period, a sink's current went from 294 µA at a baseband trough of 0.054 V to 699 µA at a crest of 0.42 V, and its slope was steepest below 0.15 V.
+
+Fix: the swap now selects the gates of the binary slices, where no DC current flows, and every binary pair drains straight into its output. The re-centring slice is not swapped. In the same full_down deck with the new gm_cell the drop was 0.35 dB. The top of the vcm divider is now all rhigh, which falls with temperature and spreads more than rppd over the passive corners, so vcm rises further when hot without rising when cold. In DC runs of the divider alone, vcm is 0.17 V at ss_cold (0.18 V before), 0.24 V at tt (0.23 V), 0.23 V at ss_hot_low (0.21 V), 0.30 V at ff_hot_low (0.24 V) and 0.36 V at ff_hot (0.29 V). A trial of the short_zero decks at ff_hot_low with the new gm_cell and vcm raised by 48 mV had already taken that case from 0.78 to 0.59 dB (trial runs of 21:21).
+
+.. list-table:: Compression at +6 dBm (dB), short_zero, full_up and full_down
+   :header-rows: 1
+
+   * - Corner
+     - Commit 6e54dc5
+     - Swap at the gates (681ea93)
+     - Swap, larger binary units and new vcm (0b9700a)
+   * - tt
+     - not run
+     - not run
+     - 0.25, 0.09, 0.12
+   * - ss_cold
+     - not run
+     - not run
+     - 0.63, 0.35, 0.47
+   * - ff_hot
+     - not run
+     - not run
+     - 0.36, 0.07, 0.08
+   * - ss_hot_low
+     - not run
+     - 0.45, 0.34, 0.40
+     - 0.51, 0.34, 0.43
+   * - ff_hot_low
+     - 0.77, 1.25, 1.37
+     - 0.78, 0.32, 0.35
+     - 0.62, 0.24, 0.30
+
+The runs of the table are the compression bench on 2026-12-20 at 21:15 (6e54dc5, ff_hot_low), 21:23 and 21:26 (681ea93, ff_hot_low and ss_hot_low), and 21:42, 22:01 and 22:15 (0b9700a, ss_cold and ff_hot_low, then ss_hot_low and ff_hot, then tt). With the swap at the gates the short_zero case is the worst at every corner.
+
+The vcm change moves the other rows that depend on the switch overdrive a little. On commit 0b9700a, atten_min reads 21.24, 20.51 and 21.70 dB at tt, ss_cold and ff_hot, and 21.29, 22.02, 21.27 and 22.34 dB at ss_hot_low, ff_hot_low, ss_bcs_cold and ss_bcs_hot, where vcm is now 0.33 V (attenuation bench, runs of 22:29 to 22:45). delay_long reads 12.16 ns at ff_hot (group_delay bench, run of 22:41). The CMFB loop keeps 78.1, 77.7 and 80.8° of phase margin at tt, ss_cold and ff_hot, and 79.9 and 82.7° at ss_hot_low and ff_hot_low, and power at tt is 17.16 mW (cmfb and power benches, runs of 22:27 to 22:29).
+
+Full-code shift with slow devices and wcs passives
+--------------------------------------------------
+
+The full-code shift read 7.85 MHz up and 7.97 MHz down at ss_hot_low in the crossed-corner runs on commit 4b1c461, under the specification's 8 MHz, and 10.21 and 9.98 MHz at tt on commit 681ea93 (shift bench, run of 2026-12-20 21:23).
+
+Cause: Gm/C is least where rppd and cap_cmim are both at wcs, and the drift from 1.2 V and 27 °C on the same process stayed well inside its rows, so the shift tracks as intended and lacked only margin.
+
+Fix: each binary unit is 1.12 re-centring units. The input pair, the tail and the tail switch are 1.12 times as wide and the degeneration 1.12 times as wide, so Gm grows by that factor while the input range, the tail current times the degeneration, stays the same. At ss_hot_low, before the vcm change, the shift bench read 9.05 MHz up and 8.92 MHz down, with drifts of −3.8 and −2.5 % (run of 21:35, commit fd3998f). With the vcm change as well (commit 0b9700a) the shift bench read:
+
+.. list-table:: Shift bench on commit 0b9700a, runs of 2026-12-20
+   :header-rows: 1
+
+   * - Corner
+     - shift_up (MHz)
+     - shift_down (MHz)
+     - drift up, down (%)
+     - loop_stable (dB)
+     - shift_zero_dn (MHz)
+     - Run
+   * - tt
+     - 11.15
+     - 11.41
+     - 0, 0
+     - 36.0
+     - 0.009
+     - 22:15
+   * - ss_cold
+     - 9.33
+     - 8.85
+     - +4.5, −8.1
+     - 28.5
+     - 0.423
+     - 21:57
+   * - ff_hot
+     - 13.82
+     - 13.71
+     - −0.8, −1.3
+     - 46.4
+     - 0.120
+     - 22:18
+   * - ss_hot_low
+     - 9.00
+     - 8.85
+     - +0.8, −8.1
+     - 29.4
+     - 0.014
+     - 22:23
+
+Both shifts hold 8.8 MHz at ss_cold and ss_hot_low, but the lesser of them is only 0.05 MHz above it. The tt figure is about 6 % above the 10.5 MHz first aimed at, because at the ratio measured here 10.5 MHz at tt would leave ss_hot_low near 8.3 MHz. These readings come from the shift bench as it stands, whose figure depends on the state that the run starts from, and earlier trials moved shift_up at ss_cold by 0.9 MHz with that state alone. The margin over 8.8 MHz is smaller than that spread, so it must be judged again with a reading that does not depend on the start.
