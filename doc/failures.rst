@@ -211,7 +211,7 @@ Fix: the swap now selects the gates of the binary slices, where no DC current fl
      - 0.78, 0.32, 0.35
      - 0.62, 0.24, 0.30
 
-The runs of the table are the compression bench on 2026-12-20 at 21:15 (6e54dc5, ff_hot_low), 21:23 and 21:26 (681ea93, ff_hot_low and ss_hot_low), and 21:42, 22:01 and 22:15 (0b9700a, ss_cold and ff_hot_low, then ss_hot_low and ff_hot, then tt). With the swap at the gates the short_zero case is the worst at every corner. At the two passive crossings where the new vcm sits furthest from the old one against the MOS corner, compression reads 0.42 dB at ss_bcs_cold (0.25 V, 15 mV higher than before) and 0.34 dB at ff_wcs_hot (0.26 V), both at short_zero (runs of 22:53, commits 0b9700a and 5ccdb53, which differ in documents only).
+The runs of the table are the compression bench on 2026-12-20 at 21:15 (6e54dc5, ff_hot_low), 21:23 and 21:26 (681ea93, ff_hot_low and ss_hot_low), and 21:42, 22:01 and 22:15 (0b9700a, ss_cold and ff_hot_low, then ss_hot_low and ff_hot, then tt). With the swap at the gates the short_zero case is the worst at every corner. Two passive crossings test the new divider from the other side. At ss_bcs_cold vcm rose by 15 mV to 0.25 V over slow cold switches, and at ff_wcs_hot fast hot sinks get the lowest hot vcm, 0.26 V. Compression reads 0.42 and 0.34 dB there, both at short_zero (runs of 22:53, commits 0b9700a and 5ccdb53, which differ in documents only).
 
 The vcm change moves the other rows that depend on the switch overdrive a little. On commit 0b9700a, atten_min reads 21.24, 20.51 and 21.70 dB at tt, ss_cold and ff_hot, and 21.29, 22.02, 21.27 and 22.34 dB at ss_hot_low, ff_hot_low, ss_bcs_cold and ss_bcs_hot, where vcm is now 0.33 V (attenuation bench, runs of 22:29 to 22:45). delay_long reads 12.16 ns at ff_hot (group_delay bench, run of 22:41). The CMFB loop keeps 78.1, 77.7 and 80.8° of phase margin at tt, ss_cold and ff_hot, and 79.9 and 82.7° at ss_hot_low and ff_hot_low, and power at tt is 17.16 mW (cmfb and power benches, runs of 22:27 to 22:29).
 
