@@ -213,3 +213,48 @@ The plan for the work after the first landing was read by a reviewer who had no 
      - blocks the logic fault
      - The bench will check after every sclk edge of a write that the codes, gain and phase still hold the previous word.
      - waits for the control logic (listed in signoff/pending)
+
+Review of the third landing
+---------------------------
+
+The landing that added the setting solver, cancellation at every corner, the drawn core and the crossed corners was reviewed by rerunning its CI on a clean clone, refitting the cancel bench's own waveforms, timing one whole-circuit bench on the extracted core and running the cancel bench on two channels that the design had never seen. Findings 21 to 25 come from a reading of the netlists, results and plan, and finding 26 from the refit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 21
+     - A model fitted to the canceller into a short passes cancel_model and model_agreement while the transistors in place cancel far less. At the final codes of a trial at tt the canceller into a short was within 0.3 dB and 1.1° of the duplexer, but in place the same codes left 19.7 dB, the canceller 0.35 dB and 5.4° off. model_agreement, on magnitude alone, passes at 0.35 dB.
+     - blocks the meaning of cancel_model and model_agreement
+     - The model will be fitted to the canceller's transfer in place, as the cancel bench reads it. An own row at tt will hold the largest complex error between model and transistors in place at 775, 780 and 785 MHz to 0.1, the cancel bench will print the model's predicted cancel_center beside the transistors', and model_agreement will take its 770 and 790 MHz tones from runs that the cancel bench makes at tt. The Gm output-swap fault will be aimed at one short whole-circuit burst at shift 7 and cb 31 against the model's pole from block runs.
+     - waits for the model (listed in signoff/pending)
+   * - 22
+     - The shift reading depended on the start of the run. The same ss_cold decks on the schematic core read shift_up of 7.69, 8.56 and 8.26 MHz with the operating-point transient held 1, 3 and 10 µs.
+     - blocks shift_up
+     - On the extracted core the start transient decays with the code's own pole and does not bias the fit. What moved with the start was the simulator's own error, about 0.05 mV on a state of a few mV after the −10 dBm burst, which still spread the 1.2 V, 27 °C runs by 0.33 MHz. The burst is now 0 dBm, and every figure of the 1, 3 and 10 µs trial at ss_cold spreads by 0.045 MHz or less (design failure note "Shift at ss_cold with the ramped start"). Full-code Gm then rose by 12 % in the binary slices.
+     - make shift-start; shift_up, shift_down and the drift rows at every corner; shift at the crossings
+   * - 23
+     - RX phase 4 disappeared at fine 31 at ff_wcs_hot (2 of 6 samples) and at ss_hot_low (1 of 6), and the duty of di and dq at fine 31 was 56 to 57 % at ff_hot with ramps that reached the rails.
+     - blocks phase_overlap at two crossings
+     - The NMOS starve devices had three times the gate area of the PMOS ones and dumped more charge onto the falling ramps, and ramps that stopped short of the rails let the four stages' differences add. The NMOS starve devices now have the PMOS gate area, each stage has snap devices that finish its ramp once it has switched, the shape inverters are smaller and the starve current is about 20 % higher. Duty at fine 31 is within 50 ± 3.3 % at every locked corner and crossing, and every quadrant spans at least 102.4° (design failure note "Duty of the fine delay at full code"). The delay σ at code 31 grew from 4.1 to 6.4 ps at tt.
+     - fine_duty at every corner; phases with 20 samples at ff_wcs_hot and ss_hot_low (make crossed); make phase-sweep, recorded in the phase sweep note; fine_delay_matching in signoff/pending
+   * - 24
+     - The direction-swap switches of gm_cell carried the Gm output current with their gates at vdd and dropped up to 0.31 to 0.39 V at the crest, so compression read 1.22 dB at ss_hot_low and 1.52 dB at ff_hot_low, and at the shortest delay the baseband trough reached 0.004 V at ff_hot_low.
+     - misses compression at two crossings
+     - The swap now selects the gate inputs of the binary slices, where no DC current flows, and the re-centring slice is not swapped. The vcm divider's top is all rhigh, so vcm rises by 58 mV more when hot and falls by 9 mV at ss_cold. Compression is at most 0.63 dB at the locked corners and at ss_hot_low and ff_hot_low (design failure note "Direction swap in the Gm output path").
+     - compression at every corner; compression at ss_hot_low and ff_hot_low (make crossed); shift_zero_dn
+   * - 25
+     - The landing's CI run cost 209.5 CPU-minutes, and a clean-clone rerun 300 with other runs beside it. The model rows, the model fault and the flow add about 30 to 45 CPU-minutes, and a 2-core machine holds about 240 in CI's 120 minutes.
+     - blocks landing on a small machine
+     - The extracted core is in every whole-circuit bench, at about 6 % more CPU a run. The cancellation spread is read from fits of the runs the bench makes anyway, and the characterisation's reference and zero-shift runs end 3 ns after the decay they read. The CI run's cost, bench by bench, is in the CPU note.
+     - doc/cpu.rst from this landing's CI run
+   * - 26
+     - The cancellation figures moved by several dB with the fit. With 770 and 790 MHz added to the fit, tt read 27.8, 32.3 and 29.3 dB where the bench printed 30.6, 37.5 and 28.3, and the window moved by 20 ns moved cancel_center at ss_cold over 21.6 to 22.8 dB. A lone 775 MHz tone left an image at 785 MHz 35.4 dB below the canceller's direct output at tt.
+     - costs margin
+     - The bench fits each run four ways (the whole window, with 770 and 790 MHz added, and with the window shortened by 20 ns at either end), prints every reading and the spread beside each figure, and each row takes the worst. The look in place prints the same spread. make image measures the image rejection in place at each corner's codes, over 200 ns of whole cycles.
+     - cancel_center at every corner and cancel_band at tt, as worst readings; make image, recorded in the cancellation note and the datasheet
