@@ -208,28 +208,32 @@ proc harness::divider_nodeset {instance level} {
 # core, and two ngspice processes on one core cost a third more cpu per simulated ns
 
 proc harness::run_all {decks} {
-    variable jobs
-    variable running
-    variable status
-    set pending $decks
-    set running 0
-    set status [dict create]
-    while {[llength $pending] > 0 || $running > 0} {
-        while {[llength $pending] > 0 && $running < $jobs} {
-            set deck [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set channel [open [list | /usr/bin/time -f %U -o [file rootname $deck].cpu ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list harness::finished $channel $deck]
-            incr running
+    variable status [dict create]
+    launch $decks
+
+    # under klu the operating-point transient of some decks stops at its first time point
+    # (the att 31 decks at ff_wcs_hot), which the sparse solver passes. such a deck runs
+    # once more without klu, and its cpu counts both runs
+    variable cpu
+    set again {}
+    foreach deck $decks {
+        if {[regexp -line {Timestep too small; initial timepoint} [read_text [file rootname $deck].log]] && [regsub -line {^\.option klu$} [read_text $deck] {* .option klu, dropped after a failed start under klu} text]} {
+            set cpu [expr {$cpu + [cpu_of $deck]}]
+            set handle [open $deck w]
+            puts -nonewline $handle $text
+            close $handle
+            file rename -force [file rootname $deck].log [file rootname $deck].klu.log
+            puts "harness: [file tail [file dirname $deck]] ran again without klu"
+            lappend again $deck
         }
-        vwait harness::running
     }
+    if {[llength $again] > 0} {
+        launch $again
+    }
+
     set failures {}
     foreach deck $decks {
-        set handle [open [file rootname $deck].log r]
-        set text [read $handle]
-        close $handle
+        set text [read_text [file rootname $deck].log]
         if {[dict get $status $deck] ne ""} {
             lappend failures "$deck: ngspice exited with [dict get $status $deck]"
         } elseif {[regexp -line {^(Error|ERROR|Fatal|FATAL)\b.*$|^.*Timestep too small.*$|^.*simulation\(s\) aborted.*$} $text line]} {
@@ -243,17 +247,44 @@ proc harness::run_all {decks} {
     }
 
     # cpu seconds of the runs, for the record
-    variable cpu
     foreach deck $decks {
-        set handle [open [file rootname $deck].cpu r]
-        set seconds [string trim [read $handle]]
-        close $handle
-        if {![string is double -strict $seconds]} {
-            error "harness: no cpu time for $deck"
-        }
-        set cpu [expr {$cpu + $seconds}]
+        set cpu [expr {$cpu + [cpu_of $deck]}]
     }
     figure cpu_s $cpu
+}
+
+proc harness::launch {decks} {
+    variable jobs
+    variable running
+    set pending $decks
+    set running 0
+    while {[llength $pending] > 0 || $running > 0} {
+        while {[llength $pending] > 0 && $running < $jobs} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set channel [open [list | /usr/bin/time -f %U -o [file rootname $deck].cpu ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list harness::finished $channel $deck]
+            incr running
+        }
+        vwait harness::running
+    }
+}
+
+proc harness::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# time's last line, after its note of a non-zero exit
+proc harness::cpu_of {deck} {
+    set seconds [lindex [split [string trim [read_text [file rootname $deck].cpu]] \n] end]
+    if {![string is double -strict $seconds]} {
+        error "harness: no cpu time for $deck"
+    }
+    return $seconds
 }
 
 proc harness::finished {channel deck} {
