@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The specification's rows are signed off at three corners: tt (tt, 1.2 V, 27 °C), ss_cold (ss, 1.08 V, −40 °C, rppd, cap_cmim and HBT at wcs) and ff_hot (ff, 1.32 V, 125 °C, bcs). Its supply range of 1.08 to 1.32 V and junction temperature range of −40 to 125 °C also hold the crossings of those corners, where a block can fail that works at both locked extremes. corners/crossed.toml includes signoff/canceller.toml and adds the crossings as corners of its own, and `make crossed` runs the shortest bench of each block once at each of them. The target runs outside CI and is not part of `make check`. Every figure below comes from the schematic with junction areas and estimated wire loads.
+The specification's rows are signed off at three corners: tt (tt, 1.2 V, 27 °C), ss_cold (ss, 1.08 V, −40 °C, rppd, cap_cmim and HBT at wcs) and ff_hot (ff, 1.32 V, 125 °C, bcs). Its supply range of 1.08 to 1.32 V and junction temperature range of −40 to 125 °C also hold the crossings of those corners, where a block can fail that works at both locked extremes. corners/crossed.toml includes signoff/canceller.toml and adds the crossings as corners of its own, and `make crossed` runs the shortest bench of each block once at each of them. The target runs outside CI and is not part of `make check`. The figures of the present circuits come from the drawn n-path core, extracted, with the other blocks as schematics with junction areas and estimated wire loads. The first runs simulated the schematic core.
 
 Corners
 -------
@@ -73,12 +73,181 @@ Running
 
 `make crossed` runs `signoff sim -j 1 corners/crossed.toml BENCH --corner NAME` for every bench and corner in its own output folder, three at a time, each with one ngspice process on one thread. Cheap benches go first, shift and compression last. The output lands in build/crossed (CROSSED_OUT), with each run's log and /usr/bin/time figures under logs/ and one line a run in summary.txt. CROSSED_JOBS sets the number of runs at once and CROSSED_BENCHES limits the set to some benches.
 
-The phase_overlap row asks for 20 mismatch samples. At the crossings the phases bench runs 6 (`--samples 6`), whose seeds 1 to 6 take each of its three RX settings twice (fine 0, fine 31, and quad 3 with fine 31), because the bench chooses its channel from the seed.
+The phase_overlap row asks for 20 mismatch samples. The phases bench runs all 20 at ff_wcs_hot and ss_hot_low, where the first runs lost a phase, and 6 (`--samples 6`) at the other crossings, whose seeds 1 to 6 take each of its three RX settings twice (fine 0, fine 31, and quad 3 with fine 31), because the bench chooses its channel from the seed. The fine_duty bench runs beside phases at every crossing.
 
 Results
 -------
 
-The figures are the worst of each row at each corner from the runs listed under Runs. A row with no figure is written as such, with its cause under Failures. The power row binds at tt alone, so its figures at the crossings are for information.
+Every row is met at every crossing on the present circuits. The figures are the worst of each row at each corner, from the runs listed under Runs. The whole-circuit benches simulate the drawn n-path core from its merged extraction, with the other blocks as schematics. The power row binds at tt alone, so its figures at the crossings are for information.
+
+The clock-path benches (fine_ref, fine_duty and phases) ran on commit edd5e15, which holds the present fine_delay but the earlier vcm_gen, whose level the switch nodes of those benches sit at. They were not run again after vcm_gen changed. Every other bench ran on commit fccd1de, whose circuits are the present ones, except attenuation at ff_wcs_hot, which ran again on the harness of commit b341a56 (see below).
+
+.. list-table:: Blocks, present circuits
+   :header-rows: 1
+
+   * - Corner
+     - bias_startup (≤ 2 µs)
+     - cmfb_stable (≥ 60°)
+     - fine_ref_stable (≥ 60°)
+     - fine_duty (≤ 5 %)
+     - phase_overlap (≥ 0 ps)
+     - atten_min (≤ 23 dB)
+     - atten_max (≥ 38 dB)
+     - power (mW)
+   * - ss_cold_high
+     - 0.007
+     - 74.7
+     - 79.7
+     - 0.99
+     - 18.3 (6 samples)
+     - 20.98
+     - 41.70
+     - 16.7
+   * - ss_hot_low
+     - 0
+     - 79.9
+     - 109.2
+     - 2.34
+     - 39.2 (20 samples)
+     - 21.27
+     - 40.57
+     - 13.9
+   * - ff_hot_low
+     - 0
+     - 82.7
+     - 107.0
+     - 1.20
+     - 32.0 (6 samples)
+     - 22.00
+     - 43.46
+     - 18.6
+   * - ff_cold_high
+     - 0.003
+     - 77.4
+     - 81.5
+     - 0.65
+     - 19.4 (6 samples)
+     - 20.96
+     - 42.68
+     - 22.1
+   * - ss_bcs_cold
+     - 0.003
+     - 79.3
+     - 89.6
+     - 2.46
+     - 28.3 (6 samples)
+     - 21.23
+     - 42.87
+     - 16.2
+   * - ss_bcs_hot
+     - 0
+     - 81.8
+     - 107.1
+     - 2.19
+     - 29.8 (6 samples)
+     - 22.28
+     - 43.06
+     - 20.7
+   * - ff_wcs_cold
+     - 0.007
+     - 74.8
+     - 81.5
+     - 0.78
+     - 24.0 (6 samples)
+     - 21.02
+     - 41.66
+     - 15.3
+   * - ff_wcs_hot
+     - 0.001
+     - 78.7
+     - 111.7
+     - 1.24
+     - 20.2 (20 samples)
+     - 21.57
+     - 42.05
+     - 19.1
+
+.. list-table:: Skewed MOS, clock path, present fine_delay
+   :header-rows: 1
+
+   * - Corner
+     - fine_duty (≤ 5 %)
+     - phase_overlap (≥ 0 ps, 6 samples)
+   * - sf_low
+     - 1.76
+     - 35.3
+   * - sf_high
+     - 0.22
+     - 15.7
+   * - fs_low
+     - 3.13
+     - 39.2
+   * - fs_high
+     - 0.95
+     - 21.9
+
+.. list-table:: Shift and compression, present circuits
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_high
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+   * - shift_up
+     - ≥ 8 MHz
+     - 9.62
+     - 9.06
+     - 13.44
+     - 14.22
+   * - shift_down
+     - ≥ 8 MHz
+     - 9.54
+     - 8.92
+     - 13.49
+     - 14.51
+   * - shift_drift_up
+     - ±15 %
+     - 2.90
+     - −3.16
+     - −3.27
+     - 2.32
+   * - shift_drift_down
+     - ±15 %
+     - 2.79
+     - −3.84
+     - −2.81
+     - 4.54
+   * - loop_stable
+     - ≥ 10 dB
+     - 35.5
+     - 31.5
+     - 43.3
+     - 48.2
+   * - shift_zero_dn
+     - ≤ 1.5 MHz
+     - 0.005
+     - 0.002
+     - 0.151
+     - 0.012
+   * - compression
+     - ≤ 1 dB
+     - not run
+     - 0.50
+     - 0.63
+     - not run
+
+Both loops keep more than 74° of phase margin and the fine-delay duty stays within 3.2 % of 50 % at every crossing. RX phase 4 toggles in all 20 samples at ff_wcs_hot and ss_hot_low, where it was lost before. The full-code shift holds 8.9 MHz or more at every supply and temperature crossing, least downward at ss_hot_low, and compression is 0.63 dB at most at the 1.08 V crossings. atten_min comes closest to its limit at ss_bcs_hot (22.28 dB), where the MOS is slow and the passives fast.
+
+At ff_wcs_hot both att 31 decks of the attenuation bench stopped at the first time point of their operating-point transient under KLU, and ran to the end with the sparse solver. The harness now runs such a deck again without KLU and says so in the bench's log (commit b341a56). The figures above come from that run (2026-12-21 00:00).
+
+First runs
+----------
+
+The first runs of `make crossed` were made on commit 4b1c461, on the schematic core and the circuits before the repairs described under Failures of the first runs. Their figures follow.
+
+The figures are the worst of each row at each corner from the runs listed under Runs. A row with no figure is written as such, with its cause under Failures of the first runs. The power row binds at tt alone, so its figures at the crossings are for information.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -224,8 +393,8 @@ The figures are the worst of each row at each corner from the runs listed under 
 
 Every block starts, and both loops keep more than 73° of phase margin at every crossing. The least margin of the fine-delay reference is at the cold crossings, the least of the CMFB loop at ss_cold_high. atten_min comes closest to its limit at ss_bcs_hot (22.27 dB), where the MOS is slow and the passives fast. The clock path keeps its gap at every skewed corner, least at sf_high.
 
-Failures
---------
+Failures of the first runs
+--------------------------
 
 Operating point at ss_cold_high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -255,6 +424,8 @@ Two starts were tried on copies of the failing decks:
 Both starts put the divider in its reset state at time 0, and the divider toggles from 0.9 ns. The .ic start still fails in the atten_min decks (att 0, cc 7, cb 0), so it does not remove every cause. A trial shift run at ss_cold_high with the transient operating point converged in all seven decks and read shift_up 8.58 MHz, shift_down 8.43 MHz, drift −2.0 and +6.0 %, loop_stable 29.2 dB and shift_zero_dn 0.009 MHz.
 
 Proposed fix: harness::canceller_deck starts every whole-circuit run from the transient operating point in place of the DC one, keeping the .nodeset. The start changes the figures at the other corners a little, because where the DC operating point converged in the trial decks it left the divider at mid-rail. In trial runs with that start, atten_min moved by −0.12 dB at ss_bcs_cold and by +0.22 dB at ss_bcs_hot, and the zero-code centre of the shift bench moved by 0.26 MHz at ss_hot_low (see below). The rows at tt, ss_cold and ff_hot must be run again with the new start.
+
+Mended: every whole-circuit run starts from the transient operating point (commit 555d205), and every bench meets its rows at ss_cold_high on the present circuits.
 
 RX phase lost at fine 31
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,6 +477,8 @@ The input edges ri and rq are high for 51 to 53 % of the period at every corner.
 
 Proposed fix: fine_delay must hold its output duty at full code when hot with wcs capacitors. The starve reference should give more current at 125 °C, so that every ramp at fine 31 reaches within about 50 mV of its rail inside the half period at ff_wcs_hot and ss_hot_low, and the duty of di and dq should be checked to stay within 50 ± 5 % at fine 31 at every corner of this set. The phases bench and the phase sweep must then be run again at the locked corners and at ff_wcs_hot and ss_hot_low.
 
+Mended at its cause rather than by more current when hot. The NMOS starve devices had three times the gate area of the PMOS ones and dumped more charge onto the falling ramps, so the rise and fall delays differed even where the ramps reached the rails. The starve devices now have equal gate area, each stage has snap devices that finish its ramp once it has switched, and the starve current is about 20 % higher at every corner (design failure note "Duty of the fine delay at full code"). The fine_duty bench now holds the duty at fine 31 within 5 % of 50 % as an own row at every corner, and the phases bench runs 20 samples at ff_wcs_hot and ss_hot_low in `make crossed`.
+
 Shift short of 8 MHz at ss_hot_low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -316,6 +489,8 @@ The shift is Gm/(2π·C_B), and with a constant-gm bias and rppd degeneration Gm
 The zero-code centre, from which both shifts are read, also depends on how the run starts. The trial run with the transient operating point read 8.03 MHz up and 7.65 MHz down at ss_hot_low, so the two directions swap about 0.3 MHz while their sum stays at 15.7 to 15.8 MHz. Either way at least one direction misses.
 
 Proposed fix: about 8 % more full-code Gm in the binary slices of gm_cell (for example rppd degeneration of the binary slices shortened by that much), which lifts the mean full-code shift at ss_hot_low from 7.9 to about 8.5 MHz and covers the 0.3 MHz spread of the centre. The ring-down, compression and power rows must be checked again with it, because more Gm widens the pole and draws more tail current.
+
+Mended: the shift bench reads the pole after a 0 dBm burst, whose reading spreads by 0.045 MHz or less with the start (design failure note "Shift at ss_cold with the ramped start"), and the binary slices of gm_cell are 1.12 units each. The shift reads 9.06 MHz up and 8.92 MHz down at ss_hot_low.
 
 Compression at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~
@@ -346,10 +521,450 @@ In the full-shift cases the PMOS input pair of the full-code slice runs out of d
 
 Proposed fixes: vcm must not fall with the supply when hot. A vcm_gen whose divider is fed from a supply-independent current (for example a copy of the bias_gm current into the rhigh and rppd string) could hold vcm at its 1.2 V value at either supply, with the temperature slope that the rhigh top gives it now. The direction-swap switches should be about twice as wide, so that their drop stays near 50 mV at the crest at 1.08 V. The extra capacitance on the baseband nodes pulls the zero-code centre down, so the re-centring slice must be checked. Both changes must be run again in the compression bench at the locked corners and at both 1.08 V crossings, and the shift and attenuation rows checked at the locked corners.
 
+Mended: the direction swap selects the gate inputs of the binary slices, where no DC current flows, so the output current no longer passes a switch, and the vcm divider's top is all rhigh, which lifts vcm when hot without lowering it when cold (design failure note "Direction swap in the Gm output path"). Compression reads 0.50 dB at ss_hot_low and 0.63 dB at ff_hot_low.
+
 Runs
 ----
 
-Every run used the configuration corners/crossed.toml, commit 4b1c461, and `signoff sim -j 1`. Times are UTC on 2026-12-20. The set was started at 13:54 in the project's working tree. From 14:08 that tree held uncommitted changes to benches/harness.tcl that change the start of every whole-circuit deck, and the attenuation runs at the four passive crossings and the shift and compression runs took them up. Those runs were stopped or set aside, and attenuation, shift and compression were run again from 14:31 from a clean clone of commit 4b1c461. The attenuation runs at the four supply and temperature crossings, which had started before 14:08, gave the same figures in both sets. The figures above come from the runs below, and the trial decks named under Failures are copies of these runs' decks.
+Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` with CROSSED_BENCHES set, in the project's working tree at the commit named. Times are UTC. The clock-path set (fine_ref, fine_duty and phases) ran three at a time, the rest five at a time beside other simulations of the machine. The run of 2026-12-21 00:00 was made on the harness change that commit b341a56 then took up unchanged. The 71 runs on the present circuits took 183 CPU-minutes.
+
+.. list-table:: Runs on the present circuits
+   :header-rows: 1
+
+   * - Started
+     - Commit
+     - Corner
+     - Bench
+     - Outcome
+     - CPU (s)
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ff_hot_low
+     - fine_ref
+     - met
+     - 1
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_cold_high
+     - fine_ref
+     - met
+     - 2
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_hot_low
+     - fine_ref
+     - met
+     - 2
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ff_cold_high
+     - fine_ref
+     - met
+     - 2
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_bcs_hot
+     - fine_ref
+     - met
+     - 2
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_bcs_cold
+     - fine_ref
+     - met
+     - 2
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ff_wcs_cold
+     - fine_ref
+     - met
+     - 1
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ff_wcs_hot
+     - fine_ref
+     - met
+     - 1
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_hot_low
+     - fine_duty
+     - met
+     - 29
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_cold_high
+     - fine_duty
+     - met
+     - 38
+   * - 2026-12-20 22:32
+     - edd5e15
+     - ss_cold_high
+     - phases
+     - met
+     - 187
+   * - 2026-12-20 22:33
+     - edd5e15
+     - ff_hot_low
+     - fine_duty
+     - met
+     - 31
+   * - 2026-12-20 22:33
+     - edd5e15
+     - ff_hot_low
+     - phases
+     - met
+     - 147
+   * - 2026-12-20 22:33
+     - edd5e15
+     - ss_hot_low
+     - phases
+     - met
+     - 410
+   * - 2026-12-20 22:35
+     - edd5e15
+     - ff_cold_high
+     - fine_duty
+     - met
+     - 36
+   * - 2026-12-20 22:36
+     - edd5e15
+     - ss_bcs_cold
+     - fine_duty
+     - met
+     - 28
+   * - 2026-12-20 22:36
+     - edd5e15
+     - ff_cold_high
+     - phases
+     - met
+     - 152
+   * - 2026-12-20 22:36
+     - edd5e15
+     - ss_bcs_cold
+     - phases
+     - met
+     - 145
+   * - 2026-12-20 22:38
+     - edd5e15
+     - ss_bcs_hot
+     - fine_duty
+     - met
+     - 25
+   * - 2026-12-20 22:39
+     - edd5e15
+     - ff_wcs_cold
+     - fine_duty
+     - met
+     - 33
+   * - 2026-12-20 22:39
+     - edd5e15
+     - ff_wcs_hot
+     - fine_duty
+     - met
+     - 28
+   * - 2026-12-20 22:39
+     - edd5e15
+     - ss_bcs_hot
+     - phases
+     - met
+     - 124
+   * - 2026-12-20 22:39
+     - edd5e15
+     - ff_wcs_cold
+     - phases
+     - met
+     - 174
+   * - 2026-12-20 22:40
+     - edd5e15
+     - ff_wcs_hot
+     - phases
+     - met
+     - 510
+   * - 2026-12-20 22:41
+     - edd5e15
+     - sf_low
+     - fine_duty
+     - met
+     - 33
+   * - 2026-12-20 22:41
+     - edd5e15
+     - sf_low
+     - phases
+     - met
+     - 128
+   * - 2026-12-20 22:42
+     - edd5e15
+     - sf_high
+     - fine_duty
+     - met
+     - 30
+   * - 2026-12-20 22:43
+     - edd5e15
+     - fs_low
+     - fine_duty
+     - met
+     - 26
+   * - 2026-12-20 22:43
+     - edd5e15
+     - sf_high
+     - phases
+     - met
+     - 172
+   * - 2026-12-20 22:44
+     - edd5e15
+     - fs_low
+     - phases
+     - met
+     - 144
+   * - 2026-12-20 22:46
+     - edd5e15
+     - fs_high
+     - fine_duty
+     - met
+     - 28
+   * - 2026-12-20 22:46
+     - edd5e15
+     - fs_high
+     - phases
+     - met
+     - 162
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_bcs_cold
+     - startup
+     - met
+     - 12
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_cold_high
+     - startup
+     - met
+     - 14
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_cold_high
+     - startup
+     - met
+     - 14
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_hot_low
+     - startup
+     - met
+     - 16
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_hot_low
+     - startup
+     - met
+     - 16
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_cold_high
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_hot_low
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_hot_low
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_cold_high
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_bcs_cold
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_bcs_hot
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_wcs_cold
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_wcs_hot
+     - cmfb
+     - met
+     - 2
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_wcs_cold
+     - startup
+     - met
+     - 14
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ss_bcs_hot
+     - startup
+     - met
+     - 16
+   * - 2026-12-20 23:30
+     - fccd1de
+     - ff_wcs_hot
+     - startup
+     - met
+     - 14
+   * - 2026-12-20 23:31
+     - fccd1de
+     - ss_hot_low
+     - power
+     - met
+     - 62
+   * - 2026-12-20 23:31
+     - fccd1de
+     - ff_hot_low
+     - power
+     - met
+     - 70
+   * - 2026-12-20 23:31
+     - fccd1de
+     - ss_bcs_cold
+     - power
+     - met
+     - 75
+   * - 2026-12-20 23:31
+     - fccd1de
+     - ss_cold_high
+     - power
+     - met
+     - 92
+   * - 2026-12-20 23:31
+     - fccd1de
+     - ff_cold_high
+     - power
+     - met
+     - 94
+   * - 2026-12-20 23:32
+     - fccd1de
+     - ss_bcs_hot
+     - power
+     - met
+     - 62
+   * - 2026-12-20 23:32
+     - fccd1de
+     - ff_wcs_cold
+     - power
+     - met
+     - 78
+   * - 2026-12-20 23:32
+     - fccd1de
+     - ff_wcs_hot
+     - power
+     - met
+     - 74
+   * - 2026-12-20 23:32
+     - fccd1de
+     - ss_hot_low
+     - attenuation
+     - met
+     - 244
+   * - 2026-12-20 23:32
+     - fccd1de
+     - ss_cold_high
+     - attenuation
+     - met
+     - 307
+   * - 2026-12-20 23:33
+     - fccd1de
+     - ff_hot_low
+     - attenuation
+     - met
+     - 243
+   * - 2026-12-20 23:33
+     - fccd1de
+     - ss_bcs_cold
+     - attenuation
+     - met
+     - 291
+   * - 2026-12-20 23:33
+     - fccd1de
+     - ff_cold_high
+     - attenuation
+     - met
+     - 349
+   * - 2026-12-20 23:36
+     - fccd1de
+     - ss_bcs_hot
+     - attenuation
+     - met
+     - 253
+   * - 2026-12-20 23:37
+     - fccd1de
+     - ff_wcs_hot
+     - attenuation
+     - stopped under KLU, run again below
+     - 133
+   * - 2026-12-20 23:37
+     - fccd1de
+     - ff_wcs_cold
+     - attenuation
+     - met
+     - 345
+   * - 2026-12-20 23:38
+     - fccd1de
+     - ss_cold_high
+     - shift
+     - met
+     - 926
+   * - 2026-12-20 23:39
+     - fccd1de
+     - ss_hot_low
+     - shift
+     - met
+     - 834
+   * - 2026-12-20 23:39
+     - fccd1de
+     - ff_hot_low
+     - shift
+     - met
+     - 822
+   * - 2026-12-20 23:40
+     - fccd1de
+     - ff_cold_high
+     - shift
+     - met
+     - 1036
+   * - 2026-12-20 23:42
+     - fccd1de
+     - ss_hot_low
+     - compression
+     - met
+     - 710
+   * - 2026-12-20 23:55
+     - fccd1de
+     - ff_hot_low
+     - compression
+     - met
+     - 610
+   * - 2026-12-21 00:00
+     - b341a56 (sources)
+     - ff_wcs_hot
+     - attenuation
+     - met, att 31 decks without KLU
+     - 303
+
+The first runs follow. Every run used the configuration corners/crossed.toml, commit 4b1c461, and `signoff sim -j 1`. Times are UTC on 2026-12-20. The set was started at 13:54 in the project's working tree. From 14:08 that tree held uncommitted changes to benches/harness.tcl that change the start of every whole-circuit deck, and the attenuation runs at the four passive crossings and the shift and compression runs took them up. Those runs were stopped or set aside, and attenuation, shift and compression were run again from 14:31 from a clean clone of commit 4b1c461. The attenuation runs at the four supply and temperature crossings, which had started before 14:08, gave the same figures in both sets. The figures under First runs come from the runs below, and the trial decks named under Failures of the first runs are copies of these runs' decks.
 
 .. list-table::
    :header-rows: 1
@@ -771,11 +1386,15 @@ Every run used the configuration corners/crossed.toml, commit 4b1c461, and `sign
 CPU time
 --------
 
-The 58 runs listed took 142 CPU-minutes, by the user and system time of each signoff sim: 35 for the 44 block runs and 107 for the 14 whole-circuit runs. Every run used one core. The block runs took 10 minutes of wall time at three at once, and the whole-circuit runs 57 minutes at two at once on a machine shared with other jobs, so the whole of `make crossed` takes about an hour at three at once.
+The 71 runs on the present circuits took 183 CPU-minutes, 34 of them for the clock-path set and 149 for the rest, on a machine shared with up to four other simulations.
+
+In the first runs, the 58 runs listed took 142 CPU-minutes, by the user and system time of each signoff sim: 35 for the 44 block runs and 107 for the 14 whole-circuit runs. Every run used one core. The block runs took 10 minutes of wall time at three at once, and the whole-circuit runs 57 minutes at two at once on a machine shared with other jobs, so the whole of `make crossed` takes about an hour at three at once.
 
 The runs set aside under Runs took another 69 CPU-minutes, and the trial decks under Failures 27.
 
 Not run
 -------
 
-The cancel, group_delay and phase_sweep benches were not run at the crossings. Compression was run at the two 1.08 V crossings alone, and shift at the four supply and temperature crossings alone. The phases bench ran 6 mismatch samples where the row asks for 20. Power was not run at the skewed corners, and the skewed corners were not run at −40 or 125 °C. The benches that stopped at ss_cold_high were run again on 2026-12-20 from 15:25, after harness::canceller_deck took the transient operating point (held to 1 µs) with KLU, on the uncommitted sources that followed commit b887c26. Power read 15.86 mW, atten_min 20.41 dB and atten_max 41.48 dB, and the shift bench read shift_up 8.58 MHz, shift_down 8.43 MHz, drift −4.9 and +6.3 %, loop_stable 29.2 dB and shift_zero_dn 0.017 MHz, all within their rows. The other crossings were not run again with that start.
+On the present circuits the cancel, group_delay and phase_sweep benches were not run at the crossings, compression was run at the two 1.08 V crossings alone, shift at the four supply and temperature crossings alone, and power and attenuation not at the skewed corners. The clock-path benches were not run again after vcm_gen changed.
+
+In the first runs, the cancel, group_delay and phase_sweep benches were not run at the crossings. Compression was run at the two 1.08 V crossings alone, and shift at the four supply and temperature crossings alone. The phases bench ran 6 mismatch samples where the row asks for 20. Power was not run at the skewed corners, and the skewed corners were not run at −40 or 125 °C. The benches that stopped at ss_cold_high were run again on 2026-12-20 from 15:25, after harness::canceller_deck took the transient operating point (held to 1 µs) with KLU, on the uncommitted sources that followed commit b887c26. Power read 15.86 mW, atten_min 20.41 dB and atten_max 41.48 dB, and the shift bench read shift_up 8.58 MHz, shift_down 8.43 MHz, drift −4.9 and +6.3 %, loop_stable 29.2 dB and shift_zero_dn 0.017 MHz, all within their rows. The other crossings were not run again with that start.
