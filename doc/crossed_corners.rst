@@ -20,7 +20,7 @@ Corners
      - 1.32 V
      - −40 °C
      - wcs
-     - startup, cmfb, fine_ref, phases, power, attenuation, shift
+     - startup, cmfb, fine_ref, fine_duty, phases, power, attenuation, shift
    * - ss_hot_low
      - ss
      - 1.08 V
@@ -38,31 +38,31 @@ Corners
      - 1.32 V
      - −40 °C
      - bcs
-     - startup, cmfb, fine_ref, phases, power, attenuation, shift
+     - startup, cmfb, fine_ref, fine_duty, phases, power, attenuation, shift
    * - ss_bcs_cold, ss_bcs_hot
      - ss
      - 1.2 V
      - −40 and 125 °C
      - bcs
-     - startup, cmfb, fine_ref, phases, power, attenuation
+     - startup, cmfb, fine_ref, fine_duty, phases, power, attenuation
    * - ff_wcs_cold, ff_wcs_hot
      - ff
      - 1.2 V
      - −40 and 125 °C
      - wcs
-     - startup, cmfb, fine_ref, phases, power, attenuation
+     - startup, cmfb, fine_ref, fine_duty, phases, power, attenuation
    * - sf_low, sf_high
      - sf (mos_sf, slow NMOS and fast PMOS)
      - 1.08 and 1.32 V
      - 27 °C
      - typical
-     - phases
+     - fine_duty, phases
    * - fs_low, fs_high
      - fs (mos_fs)
      - 1.08 and 1.32 V
      - 27 °C
      - typical
-     - phases
+     - fine_duty, phases
 
 The first four cross supply and temperature on a locked process corner and keep its passive corner. The four corners that set the MOS against the passives stay at 1.2 V, so that they show the passive corner alone. The skewed MOS corners serve only the clock path, whose phase gap is built from the strength of rising against falling edges, and are run at 27 °C with typical passives.
 
@@ -600,7 +600,7 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:32
      - edd5e15
      - ss_cold_high
-     - phases
+     - fine_duty, phases
      - met
      - 187
    * - 2026-12-20 22:33
@@ -612,13 +612,13 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:33
      - edd5e15
      - ff_hot_low
-     - phases
+     - fine_duty, phases
      - met
      - 147
    * - 2026-12-20 22:33
      - edd5e15
      - ss_hot_low
-     - phases
+     - fine_duty, phases
      - met
      - 410
    * - 2026-12-20 22:35
@@ -636,13 +636,13 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:36
      - edd5e15
      - ff_cold_high
-     - phases
+     - fine_duty, phases
      - met
      - 152
    * - 2026-12-20 22:36
      - edd5e15
      - ss_bcs_cold
-     - phases
+     - fine_duty, phases
      - met
      - 145
    * - 2026-12-20 22:38
@@ -666,19 +666,19 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:39
      - edd5e15
      - ss_bcs_hot
-     - phases
+     - fine_duty, phases
      - met
      - 124
    * - 2026-12-20 22:39
      - edd5e15
      - ff_wcs_cold
-     - phases
+     - fine_duty, phases
      - met
      - 174
    * - 2026-12-20 22:40
      - edd5e15
      - ff_wcs_hot
-     - phases
+     - fine_duty, phases
      - met
      - 510
    * - 2026-12-20 22:41
@@ -690,7 +690,7 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:41
      - edd5e15
      - sf_low
-     - phases
+     - fine_duty, phases
      - met
      - 128
    * - 2026-12-20 22:42
@@ -708,13 +708,13 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:43
      - edd5e15
      - sf_high
-     - phases
+     - fine_duty, phases
      - met
      - 172
    * - 2026-12-20 22:44
      - edd5e15
      - fs_low
-     - phases
+     - fine_duty, phases
      - met
      - 144
    * - 2026-12-20 22:46
@@ -726,7 +726,7 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
    * - 2026-12-20 22:46
      - edd5e15
      - fs_high
-     - phases
+     - fine_duty, phases
      - met
      - 162
    * - 2026-12-20 23:30
@@ -1204,84 +1204,84 @@ The first runs follow. Every run used the configuration corners/crossed.toml, co
      - 4b1c461
      - corners/crossed.toml
      - ss_cold_high
-     - phases
+     - fine_duty, phases
      - met
      - 126
    * - 2026-12-20 13:58
      - 4b1c461
      - corners/crossed.toml
      - ss_hot_low
-     - phases
+     - fine_duty, phases
      - RX phase lost
      - 94
    * - 2026-12-20 13:58
      - 4b1c461
      - corners/crossed.toml
      - ff_hot_low
-     - phases
+     - fine_duty, phases
      - met
      - 103
    * - 2026-12-20 13:59
      - 4b1c461
      - corners/crossed.toml
      - ff_cold_high
-     - phases
+     - fine_duty, phases
      - met
      - 133
    * - 2026-12-20 13:59
      - 4b1c461
      - corners/crossed.toml
      - ss_bcs_cold
-     - phases
+     - fine_duty, phases
      - met
      - 116
    * - 2026-12-20 13:59
      - 4b1c461
      - corners/crossed.toml
      - ss_bcs_hot
-     - phases
+     - fine_duty, phases
      - met
      - 115
    * - 2026-12-20 14:01
      - 4b1c461
      - corners/crossed.toml
      - ff_wcs_cold
-     - phases
+     - fine_duty, phases
      - met
      - 150
    * - 2026-12-20 14:01
      - 4b1c461
      - corners/crossed.toml
      - ff_wcs_hot
-     - phases
+     - fine_duty, phases
      - RX phase lost
      - 133
    * - 2026-12-20 14:01
      - 4b1c461
      - corners/crossed.toml
      - sf_low
-     - phases
+     - fine_duty, phases
      - met
      - 127
    * - 2026-12-20 14:03
      - 4b1c461
      - corners/crossed.toml
      - sf_high
-     - phases
+     - fine_duty, phases
      - met
      - 154
    * - 2026-12-20 14:03
      - 4b1c461
      - corners/crossed.toml
      - fs_low
-     - phases
+     - fine_duty, phases
      - met
      - 141
    * - 2026-12-20 14:04
      - 4b1c461
      - corners/crossed.toml
      - fs_high
-     - phases
+     - fine_duty, phases
      - met
      - 155
    * - 2026-12-20 14:31
