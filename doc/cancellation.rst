@@ -305,7 +305,36 @@ Mismatch
      - 36.0 dB
      - 31.7 dB
 
-Every sample keeps more than 20 dB with the nominal codes. The samples at ss_cold, the worse of ss_cold and ff_hot, have not been run. A first run of the target passed every sample the first sample's settings, because the script unset Tcl's env array, after which Tcl no longer handed changes of env to its children; every tt sample then read as seed 1, and the ss_cold samples ran with the tt codes. The script now passes each run's settings through env(1), and that first run is not counted.
+Every sample keeps more than 20 dB with the nominal codes. These tt samples ran on the schematic core, the circuits before the repairs of fine_delay and gm_cell, and the single whole-window reading, and have not been run again.
+
+At ss_cold, the worse of ss_cold and ff_hot, five samples ran on the extracted core and the present circuits, each figure the worst of the bench's four readings (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_CORNERS=ss_cold MISMATCH_JOBS=4`, runs of 2026-12-20 from 23:45 on the sources of commit fccd1de). The nominal run is the cancel bench's own run at ss_cold of 23:12 on commit cf2fdfb, whose circuits and benches are those of fccd1de, at its final codes att 10, cc 2, cb 31, quad 1, fine 11, shift 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - cancel_center
+     - cancel_band (worst of 775, 780, 785 MHz)
+   * - nominal
+     - 27.5 dB
+     - 24.0 dB
+   * - seed 1
+     - 26.0 dB
+     - 22.5 dB
+   * - seed 2
+     - 23.3 dB
+     - 22.9 dB
+   * - seed 3
+     - 28.5 dB
+     - 22.2 dB
+   * - seed 4
+     - 27.0 dB
+     - 23.6 dB
+   * - seed 5
+     - 28.8 dB
+     - 22.4 dB
+
+Every sample keeps more than 20 dB at ss_cold with the untrimmed codes, least 23.3 dB at 780 MHz and 22.2 dB over the band. No sample failed. A first run of the target passed every sample the first sample's settings, because the script unset Tcl's env array, after which Tcl no longer handed changes of env to its children; every tt sample then read as seed 1, and the ss_cold samples ran with the tt codes. The script now passes each run's settings through env(1), and that first run is not counted.
 
 Harsher case
 ------------
