@@ -324,3 +324,12 @@ Fix: each binary unit is 1.12 re-centring units. The input pair, the tail and th
      - 22:23
 
 Both shifts hold 8.8 MHz at ss_cold and ss_hot_low, but the lesser of them is only 0.05 MHz above it. The tt figure is about 6 % above the 10.5 MHz first aimed at, because at the ratio measured here 10.5 MHz at tt would leave ss_hot_low near 8.3 MHz. These readings come from the shift bench as it stands, whose figure depends on the state that the run starts from, and earlier trials moved shift_up at ss_cold by 0.9 MHz with that state alone. The margin over 8.8 MHz is smaller than that spread, so it must be judged again with a reading that does not depend on the start.
+
+Operating point under KLU at ff_wcs_hot
+---------------------------------------
+
+In the crossed-corner runs of 2026-12-20 23:37 on commit fccd1de, the attenuation bench at ff_wcs_hot gave no figure. Both att 31 decks (att 31, cc 0, cb 0, with and without the tone) stopped at the first time point of their operating-point transient with "Timestep too small; initial timepoint: trouble with node en" and every node at NaN.
+
+Cause: KLU, which the whole-circuit decks use. A copy of the same deck without `.option klu` ran to the end. The att 0 decks of the same bench and every deck at the locked corners start under KLU.
+
+Fix: harness::run_all runs a deck that stops at its first time point once more with `.option klu` commented out, keeps the first log beside it (run.klu.log), counts the CPU of both runs and prints a line naming the deck (commit b341a56). The bench then read atten_min 21.57 dB and atten_max 42.05 dB at ff_wcs_hot (run of 2026-12-21 00:00).
