@@ -8,7 +8,7 @@ The channel is a two-port 4-path filter between a TX replica port and the RX inp
 
 The clock is a differential 1.56 GHz input divided by two in a static master-slave divider held in reset while en is low. quad_rotate selects two of the four divider outputs, fine_delay delays them through four starved, capacitor-loaded stages and makes their complements, and two phase_and blocks form the TX and RX 25% phases with a non-overlap gap built from the rise and fall strengths of their gates. The gates of the 8 NMOS switches are driven by one inverter each.
 
-A fixed re-centring slice in each Gm cell, on while en is high, cancels the downward pull of the centre caused by the capacitance on the switch nodes. shift_dn reverses only the binary slices, so code 0 keeps its centre with either direction.
+A fixed re-centring slice in each Gm cell, on while en is high, cancels the downward pull of the centre caused by the capacitance on the switch nodes. shift_dn reverses only the binary slices, so code 0 keeps its centre with either direction. It swaps their gate inputs, where no DC current flows, so the output current of every slice reaches the baseband without passing a switch.
 
 Ports
 -----
@@ -68,8 +68,8 @@ Blocks
      - input inverters and two 4:1 pass-gate trees with held select lines
      - 32
    * - fine_delay
-     - starving reference whose current rises from ff_hot to ss_cold against 1/R (rppd), two paths of four starved stages with 5-bit switched cmim loads, splitters
-     - 100
+     - starving reference whose current rises from ff_hot to ss_cold against 1/R (rppd), two paths of four starved stages with 5-bit switched cmim loads, NMOS and PMOS starve devices of equal gate area and snap devices that finish each ramp, splitters
+     - 116
    * - phase_and
      - four NAND3 gates (with en), inverters and pre-drivers
      - 40 (two instances)
@@ -83,13 +83,13 @@ Blocks
      - R_L, fixed and switched C_C units with select and ground switches
      - 12
    * - gm_cell
-     - degenerated PMOS pairs in slices of 2.5 (re-centring), 1, 2 and 4 units, swap switches, NMOS sinks under CMFB
+     - degenerated PMOS pairs in a re-centring slice of 2.5 units and binary slices of 1.12, 2.24 and 4.48 units, gate-side direction swap of the binary slices, NMOS sinks under CMFB
      - 53 (two instances)
    * - bias_gm
      - beta multiplier with rppd R_B and start-up
      - 7
    * - vcm_gen
-     - rppd divider with an rhigh top, 0.18 V at ss_cold, 0.23 V at tt and 0.29 V at ff_hot, with 30 pF of decoupling
+     - rppd divider with an all-rhigh top, 0.17 V at ss_cold, 0.24 V at tt and 0.36 V at ff_hot, with 30 pF of decoupling
      - 0
 
 Results

@@ -74,4 +74,4 @@ The project's own tests, then `signoff run` on every configuration in signoff/, 
 
     make check
 
-`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, and `make phase-sweep` sweeps all 128 quad and fine codes at each corner. Runs land in build/.
+`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, `make image` measures the canceller's image rejection at each corner's codes, `make phase-sweep` sweeps all 128 quad and fine codes at each corner, `make shift-start` runs the shift bench at ss_cold from three lengths of the operating-point transient, and `make crossed` runs the shortest bench of each block at the crossings of supply, temperature and process corners. Runs land in build/.
