@@ -17,27 +17,27 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-20 16:12 (commit 555d205), whose verdict was SIGNOFF FAIL on one row besides those of the unbuilt parts: shift_up read 7.69 MHz at ss_cold. That row is now listed in signoff/pending with its figure and the spread of its measurement, and the clean-clone CI run of 17:07 on the next commit (1f40f5f), which changes only that list and documents, ended SIGNOFF OPEN with the same figures. Later commits change documents, signoff/pending and the mismatch script, which CI does not run. Every figure comes from transistor-level simulation of the schematic, with junction areas and estimated wire loads. The n-path core is drawn and passes DRC, LVS and its own row in signoff/npath_core.toml (SIGNOFF PASS in the same run), but the rows below are not yet repeated on its extracted netlist. The model and the control logic are not built, so their rows have no figure.
+The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), whose verdict was SIGNOFF OPEN: every transistor row is met at every corner that it names, and what stays open is the model, the control logic and their rows. Every figure comes from transistor-level simulation of the whole circuit with the drawn n-path core extracted (its merged extraction, which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because the other blocks are schematics. The n-path core's own configuration, signoff/npath_core.toml, ended SIGNOFF PASS in the same run (DRC, LVS and its on-resistance row). Later commits change documents alone. The model and the control logic are not built, so their rows have no figure.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| atten_min | ≤ 23 | dB | 20.9 | 20.4 | 21.5 |
-| atten_max | ≥ 38 | dB | 42.3 | 40.0 | 43.6 |
-| delay_long | ≥ 10 | ns | 14.5 | 16.2 | 12.1 |
-| delay_short | ≤ 3 | ns | 1.50 | 1.14 | 1.28 |
-| compression | ≤ 1 | dB | 0.65 | 0.83 | 0.49 |
-| shift_up | ≥ 8 | MHz | 9.84 | 7.69 (missed) | 12.03 |
-| shift_down | ≥ 8 | MHz | 10.35 | 8.18 | 12.22 |
-| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | -14.8 | -3.24 |
-| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | 3.27 | -1.92 |
-| phase_overlap | ≥ 0 | ps | 16.6 (20 samples) | 28.6 (20 samples) | 18.1 (20 samples) |
-| loop_stable | ≥ 10 | dB | 34.7 | 26.4 | 47.7 |
-| cmfb_stable | ≥ 60 | deg | 78.7 | 78.3 | 81.4 |
-| fine_ref_stable | ≥ 60 | deg | 93.4 | 82.5 | 113.7 |
-| bias_startup | ≤ 2 | us | 0.001 | 0.007 | 0 |
-| power | ≤ 30 | mW | 16.0 | – | – |
-| cancel_band | ≥ 20 | dB | 28.3 | – | – |
-| cancel_center | ≥ 20 | dB | 37.5 | 22.7 | 34.2 |
+| atten_min | ≤ 23 | dB | 21.3 | 20.5 | 21.5 |
+| atten_max | ≥ 38 | dB | 42.4 | 40.0 | 43.0 |
+| delay_long | ≥ 10 | ns | 13.9 | 15.5 | 12.2 |
+| delay_short | ≤ 3 | ns | 1.91 | 1.24 | 1.33 |
+| compression | ≤ 1 | dB | 0.30 | 0.60 | 0.34 |
+| shift_up | ≥ 8 | MHz | 11.25 | 9.23 | 13.69 |
+| shift_down | ≥ 8 | MHz | 11.26 | 8.99 | 13.84 |
+| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | -1.29 | -1.50 |
+| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | -3.16 | -0.31 |
+| phase_overlap | ≥ 0 | ps | 21.2 (20 samples) | 35.0 (20 samples) | 18.5 (20 samples) |
+| loop_stable | ≥ 10 | dB | 39.8 | 29.7 | 48.0 |
+| cmfb_stable | ≥ 60 | deg | 78.1 | 77.7 | 80.8 |
+| fine_ref_stable | ≥ 60 | deg | 101.1 | 90.4 | 109.5 |
+| bias_startup | ≤ 2 | us | 0.003 | 0.007 | 0 |
+| power | ≤ 30 | mW | 17.2 | – | – |
+| cancel_band | ≥ 20 | dB | 23.5 (spread 2.3) | – | – |
+| cancel_center | ≥ 20 | dB | 24.1 (spread 4.7) | 27.5 (spread 4.7) | 25.9 (spread 0.9) |
 | cancel_model | ≥ 20 | dB | – | – | – |
 | cancel_model_wide (stretch) | ≥ 20 | dB | – | – | – |
 | model_agreement | ≤ 1.0 | dB | – | – | – |
@@ -46,10 +46,11 @@ The table holds the worst figure of each row at each corner from `signoff run si
 | flow_routing | ≤ 0 |  | – | – | – |
 | flow_setup | ≥ 0 |  | – | – | – |
 | flow_hold | ≥ 0 |  | – | – | – |
-| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.003 | 0.038 | 0.197 |
+| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.0004 | 0.005 | 0.149 |
+| fine_duty (own row) | ≤ 5 | % | 0.93 | 3.29 | 0.61 |
 | switch_ron (own row, signoff/npath_core.toml, TX switch of the extracted core) | ≤ 15 | ohm | 4.87 | 7.62 | 4.69 |
 
-The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. At tt it cancels the leakage by 30.6, 37.5 and 28.3 dB at 775, 780 and 785 MHz. The bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Each cancellation figure is the worst of four fits of the same runs (the whole window, with 770 and 790 MHz added, and the window shortened by 20 ns at either end), and the spread beside it is the worst less the best. At tt the final codes cancel the leakage by 23.5, 24.1 and 25.8 dB at 775, 780 and 785 MHz in the worst reading. The bench, its readings, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners, where every row is met, in doc/crossed_corners.rst.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints at the end of every run. Only SIGNOFF PASS is signed off, and this design is not.
 
