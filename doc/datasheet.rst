@@ -95,7 +95,7 @@ Blocks
 Results
 -------
 
-The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-20 16:12 (commit 555d205). The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
+The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted and the other blocks as schematics. The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -106,35 +106,35 @@ The figures of every row at the three corners are in the README's results table,
      - Source
    * - zero-code centre, cb 31
      - within ±1.5 MHz
-     - 0.20 MHz or less between the two shift_dn settings at every corner
+     - 0.15 MHz or less between the two shift_dn settings at every corner
      - shift bench (free decay)
    * - full-code shift, cb 31
      - 10.5 MHz at tt
-     - +9.84 and −10.35 MHz at tt, +7.69 and −8.18 MHz at ss_cold (missed up, see the design failure notes)
+     - +11.25 and −11.26 MHz at tt, +9.23 and −8.99 MHz at ss_cold
      - shift bench (free decay)
    * - longest delay
      - 16 ns at tt, at least 12 ns at ff_hot
-     - 14.5 ns at tt, 12.1 ns at ff_hot
+     - 13.9 ns at tt, 12.2 ns at ff_hot
      - group_delay bench
    * - attenuation at att 0, cc 7
      - 20 dB at tt
-     - 20.9 dB at tt
+     - 21.3 dB at tt
      - attenuation bench
    * - attenuation at att 31, cc 0
      - 41 dB at tt
-     - 42.3 dB at tt, 40.0 dB at ss_cold
+     - 42.4 dB at tt, 40.0 dB at ss_cold
      - attenuation bench
    * - fine LSB
      - 3.6° tt, at least 3.0° ff_hot, at most 4.4° ss_cold
-     - 3.53 to 3.69°, 3.05 to 3.29°, 4.34 to 4.43° (over the four quadrants)
-     - phase sweep of 2026-12-20 10:29 (the phase sweep note); ss_cold 0.03° over its budget
+     - 3.86 to 3.94°, 3.30 to 3.42°, 4.82 to 4.89° (over the four quadrants)
+     - phase sweep of 2026-12-20 21:35 on commit 3376aef (the phase sweep note); ss_cold 0.49° over its budget
    * - delay σ at fine 31
      - at most 3 ps
-     - 4.1 ps (i), 3.8 ps (q) at tt, 20 samples
-     - phase_sweep bench at code 31, run of 2026-12-20 10:00 (missed)
+     - 6.4 ps (i), 6.8 ps (q) at tt, 20 samples
+     - phase_sweep bench at code 31, run of 2026-12-20 22:22 on commit b98f52d (missed)
    * - phase gap
      - 20 to 30 ps at tt
-     - least 16.6 ps at tt, 28.6 ps at ss_cold, 18.1 ps at ff_hot over 20 samples each
+     - least 21.2 ps at tt, 35.0 ps at ss_cold, 18.5 ps at ff_hot over 20 samples each
      - phases bench
    * - switch Ron at 0.2 V
      - at most 8 Ω tt, 15 Ω ss_cold
@@ -142,28 +142,54 @@ The figures of every row at the three corners are in the README's results table,
      - ron bench of the drawn core (TX); block test (RX)
    * - vcm
      - 0.18 to 0.22 V
-     - 0.18 V ss_cold, 0.23 V tt, 0.29 V ff_hot
-     - DC runs of the compression work
+     - 0.17 V ss_cold, 0.24 V tt, 0.36 V ff_hot
+     - DC runs of vcm_gen alone while it was designed (block test)
    * - CMFB phase margin
      - at least 60°
-     - 78.7° tt, 78.3° ss_cold, 81.4° ff_hot
+     - 78.1° tt, 77.7° ss_cold, 80.8° ff_hot
      - cmfb bench
    * - fine-delay reference phase margin
      - at least 60°
-     - 93.4° tt, 82.5° ss_cold, 113.7° ff_hot
+     - 101.1° tt, 90.4° ss_cold, 109.5° ff_hot
      - fine_ref bench
    * - power at tt
      - 16.7 mW
-     - 16.0 mW
+     - 17.2 mW
      - power bench
    * - CPU of one CI run
      - 240 CPU-minutes
-     - 209.5 CPU-minutes, 47.3 minutes on 8 cores
+     - 228.4 CPU-minutes, 50.6 minutes on 8 cores
      - doc/cpu.rst
 
-The gain compression at +6 dBm is 0.65, 0.83 and 0.49 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift. Its cause and fix are in the design failure notes.
+The gain compression at +6 dBm is 0.30, 0.60 and 0.34 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.50 and 0.63 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. The final codes cancel the leakage by 30.6, 37.5 and 28.3 dB at 775, 780 and 785 MHz at tt, and by 22.7 dB at ss_cold and 34.2 dB at ff_hot at 780 MHz, against the specification's 20 dB. The cases, the bench, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63) on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final codes (att, cc, cb, quad, fine, shift, shift_dn)
+     - 775 MHz
+     - 780 MHz (cancel_center)
+     - 785 MHz
+   * - tt
+     - 2, 1, 25, 2, 22, 2, 0
+     - 23.5 dB (spread 2.4)
+     - 24.1 dB (spread 4.7)
+     - 25.8 dB (spread 2.5)
+   * - ss_cold
+     - 10, 2, 31, 1, 11, 2, 0
+     - 24.4 dB (spread 6.3)
+     - 27.5 dB (spread 4.7)
+     - 24.0 dB (spread 3.6)
+   * - ff_hot
+     - 2, 1, 31, 3, 11, 1, 0
+     - 27.3 dB (spread 2.2)
+     - 25.9 dB (spread 0.9)
+     - 33.0 dB (spread 4.2)
+
+Every tone keeps more than the specification's 20 dB at every corner in its worst reading. Over five fixed-seed mismatch samples at ss_cold with that corner's untrimmed codes, cancel_center stays between 23.3 and 28.8 dB and the worst tone between 22.2 and 23.6 dB (doc/cancellation.rst). The cases, the bench, its readings, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
