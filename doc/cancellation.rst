@@ -189,6 +189,121 @@ Refitting the same tables with every clock harmonic and image up to 24.5 GHz in 
 
 Every run starts from an operating point that the simulator finds by a transient with the supplies ramped over 100 ns and held to 1 µs, with en high. Newton iteration and gmin stepping failed on some decks at ss_cold and, where they converged, left the divider at mid-rail.
 
+Present figures
+---------------
+
+The figures of the present circuits come from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted, in dB. The tables above come from earlier runs on the schematic core and the circuits before the repairs of fine_delay and gm_cell, and show how the readings behave. cancel_band is a row at tt alone, and at the other corners it is printed for information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - whole
+     - products
+     - late_start
+     - early_end
+     - Worst (the row's figure)
+     - Spread
+   * - tt
+     - 775 MHz
+     - 24.28
+     - 25.86
+     - 23.50
+     - 25.08
+     - 23.50
+     - 2.37
+   * - tt
+     - 780 MHz (cancel_center)
+     - 25.28
+     - 28.76
+     - 24.11
+     - 25.98
+     - 24.11
+     - 4.65
+   * - tt
+     - 785 MHz
+     - 27.07
+     - 25.81
+     - 28.32
+     - 26.67
+     - 25.81
+     - 2.51
+   * - tt
+     - worst tone (cancel_band)
+     - –
+     - –
+     - –
+     - –
+     - 23.50
+     - 2.31
+   * - ss_cold
+     - 775 MHz
+     - 29.18
+     - 24.36
+     - 28.69
+     - 30.64
+     - 24.36
+     - 6.28
+   * - ss_cold
+     - 780 MHz (cancel_center)
+     - 31.21
+     - 27.51
+     - 30.90
+     - 32.20
+     - 27.51
+     - 4.70
+   * - ss_cold
+     - 785 MHz
+     - 27.41
+     - 24.02
+     - 27.38
+     - 27.60
+     - 24.02
+     - 3.58
+   * - ss_cold
+     - worst tone (cancel_band)
+     - –
+     - –
+     - –
+     - –
+     - 24.02
+     - 3.58
+   * - ff_hot
+     - 775 MHz
+     - 28.69
+     - 28.92
+     - 27.34
+     - 29.54
+     - 27.34
+     - 2.19
+   * - ff_hot
+     - 780 MHz (cancel_center)
+     - 26.63
+     - 26.24
+     - 25.94
+     - 26.88
+     - 25.94
+     - 0.94
+   * - ff_hot
+     - 785 MHz
+     - 35.26
+     - 35.31
+     - 37.27
+     - 33.03
+     - 33.03
+     - 4.24
+   * - ff_hot
+     - worst tone (cancel_band)
+     - –
+     - –
+     - –
+     - –
+     - 25.94
+     - 0.94
+
+The final codes were att 2, cc 1, cb 25, quad 2, fine 22, shift 2 at tt, att 10, cc 2, cb 31, quad 1, fine 11, shift 2 at ss_cold and att 2, cc 1, cb 31, quad 3, fine 11, shift 1 at ff_hot, all with shift_dn low. The solver predicted 23.7, 29.4 and 27.5 dB at the worst tone. The canceller's transfer in place, which sets the final codes, spread by at most 0.09 dB and 0.9° at tt, 0.26 dB and 0.8° at ss_cold and 0.13 dB and 0.6° at ff_hot over the four readings of the look.
+
 Characterisation
 ----------------
 
@@ -215,8 +330,6 @@ The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseba
 The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.05 dB and 0.7° in trial runs at tt and ss_cold). The final choice minimises the worst of the three tones with those factors.
 
 The look replaced a second look into a short. Into a short, the canceller at the final codes of the CI run of 2026-12-20 11:49 read within 0.3 dB and 1.1° of the duplexer at every tone, which predicts 30 dB, but in place the same codes left 19.7 dB. Its share in place was 0.35 dB and 5.4° from the leakage at 780 MHz (trial runs of 2026-12-20 14:00 on the sources of commit 8e33c36). The cause of the difference was not isolated. A likely one is that a short also shorts the N-path output at the clock's harmonics, where the duplexer and the 50 Ω load do not.
-
-The figures of the current circuits are in the README and the datasheet, from the CI run that they name.
 
 Image rejection
 ---------------
