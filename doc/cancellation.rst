@@ -386,6 +386,30 @@ The figures below come from `make image IMAGE_CORNERS=CORNER IMAGE_REUSE=1`, run
 
 At tt the image of the 775 MHz tone is about half the residual that the same codes leave at 785 MHz (113.5 µV in the whole reading), so it is part of that residual and limits the cancellation of a wideband TX signal to about 33 dB. The image bench took 789 CPU-s at tt, 764 CPU-s at ss_cold and 827 CPU-s at ff_hot for its two 270 ns runs, beside the cancel run whose codes it takes.
 
+On the present circuits, at the final codes of the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), `make image IMAGE_REUSE=1 IMAGE_OUT=build/image_ci` read the image rejection below, with the CI run's cancel logs copied into IMAGE_OUT (runs of 2026-12-21 01:03 on commit e0af2f4, whose circuits and benches are those of 9ca3e63). The table above comes from the circuits before the repairs of fine_delay and gm_cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (att, cc, cb, quad, fine, shift, dn)
+     - 775 MHz tone, image at 785 MHz
+     - 785 MHz tone, image at 775 MHz
+   * - tt
+     - 2, 1, 25, 2, 22, 2, 0
+     - 38.1 dB (2807 against 35.0 µV)
+     - 41.5 dB (3018 against 25.4 µV)
+   * - ss_cold
+     - 10, 2, 31, 1, 11, 2, 0
+     - 48.4 dB (2495 against 9.4 µV)
+     - 42.8 dB (2723 against 19.6 µV)
+   * - ff_hot
+     - 2, 1, 31, 3, 11, 1, 0
+     - 44.5 dB (2789 against 16.5 µV)
+     - 49.1 dB (2926 against 10.3 µV)
+
+The image bench took 747, 653 and 706 CPU-s at tt, ss_cold and ff_hot. At tt the leakage is about 2.9 mV at each tone (−40.8 dBm at 780 MHz) and the worst reading leaves 25.8 dB at 785 MHz, about 150 µV, so the 35 µV image of the 775 MHz tone is about a quarter of that residual. The image alone limits the cancellation of a wideband TX signal to about 38 dB at tt.
+
 No clock-only run is subtracted from the image runs. The clock feedthrough is periodic at 780 MHz and its harmonics, which the window parts exactly, but the cancel bench's clock-only runs at the final codes, fitted over their 100 ns window, held 10.7 and 13.2 µV at 775 and 785 MHz at tt and 5.9 and 0.8 µV at ss_cold. If as much lay under the image runs' window, an image of 17 µV could read a few dB off, so the ss_cold figures are the least certain.
 
 Mismatch

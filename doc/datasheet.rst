@@ -193,3 +193,5 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
      - 33.0 dB (spread 4.2)
 
 Every tone keeps more than the specification's 20 dB at every corner in its worst reading. Over five fixed-seed mismatch samples at ss_cold with that corner's untrimmed codes, cancel_center stays between 23.3 and 28.8 dB and the worst tone between 22.2 and 23.6 dB (doc/cancellation.rst). The cases, the bench, its readings, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+
+The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 38.1 dB below its direct output at tt, 48.4 dB at ss_cold and 44.5 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 41.5, 42.8 and 49.1 dB below. The image limits the cancellation of a wideband TX signal to about 38 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-21 01:03).
