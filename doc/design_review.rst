@@ -236,7 +236,7 @@ The landing that added the setting solver, cancellation at every corner, the dra
    * - 22
      - The shift reading depended on the start of the run. The same ss_cold decks on the schematic core read shift_up of 7.69, 8.56 and 8.26 MHz with the operating-point transient held 1, 3 and 10 µs.
      - blocks shift_up
-     - On the extracted core the start transient decays with the code's own pole and does not bias the fit. What moved with the start was the simulator's own error, about 0.05 mV on a state of a few mV after the −10 dBm burst, which still spread the 1.2 V, 27 °C runs by 0.33 MHz. The burst is now 0 dBm, and every figure of the 1, 3 and 10 µs trial at ss_cold spreads by 0.045 MHz or less (design failure note "Shift at ss_cold with the ramped start"). Full-code Gm then rose by 12 % in the binary slices.
+     - On the extracted core the start transient decays with the code's own pole and does not bias the fit. What moved with the start was the simulator's own error, about 0.05 mV on a state of a few mV after the −10 dBm burst, which still spread the 1.2 V, 27 °C runs by 0.33 MHz. The burst is now 0 dBm, and every figure of the 1, 3 and 10 µs trial at ss_cold spreads by 0.061 MHz or less, on the circuits before and after the Gm change (design failure note "Shift at ss_cold with the ramped start"). Full-code Gm then rose by 12 % in the binary slices, and the shift reads 11.25 and 11.26 MHz at tt and 9.23 and 8.99 MHz at ss_cold in the CI run of 2026-12-21 00:13, and 9.06 and 8.92 MHz at ss_hot_low.
      - make shift-start; shift_up, shift_down and the drift rows at every corner; shift at the crossings
    * - 23
      - RX phase 4 disappeared at fine 31 at ff_wcs_hot (2 of 6 samples) and at ss_hot_low (1 of 6), and the duty of di and dq at fine 31 was 56 to 57 % at ff_hot with ramps that reached the rails.
