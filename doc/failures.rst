@@ -173,7 +173,7 @@ Cause, as far as it is known: at ss_cold the decay estimate of the pole depends 
 
 Fix: the shift bench's burst is 0 dBm in place of −10 dBm (commit 63f1cdd). With the whole-circuit benches on the extracted core, the start transient itself turned out not to bias the fit. A run without the burst showed the state coming out of the operating-point transient about 10 mV from rest and decaying with the code's own pole, so it adds to the burst's response as one pole and leaves the fitted rotation alone. What moved with the start was the simulator's own error. At reltol 1e-3 the period-averaged state of the same deck differed by 0.03 to 0.07 mV from one hold to another, against a state of 3 to 15 mV in the fit window after a −10 dBm burst. Taking a run without the burst from the one with it added that run's own error, and shift_up and shift_down then moved by 0.16 and 0.20 MHz between the 1 and 3 µs holds, against 0.01 and 0.02 MHz without it, so that method was dropped. A 0 dBm burst gives the fit a state about three times larger.
 
-.. list-table:: The shift bench at ss_cold from operating-point transients held 1, 3 and 10 µs (make shift-start; runs of 2026-12-20 at 21:15 and 22:00 on the extracted core, with the sources of commits 6e54dc5 and 63f1cdd)
+.. list-table:: The shift bench at ss_cold from operating-point transients held 1, 3 and 10 µs (signoff sim with HARNESS_HOLD set, as make shift-start runs it; runs of 2026-12-20 at 21:15 and 22:00 on the extracted core, with the sources of commits 6e54dc5 and 63f1cdd, and of 2026-12-21 01:03 by make shift-start)
    :header-rows: 1
 
    * - Burst
