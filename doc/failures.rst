@@ -201,7 +201,7 @@ Fix: the shift bench's burst is 0 dBm in place of −10 dBm (commit 63f1cdd). Wi
      - 9.354, 9.415, 9.393 MHz
      - 9.281, 9.236, 9.249 MHz
 
-The last row is `make shift-start` on the present circuits, with the larger binary units of gm_cell (runs of 2026-12-21 01:03 on commit e0af2f4, whose circuits and benches are those of the CI run's commit 9ca3e63). With the 0 dBm burst every figure spreads by 0.061 MHz or less over the three starts, where the −10 dBm burst spread by up to 0.33 MHz in the 1.2 V, 27 °C runs that the drift rows use. The 0 dBm burst reads the zero-code centre about 0.07 MHz higher than the −10 dBm one, so shift_down reads about 0.15 MHz lower and missed 8 MHz at ss_cold in these runs. The spread of 0.87 MHz that the runs on the schematic core showed was not run again on that core. The margin itself comes from more full-code Gm, which is described under the compression and shift changes of the Gm cell.
+The −10 dBm row refits, by the bench's own reading, the burst runs of the trial of 21:15, which ran on the sources of commit 6e54dc5 with the hold setting and the runs without the burst added. The last row is `make shift-start` on the present circuits, with the larger binary units of gm_cell (runs of 2026-12-21 01:03 on commit e0af2f4, whose circuits and benches are those of the CI run's commit 9ca3e63). With the 0 dBm burst every figure spreads by 0.061 MHz or less over the three starts, where the −10 dBm burst spread by up to 0.33 MHz in the 1.2 V, 27 °C runs that the drift rows use. The 0 dBm burst reads the zero-code centre about 0.07 MHz higher than the −10 dBm one, so shift_down reads about 0.15 MHz lower and missed 8 MHz at ss_cold in these runs. The spread of 0.87 MHz that the runs on the schematic core showed was not run again on that core. The margin itself comes from more full-code Gm, which is described under the compression and shift changes of the Gm cell.
 
 Duty of the fine delay at full code
 -----------------------------------
