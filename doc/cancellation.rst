@@ -478,4 +478,6 @@ Harsher case
 
 `make cancel-harsh` runs the same bench on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-20 16:13 (commit 555d205) the solver put the canceller at its strongest gain (att 0, cc 7) with cb 25, quad 2, fine 22 and shift 2, and the bench cancelled the leakage by 23.2, 24.5 and 20.4 dB at 775, 780 and 785 MHz, where the solver had predicted 21.9 dB at the worst tone. No gain is left for a harsher case. The target ends with an error, because signoff sim also reports the model rows of the bench, which are not built.
 
+On the present circuits, in its run of 2026-12-21 01:03 (commit e0af2f4, whose circuits and benches are those of the CI run's commit 9ca3e63), the solver again chose the strongest gain (att 0, cc 7) with cb 22, quad 2, fine 23 and shift 2 and predicted 17.6 dB at the worst tone, and the bench cancelled 18.0, 20.2 and 17.5 dB at 775, 780 and 785 MHz in the worst of its four readings, with spreads of 0.5 to 0.6 dB. The canceller's strongest gain fell by about 0.4 dB with the repairs (atten_min 21.3 dB at tt, 20.9 dB before), and this case asks for more than that gain, so the solver's choice is already short of its target and the band misses 20 dB.
+
 Before the solver's model held the Gm cells' load per shift code, it refused this case (run of 2026-12-20 15:18): "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". With the load in the model, lower shift codes give more gain, and the reach takes them in. The case stays in signoff/pending under its own key.
