@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] harness.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
 source [file join $harness_root solver codes.tcl]
 source [file join $harness_root tests cases solver_duplexer.tcl]
+source [file join $harness_root benches model.tcl]
 
 # the canceller is characterised at this corner and the setting solver picks the codes from
 # the duplexer's sampled isolation. it then picks again, with cb and cc held, around the
@@ -188,3 +189,78 @@ harness::figure cancel_band_spread_db $spread
 lassign [tonefit::spread [dict get $depths 780e6] min] pick value spread
 harness::figure cancel_center_db $value
 harness::figure cancel_center_spread_db $spread
+
+# the model, from the constants of the fit in place, at the final codes. its cancellation is
+# read over a 0.5 MHz grid from 770 to 790 MHz against the duplexer's sampled isolation, and
+# it is held against the transistors in place at the three tones at the final codes and,
+# at 770 and 790 MHz, in the characterisation's reference run into a short
+if {[info exists constants]} {
+    set folder [file join [harness::folder] model]
+    set grid {}
+    for {set step -20} {$step <= 20} {incr step} {
+        lappend grid [expr {780e6 + $step * 0.5e6}]
+    }
+    set predicted [model::transfers $constants $codes $grid $folder final]
+    set isolations [lmap frequency $grid {lrange [solver::sample_at $response $frequency] 1 2}]
+    set depths [model::cancellation $predicted $isolations]
+    set band {}
+    set wide {}
+    foreach frequency $grid depth $depths {
+        if {abs($frequency - 780e6) <= 5e6 + 1.0} {
+            lappend band $depth
+        }
+        if {abs($frequency - 780e6) <= 7.5e6 + 1.0} {
+            lappend wide $depth
+        }
+        if {round($frequency) == 780000000} {
+            harness::figure model_cancel_center_db $depth
+        }
+    }
+    harness::figure cancel_model_db [tcl::mathfunc::min {*}$band]
+    harness::figure cancel_model_wide_db [tcl::mathfunc::min {*}$wide]
+
+    # transistors in place at the final codes, under each reading
+    set errors [dict create]
+    set magnitudes [dict create]
+    foreach tone $tones index {0 1 2} {
+        set mhz [expr {round($tone / 1e6)}]
+        set model_transfer [lindex $predicted [lsearch -exact -real $grid $tone]]
+        set isolation [lrange [solver::sample_at $response $tone] 1 2]
+        dict for {name values} $reading {
+            set left [lindex [dict get $values residual] $index]
+            set alone [lindex [dict get $values leakage] $index]
+            set transistors [tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]]
+            dict set errors $name $mhz [model::complex_error $model_transfer $transistors]
+            dict set magnitudes $name $mhz [model::magnitude_error_db $model_transfer $transistors]
+        }
+    }
+
+    # the reference run into a short at 770 and 790 MHz, over the window of its fit and that
+    # window shortened by 20 ns at either end. it drives 770 and 790 MHz, so its products
+    # reading is its whole one
+    set reference_deck [file join [harness::folder] reference run.sp]
+    set outer {770e6 790e6}
+    set reference_tones $characterise::tones
+    set reference_model [model::transfers $constants $characterise::reference $reference_tones $folder reference]
+    foreach {name from to} {whole 70e-9 170e-9 products 70e-9 170e-9 late_start 90e-9 170e-9 early_end 70e-9 150e-9} {
+        set currents [harness::phasors $reference_deck i(vshort) $reference_tones $from $to]
+        set emfs [harness::phasors $reference_deck v(tx_src) $reference_tones $from $to]
+        foreach tone $reference_tones current $currents emf $emfs model_transfer $reference_model {
+            if {$tone ni $outer} continue
+            set transistors [tonefit::div [tonefit::mul {50.0 0.0} $current] $emf]
+            dict set magnitudes $name [expr {round($tone / 1e6)}] [model::magnitude_error_db $model_transfer $transistors]
+        }
+    }
+
+    # each figure is the worst over the readings, with its spread
+    foreach {figure cases} [list model_error_in_place $errors model_error_db $magnitudes] {
+        set worst [dict map {name values} $cases {tcl::mathfunc::max {*}[dict values $values]}]
+        foreach mhz [dict keys [dict get $cases whole]] {
+            lassign [tonefit::spread [dict map {name values} $cases {dict get $values $mhz}] max] pick value spread
+            harness::figure ${figure}_${mhz} $value
+        }
+        lassign [tonefit::spread $worst max] pick value spread
+        harness::figure $figure $value
+        harness::figure ${figure}_spread $spread
+    }
+}
