@@ -203,6 +203,12 @@ if {[info exists constants]} {
     set predicted [model::transfers $constants $codes $grid $folder final]
     set isolations [lmap frequency $grid {lrange [solver::sample_at $response $frequency] 1 2}]
     set depths [model::cancellation $predicted $isolations]
+    set handle [open [file join $folder cancellation.csv] w]
+    puts $handle "frequency_hz,isolation_db,model_db,cancellation_db"
+    foreach frequency $grid isolation $isolations transfer $predicted depth $depths {
+        puts $handle [format "%.0f,%.4f,%.4f,%.4f" $frequency [tonefit::db $isolation] [tonefit::db $transfer] $depth]
+    }
+    close $handle
     set band {}
     set wide {}
     foreach frequency $grid depth $depths {

@@ -70,7 +70,7 @@ proc blocks_deck {} {
     return $deck
 }
 
-set burst [harness::canceller_deck burst $codes tones {{780e6 0 0}} stop $stop length [expr {$stop + 52e-9}] \
+set burst [harness::canceller_deck burst $codes tones {{780e6 0 0}} stop $stop length [expr {$stop + 37e-9}] \
     from 0 save [list v(tx_src) {*}$baseband]]
 set blocks [blocks_deck]
 harness::run_all [list $blocks $burst]
@@ -104,8 +104,8 @@ harness::figure cell_pf [expr {$cell * 1e12}]
 set rotation [expr {$gm / (2.0 * acos(-1.0) * ($bank + $cell))}]
 harness::figure model_centre_mhz [expr {$rotation / 1e6}]
 
-# the burst's pole over the 30 ns after the burst, and over that span moved and shortened by
-# 5 ns, each with the model at the same half width
+# the burst's pole over the 30 ns from 2 ns after the burst, over that span 3 ns later and
+# over it 5 ns shorter, each with the model at the same half width
 set table [harness::table $burst]
 set times [tonefit::column $table time]
 lassign [lmap vector $baseband {tonefit::column $table $vector}] bb1 bb2 bb3 bb4
@@ -113,7 +113,7 @@ set real [lmap a $bb1 c $bb3 {expr {$a - $c}}]
 set imaginary [lmap b $bb2 d $bb4 {expr {$b - $d}}]
 set folder [file join [harness::folder] model]
 set errors [dict create]
-foreach {name start span} [list whole 12e-9 30e-9 late_start 17e-9 30e-9 short 12e-9 25e-9] {
+foreach {name start span} [list whole 12e-9 30e-9 late_start 15e-9 30e-9 short 12e-9 25e-9] {
     set pole [tonefit::pole $times $real $imaginary $start $span $period]
     set centre [expr {$harness::clock - [dict get $pole rotation]}]
     set halfwidth [dict get $pole halfwidth]
