@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start pending clean
+.PHONY: all check test signoff layout area cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start noise plots pending clean
 
 all: check
 
@@ -37,6 +37,12 @@ build/extracted/npath_core.spice: build/layout/npath_core.gds circuits/npath_cor
 
 build/layout/npath_core_merged.spice: build/extracted/npath_core.spice layout/merge_fingers.tcl
 	$(TCLSH) layout/merge_fingers.tcl $< $@
+
+# the drawn core's box from its gds, and the other blocks estimated from their device areas
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+area: build/layout/npath_core.gds
+	$(PYTHON) layout/core_box.py $< >build/layout/npath_core_box.txt
+	$(TCLSH) layout/area.tcl build/layout/npath_core_box.txt
 
 pending:
 	@echo "open items (signoff/pending):"
