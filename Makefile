@@ -84,6 +84,16 @@ image:
 	  grep -E '^(code_|cancel_center|cancel_band)' $$log; \
 	  grep -E '^(image_|direct_|window|cpu_s)' $(IMAGE_OUT)/$$corner/image/spec/image/$$corner/command.log; done
 
+# noise at the rx port, an estimate from .noise on the time-averaged switch array at each
+# corner's codes and baseband conductance from that corner's cancel run in NOISE_RUN/CORNER
+# (make check leaves them in build/signoff/canceller/spec/cancel). outside sign-off
+NOISE_RUN ?= build/signoff/canceller/spec/cancel
+NOISE_OUT ?= build/noise
+noise:
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	  NOISE_RUN=$(NOISE_RUN)/$$corner $(SIGNOFF) sim -j 1 $(CONFIG) noise --corner $$corner --out $(NOISE_OUT)/$$corner; \
+	  cat $(NOISE_OUT)/$$corner/spec/noise/$$corner/command.log; done
+
 # rx-set phase over all 128 quad and fine codes at each corner, and its plot
 PHASE_SWEEP_OUT ?= build/phase_sweep
 phase-sweep:
