@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] plot.tcl]
 
 # usage: tclsh benches/phase_plot.tcl OUT.png TITLE CORNER=FOLDER ...
 # each folder is the --out of one phase_sweep run, and holds its phase_sweep.csv somewhere below
@@ -8,10 +9,8 @@ if {[llength $argv] < 3} {
     exit 2
 }
 lassign $argv output title
-set runs [lrange $argv 2 end]
-if {[auto_execok magick] eq ""} {
-    error "phase_plot: ImageMagick's magick is not on PATH"
-}
+set runs [plot::runs phase_plot [lrange $argv 2 end]]
+plot::require_magick phase_plot
 
 proc find_csv {folder} {
     set found [glob -nocomplain -directory $folder phase_sweep.csv]
@@ -28,10 +27,7 @@ proc wrap_deg {degrees} {
 # phase of every code, unwrapped along the code order from code 0, and the step to the next code
 
 set curves [dict create]
-foreach run $runs {
-    if {![regexp {^([^=]+)=(.+)$} $run -> corner folder]} {
-        error "phase_plot: '$run' is not CORNER=FOLDER"
-    }
+dict for {corner folder} $runs {
     set files [find_csv $folder]
     if {[llength $files] != 1} {
         error "phase_plot: [llength $files] phase_sweep.csv files under $folder, not one"
@@ -59,15 +55,12 @@ foreach run $runs {
     dict set curves $corner [list $unwrapped $steps]
 }
 
-# phase of every corner in one panel, and the steps of each corner in a strip of its own.
-# ImageMagick's own svg renderer draws in black only and skips polylines, so the corners
-# differ by marker
+# phase of every corner in one panel, and the steps of each corner in a strip of its own
 
 set width 640
 set left 70
 set right 20
 set plot_width [expr {$width - $left - $right}]
-set markers {tt circle ss_cold square ff_hot cross}
 set panels [list [list 50 220 0 400 {0 90 180 270 360} "phase from code 0 (deg)" 0 ""]]
 set top 300
 dict for {corner curve} $curves {
@@ -77,70 +70,29 @@ dict for {corner curve} $curves {
 set height [expr {$top + 30}]
 
 proc x_of {code} {
-    expr {$::left + $code * $::plot_width / 128.0}
+    plot::x_of $code 0 128 $::left $::plot_width
 }
 
-proc y_of {value low high top span} {
-    expr {$top + $span - (min(max($value, $low), $high) - $low) * $span / double($high - $low)}
-}
-
-proc marker {shape x y} {
-    switch -- $shape {
-        circle {
-            return [format {<circle cx="%.1f" cy="%.1f" r="1.8" fill="black"/>} $x $y]
-        }
-        square {
-            return [format {<rect x="%.1f" y="%.1f" width="3" height="3" fill="black"/>} [expr {$x - 1.5}] [expr {$y - 1.5}]]
-        }
-        default {
-            return [format {<line x1="%.1f" y1="%.1f" x2="%.1f" y2="%.1f" stroke="black"/><line x1="%.1f" y1="%.1f" x2="%.1f" y2="%.1f" stroke="black"/>} \
-                [expr {$x - 2}] [expr {$y - 2}] [expr {$x + 2}] [expr {$y + 2}] [expr {$x - 2}] [expr {$y + 2}] [expr {$x + 2}] [expr {$y - 2}]]
-        }
-    }
-}
-
-set svg {}
-lappend svg "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\" font-family=\"DejaVu Sans\" font-size=\"12\">"
-lappend svg "<rect width=\"$width\" height=\"$height\" fill=\"white\"/>"
-lappend svg "<text x=\"[expr {$width / 2}]\" y=\"24\" text-anchor=\"middle\">[string map {& &amp; < &lt;} $title]</text>"
+set svg [plot::begin $width $height $title]
 foreach panel $panels {
     lassign $panel top span low high ticks label column only
-    set bottom [expr {$top + $span}]
-    lappend svg "<rect x=\"$left\" y=\"$top\" width=\"$plot_width\" height=\"$span\" fill=\"none\" stroke=\"black\"/>"
-    foreach code {32 64 96} {
-        lappend svg "<line x1=\"[x_of $code]\" y1=\"$top\" x2=\"[x_of $code]\" y2=\"$bottom\" stroke=\"black\"/>"
-    }
-    foreach tick $ticks {
-        set y [y_of $tick $low $high $top $span]
-        lappend svg "<text x=\"[expr {$left - 6}]\" y=\"[expr {$y + 4}]\" text-anchor=\"end\">$tick</text>"
-    }
-    lappend svg "<text x=\"[expr {$left + 6}]\" y=\"[expr {$top - 5}]\">$label[expr {$only eq "" ? "" : ", $only"}]</text>"
+    set grid [lmap code {32 64 96} {x_of $code}]
+    lappend svg {*}[plot::panel $left $top $plot_width $span $low $high $ticks \
+        $label[expr {$only eq "" ? "" : ", $only"}] $grid]
     dict for {corner curve} $curves {
         if {$only ne "" && $corner ne $only} {
             continue
         }
         set code 0
         foreach value [lindex $curve $column] {
-            lappend svg [marker [dict get $markers $corner] [x_of $code] [y_of $value $low $high $top $span]]
+            lappend svg [plot::corner_marker $corner [x_of $code] [plot::y_of $value $low $high $top $span]]
             incr code
         }
     }
 }
 foreach code {0 32 64 96 128} {
-    lappend svg "<text x=\"[x_of $code]\" y=\"[expr {$height - 16}]\" text-anchor=\"middle\">$code</text>"
+    lappend svg [plot::text [x_of $code] [expr {$height - 16}] $code middle]
 }
-lappend svg "<text x=\"[expr {$left + $plot_width}]\" y=\"[expr {$height - 2}]\" text-anchor=\"end\">code (32 quad + fine)</text>"
-set x [expr {$left + 12}]
-dict for {corner curve} $curves {
-    lappend svg [marker [dict get $markers $corner] [expr {$x + 4}] 66]
-    lappend svg "<text x=\"[expr {$x + 12}]\" y=\"70\">$corner</text>"
-    incr x 90
-}
-lappend svg "</svg>"
-
-set vector [file rootname $output].svg
-set handle [open $vector w]
-puts $handle [join $svg \n]
-close $handle
-exec magick $vector $output
-puts "wrote $output"
+lappend svg [plot::text [expr {$left + $plot_width}] [expr {$height - 2}] "code (32 quad + fine)" end]
+lappend svg {*}[plot::legend [dict keys $curves] [expr {$left + 12}] 70]
+plot::write $svg $output
