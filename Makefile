@@ -104,6 +104,14 @@ phase-sweep:
 	  "phase sweep, $$(date -u +%Y-%m-%d), commit $$(git describe --always --dirty)" \
 	  tt=$(PHASE_SWEEP_OUT)/tt ss_cold=$(PHASE_SWEEP_OUT)/ss_cold ff_hot=$(PHASE_SWEEP_OUT)/ff_hot
 
+# tuning of attenuation, group delay and centre by the setting model of each corner's cancel
+# run in PLOT_RUN/CORNER, written to doc/. PLOT_NAME names the run in each title
+PLOT_RUN ?= build/signoff/canceller/spec/cancel
+PLOT_NAME ?= model, run in $(PLOT_RUN) on commit $(shell git describe --always --dirty)
+plots:
+	$(TCLSH) doc/tuning_plot.tcl doc "$(PLOT_NAME)" \
+	  tt=$(PLOT_RUN)/tt ss_cold=$(PLOT_RUN)/ss_cold ff_hot=$(PLOT_RUN)/ff_hot
+
 # the shortest bench of each block at the crossings of supply, temperature and process
 # corners in corners/crossed.toml, three signoff sims at once
 CROSSED_OUT ?= build/crossed
