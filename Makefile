@@ -105,12 +105,15 @@ phase-sweep:
 	  tt=$(PHASE_SWEEP_OUT)/tt ss_cold=$(PHASE_SWEEP_OUT)/ss_cold ff_hot=$(PHASE_SWEEP_OUT)/ff_hot
 
 # tuning of attenuation, group delay and centre by the setting model of each corner's cancel
-# run in PLOT_RUN/CORNER, written to doc/. PLOT_NAME names the run in each title
+# run in PLOT_RUN/CORNER, and the drawn core, written to doc/. PLOT_NAME names the run in
+# each title
 PLOT_RUN ?= build/signoff/canceller/spec/cancel
 PLOT_NAME ?= model, run in $(PLOT_RUN) on commit $(shell git describe --always --dirty)
-plots:
+KLAYOUT ?= klayout
+plots: build/layout/npath_core.gds
 	$(TCLSH) doc/tuning_plot.tcl doc "$(PLOT_NAME)" \
 	  tt=$(PLOT_RUN)/tt ss_cold=$(PLOT_RUN)/ss_cold ff_hot=$(PLOT_RUN)/ff_hot
+	$(KLAYOUT) -b -r doc/npath_core_layout.py
 
 # the shortest bench of each block at the crossings of supply, temperature and process
 # corners in corners/crossed.toml, three signoff sims at once
