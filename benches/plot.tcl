@@ -116,7 +116,8 @@ proc plot::legend {corners x y} {
     return $svg
 }
 
-# the svg beside the png while it is converted, then removed
+# the svg beside the png while it is converted, then removed. -strip leaves out the dates, so
+# the same drawing gives the same file
 
 proc plot::write {svg output} {
     lappend svg "</svg>"
@@ -124,7 +125,7 @@ proc plot::write {svg output} {
     set handle [open $vector w]
     puts $handle [join $svg \n]
     close $handle
-    exec magick $vector $output
+    exec magick $vector -strip $output
     file delete $vector
     puts "wrote $output"
 }
