@@ -195,3 +195,195 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
 Every tone keeps more than the specification's 20 dB at every corner in its worst reading. Over five fixed-seed mismatch samples at ss_cold with that corner's untrimmed codes, cancel_center stays between 23.3 and 28.8 dB and the worst tone between 22.2 and 23.6 dB (doc/cancellation.rst). The cases, the bench, its readings, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
 The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 38.1 dB below its direct output at tt, 48.4 dB at ss_cold and 44.5 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 41.5, 42.8 and 49.1 dB below. The image limits the cancellation of a wideband TX signal to about 38 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-21 01:03).
+
+Tuning
+------
+
+The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-21 00:13 (commit 9ca3e63), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.6 dB of attenuation at tt, against 21.3 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 14.9, 18.2 and 12.8 ns of delay at tt, ss_cold and ff_hot, against 13.9, 15.5 and 12.2 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.1 and −11.1 MHz in the model at tt against +11.25 and −11.26 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
+
+.. figure:: tuning_attenuation.png
+
+   Attenuation at the centre against att at cc 0 and cc 7, with no shift.
+
+.. figure:: tuning_delay.png
+
+   Group delay at the centre, 1/(2πb), against cb at att 0 and att 31, with no shift.
+
+.. figure:: tuning_shift.png
+
+   Centre less the 780 MHz clock against the shift code at cb 31, for both settings of shift_dn.
+
+The phase against quad and fine comes from the phase sweep of 2026-12-20 21:35 on commit 3376aef, on transistors, and is described in doc/phase_sweep.rst.
+
+.. figure:: phase_sweep.png
+
+   RX-set phase of every quad and fine code at tt, ss_cold and ff_hot.
+
+Noise
+-----
+
+The figures in this section are an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench replaces the switch array by its time-averaged equivalent. A bank that is connected to a switch node of resistance R for a quarter of each period sees, for baseband signals and white noise, a resistor of 4R at the same temperature. The banks, the Gm cells, bias_gm and vcm_gen stay transistors, with every switch held open, and one resistor from each bank to vcm makes up the conductance that the corner's cancel run measured from its pole at that corner's final codes. The RX switch set turns the four bank voltages into a staircase on rx_sw whose fundamental is √2/π times the complex bank voltage, and the kit's rx_coupler at the cc code carries it into the 50 Ω RX load. The equivalent resistors carry the thermal noise of every conductance on the switch nodes, the 50 Ω terminations included, so the estimate is slightly high.
+
+At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise` of 2026-12-21 02:50 on commit 7825bc7, at the codes and baseband conductance of the CI run of 2026-12-21 00:13 (commit 9ca3e63), and took 0.9 CPU-minutes in all, of which ngspice used 6 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (att, cc, cb, shift)
+     - 1 MHz from the clock
+     - 5 MHz from the clock
+     - Largest sources at 1 MHz
+   * - tt
+     - 2, 1, 25, 2
+     - 0.40 nV/√Hz, −174.8 dBm/Hz (0.8 dB below −174)
+     - 0.30 nV/√Hz, −177.5 dBm/Hz
+     - sinks xka and xkb 34 %, re-centring tails xtrca and xtrcb 25 %, slice 1 tails 22 %
+   * - ss_cold
+     - 10, 2, 31, 2
+     - 0.37 nV/√Hz, −175.5 dBm/Hz (1.5 dB below)
+     - 0.29 nV/√Hz, −177.8 dBm/Hz
+     - sinks 31 %, re-centring tails 22 %, switch-node conductances 13 %
+   * - ff_hot
+     - 2, 1, 31, 1
+     - 0.43 nV/√Hz, −174.3 dBm/Hz (0.3 dB below)
+     - 0.31 nV/√Hz, −177.1 dBm/Hz
+     - re-centring tails 35 %, sinks 31 %, slice 0 tails 16 %
+
+The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources lead at every corner, and at 5 MHz the sinks alone give 37 to 42 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
+
+Area
+----
+
+The drawn n-path core is measured from its layout, and every other block is estimated from the device areas of its schematic. `make area` (layout/area.tcl) reads the core's bounding box from build/layout/npath_core.gds with the klayout module and counts each device of the other blocks: a MOS as its fingers at the gate pitch of the kit's generator (L + 0.38 µm) with poly end caps, an rppd or rhigh resistor as W × L with a 0.5 µm head at each end, and a cap_cmim as its plate with 0.6 µm of enclosure. The estimate is that device area times 2. The drawn core's own box is 1.8 times its device area counted the same way, and the other blocks hold more small devices and wiring. The figures below are from `make area` on commit 7825bc7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+     - Device area (µm²)
+     - Area (mm²)
+     - Source
+   * - npath_core
+     - 1
+     - 172185
+     - 0.313 (646.0 × 484.9 µm)
+     - drawn
+   * - vcm_gen
+     - 1
+     - 20630
+     - 0.041
+     - estimate
+   * - gm_cell
+     - 2
+     - 8568
+     - 0.017
+     - estimate
+   * - rtx_atten
+     - 1
+     - 7131
+     - 0.014
+     - estimate
+   * - fine_delay
+     - 1
+     - 5617
+     - 0.011
+     - estimate
+   * - rx_coupler
+     - 1
+     - 1977
+     - 0.004
+     - estimate
+   * - quad_rotate, phase_and (2), clk_div2, bias_gm
+     - 5
+     - 886
+     - 0.002
+     - estimate
+   * - total
+     -
+     -
+     - 0.403
+     -
+
+The channel's area is 0.31 mm² drawn and about 0.09 mm² estimated, about 0.40 mm² in all, without pads or routing between the blocks. The small clock blocks are undercounted by this method, but together they stay well under 0.01 mm².
+
+Layout
+------
+
+layout/npath_core.tcl draws the core in Magic from the kit's generators. The C_B units lie in a 16-column array with the four paths interleaved and a ring of dummies, the four C_0 capacitors in a row below it, and the switches with their final drivers and the bank bit switches along the bottom edge. The image is drawn by doc/npath_core_layout.py from the GDS of `make layout`.
+
+.. figure:: npath_core_layout.png
+
+   The drawn n-path core, 646.0 × 484.9 µm.
+
+Comparison with the 65 nm design
+--------------------------------
+
+The design ported here is the canceller of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless", built in a 65 nm CMOS process as a bank of two filters beside a 0.8 to 1.4 GHz receiver on one chip. Its figures are mostly measurements of that chip. The figures of this design are simulations of one channel, from the README's results table (the clean-clone CI run of 2026-12-21 00:13 on commit 9ca3e63) at tt unless a corner is named, or from the sections above with their runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - 65 nm design (where the paper gives it)
+     - This design on SG13G2
+   * - Supply
+     - 1.2 V, Gm cells at 1.5 V (section IV)
+     - 1.2 V for every block, 1.08 to 1.32 V
+   * - Clock
+     - TX LO of a 0.8 to 1.4 GHz receiver (sections IV and V-B)
+     - 780 MHz from a 1.56 GHz clock
+   * - Switch on-resistance
+     - 3.3 Ω (section IV)
+     - 4.87 Ω TX (drawn core) and 7.4 Ω RX (block test), 7.62 and 11.4 Ω at ss_cold
+   * - Switch width
+     - not given
+     - 180 µm TX, 120 µm RX, L = 0.13 µm
+   * - Port resistances
+     - R_RX 50 Ω nominal and R_TX set by the attenuation range (section IV), both 50 Ω in the example of Fig. 13
+     - R_s about 300 Ω with shunt legs, R_L 220 Ω
+   * - Attenuation
+     - 20 to 40 dB with the 10 dB RX coupling, as designed (section IV)
+     - 21.3 to 42.4 dB
+   * - Group delay
+     - 1 to 28 ns, as designed (section IV)
+     - 1.91 to 13.9 ns
+   * - Frequency shift at the longest delay
+     - −10 to +10 MHz (section IV)
+     - +11.25 and −11.26 MHz, +9.23 and −8.99 MHz at ss_cold
+   * - Phase
+     - full 360° (section IV)
+     - 360° in four quadrants of 31 fine steps of 3.86 to 3.94°
+   * - Cancellation
+     - 20 dB over 17 MHz with one filter on an LC duplexer of 30 dB isolation, measured (section V-B, Table II)
+     - at least 23.5 dB at 775, 780 and 785 MHz on a lumped duplexer model of 30 dB isolation
+   * - Power
+     - Gm cells 0 to 47 mW and LO 44 mW at 1.35 GHz, for one filter (Table II)
+     - 17.2 mW for the channel, switch gates 1.54 mW
+   * - Noise
+     - filter noise figure 16 dB in simulation (Table I), RX noise figure 0.5 dB worse with one filter for FDD (Table II)
+     - −174.8 dBm/Hz added into 50 Ω 1 MHz from the clock, an estimate (Noise)
+   * - Area
+     - 4.8 mm² for the receiver and two filters (section V, Table II)
+     - about 0.40 mm², of which the drawn core is 0.31 mm² (Area)
+
+Switch width against clock power
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The 65 nm design keeps its switches at 3.3 Ω, well below its R_TX and R_RX, so that they hardly affect the canceller's linearity (section IV). The paper gives neither their width nor the power of their gates. Its LO path (a divider, slew-rate control filters, vector-interpolation phase shifters and 25 % generators, section IV) takes 44 mW at 1.35 GHz for one filter (Table II). Here R_s and R_L are about 300 and 220 Ω, so 4.87 and 7.4 Ω are a smaller part of each port than 3.3 Ω are of 50 Ω. The eight switches hold 1200 µm of gate at L = 0.13 µm. The gate_charge deck (benches/gate_charge.sp, run by `signoff sim signoff/canceller.toml gate_charge` at each corner on 2026-12-21 02:50, commit 7825bc7) gives 0.246 pC a cycle for a TX switch and 0.165 pC for an RX switch at tt, so the switch gates draw 1.54 mW at 780 MHz, 1.13 mW at ss_cold and 2.03 mW at ff_hot. That is 9 % of the channel's 17.2 mW at tt, before the final drivers' own junctions and the clock path that feeds them, and no run splits the rest of the power by block. Since on-resistance scales as 1/W, 3.3 Ω on both sets would need about 266 µm (TX) and 269 µm (RX) and about 2.7 mW of gate power. The RX switches stay at 120 µm because their capacitance on rx_sw costs more gain than their overdrive buys, and the TX switches are 1.5 times wider because a 120 µm switch at ss_cold and +6 dBm could not pass the source current.
+
+Headroom at 1.08 V
+^^^^^^^^^^^^^^^^^^
+
+The 65 nm design runs its Gm cells from 1.5 V for linearity and the rest of its chip from 1.2 V (section IV), and the paper gives no baseband common mode or switch overdrive. Here every block runs from one supply that falls to 1.08 V at ss_cold. vcm_gen holds the baseband common mode low, at 0.17 V at ss_cold, 0.24 V at tt and 0.36 V at ff_hot, so a switch gate driven to the supply has 0.91 V of Vgs at the common mode at ss_cold and 0.96 V at tt and ff_hot, and the TX switch still measures 7.62 Ω at ss_cold. The common mode rises with temperature because hot sinks need drain voltage at the baseband trough and cold switches need overdrive at the crest. In the Gm cells no tail current crosses the degeneration, which leaves the PMOS tails about 0.3 V at ss_cold, and the NMOS sinks work near weak inversion under CMFB. Gain compression at +6 dBm is then 0.60 dB at ss_cold and 0.63 dB at the 1.08 V crossing ff_hot_low, against the specification's 1 dB.
+
+Capacitor density
+^^^^^^^^^^^^^^^^^
+
+The paper uses C_B = 200 pF in its simulated examples (Fig. 10 and the caption of Fig. 13) and gives neither the capacitor type of its banks nor their size or area. The kit's cap_cmim has 1.5 fF/µm² of plate and 0.04 fF/µm of perimeter in its ngspice model, 10 % less or more at the capacitor corners. Each C_B bank here is a 5 pF C_0 (57.7 µm square) and 31 units of 1.77 pF (34.34 µm square), 60 pF at cb 31 on 0.040 mm² of plate, and the four banks hold 0.160 mm² of plate. At the 37 µm unit pitch of the drawn array the banks cover about 0.21 mm², 1.1 fF/µm² over the array and about two thirds of the core's box. The 60 pF of a bank sets the longest delay, 13.9 ns at tt. Four paths of 200 pF, as in the paper's examples, would need 0.53 mm² of cmim plate for one filter.
+
+Bias tracking of Gm/C
+^^^^^^^^^^^^^^^^^^^^^
+
+The paper's Gm cells are source-degenerated (section IV), and it gives no bias circuit and no figure for the shift over temperature. Here bias_gm is a constant-gm beta multiplier whose R_B is rppd, and the Gm cells are degenerated with rppd as well, so Gm follows 1/R of one material. cap_cmim has a temperature coefficient of 3.6 ppm/K in the kit's model, so Gm/C_B follows rppd's 170 ppm/K, which moves it by about +1 % at −40 °C and −2 % at 125 °C against 27 °C. The shift_drift rows compare the full-code shift with its value at 1.2 V and 27 °C on the same process corner. They read −1.29 % up and −3.16 % down at ss_cold, and −1.50 % and −0.31 % at ff_hot, against the specification's ±15 %.
