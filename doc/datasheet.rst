@@ -255,7 +255,7 @@ The shares add the same device in both Gm cells and on both of its sides. The Gm
 Area
 ----
 
-The drawn n-path core is measured from its layout, and every other block is estimated from the device areas of its schematic. `make area` (layout/area.tcl) reads the core's bounding box from build/layout/npath_core.gds with the klayout module and counts each device of the other blocks: a MOS as its fingers at the gate pitch of the kit's generator (L + 0.38 µm) with poly end caps, an rppd or rhigh resistor as W × L with a 0.5 µm head at each end, and a cap_cmim as its plate with 0.6 µm of enclosure. The estimate is that device area times 2. The drawn core's own box is 1.8 times its device area counted the same way, and the other blocks hold more small devices and wiring. The figures below are from `make area` on commit 7825bc7.
+The drawn n-path core is measured from its layout, and every other block is estimated from the device areas of its schematic. `make area` (layout/area.tcl) reads the core's bounding box from build/layout/npath_core.gds with the klayout module and counts each device of the other blocks: a MOS as its fingers at the gate pitch of the kit's generator (L + 0.38 µm) with poly end caps, an rppd or rhigh resistor as W × L with a 0.5 µm head at each end, and a cap_cmim as its plate with 0.6 µm of enclosure. The estimate is that device area times 2. The drawn core's own box is 1.8 times its device area counted the same way, and the other blocks hold more small devices and wiring. The figures below are from `make area` on commit 187e756.
 
 .. list-table::
    :header-rows: 1
