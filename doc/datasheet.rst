@@ -250,7 +250,7 @@ At exactly the clock frequency the baseband noise is at DC, where the flicker no
      - 0.31 nV/√Hz, −177.1 dBm/Hz
      - re-centring tails 35 %, sinks 31 %, slice 0 tails 16 %
 
-The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources lead at every corner, and at 5 MHz the sinks alone give 37 to 42 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
+The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources are the largest sources at every corner, and at 5 MHz the sinks alone give 37 to 42 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
 
 Area
 ----
