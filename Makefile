@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout area cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start noise plots pending clean
+.PHONY: all check test signoff layout area cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start noise plots spectrum pending clean
 
 all: check
 
@@ -114,6 +114,16 @@ plots: build/layout/npath_core.gds
 	$(TCLSH) doc/tuning_plot.tcl doc "$(PLOT_NAME)" \
 	  tt=$(PLOT_RUN)/tt ss_cold=$(PLOT_RUN)/ss_cold ff_hot=$(PLOT_RUN)/ff_hot
 	$(KLAYOUT) -b -r doc/npath_core_layout.py
+
+# the long record: the model's rx spectrum of a 10 MHz tx signal with and without the
+# canceller, at the constants and final codes of the cancel runs in PLOT_RUN, at tt and the
+# corner of least model cancellation; then the plots of cancellation and spectrum in doc/
+SPECTRUM_OUT ?= build/spectrum
+SPECTRUM_CORNERS ?= tt ss_cold
+spectrum:
+	$(TCLSH) benches/spectrum.tcl $(SPECTRUM_OUT) $(foreach corner,$(SPECTRUM_CORNERS),$(corner)=$(PLOT_RUN)/$(corner))
+	$(TCLSH) doc/cancel_plot.tcl doc "$(PLOT_NAME)" $(SPECTRUM_OUT) \
+	  tt=$(PLOT_RUN)/tt ss_cold=$(PLOT_RUN)/ss_cold ff_hot=$(PLOT_RUN)/ff_hot
 
 # the shortest bench of each block at the crossings of supply, temperature and process
 # corners in corners/crossed.toml, three signoff sims at once
