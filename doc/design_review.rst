@@ -196,13 +196,13 @@ The plan for the work after the first landing was read by a reviewer who had no 
    * - 16
      - Five 220 ns runs a corner, a clock-only run, a drive-removed run that carries a replica canceller and a fault that reruns the cancel command come to about 6 µs of transient, 260 to 350 CPU-minutes.
      - blocks landing
-     - The cancel bench drives the duplexer and the canceller from two 50 Ω sources, so no run carries a replica. The model fault will be aimed at a short own row.
-     - the cancel bench at every corner; doc/cpu.rst; the model fault waits for the model
+     - The cancel bench drives the duplexer and the canceller from two 50 Ω sources, so no run carries a replica. The model fault is aimed at the own row model_pole, whose bench makes one 47 ns whole-circuit run at tt.
+     - the cancel bench at every corner; doc/cpu.rst; the gm output-swap fault against model_pole
    * - 17
      - With one Gm output pair swapped, the response at the codes of a tt cancellation (cb near 26, shift near 2) departs from the model's single pole by only 0.45 to 0.9 dB, under the 1.0 dB limit of model_agreement.
      - blocks the model fault
-     - An own row at tt will hold the model's error at full shift up and cb 31, where the faulty channel departs by 2.5 to 3.4 dB.
-     - waits for the model (listed in signoff/pending)
+     - The own row model_pole holds, at tt, the magnitude error at 770 to 790 MHz of the model's pole at full shift up and cb 31, whose rotation Gm/C comes from block runs of gm_cell and the bank, against the pole of one whole-circuit burst at the same codes. It reads 0.31 dB. With the Q-to-I cell's outputs swapped the burst's state turns at 3.1 to 3.7 MHz instead of 10.8 MHz and decays at two rates, and the row reads 2.3 dB in its whole reading and 12.5 dB in its worst (runs of 2026-12-21 at tt on the sources of commit ec3816e).
+     - model_pole and the fault tests/faults/gm_output_swap.patch
    * - 18
      - A resistive star with 16.7 Ω arms gives the duplexer 3.3 dB and the canceller, whose input is several hundred ohms, 6.9 dB less than their own 50 Ω drive, so codes matched to the isolation leave the canceller 3.6 dB weak.
      - blocks cancel_center and cancel_band
@@ -231,8 +231,8 @@ The landing that added the setting solver, cancellation at every corner, the dra
    * - 21
      - A model fitted to the canceller into a short passes cancel_model and model_agreement while the transistors in place cancel far less. At the final codes of a trial at tt the canceller into a short was within 0.3 dB and 1.1° of the duplexer, but in place the same codes left 19.7 dB, the canceller 0.35 dB and 5.4° off. model_agreement, on magnitude alone, passes at 0.35 dB.
      - blocks the meaning of cancel_model and model_agreement
-     - The model will be fitted to the canceller's transfer in place, as the cancel bench reads it. An own row at tt will hold the largest complex error between model and transistors in place at 775, 780 and 785 MHz to 0.1, the cancel bench will print the model's predicted cancel_center beside the transistors', and model_agreement will take its 770 and 790 MHz tones from runs that the cancel bench makes at tt. The Gm output-swap fault will be aimed at one short whole-circuit burst at shift 7 and cb 31 against the model's pole from block runs.
-     - waits for the model (listed in signoff/pending)
+     - The model takes its constants from the cancel bench's fit of the canceller in place at the first codes, never from the transfer into a short. The own row model_in_place holds at tt the largest complex error between model and transistors in place at 775, 780 and 785 MHz at the final codes, at most 0.1 of the transistors' transfer, and the bench prints the model's cancellation at 780 MHz (model_cancel_center_db) beside cancel_center. model_agreement takes 775, 780 and 785 MHz from the same runs and 770 and 790 MHz from the characterisation's reference run into a short. The Gm output-swap fault is aimed at the own row model_pole (finding 17).
+     - model_in_place, model_agreement, cancel_model and model_pole
    * - 22
      - The shift reading depended on the start of the run. The same ss_cold decks on the schematic core read shift_up of 7.69, 8.56 and 8.26 MHz with the operating-point transient held 1, 3 and 10 µs.
      - blocks shift_up
