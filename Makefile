@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start pending clean
+.PHONY: all check test signoff layout logic flow cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start pending clean
 
 all: check
 
@@ -37,6 +37,13 @@ build/extracted/npath_core.spice: build/layout/npath_core.gds circuits/npath_cor
 
 build/layout/npath_core_merged.spice: build/extracted/npath_core.spice layout/merge_fingers.tcl
 	$(TCLSH) layout/merge_fingers.tcl $< $@
+
+# the control logic's self-checking bench and reset test in Icarus, and its stock flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -64,6 +64,8 @@ Rows that are not met, and every part of the specification that is not built yet
 | tclsh 8.6 with tcllib | benches, measurement code and tests |
 | GNU make, patch | the make targets; planted faults |
 | Magic, Netgen, KLayout | the drawn n-path core, its extraction, DRC and LVS (signoff drives them) |
+| Icarus Verilog | the control logic's self-checking bench and reset test |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD and Yosys | the control logic's place and route and its timing at the slow and fast corners |
 
 ## Use
 
@@ -75,4 +77,4 @@ The project's own tests, then `signoff run` on every configuration in signoff/, 
 
     make check
 
-`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, `make image` measures the canceller's image rejection at each corner's codes, `make phase-sweep` sweeps all 128 quad and fine codes at each corner, `make shift-start` runs the shift bench at ss_cold from three lengths of the operating-point transient, and `make crossed` runs the shortest bench of each block at the crossings of supply, temperature and process corners. Runs land in build/.
+`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, `make image` measures the canceller's image rejection at each corner's codes, `make phase-sweep` sweeps all 128 quad and fine codes at each corner, `make shift-start` runs the shift bench at ss_cold from three lengths of the operating-point transient, and `make crossed` runs the shortest bench of each block at the crossings of supply, temperature and process corners. `make logic` runs the control logic's self-checking bench and reset test in Icarus. `make flow` takes the control logic through the stock OpenROAD flow for ihp-sg13g2 and prints its routing violations and worst setup and hold slack. Runs land in build/.
