@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout logic flow cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start pending clean
+.PHONY: all check test signoff layout area logic flow cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start noise plots spectrum pending clean
 
 all: check
 
@@ -37,6 +37,12 @@ build/extracted/npath_core.spice: build/layout/npath_core.gds circuits/npath_cor
 
 build/layout/npath_core_merged.spice: build/extracted/npath_core.spice layout/merge_fingers.tcl
 	$(TCLSH) layout/merge_fingers.tcl $< $@
+
+# the drawn core's box from its gds, and the other blocks estimated from their device areas
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+area: build/layout/npath_core.gds
+	$(PYTHON) layout/core_box.py $< >build/layout/npath_core_box.txt
+	$(TCLSH) layout/area.tcl build/layout/npath_core_box.txt
 
 # the control logic's self-checking bench and reset test in Icarus, and its stock flow
 logic:
@@ -85,6 +91,16 @@ image:
 	  grep -E '^(code_|cancel_center|cancel_band)' $$log; \
 	  grep -E '^(image_|direct_|window|cpu_s)' $(IMAGE_OUT)/$$corner/image/spec/image/$$corner/command.log; done
 
+# noise at the rx port, an estimate from .noise on the time-averaged switch array at each
+# corner's codes and baseband conductance from that corner's cancel run in NOISE_RUN/CORNER
+# (make check leaves them in build/signoff/canceller/spec/cancel). outside sign-off
+NOISE_RUN ?= build/signoff/canceller/spec/cancel
+NOISE_OUT ?= build/noise
+noise:
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	  NOISE_RUN=$(NOISE_RUN)/$$corner $(SIGNOFF) sim -j 1 $(CONFIG) noise --corner $$corner --out $(NOISE_OUT)/$$corner; \
+	  cat $(NOISE_OUT)/$$corner/spec/noise/$$corner/command.log; done
+
 # rx-set phase over all 128 quad and fine codes at each corner, and its plot
 PHASE_SWEEP_OUT ?= build/phase_sweep
 phase-sweep:
@@ -94,6 +110,27 @@ phase-sweep:
 	$(TCLSH) benches/phase_plot.tcl $(PHASE_SWEEP_OUT)/phase_sweep.png \
 	  "phase sweep, $$(date -u +%Y-%m-%d), commit $$(git describe --always --dirty)" \
 	  tt=$(PHASE_SWEEP_OUT)/tt ss_cold=$(PHASE_SWEEP_OUT)/ss_cold ff_hot=$(PHASE_SWEEP_OUT)/ff_hot
+
+# tuning of attenuation, group delay and centre by the setting model of each corner's cancel
+# run in PLOT_RUN/CORNER, and the drawn core, written to doc/. PLOT_NAME names the run in
+# each title
+PLOT_RUN ?= build/signoff/canceller/spec/cancel
+PLOT_NAME ?= model, run in $(PLOT_RUN) on commit $(shell git describe --always --dirty)
+KLAYOUT ?= klayout
+plots: build/layout/npath_core.gds
+	$(TCLSH) doc/tuning_plot.tcl doc "$(PLOT_NAME)" \
+	  tt=$(PLOT_RUN)/tt ss_cold=$(PLOT_RUN)/ss_cold ff_hot=$(PLOT_RUN)/ff_hot
+	$(KLAYOUT) -b -r doc/npath_core_layout.py
+
+# the long record: the model's rx spectrum of a 10 MHz tx signal with and without the
+# canceller, at the constants and final codes of the cancel runs in PLOT_RUN, at tt and the
+# corner of least model cancellation; then the plots of cancellation and spectrum in doc/
+SPECTRUM_OUT ?= build/spectrum
+SPECTRUM_CORNERS ?= tt ss_cold
+spectrum:
+	$(TCLSH) benches/spectrum.tcl $(SPECTRUM_OUT) $(foreach corner,$(SPECTRUM_CORNERS),$(corner)=$(PLOT_RUN)/$(corner))
+	$(TCLSH) doc/cancel_plot.tcl doc "$(PLOT_NAME)" $(SPECTRUM_OUT) \
+	  tt=$(PLOT_RUN)/tt ss_cold=$(PLOT_RUN)/ss_cold ff_hot=$(PLOT_RUN)/ff_hot
 
 # the shortest bench of each block at the crossings of supply, temperature and process
 # corners in corners/crossed.toml, three signoff sims at once
