@@ -35,15 +35,19 @@ module logic_tb;
         .att(att), .cc(cc), .cb(cb), .quad(quad), .fine(fine),
         .shift(shift), .shift_dn(shift_dn), .en(en));
 
+    // only the code-driven outputs are read, so the model's time step is made coarse to keep
+    // the run short
+    localparam int STEPS = 4;
+
     // channel driven by the register block
-    canceller channel (
+    canceller #(.STEPS(STEPS)) channel (
         .tx(tx), .att(att), .cc(cc), .cb(cb), .quad(quad), .fine(fine),
         .shift(shift), .shift_dn(shift_dn), .en(en),
         .rx(rx), .gain(gain), .phase_deg(phase_deg),
         .centre_hz(centre_hz), .halfwidth_hz(halfwidth_hz));
 
     // reference driven directly with the word that should be loaded
-    canceller reference (
+    canceller #(.STEPS(STEPS)) reference (
         .tx(tx),
         .att(expected[4:0]), .cc(expected[7:5]), .cb(expected[12:8]),
         .quad(expected[14:13]), .fine(expected[19:15]), .shift(expected[22:20]),
