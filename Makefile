@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/canceller.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff layout area cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start noise plots spectrum pending clean
+.PHONY: all check test signoff layout area logic flow cancel cancel-harsh cancel-mismatch image phase-sweep crossed shift-start noise plots spectrum pending clean
 
 all: check
 
@@ -43,6 +43,13 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 area: build/layout/npath_core.gds
 	$(PYTHON) layout/core_box.py $< >build/layout/npath_core_box.txt
 	$(TCLSH) layout/area.tcl build/layout/npath_core_box.txt
+
+# the control logic's self-checking bench and reset test in Icarus, and its stock flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 pending:
 	@echo "open items (signoff/pending):"
