@@ -19,15 +19,9 @@ proc characterise::bits {name value width} {
 # 31, and the coupler's short-circuit admittance at every cc code, all at 780 MHz
 
 proc characterise::blocks_deck {} {
-    set folder [file join [harness::folder] blocks]
-    file mkdir $folder
-    set deck [file join $folder run.sp]
+    lassign [harness::open_deck blocks "attenuator, switch, bank and coupler at 780 MHz"] handle deck
+    set folder [file dirname $deck]
     set vectors {}
-    set handle [open $deck w]
-    puts $handle "attenuator, switch, bank and coupler at 780 MHz"
-    puts $handle [harness::header]
-    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-    puts $handle "vdd vdd 0 {vdd}"
     puts $handle "vhigh high 0 {vdd}"
     # the common mode comes from the block's own divider, buffered so that the 75 instances
     # below neither load it nor talk to each other through it
@@ -77,21 +71,8 @@ proc characterise::blocks_deck {} {
         lappend vectors [list coupler_$cc i(vccshort$cc)]
     }
 
-    set names {}
-    puts $handle ".control"
     # three points about 780 MHz, because a table of one row reads as empty
-    puts $handle "ac lin 3 779e6 781e6"
-    foreach pair $vectors {
-        lassign $pair name vector
-        puts $handle "let ${name}_re = real($vector)"
-        puts $handle "let ${name}_im = imag($vector)"
-        lappend names ${name}_re ${name}_im
-    }
-    puts $handle "set wr_vecnames"
-    puts $handle "set wr_singlescale"
-    puts $handle "wrdata [file join $folder table.txt] [join $names]"
-    puts $handle ".endc"
-    puts $handle ".end"
+    harness::ac_table $handle $folder "lin 3 779e6 781e6" $vectors
     close $handle
     return $deck
 }
@@ -103,18 +84,11 @@ proc characterise::clock_deck {} {
     variable reference
     set quad [dict get $reference quad]
     set channels [dict create base [list 0 $quad] fine [list 31 $quad] quad [list 0 [expr {($quad + 1) % 4}]]]
-    set folder [file join [harness::folder] clock_path]
-    file mkdir $folder
-    set deck [file join $folder run.sp]
+    lassign [harness::open_deck clock_path "rx-set timing at three codes"] handle deck
+    set folder [file dirname $deck]
     set saved {}
-    set handle [open $deck w]
-    puts $handle "rx-set timing at three codes"
-    puts $handle [harness::header]
-    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-    puts $handle "vdd vdd 0 {vdd}"
     puts $handle "vhigh high 0 {vdd}"
-    puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
-    puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+    harness::clock_sources $handle
     puts $handle "ven en_src 0 {vdd}"
     dict for {name codes} $channels {
         lassign $codes fine quad
@@ -159,10 +133,7 @@ proc characterise::decks {} {
 }
 
 proc characterise::complex {table name} {
-    if {abs([lindex [tonefit::column $table frequency] 1] - 780e6) > 1.0} {
-        error "characterise: the block table's middle row is not at 780 MHz"
-    }
-    list [lindex [tonefit::column $table ${name}_re] 1] [lindex [tonefit::column $table ${name}_im] 1]
+    harness::ac_phasor $table $name 780e6
 }
 
 proc characterise::centre_from_decay {name stop} {

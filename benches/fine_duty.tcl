@@ -59,18 +59,10 @@ if {[file normalize $::argv0] ne [file normalize [info script]]} {
 source [file join $duty_root benches harness.tcl]
 
 # the clock path of the top at fine 31, quad 0, where the ramps run longest
-set folder [file join [harness::folder] fine_duty]
-file mkdir $folder
-set deck [file join $folder run.sp]
 set outputs {v(di_a) v(dq_a)}
-
-set handle [open $deck w]
-puts $handle "fine_delay output duty at full code"
-puts $handle [harness::header]
-puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-puts $handle "vdd vdd 0 {vdd}"
-puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
-puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+lassign [harness::open_deck fine_duty "fine_delay output duty at full code"] handle deck
+set folder [file dirname $deck]
+harness::clock_sources $handle
 puts $handle "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
 puts $handle "vhigh high 0 {vdd}"
 harness::clock_channel $handle a 31 0

@@ -131,8 +131,7 @@ proc harness::canceller_deck {name settings args} {
     puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
     puts $handle ".include \"[file join $root circuits canceller.spice]\""
     puts $handle "vdd vdd 0 {vdd}"
-    puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
-    puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+    clock_sources $handle
     puts $handle "rclk_p clk_p_src clk_p 50"
     puts $handle "rclk_n clk_n_src clk_n 50"
     # en is static through a run, as in use, so a run starts from the enabled operating
@@ -180,6 +179,54 @@ proc harness::canceller_deck {name settings args} {
 # nodes sit at the common mode as in the whole circuit. the gm cells' sense resistors hold
 # the banks at the common mode in the whole circuit; without them the banks float while the
 # switches are off and the operating point fails
+
+# a deck in its own folder under the run's, opened with its title, the corner, the cells and
+# the supply; the caller writes the rest and closes it
+
+proc harness::open_deck {name title} {
+    set folder [file join [folder] $name]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set handle [open $deck w]
+    puts $handle $title
+    puts $handle [header]
+    puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
+    puts $handle "vdd vdd 0 {vdd}"
+    list $handle $deck
+}
+
+# the differential bench clock, 1.56 GHz with 30 ps edges
+proc harness::clock_sources {handle} {
+    puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
+    puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+}
+
+# an ac sweep whose vectors, each {name expression}, go to FOLDER/table.txt as real and
+# imaginary columns; the deck ends here
+proc harness::ac_table {handle folder sweep vectors} {
+    set names {}
+    puts $handle ".control"
+    puts $handle "ac $sweep"
+    foreach pair $vectors {
+        lassign $pair name vector
+        puts $handle "let ${name}_re = real($vector)"
+        puts $handle "let ${name}_im = imag($vector)"
+        lappend names ${name}_re ${name}_im
+    }
+    puts $handle "set wr_vecnames"
+    puts $handle "set wr_singlescale"
+    puts $handle "wrdata [file join $folder table.txt] [join $names]"
+    puts $handle ".endc"
+    puts $handle ".end"
+}
+
+# one vector of such a table at the middle of three frequencies, which must be the one given
+proc harness::ac_phasor {table name frequency} {
+    if {abs([lindex [tonefit::column $table frequency] 1] - $frequency) > 1.0} {
+        error "harness: the ac table's middle row is not at $frequency Hz"
+    }
+    list [lindex [tonefit::column $table ${name}_re] 1] [lindex [tonefit::column $table ${name}_im] 1]
+}
 
 proc harness::clock_channel {handle name fine quad} {
     set fine_bits [lmap bit {0 1 2 3 4} {expr {($fine >> $bit) & 1 ? "high" : "0"}}]

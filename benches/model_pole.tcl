@@ -17,14 +17,7 @@ set baseband {v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
 # more with their input or output pair driven apart for its admittance (a single side
 # would also drive the common-mode loop), and the bank at cb 31 with every switch off
 proc blocks_deck {} {
-    set folder [file join [harness::folder] blocks]
-    file mkdir $folder
-    set deck [file join $folder run.sp]
-    set handle [open $deck w]
-    puts $handle "gm cells and bank at 10 MHz"
-    puts $handle [harness::header]
-    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-    puts $handle "vdd vdd 0 {vdd}"
+    lassign [harness::open_deck blocks "gm cells and bank at 10 MHz"] handle deck
     puts $handle "vhigh high 0 {vdd}"
     puts $handle "xvcm vcm_level vdd 0 vcm_gen"
     puts $handle "evcm vcm 0 vcm_level 0 1"
@@ -49,23 +42,10 @@ proc blocks_deck {} {
         puts $handle "vbb$k bb$k vcm 0"
     }
     puts $handle "vbb2 bb2 vcm dc 0 ac 1"
-    set vectors {
-        full_p i(voutp_full) full_n i(voutn_full) zero_p i(voutp_zero) zero_n i(voutn_zero)
-        input i(vinp_input) output i(voutp_output) bank i(vbb2)
+    harness::ac_table $handle [file dirname $deck] "lin 3 9e6 11e6" {
+        {full_p i(voutp_full)} {full_n i(voutn_full)} {zero_p i(voutp_zero)} {zero_n i(voutn_zero)}
+        {input i(vinp_input)} {output i(voutp_output)} {bank i(vbb2)}
     }
-    set names {}
-    puts $handle ".control"
-    puts $handle "ac lin 3 9e6 11e6"
-    foreach {name vector} $vectors {
-        puts $handle "let ${name}_re = real($vector)"
-        puts $handle "let ${name}_im = imag($vector)"
-        lappend names ${name}_re ${name}_im
-    }
-    puts $handle "set wr_vecnames"
-    puts $handle "set wr_singlescale"
-    puts $handle "wrdata [file join $folder table.txt] [join $names]"
-    puts $handle ".endc"
-    puts $handle ".end"
     close $handle
     return $deck
 }
@@ -77,11 +57,8 @@ harness::run_all [list $blocks $burst]
 
 # blocks at 10 MHz, the middle row of three
 set table [harness::table $blocks]
-if {abs([lindex [tonefit::column $table frequency] 1] - 10e6) > 1.0} {
-    error "model_pole: the block table's middle row is not at 10 MHz"
-}
 proc phasor {table name} {
-    list [lindex [tonefit::column $table ${name}_re] 1] [lindex [tonefit::column $table ${name}_im] 1]
+    harness::ac_phasor $table $name 10e6
 }
 set omega [expr {2.0 * acos(-1.0) * 10e6}]
 

@@ -170,14 +170,8 @@ proc noise::dbm_per_hz {port_v2} {
 proc noise::deck {codes target} {
     variable offsets
     variable start_ohm
-    set folder [file join [harness::folder] noise]
-    file mkdir $folder
-    set deck [file join $folder run.sp]
-    set handle [open $deck w]
-    puts $handle "canceller noise on the time-averaged switch array"
-    puts $handle [harness::header]
-    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-    puts $handle "vdd vdd 0 {vdd}"
+    lassign [harness::open_deck noise "canceller noise on the time-averaged switch array"] handle deck
+    set folder [file dirname $deck]
     puts $handle "ven en 0 {vdd}"
     puts $handle [harness::code_sources $codes]
     puts $handle "xbias pbias vdd 0 bias_gm"

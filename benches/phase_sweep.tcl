@@ -83,17 +83,10 @@ set decks {}
 set slices {}
 for {set first 0} {$first < [llength $codes]} {incr first $share} {
     set slice [lrange $codes $first [expr {$first + $share - 1}]]
-    set folder [file join [harness::folder] phase_sweep_[llength $decks]]
-    file mkdir $folder
-    set deck [file join $folder run.sp]
     set stop [lindex [segment_ends $slice] end]
-    set handle [open $deck w]
-    puts $handle "rx-set phase over codes [lindex $slice 0] to [lindex $slice end]"
-    puts $handle [harness::header]
-    puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-    puts $handle "vdd vdd 0 {vdd}"
-    puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
-    puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+    lassign [harness::open_deck phase_sweep_[llength $decks] "rx-set phase over codes [lindex $slice 0] to [lindex $slice end]"] handle deck
+    set folder [file dirname $deck]
+    harness::clock_sources $handle
     puts $handle "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
     puts $handle "rclk_p clk_p_src clk_p 50"
     puts $handle "rclk_n clk_n_src clk_n 50"

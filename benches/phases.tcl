@@ -13,9 +13,6 @@ if {$seed eq ""} {
     set channels [dict create $name [dict get $settings $name]]
 }
 set sets {tx rx}
-set folder [file join [harness::folder] phases]
-file mkdir $folder
-set deck [file join $folder run.sp]
 set gates {}
 dict for {name codes} $channels {
     foreach set $sets {
@@ -25,13 +22,9 @@ dict for {name codes} $channels {
     }
 }
 
-set handle [open $deck w]
-puts $handle "phase gaps at the switch gates"
-puts $handle [harness::header]
-puts $handle ".include \"[harness::setting SIGNOFF_NETLIST]\""
-puts $handle "vdd vdd 0 {vdd}"
-puts $handle "vclk_p clk_p_src 0 pulse(0 {vdd} 0 30p 30p 290.5p 641p)"
-puts $handle "vclk_n clk_n_src 0 pulse({vdd} 0 0 30p 30p 290.5p 641p)"
+lassign [harness::open_deck phases "phase gaps at the switch gates"] handle deck
+set folder [file dirname $deck]
+harness::clock_sources $handle
 puts $handle "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
 puts $handle "vhigh high 0 {vdd}"
 

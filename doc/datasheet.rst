@@ -50,7 +50,67 @@ Ports
      -
      - 1.2 V supply (1.08 to 1.32 V) and ground
 
-The 25 code bits are static during operation.
+The 24 code bits and en are static during operation. They are loaded through the control logic below.
+
+Control logic
+-------------
+
+rtl/canceller_ctrl.sv loads the 24 code bits and en through a write-only serial port. A 25-bit shift register takes sdi on each rising edge of sclk while cs_n is low, most significant bit first, and a shadow register takes the shift register on the rising edge of cs_n and drives the codes. The codes therefore hold the previous word through a whole write and change once, when cs_n rises. rst_n is asynchronous and active low, and sets both registers to the reset word, en low with the largest attenuation (att 31, cc 0, every other code 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - sclk
+     - in
+     - serial clock, 20 ns period, sdi taken on its rising edge
+   * - cs_n
+     - in
+     - low during a write, the codes load on its rising edge
+   * - sdi
+     - in
+     - serial data, most significant bit first
+   * - att, cc, cb, quad, fine, shift, shift_dn, en
+     - out
+     - the canceller's codes, from the shadow register
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word bits
+     - 24
+     - 23
+     - 22:20
+     - 19:15
+     - 14:13
+     - 12:8
+     - 7:5
+     - 4:0
+   * - Field
+     - en
+     - shift_dn
+     - shift
+     - fine
+     - quad
+     - cb
+     - cc
+     - att
+   * - Reset
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 31
+
+The logic testbench (benches/logic_tb.sv) writes 102 words through the port around two instances of the model, one driven by the register and one by the intended codes, and checks after every sclk edge of each write that the codes, gain and phase still hold the previous word, and after cs_n rises that they hold the new one and move as the codes say (a larger att gives less gain, a quad step turns the phase by about 90°, en low gives no gain). The reset test (benches/logic_reset_tb.sv) counts every output that is unknown after reset. flow/flow.tcl takes the register through the kit's stock OpenROAD flow for ihp-sg13g2 at a 20 ns sclk, with the slow and fast Liberty and a 5 % derate, and reads its detailed-routing violations and its worst setup and hold slack at both corners.
 
 Blocks
 ------
@@ -195,6 +255,23 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
 Every tone keeps more than the specification's 20 dB at every corner in its worst reading. Over five fixed-seed mismatch samples at ss_cold with that corner's untrimmed codes, cancel_center stays between 23.3 and 28.8 dB and the worst tone between 22.2 and 23.6 dB (doc/cancellation.rst). The cases, the bench, its readings, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
 The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 38.1 dB below its direct output at tt, 48.4 dB at ss_cold and 44.5 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 41.5, 42.8 and 49.1 dB below. The image limits the cancellation of a wideband TX signal to about 38 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-21 01:03).
+
+Real-number model
+-----------------
+
+model/canceller.sv is the channel in its baseband equivalent, in SystemVerilog with real-valued ports, and runs in Icarus. The TX set samples the TX EMF x(t) in quadrature onto one complex state z, whose pole has the half width b and sits fc − f_clk from the clock, and the RX set, later by τ, reads z back out::
+
+   dz/dt = −2π(b − j(fc − f_clk))·z + 2πb·d·x(t)·e^(−jkπ/2)   in TX phase k
+
+   rx(t) = c·Re{z(t)·e^(jkπ/2)}   in RX phase k
+
+Near the clock this gives T(f) = (4/π²)·d·c·e^(−j2πf_clk·τ)/(1 + j(f − fc)/b), so d·c = g·π²/4 and τ = −θ/(2πf_clk) give the canceller's one-pole transfer g·e^(jθ)/(1 + j(f − fc)/b), with T the short-circuit current at the RX port times 50 Ω per volt of TX EMF. g, θ, fc and b follow the codes exactly as in the setting solver: g with the attenuator's and coupler's gain tables and the baseband conductance, θ with the quad step and the fine phase table, fc with the shift step and the zero-code offset scaled by the bank, and b with the baseband conductance and the bank. The model steps 64 times a clock period, takes the TX EMF as linear between its samples and gives the RX output as its mean over each step. It also carries what a 4-path filter does away from the one-pole law, the harmonics of the clock and the fold of each tone's negative frequency through the far skirt of the pole, which is about b/(2f_clk) of the output, 1 % at 15 MHz of half width. With en low its gain is 0.
+
+The constants come from the cancel bench at each corner, never from a transfer into a short (finding 21 of the design review). The step tables come from its characterisation: AC runs of the attenuator, coupler and bank, the RX-set timing on the clock path, and the free decays of the whole circuit at two shift codes. The pole itself (gain, phase, centre and half width) is fitted to the canceller's transfer in place, with the duplexer on the RX node, at the solver's first codes. The model is then run at the solver's final codes, which are those of the transistor figures. Its own tests (tests/model.test) hold its transfer within 1.5 times the fold term of the closed form at two sets of codes, and catch a doubled gain, a flipped shift direction, a phase step of the wrong sign and a missing or garbled constant.
+
+The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 0.5 MHz grid. model_agreement is the largest magnitude error at 770 to 790 MHz. Its 775, 780 and 785 MHz come from the transistors in place at the final codes, and 770 and 790 MHz from the characterisation's reference run into a short, the only runs with those tones, which the model also runs at the reference codes. model_in_place is the largest complex error |T_model − T|/|T| at the three tones in place. Each of them takes the worst of the cancel bench's readings of the same runs and prints the spread.
+
+model_pole holds the model's pole at full shift up and cb 31 against one whole-circuit burst at the same codes (att 0, cc 7, cb 31, shift 7). The model's rotation is Gm/C from block runs at 10 MHz: the differential transconductance of gm_cell at shift 7 less that at shift 0, over the bank at cb 31 with the Gm cells' input and output capacitance on a baseband node. Its half width is the burst's own, because the charge shared through the switch nodes, most of the baseband conductance, is not in any block run to the 10 % that this row needs. Both poles are taken at unit gain, and the row is the largest magnitude difference at 770, 775, 780, 785 and 790 MHz over three spans of the decay. A Gm cell with its outputs swapped no longer turns the state, which this row shows where the codes of a cancellation hide it (finding 17).
 
 Tuning
 ------

@@ -201,7 +201,7 @@ The plan for the work after the first landing was read by a reviewer who had no 
    * - 17
      - With one Gm output pair swapped, the response at the codes of a tt cancellation (cb near 26, shift near 2) departs from the model's single pole by only 0.45 to 0.9 dB, under the 1.0 dB limit of model_agreement.
      - blocks the model fault
-     - The own row model_pole holds, at tt, the magnitude error at 770 to 790 MHz of the model's pole at full shift up and cb 31, whose rotation Gm/C comes from block runs of gm_cell and the bank, against the pole of one whole-circuit burst at the same codes. It reads 0.31 dB. With the Q-to-I cell's outputs swapped the burst's state turns at 3.1 to 3.7 MHz instead of 10.8 MHz and decays at two rates, and the row reads 2.3 dB in its whole reading and 12.5 dB in its worst (runs of 2026-12-21 at tt on the sources of commit ec3816e).
+     - The own row model_pole holds, at tt, the magnitude error at 770 to 790 MHz of the model's pole at full shift up and cb 31, whose rotation Gm/C comes from block runs of gm_cell and the bank, against the pole of one whole-circuit burst at the same codes. It reads 0.31 dB. With the Q-to-I cell's outputs swapped the burst's state turns at 3.1 to 4.0 MHz instead of 10.8 MHz and decays at two rates, and the row reads 2.4 dB in its whole reading and 6.6 dB in its worst (signoff's fault check of 2026-12-21 03:03 on commit 86a8f0d).
      - model_pole and the fault tests/faults/gm_output_swap.patch
    * - 18
      - A resistive star with 16.7 Ω arms gives the duplexer 3.3 dB and the canceller, whose input is several hundred ohms, 6.9 dB less than their own 50 Ω drive, so codes matched to the isolation leave the canceller 3.6 dB weak.
@@ -211,8 +211,8 @@ The plan for the work after the first landing was read by a reviewer who had no 
    * - 19
      - After the 25th sclk edge the shift register already holds the new word, so a logic bench that checks only after cs_n rises cannot tell codes taken from the shift register from codes taken from the shadow.
      - blocks the logic fault
-     - The bench will check after every sclk edge of a write that the codes, gain and phase still hold the previous word.
-     - waits for the control logic (listed in signoff/pending)
+     - The logic testbench checks after every sclk edge of a write that the codes, gain and phase still hold the previous word, and after cs_n rises that they hold the new one. With the codes taken from the shift register it counts 17950 failed checks.
+     - logic_bench and the fault tests/faults/code_shadow.patch
 
 Review of the third landing
 ---------------------------
