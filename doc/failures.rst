@@ -339,3 +339,21 @@ In the crossed-corner runs of 2026-12-20 23:37 on commit fccd1de, the attenuatio
 Cause: KLU, which the whole-circuit decks use. A copy of the same deck without `.option klu` ran to the end. The att 0 decks of the same bench and every deck at the locked corners start under KLU.
 
 Fix: harness::run_all runs a deck that stops at its first time point once more with `.option klu` commented out, keeps the first log beside it (run.klu.log), counts the CPU of both runs and prints a line naming the deck (commit b341a56). The bench then read atten_min 21.57 dB and atten_max 42.05 dB at ff_wcs_hot (run of 2026-12-21 00:00).
+
+Gm cell capacitance read through the common-mode loop
+-----------------------------------------------------
+
+The first model_pole run at tt (2026-12-21, on the sources of commit ec3816e) put 70.7 pF of Gm cell capacitance on each baseband node beside a 60.7 pF bank, so the model's full-shift rotation read 5.46 MHz against the burst's 10.78 MHz and the row missed at 1.45 dB.
+
+Cause: the block deck drove one input and one output of a Gm cell with the other side held. A single-sided drive moves the output common mode, and the CMFB loop answers with the sink current, which reads as a large admittance at 10 MHz. In the channel the Gm cells see the baseband pairs driven apart.
+
+Fix: the input pair and the output pair are each driven apart, ±0.5 V, and the admittance of one node is the current over 0.5 V. The cell adds 1.74 pF, the rotation reads 11.50 MHz and the row 0.31 dB.
+
+Model against its closed form
+-----------------------------
+
+The first runs of the real-number model differed from the setting solver's one-pole transfer by about 1 % at tt (0.47° and 0.05 dB), and by 4 % at cb 8, with 64, 128 and 256 steps a period alike.
+
+Cause: not the time step. The model samples the real TX signal in quadrature, and the negative-frequency half of each tone lands 1.56 GHz from the pole's centre, where the pole passes about b/(2·f_clk) of it. The RX set folds that back onto the tone. A 4-path filter of transistors does the same, and the cancel bench's fit in place already holds it at the first codes.
+
+Fix: none in the model, which keeps what a 4-path filter does. Its tests hold the error to the closed form within 1.5 times b/(2·f_clk), and the model's own error in place (model_in_place) counts it.
