@@ -135,8 +135,12 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
         harness::figure in_place_${mhz}_spread_db [lindex [tonefit::spread $magnitudes min] 2]
         harness::figure in_place_${mhz}_spread_deg [lindex [tonefit::spread $angles min] 2]
         lappend transfers [dict get $transfer_of whole]
+        dict for {name transfer} $transfer_of {
+            dict lappend reading_transfers $name $transfer
+        }
     }
     set fit [characterise::fit_transfers $tones $transfers in_place]
+    set characterised $constants
     set constants [solver::read_constants [characterise::recentre $constants $first $fit]]
 
     # the final choice is made on the three tones, each with its own factor over the fitted
@@ -224,6 +228,33 @@ if {[info exists constants]} {
     }
     harness::figure cancel_model_db [tcl::mathfunc::min {*}$band]
     harness::figure cancel_model_wide_db [tcl::mathfunc::min {*}$wide]
+
+    # the model's constants come from the whole reading of the look. each reading's own fit
+    # moves them, and the spread printed beside each model figure is how far the one-pole
+    # law at the final codes moves over the four fits; the model's fold is the same in each
+    set spreads [dict create band {} wide {} centre {}]
+    dict for {name values} $reading_transfers {
+        set pole [solver::canceller [characterise::recentred $characterised $first [characterise::pole_of $tones $values]] $codes]
+        set depths [model::cancellation [lmap frequency $grid {solver::transfer $pole $frequency}] $isolations]
+        set band {}
+        set wide {}
+        foreach frequency $grid depth $depths {
+            if {abs($frequency - 780e6) <= 5e6 + 1.0} {
+                lappend band $depth
+            }
+            if {abs($frequency - 780e6) <= 7.5e6 + 1.0} {
+                lappend wide $depth
+            }
+            if {round($frequency) == 780000000} {
+                dict lappend spreads centre $name $depth
+            }
+        }
+        dict lappend spreads band $name [tcl::mathfunc::min {*}$band]
+        dict lappend spreads wide $name [tcl::mathfunc::min {*}$wide]
+    }
+    foreach {key figure} {centre model_cancel_center band cancel_model wide cancel_model_wide} {
+        harness::figure ${figure}_spread_db [lindex [tonefit::spread [dict get $spreads $key] min] 2]
+    }
 
     # transistors in place at the final codes, under each reading
     set errors [dict create]

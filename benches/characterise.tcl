@@ -301,12 +301,8 @@ proc characterise::pole_fit {name from to label} {
 }
 
 proc characterise::fit_transfers {tones transfers label} {
-    set inverse [lmap value $transfers {tonefit::div {1.0 0.0} $value}]
-    lassign [line_fit $tones $inverse] intercept slope
-    lassign [tonefit::div $intercept $slope] re im
-    set centre [expr {-$re}]
-    set halfwidth [expr {-$im}]
-    set peak [tonefit::div {0.0 1.0} [tonefit::mul [list $halfwidth 0.0] $slope]]
+    set pole [pole_of $tones $transfers]
+    dict with pole {}
     foreach tone $tones value $transfers {
         harness::figure ${label}_[expr {round($tone / 1e6)}]_db [tonefit::db $value]
     }
@@ -314,6 +310,16 @@ proc characterise::fit_transfers {tones transfers label} {
     harness::figure ${label}_phase_deg [expr {[tonefit::angle $peak] * 180.0 / acos(-1.0)}]
     harness::figure ${label}_centre_mhz [expr {$centre / 1e6}]
     harness::figure ${label}_halfwidth_mhz [expr {$halfwidth / 1e6}]
+    return $pole
+}
+
+proc characterise::pole_of {tones transfers} {
+    set inverse [lmap value $transfers {tonefit::div {1.0 0.0} $value}]
+    lassign [line_fit $tones $inverse] intercept slope
+    lassign [tonefit::div $intercept $slope] re im
+    set centre [expr {-$re}]
+    set halfwidth [expr {-$im}]
+    set peak [tonefit::div {0.0 1.0} [tonefit::mul [list $halfwidth 0.0] $slope]]
     dict create peak $peak centre $centre halfwidth $halfwidth
 }
 
@@ -323,6 +329,10 @@ proc characterise::fit_transfers {tones transfers label} {
 # becomes the new reference and the relative tables and the shift step carry over
 
 proc characterise::recentre {constants codes fit} {
+    write [recentred $constants $codes $fit] recentred.tcl
+}
+
+proc characterise::recentred {constants codes fit} {
     set c0 [dict get $constants c0_units]
     set scale [expr {($c0 + [dict get $constants reference cb]) / ($c0 + [dict get $codes cb])}]
     set shift_hz [expr {[dict get $constants shift_hz] * $scale}]
@@ -335,7 +345,7 @@ proc characterise::recentre {constants codes fit} {
     dict set constants halfwidth_hz [dict get $fit halfwidth]
     dict set constants shift_hz $shift_hz
     dict set constants zero_offset_hz [expr {$centre - $harness::clock - $sign * [dict get $codes shift] * $shift_hz}]
-    write $constants recentred.tcl
+    return $constants
 }
 
 # complex least-squares line through (f, y)
