@@ -123,10 +123,10 @@ plots: build/layout/npath_core.gds
 	$(KLAYOUT) -b -r doc/npath_core_layout.py
 
 # the long record: the model's rx spectrum of a 10 MHz tx signal with and without the
-# canceller, at the constants and final codes of the cancel runs in PLOT_RUN, at tt and the
-# corner of least model cancellation; then the plots of cancellation and spectrum in doc/
+# canceller, at the constants and final codes of the cancel runs in PLOT_RUN at each corner,
+# so at tt and at the worst; then the plots of cancellation and spectrum in doc/
 SPECTRUM_OUT ?= build/spectrum
-SPECTRUM_CORNERS ?= tt ss_cold
+SPECTRUM_CORNERS ?= tt ss_cold ff_hot
 spectrum:
 	$(TCLSH) benches/spectrum.tcl $(SPECTRUM_OUT) $(foreach corner,$(SPECTRUM_CORNERS),$(corner)=$(PLOT_RUN)/$(corner))
 	$(TCLSH) doc/cancel_plot.tcl doc "$(PLOT_NAME)" $(SPECTRUM_OUT) \

@@ -77,4 +77,4 @@ The project's own tests, then `signoff run` on every configuration in signoff/, 
 
     make check
 
-`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, `make image` measures the canceller's image rejection at each corner's codes, `make phase-sweep` sweeps all 128 quad and fine codes at each corner, `make shift-start` runs the shift bench at ss_cold from three lengths of the operating-point transient, and `make crossed` runs the shortest bench of each block at the crossings of supply, temperature and process corners. `make area` measures the drawn core's box and estimates the other blocks from their device areas. `make noise` estimates the noise at the RX port at each corner from .noise on the time-averaged switch array, with the codes and baseband conductance of the cancel runs in NOISE_RUN. `make plots` draws the tuning figures of doc/datasheet.rst from the cancel runs in PLOT_RUN, and the layout image. `make spectrum` runs the real-number model's long record, the RX-port spectrum of a 10 MHz TX signal with and without the canceller at tt and ss_cold, and draws it with the cancellation against frequency from the cancel runs in PLOT_RUN. `make logic` runs the control logic's self-checking bench and reset test in Icarus. `make flow` takes the control logic through the stock OpenROAD flow for ihp-sg13g2 and prints its routing violations and worst setup and hold slack. Runs land in build/.
+`make test` runs the project's own tests alone, and `make layout` draws the n-path core and merges the fingers of its extraction. `make cancel-harsh` runs the cancellation at tt on the harsher duplexer, `make cancel-mismatch` runs it over fixed-seed mismatch samples with each corner's untrimmed codes, `make image` measures the canceller's image rejection at each corner's codes, `make phase-sweep` sweeps all 128 quad and fine codes at each corner, `make shift-start` runs the shift bench at ss_cold from three lengths of the operating-point transient, and `make crossed` runs the shortest bench of each block at the crossings of supply, temperature and process corners. `make area` measures the drawn core's box and estimates the other blocks from their device areas. `make noise` estimates the noise at the RX port at each corner from .noise on the time-averaged switch array, with the codes and baseband conductance of the cancel runs in NOISE_RUN. `make plots` draws the tuning figures of doc/datasheet.rst from the cancel runs in PLOT_RUN, and the layout image. `make spectrum` runs the real-number model's long record, the RX-port spectrum of a 10 MHz TX signal with and without the canceller at each corner, and draws it with the cancellation against frequency from the cancel runs in PLOT_RUN. `make logic` runs the control logic's self-checking bench and reset test in Icarus. `make flow` takes the control logic through the stock OpenROAD flow for ihp-sg13g2 and prints its routing violations and worst setup and hold slack. Runs land in build/.
