@@ -415,7 +415,7 @@ No clock-only run is subtracted from the image runs. The clock feedthrough is pe
 Mismatch
 --------
 
-`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim. At tt (run of 2026-12-20 17:45 on commit f2983fa, nominal codes att 4, cc 1, cb 30, quad 2, fine 22, shift 2 from the nominal run of 16:13 on commit 555d205, read again with MISMATCH_REUSE=1):
+`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim. Each figure is the worst of the bench's four readings. At tt five samples ran on the extracted core and the present circuits (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_CORNERS=tt MISMATCH_JOBS=3`, runs of 2026-12-21 from 02:52 on the sources of commit ec3816e, whose circuits are those of the CI run of 00:13). The nominal run is the cancel bench's own run at tt of 2026-12-20 23:11 on commit cf2fdfb, whose circuits and cancel bench are those of the CI run and which read the same figures, at its final codes att 2, cc 1, cb 25, quad 2, fine 22, shift 2:
 
 .. list-table::
    :header-rows: 1
@@ -424,25 +424,25 @@ Mismatch
      - cancel_center
      - cancel_band (worst of 775, 780, 785 MHz)
    * - nominal
-     - 37.5 dB
-     - 28.3 dB
+     - 24.1 dB
+     - 23.5 dB
    * - seed 1
-     - 29.7 dB
-     - 24.1 dB
+     - 26.0 dB
+     - 25.2 dB
    * - seed 2
-     - 33.7 dB
-     - 33.7 dB
+     - 25.9 dB
+     - 22.4 dB
    * - seed 3
-     - 37.4 dB
-     - 27.2 dB
+     - 22.3 dB
+     - 22.1 dB
    * - seed 4
-     - 28.0 dB
-     - 24.1 dB
+     - 23.4 dB
+     - 23.4 dB
    * - seed 5
-     - 36.0 dB
-     - 31.7 dB
+     - 19.8 dB
+     - 19.8 dB
 
-Every sample keeps more than 20 dB with the nominal codes. These tt samples ran on the schematic core, the circuits before the repairs of fine_delay and gm_cell, and the single whole-window reading, and have not been run again.
+Seed 5 misses 20 dB at 780 MHz in its late_start reading, 19.84 dB, with 20.50 dB in the whole window and 19.84 to 21.04 dB over the four readings, and 775 MHz reads 19.93 to 20.87 dB. With the codes chosen on the nominal circuit, mismatch costs up to 4.3 dB at tt, against 4.2 dB at ss_cold below, and the nominal tt figure has the least margin of the three corners. The earlier tt samples (run of 2026-12-20 17:45 on commit f2983fa, on the schematic core, with the circuits before the repairs of fine_delay and gm_cell and a single reading) read 28.0 to 37.4 dB at 780 MHz from a nominal 37.5 dB, and are not comparable.
 
 At ss_cold, the worse of ss_cold and ff_hot, five samples ran on the extracted core and the present circuits, each figure the worst of the bench's four readings (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_CORNERS=ss_cold MISMATCH_JOBS=4`, runs of 2026-12-20 from 23:45 on the sources of commit fccd1de). The nominal run is the cancel bench's own run at ss_cold of 23:12 on commit cf2fdfb, whose circuits and benches are those of fccd1de, at its final codes att 10, cc 2, cb 31, quad 1, fine 11, shift 2:
 
