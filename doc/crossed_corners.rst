@@ -80,7 +80,65 @@ Results
 
 Every row is met at every crossing on the present circuits. The figures are the worst of each row at each corner, from the runs listed under Runs. The whole-circuit benches simulate the drawn n-path core from its merged extraction, with the other blocks as schematics. The power row binds at tt alone, so its figures at the crossings are for information.
 
-The clock-path benches (fine_ref, fine_duty and phases) ran on commit edd5e15, which holds the present fine_delay but the earlier vcm_gen, whose level the switch nodes of those benches sit at. They were not run again after vcm_gen changed. Every other bench ran on commit fccd1de, whose circuits are the present ones, except attenuation at ff_wcs_hot, which ran again on the harness of commit b341a56 (see below).
+fine_duty and phases ran again on commit 24d1db1, whose circuits are the present ones, with the vcm_gen that their switch nodes sit at (`make crossed CROSSED_BENCHES="fine_duty phases"`, runs of 2026-12-21 from 03:11, 24 runs and 43.7 CPU-minutes in all). The tables below give those figures. fine_ref ran on commit edd5e15, which holds the present fine_delay, and its loop does not reach vcm. Every other bench ran on commit fccd1de, whose circuits are the present ones, except attenuation at ff_wcs_hot, which ran again on the harness of commit b341a56 (see below).
+
+.. list-table:: Clock path, present circuits (runs of 2026-12-21 from 03:11)
+   :header-rows: 1
+
+   * - Corner
+     - fine_duty (≤ 5 %)
+     - phase_overlap (≥ 0 ps), least over the samples
+     - Samples
+   * - ss_cold_high
+     - 1.00
+     - 17.9
+     - 6
+   * - ss_hot_low
+     - 2.34
+     - 39.5
+     - 20
+   * - ff_hot_low
+     - 1.20
+     - 32.4
+     - 6
+   * - ff_cold_high
+     - 0.65
+     - 19.4
+     - 6
+   * - ss_bcs_cold
+     - 2.46
+     - 28.4
+     - 6
+   * - ss_bcs_hot
+     - 2.20
+     - 30.5
+     - 6
+   * - ff_wcs_cold
+     - 0.78
+     - 24.0
+     - 6
+   * - ff_wcs_hot
+     - 1.24
+     - 20.3
+     - 20
+   * - sf_low
+     - 1.76
+     - 35.5
+     - 6
+   * - sf_high
+     - 0.23
+     - 15.8
+     - 6
+   * - fs_low
+     - 3.14
+     - 39.3
+     - 6
+   * - fs_high
+     - 0.96
+     - 22.1
+     - 6
+
+Where the tables below give other figures for fine_duty and phase_overlap, those are from commit edd5e15.
 
 .. list-table:: Blocks, present circuits
    :header-rows: 1
@@ -1395,6 +1453,6 @@ The runs set aside under Runs took another 69 CPU-minutes, and the trial decks u
 Not run
 -------
 
-On the present circuits the cancel, group_delay and phase_sweep benches were not run at the crossings, compression was run at the two 1.08 V crossings alone, shift at the four supply and temperature crossings alone, and power and attenuation not at the skewed corners. The clock-path benches were not run again after vcm_gen changed.
+On the present circuits the cancel, group_delay and phase_sweep benches were not run at the crossings, compression was run at the two 1.08 V crossings alone, shift at the four supply and temperature crossings alone, and power and attenuation not at the skewed corners. The clock-path benches fine_duty and phases were run again after vcm_gen changed, and fine_ref was not.
 
 In the first runs, the cancel, group_delay and phase_sweep benches were not run at the crossings. Compression was run at the two 1.08 V crossings alone, and shift at the four supply and temperature crossings alone. The phases bench ran 6 mismatch samples where the row asks for 20. Power was not run at the skewed corners, and the skewed corners were not run at −40 or 125 °C. The benches that stopped at ss_cold_high were run again on 2026-12-20 from 15:25, after harness::canceller_deck took the transient operating point (held to 1 µs) with KLU, on the uncommitted sources that followed commit b887c26. Power read 15.86 mW, atten_min 20.41 dB and atten_max 41.48 dB, and the shift bench read shift_up 8.58 MHz, shift_down 8.43 MHz, drift −4.9 and +6.3 %, loop_stable 29.2 dB and shift_zero_dn 0.017 MHz, all within their rows. The other crossings were not run again with that start.
