@@ -8,6 +8,8 @@ source [file join [file dirname [info script]] harness.tcl]
 set burst {{780e6 0 0}}
 set stop 10e-9
 set length [expr {$stop + 52e-9}]
+# a run that gives a centre alone ends 3 ns after the decay that the centre is read over
+set centre_length [expr {$stop + 35e-9}]
 set period [expr {1.0 / $harness::clock}]
 set baseband {v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
 set save [list v(tx_src) {*}$baseband]
@@ -22,13 +24,14 @@ set runs {
 set nominal [expr {[harness::setting SIGNOFF_VDD] == 1.2 && [harness::setting SIGNOFF_TEMP] == 27}]
 set decks {}
 dict for {name codes} $runs {
+    set run_length [expr {$name in {up down} ? $length : $centre_length}]
     lappend decks [harness::canceller_deck $name [dict merge {att 0 cc 7 cb 31} $codes] \
-                       tones $burst stop $stop length $length from 0 save $save]
+                       tones $burst stop $stop length $run_length from 0 save $save]
 }
 if {!$nominal} {
     foreach name {zero up down} {
         lappend decks [harness::canceller_deck nominal_$name [dict merge {att 0 cc 7 cb 31} [dict get $runs $name]] \
-                           tones $burst stop $stop length $length from 0 save $save vdd 1.2 temp 27]
+                           tones $burst stop $stop length $centre_length from 0 save $save vdd 1.2 temp 27]
     }
 }
 harness::run_all $decks

@@ -112,6 +112,50 @@ rtl/canceller_ctrl.sv loads the 24 code bits and en through a write-only serial 
 
 The logic testbench (benches/logic_tb.sv) writes 102 words through the port around two instances of the model, one driven by the register and one by the intended codes, and checks after every sclk edge of each write that the codes, gain and phase still hold the previous word, and after cs_n rises that they hold the new one and move as the codes say (a larger att gives less gain, a quad step turns the phase by about 90°, en low gives no gain). The reset test (benches/logic_reset_tb.sv) counts every output that is unknown after reset. flow/flow.tcl takes the register through the kit's stock OpenROAD flow for ihp-sg13g2 at a 20 ns sclk, with the slow and fast Liberty and a 5 % derate, and reads its detailed-routing violations and its worst setup and hold slack at both corners.
 
+Code tables
+-----------
+
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the RUN_NAME, as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads about 1 ns above the group_delay row at cb 31 at tt (the Tuning section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Moves
+     - tt
+     - ss_cold
+     - ff_hot
+   * - att[4:0]
+     - gain, 0 strongest
+     - 0.19 to 0.54 dB a code, 9.6 dB over 31 codes
+     - 0.20 to 0.57 dB, 10.0 dB
+     - 0.19 to 0.54 dB, 9.6 dB
+   * - cc[2:0]
+     - gain, 0 weakest
+     - 1.0 to 3.5 dB a code, 13.1 dB over 7 codes
+     - 1.0 to 3.5 dB, 13.0 dB
+     - 1.0 to 3.5 dB, 13.1 dB
+   * - cb[4:0]
+     - bank, so delay and bandwidth
+     - 1.64 pF a code, delay 1.9 to 14.9 ns (0.42 ns a code)
+     - 1.78 pF, 2.3 to 18.2 ns (0.51 ns)
+     - 1.47 pF, 1.7 to 12.8 ns (0.36 ns)
+   * - quad[1:0]
+     - phase in quarter turns
+     - −89.4°
+     - −87.9°
+     - −89.8°
+   * - fine[4:0]
+     - phase
+     - −3.76° a code
+     - −4.67°
+     - −3.20°
+   * - shift[2:0], shift_dn
+     - centre, up with shift_dn low
+     - 1.59 MHz a code at cb 31
+     - 1.23 MHz
+     - 1.87 MHz
+
 Blocks
 ------
 
@@ -155,7 +199,230 @@ Blocks
 Results
 -------
 
-The figures of every row at the three corners are in the README's results table, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted and the other blocks as schematics. The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the RUN_NAME, whose verdict was SIGNOFF PASS for both configurations. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - atten_min
+     - ≤ 23
+     - dB
+     - 21.3
+     - 20.5
+     - 21.5
+     - whole circuit, extracted core
+   * - atten_max
+     - ≥ 38
+     - dB
+     - 42.4
+     - 40.0
+     - 43.0
+     - whole circuit, extracted core
+   * - delay_long
+     - ≥ 10
+     - ns
+     - 13.86
+     - 15.49
+     - 12.17
+     - whole circuit, extracted core
+   * - delay_short
+     - ≤ 3
+     - ns
+     - 1.91
+     - 1.24
+     - 1.33
+     - whole circuit, extracted core
+   * - compression
+     - ≤ 1
+     - dB
+     - 0.30
+     - 0.60
+     - 0.34
+     - whole circuit, extracted core
+   * - shift_up
+     - ≥ 8
+     - MHz
+     - 11.25
+     - 9.23
+     - 13.69
+     - whole circuit, extracted core
+   * - shift_down
+     - ≥ 8
+     - MHz
+     - 11.26
+     - 8.99
+     - 13.84
+     - whole circuit, extracted core
+   * - shift_drift_up
+     - −15 to 15
+     - %
+     - 0.00
+     - −1.29
+     - −1.50
+     - whole circuit, extracted core
+   * - shift_drift_down
+     - −15 to 15
+     - %
+     - 0.00
+     - −3.16
+     - −0.31
+     - whole circuit, extracted core
+   * - phase_overlap
+     - ≥ 0
+     - ps
+     - 21.2
+     - 35.0
+     - 18.5
+     - clock path and extracted core, least of 20 mismatch samples
+   * - loop_stable
+     - ≥ 10
+     - dB
+     - 39.8
+     - 29.7
+     - 48.0
+     - whole circuit, extracted core
+   * - cmfb_stable
+     - ≥ 60
+     - deg
+     - 78.1
+     - 77.7
+     - 80.8
+     - gm_cell schematic
+   * - fine_ref_stable
+     - ≥ 60
+     - deg
+     - 101.1
+     - 90.4
+     - 109.5
+     - fine_delay reference schematic
+   * - bias_startup
+     - ≤ 2
+     - µs
+     - 0.003
+     - 0.007
+     - 0.000
+     - bias_gm schematic
+   * - power
+     - ≤ 30
+     - mW
+     - 17.2
+     - –
+     - –
+     - whole circuit, extracted core
+   * - cancel_band
+     - ≥ 20
+     - dB
+     - 23.5
+     - –
+     - –
+     - whole circuit, extracted core
+   * - cancel_center
+     - ≥ 20
+     - dB
+     - 24.1
+     - 27.5
+     - 25.9
+     - whole circuit, extracted core
+   * - cancel_model
+     - ≥ 20
+     - dB
+     - 24.9
+     - 28.0
+     - 27.0
+     - model
+   * - cancel_model_wide
+     - ≥ 20 (stretch)
+     - dB
+     - 20.4
+     - 20.5
+     - 21.8
+     - model
+   * - model_agreement
+     - ≤ 1.0
+     - dB
+     - 0.52
+     - –
+     - –
+     - model against the whole circuit, extracted core
+   * - logic_bench
+     - ≤ 0
+     - 
+     - 0 (one run, no corners)
+     - –
+     - –
+     - RTL and model in Icarus
+   * - logic_reset
+     - ≤ 0
+     - 
+     - 0 (one run, no corners)
+     - –
+     - –
+     - RTL in Icarus
+   * - flow_routing
+     - ≤ 0
+     - 
+     - 0 (one run, no corners)
+     - –
+     - –
+     - routed control logic
+   * - flow_setup
+     - ≥ 0
+     - ns
+     - 6.86 (one run, no corners)
+     - –
+     - –
+     - routed control logic, slow and fast Liberty
+   * - flow_hold
+     - ≥ 0
+     - ns
+     - 0.187 (one run, no corners)
+     - –
+     - –
+     - routed control logic, slow and fast Liberty
+   * - shift_zero_dn (own)
+     - ≤ 1.5
+     - MHz
+     - 0.000
+     - 0.005
+     - 0.149
+     - whole circuit, extracted core
+   * - fine_duty (own)
+     - ≤ 5
+     - %
+     - 0.93
+     - 3.29
+     - 0.61
+     - clock path and extracted core
+   * - model_in_place (own)
+     - ≤ 0.1
+     - 
+     - 0.021
+     - –
+     - –
+     - model against the whole circuit, extracted core
+   * - model_pole (own)
+     - ≤ 1.0
+     - dB
+     - 0.31
+     - –
+     - –
+     - model pole from blocks against the whole circuit, extracted core
+   * - switch_ron (own, npath_core)
+     - ≤ 15
+     - Ω
+     - 4.87
+     - 7.62
+     - 4.69
+     - extracted core alone
+
+The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
 
 .. list-table::
    :header-rows: 1
