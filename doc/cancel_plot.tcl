@@ -68,6 +68,7 @@ proc cancel_plot::draw {output title quantity low high ticks series extra} {
     lappend svg {*}[plot::legend [lsort -unique [lmap {key values} $series {lindex $key 0}]] [expr {$left + 12}] 46]
     set grid [lmap mhz {775 780 785} {plot::x_of $mhz 770 790 $left $plot_width}]
     lappend svg {*}[plot::panel $left $top $plot_width $span $low $high $ticks $quantity $grid]
+    set labels {}
     foreach {key points} $series {
         lassign $key corner label
         foreach {frequency value} $points {
@@ -75,9 +76,17 @@ proc cancel_plot::draw {output title quantity low high ticks series extra} {
                 [plot::y_of $value $low $high $top $span]]
         }
         if {$label ne ""} {
-            set y [plot::y_of [lindex $points end] $low $high $top $span]
-            lappend svg [plot::text [expr {$left + $plot_width + 6}] [expr {$y + 4}] "$corner $label"]
+            lappend labels [list [plot::y_of [lindex $points end] $low $high $top $span] $label]
         }
+    }
+
+    # names at the right, moved apart where their curves end close together
+    set previous -1e9
+    foreach entry [lsort -real -index 0 $labels] {
+        lassign $entry y label
+        set y [expr {max($y, $previous + 14)}]
+        lappend svg [plot::text [expr {$left + $plot_width + 6}] [expr {$y + 4}] $label]
+        set previous $y
     }
     lappend svg {*}$extra
     foreach mhz {770 775 780 785 790} {
@@ -112,21 +121,24 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
     lappend extra [plot::text 70 [expr {70 + 260 + 44}] "T: transistors at the final codes"]
-    cancel_plot::draw [file join $output cancellation.png] "cancellation of the duplexer leakage, model and transistors ($run_name)" \
+    cancel_plot::draw [file join $output cancellation.png] "cancellation of the leakage ($run_name)" \
         "cancellation (dB)" 0 50 {0 10 20 30 40 50} $series $extra
 
     # rx spectrum of a 10 MHz tx signal at +20 dBm, with and without the canceller
+    # the duplexer is the same network at every corner, so its leakage is drawn once
     set series {}
     foreach corner [dict keys $runs] {
         set path [file join $spectra $corner.csv]
         if {![file exists $path]} continue
         set rows [cancel_plot::csv $path {frequency_hz without_dbm with_dbm}]
-        lappend series [list $corner without] [concat {*}[lmap row $rows {lrange $row 0 1}]]
-        lappend series [list $corner with] [concat {*}[lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]
+        if {[llength $series] == 0} {
+            lappend series [list $corner "without"] [concat {*}[lmap row $rows {lrange $row 0 1}]]
+        }
+        lappend series [list $corner "$corner with"] [concat {*}[lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]
     }
     if {[llength $series] == 0} {
         error "cancel_plot: no spectrum in $spectra"
     }
-    cancel_plot::draw [file join $output spectrum.png] "rx spectrum of a 10 MHz tx signal, model ($run_name)" \
+    cancel_plot::draw [file join $output spectrum.png] "rx spectrum, 10 MHz tx signal ($run_name)" \
         "power of each 0.2 MHz tone at the rx port (dBm)" -80 -20 {-80 -70 -60 -50 -40 -30 -20} $series {}
 }

@@ -192,7 +192,7 @@ Every run starts from an operating point that the simulator finds by a transient
 Present figures
 ---------------
 
-The figures of the present circuits come from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted, in dB. The tables above come from earlier runs on the schematic core and the circuits before the repairs of fine_delay and gm_cell, and show how the readings behave. cancel_band is a row at tt alone, and at the other corners it is printed for information.
+The figures of the present circuits come from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted, in dB. The CI run of 2026-12-21 04:39 (commit 1bf046b) read every one of them again to the last digit. The tables above come from earlier runs on the schematic core and the circuits before the repairs of fine_delay and gm_cell, and show how the readings behave. cancel_band is a row at tt alone, and at the other corners it is printed for information.
 
 .. list-table::
    :header-rows: 1
@@ -411,6 +411,47 @@ On the present circuits, at the final codes of the clean-clone CI run of 2026-12
 The image bench took 747, 653 and 706 CPU-s at tt, ss_cold and ff_hot. At tt the leakage is about 2.9 mV at each tone (−40.8 dBm at 780 MHz) and the worst reading leaves 25.8 dB at 785 MHz, about 150 µV, so the 35 µV image of the 775 MHz tone is about a quarter of that residual. The image alone limits the cancellation of a wideband TX signal to about 38 dB at tt.
 
 No clock-only run is subtracted from the image runs. The clock feedthrough is periodic at 780 MHz and its harmonics, which the window parts exactly, but the cancel bench's clock-only runs at the final codes, fitted over their 100 ns window, held 10.7 and 13.2 µV at 775 and 785 MHz at tt and 5.9 and 0.8 µV at ss_cold. If as much lay under the image runs' window, an image of 17 µV could read a few dB off, so the ss_cold figures are the least certain.
+
+Model
+-----
+
+The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus at the final codes, with the constants of the fit in place at the first codes. The model's transfer is read from its time-domain output over whole cycles of every tone. The bench prints the model's cancellation of the duplexer's sampled isolation over a 0.5 MHz grid from 770 to 790 MHz (written to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and at 780 MHz beside the transistors' cancel_center. It compares the model with the transistors in place at 775, 780 and 785 MHz under each of the four readings, and with the characterisation's reference run into a short at 770 and 790 MHz. The model's constants come from the whole reading of the look, and the spread beside each model cancellation figure is how far the one-pole law at the final codes moves when the look's other three readings are fitted instead.
+
+Figures of the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), the model at each corner's final codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cancel_model, least over 775 to 785 MHz (spread)
+     - 24.9 dB (1.7)
+     - 28.0 dB (2.4)
+     - 27.0 dB (3.4)
+   * - cancel_model_wide, least over 772.5 to 787.5 MHz (spread)
+     - 20.4 dB (0.7)
+     - 20.5 dB (1.1)
+     - 21.8 dB (0.7)
+   * - model_cancel_center, the model at 780 MHz (spread)
+     - 26.6 dB (1.4)
+     - 31.7 dB (5.3)
+     - 27.5 dB (3.4)
+   * - cancel_center, the transistors at 780 MHz, worst reading (spread)
+     - 24.1 dB (4.7)
+     - 27.5 dB (4.7)
+     - 25.9 dB (0.9)
+   * - model_in_place, largest complex error in place (spread)
+     - 0.021 (0.005)
+     - 0.051 (0.034)
+     - 0.022 (0.012)
+   * - model_agreement, largest magnitude error at 770 to 790 MHz (spread)
+     - 0.52 dB (0.40)
+     - 0.91 dB (0.73)
+     - 0.48 dB (0.15)
+
+model_in_place and model_agreement are rows at tt alone. At every corner the largest magnitude error is at 770 or 790 MHz, in the reference run into a short, whose codes (att 3, cc 1, cb 30, quad 3, fine 10, shift 2) the model reaches from the fit in place through its tables. At 775 to 785 MHz in place it is 0.11 to 0.15 dB at tt, 0.24 to 0.38 dB at ss_cold and 0.08 to 0.16 dB at ff_hot. The model predicts 0.5 to 4.2 dB more cancellation at 780 MHz than the transistors' worst reading gives, within the spread of the two. The stretch row cancel_model_wide is met by 0.4 to 1.8 dB, within its spread at tt and ss_cold.
 
 Mismatch
 --------

@@ -19,12 +19,15 @@ The cost is in simulated ns, so the benches were cut there:
 
 - Every whole-circuit run starts from the enabled operating point, because en is static in use. Enabling a running channel lifted the baseband common mode by about 0.2 V and took about 60 ns to settle. That operating point comes from a transient with the supplies ramped over 100 ns and held to 1 µs, which costs 10 to 15 CPU-s a run, because Newton iteration and gmin stepping failed at ss_cold on some decks.
 - Each run settles only as long as its own pole needs: under 10 ns at the shortest delay, 60 to 70 ns at the longest and for cancellation.
-- Shift and ring-down come from the free decay of the baseband state after a 10 ns burst at 780 MHz, one 62 ns run a code. The burst is 0 dBm, so the simulator's own error does not move the reading with the start (design failure note "Shift at ss_cold with the ramped start"). A run without the burst, taken from each code's run, would have doubled the bench and spread the reading more.
+- Shift and ring-down come from the free decay of the baseband state after a 10 ns burst at 780 MHz, one run a code: 62 ns for full code up and down, whose ring-down is read over 50 ns, and 45 ns for the runs that give a centre alone, which end 3 ns after their decay window with the same figures. The burst is 0 dBm, so the simulator's own error does not move the reading with the start (design failure note "Shift at ss_cold with the ramped start"). A run without the burst, taken from each code's run, would have doubled the bench and spread the reading more.
 - Compression reads each tone 20 MHz from the clock over exactly 50 ns, so the tone, every clock harmonic and all their products fall on a 20 MHz grid that the window parts exactly.
 - Attenuation keeps its 30 ns window on the clock grid, with the clock-only run over the same window, because at −62 dBm the feedthrough is not quite periodic and two different windows read as signal.
 - The short group delay is read with 0 dBm tones, because at 42 dB of attenuation the −20 dBm tones were near the simulator's own noise.
 - The cancel bench reads its spread from four fits of the runs that it makes anyway (the cancellation note), at about 5 CPU-s a corner in Tcl. A window of whole cycles of every tone would have added 500 simulated ns a corner. The characterisation's reference and zero-shift runs end 3 ns after the decay that they are read over.
 - fine_duty runs 20 ns of the clock path, one channel at fine 31.
+- The model rows take their transistor side from runs that the cancel bench makes anyway. The model itself runs in Icarus, about 25 CPU-s a corner for a 0.5 MHz grid over 2.1 µs of model time and the reference codes' tones.
+- model_pole makes one 47 ns whole-circuit burst at tt and an AC run of the Gm cells and the bank, about 110 CPU-s, and the Gm output-swap fault runs that bench again, so the fault does not rerun the cancel command.
+- The logic bench and reset test take about 7 CPU-s in Icarus, and the flow about 86 CPU-s on one core (71 s user and 15 s system, measured alone).
 
 Simulated time
 --------------
@@ -51,9 +54,9 @@ Whole-circuit transient per corner, as the benches are written:
      - 400
      - 400
    * - shift
-     - 4 codes of 62 ns, and 3 more at 1.2 V and 27 °C away from tt
-     - 248
-     - 434
+     - up and down at 62 ns, code 0 with shift_dn low and high at 45 ns, and 3 centre runs of 45 ns at 1.2 V and 27 °C away from tt
+     - 214
+     - 349
    * - power
      - 30 ns
      - 30
@@ -62,84 +65,80 @@ Whole-circuit transient per corner, as the benches are written:
      - reference 205 ns, zero shift 45 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes
      - 1100
      - 1100
+   * - model_pole
+     - one burst of 47 ns, and again under the Gm output-swap fault
+     - 94
+     - –
    * - total
      -
-     - 2208
-     - 2364
+     - 2268
+     - 2279
 
 The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s) and 20 ns of the clock path in three channels. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel.
 
 Table
 -----
 
-CPU minutes of each bench at each corner in the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), beside the run of 2026-12-20 16:12 (commit 555d205) on the schematic core. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
+CPU minutes of each bench in the clean-clone CI runs of 2026-12-21 04:39 (commit 1bf046b), 03:28 (commit 91b49e1) and 00:13 (commit 9ca3e63), summed over the corners, as the benches printed them (cpu_s, ngspice alone). The run of 03:28 differs from that of 04:39 only in the shift bench's centre runs, which were 62 ns long, and in documents. The run of 00:13 had no model, control logic or model_pole, and the same decks otherwise. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-     - Total
-     - Run of 16:12
+     - 04:39
+     - 03:28
+     - 00:13
    * - attenuation
-     - 4.9
-     - 4.7
-     - 5.4
+     - 21.6
+     - 13.6
      - 15.0
-     - 14.8
    * - group_delay
-     - 6.9
-     - 6.5
-     - 8.5
+     - 30.8
+     - 20.4
      - 21.9
-     - 24.4
    * - compression
-     - 11.1
-     - 10.5
-     - 12.8
+     - 45.5
+     - 33.6
      - 34.4
-     - 35.1
    * - shift
-     - 6.8
-     - 12.2
-     - 14.3
+     - 35.9
+     - 32.2
      - 33.3
-     - 31.1
    * - phases (20 samples a corner)
-     - 8.1
-     - 7.4
-     - 9.1
+     - 29.2
+     - 20.4
      - 24.6
-     - 20.9
    * - fine_duty
-     - 0.3
-     - 0.3
-     - 0.3
+     - 1.4
+     - 1.3
      - 0.9
-     - –
    * - power
+     - 1.1
+     - 1.1
      - 0.8
-     - –
-     - –
-     - 0.8
-     - 0.7
    * - cancel
-     - 33.8
-     - 28.5
-     - 30.7
+     - 102.6
+     - 106.4
      - 93.0
-     - 78.2
+   * - model_pole
+     - 1.7
+     - 1.8
+     - –
    * - all benches that print it
-     -
-     -
-     -
+     - 269.8
+     - 230.8
      - 223.9
-     - 205.2
+   * - .ci/run, user and system time
+     - 280.2
+     - 241.7
+     - 228.4
+   * - .ci/run, wall time on 8 cores
+     - 59.7 min
+     - 56.3 min
+     - 50.6 min
 
-The whole CI run took 50.6 minutes of wall time and 228.4 CPU-minutes (user time of .ci/run, with the tests, the drawn core's DRC, LVS and extraction and both planted faults) on 8 cores, against the budget of 240 CPU-minutes and above the aim of 200. Nothing else ran on the machine during it. On a machine with 2 cores it would take about 115 minutes, inside CI's 120 but with little to spare.
+The run of record, 04:39, took 280.2 CPU-minutes, 40.2 over the budget of 240, and the run of 03:28 took 241.7, 1.7 over it. Both miss. The work did not grow between them: the same decks, with 204 ns less of whole-circuit transient in the run of 04:39, read the same figures to the last digit. What moved is the CPU time that the same work costs on this machine, a virtual machine whose host is shared. The attenuation bench's decks at tt took 291.6, 261.5 and 418.1 CPU-s in the three runs, and the power deck 50.0, 68.2 and 65.1 CPU-s, so one run's CPU figure can sit 40 to 60 % above another's for the same simulation. Nothing else ran on the machine during the two runs of 2026-12-21 03:28 and 04:39, apart from a test run of about 40 CPU-s at the start of the latter.
 
-The rise of 19 CPU-minutes over the run of 16:12 comes mostly from the cancel bench (14.8 more), phases (3.7) and shift (2.2), while group_delay took 2.5 less. Every whole-circuit run now simulates the extracted core (about 6 %), the canceller has 469 transistors in place of 453 (the fine_delay repair added 16), and the cancel bench reads four fits where it read one. fine_duty, new in this run, costs under a minute. Each figure is one run's, and the same deck varied by up to 20 % in CPU between runs on a shared machine, so bench-to-bench differences of a few percent are not significant.
+Measured in simulated time, which does not depend on the host, the whole-circuit transient of one CI run is 6826 ns (2268 at tt with the fault's rerun of model_pole, 2279 at each of ss_cold and ff_hot), against 6936 ns in the run of 00:13, which cost 228.4 CPU-minutes. At that run's cost per ns, and with about 4 CPU-minutes for the model, the control logic's bench and flow and the new fault, the present work comes to about 230 CPU-minutes, inside the budget. At the rates of 03:28 and 04:39 it does not. On a machine with 2 cores the run would take about 115 to 140 minutes, against CI's 120.
 
-The cancel bench is the largest cost and sets the end of the run: it starts last and runs its decks one after another at each corner, for about 30 minutes of wall time. The model rows, the model fault and the control logic's flow are still to come, and they must fit into the 11.6 CPU-minutes left under the budget or come with savings elsewhere. The largest levers left are in the cancel bench: its look in place makes three 170 ns runs at each corner.
+The cancel bench is the largest cost and sets the end of the run: it starts last and runs its decks one after another at each corner, for about 35 minutes of wall time. The largest levers left are in that bench, whose look in place makes three 170 ns runs at each corner, and in the operating-point transient, about 12 CPU-s for each of the about 85 whole-circuit runs. Neither was cut here, because each would move every cancellation figure and needs its own trial at every corner.

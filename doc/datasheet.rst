@@ -115,7 +115,7 @@ The logic testbench (benches/logic_tb.sv) writes 102 words through the port arou
 Code tables
 -----------
 
-Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the RUN_NAME, as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads about 1 ns above the group_delay row at cb 31 at tt (the Tuning section).
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads about 1 ns above the group_delay row at cb 31 at tt (the Tuning section).
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ Blocks
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner, from `signoff run` in the RUN_NAME, whose verdict was SIGNOFF PASS for both configurations. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), whose verdict was SIGNOFF PASS for both configurations. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -485,15 +485,15 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - power bench
    * - CPU of one CI run
      - 240 CPU-minutes
-     - 228.4 CPU-minutes, 50.6 minutes on 8 cores
-     - doc/cpu.rst
+     - 241.7 and 280.2 CPU-minutes, 56.3 and 59.7 minutes on 8 cores, for the same work
+     - CI runs of 2026-12-21 03:28 and 04:39 (doc/cpu.rst)
 
 The gain compression at +6 dBm is 0.30, 0.60 and 0.34 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.50 and 0.63 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63) on the extracted core.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63) on the extracted core. The CI run of 2026-12-21 04:39 (commit 1bf046b) read the same figures to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -522,6 +522,19 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
 Every tone keeps more than the specification's 20 dB at every corner in its worst reading. Over five fixed-seed mismatch samples at ss_cold with that corner's untrimmed codes, cancel_center stays between 23.3 and 28.8 dB and the worst tone between 22.2 and 23.6 dB (doc/cancellation.rst). The cases, the bench, its readings, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
 The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 38.1 dB below its direct output at tt, 48.4 dB at ss_cold and 44.5 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 41.5, 42.8 and 49.1 dB below. The image limits the cancellation of a wideband TX signal to about 38 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-21 01:03).
+
+
+The real-number model at each corner's final codes, with its constants fitted to the canceller in place, cancels the sampled isolation by at least 24.9, 28.0 and 27.0 dB over 775 to 785 MHz at tt, ss_cold and ff_hot (cancel_model), and by at least 20.4, 20.5 and 21.8 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row), from the CI run of 04:39. The figure below sets the model's cancellation over 770 to 790 MHz beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
+
+.. figure:: cancellation.png
+
+   Cancellation of the duplexer leakage against frequency at each corner's final codes, the model as markers and the transistors' worst reading as T.
+
+The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 04:39 (`make spectrum` of 2026-12-21 05:45 on commit 1bf046b), the leakage of −16.4 dBm falls to −43.5 dBm at tt (27.1 dB, 24.9 to 29.4 dB a tone), −49.5 dBm at ss_cold (33.1 dB, 28.1 to 44.2 dB) and −45.6 dBm at ff_hot (29.2 dB, 27.1 to 34.5 dB). tt is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
+
+.. figure:: spectrum.png
+
+   RX-port power of each tone of the 10 MHz TX signal, without the canceller and with it at each corner.
 
 Real-number model
 -----------------

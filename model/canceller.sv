@@ -1,21 +1,21 @@
 `timescale 1ps / 1fs
 
-// The channel as a 4-path filter in its baseband equivalent. The TX set samples tx in
+// the channel as a 4-path filter in its baseband equivalent. the tx set samples tx in
 // quadrature onto one complex state z, whose pole has the half width b and sits fc - clock
 // away from the clock:
 //
 //   dz/dt = -2*pi*(b - j*(fc - clock))*z + 2*pi*b*drive*x(t)*s(t),  s(t) = exp(-j*k*pi/2) in TX phase k
 //
-// and the RX set, later by tau, reads it back out through the coupling:
+// and the rx set, later by tau, reads it back out through the coupling:
 //
 //   rx(t) = Re{z(t)*exp(j*k*pi/2)}*coupling                          in RX phase k
 //
-// Near the clock this gives T(f) = (4/pi^2)*drive*coupling*exp(-j*2*pi*clock*tau)/(1 + j*(f - fc)/b),
+// near the clock this gives T(f) = (4/pi^2)*drive*coupling*exp(-j*2*pi*clock*tau)/(1 + j*(f - fc)/b),
 // so drive*coupling = g*pi^2/4 and tau = -theta/(2*pi*clock) reproduce the canceller's one-pole
 // transfer g*exp(j*theta)/(1 + j*(f - fc)/b). g, theta, fc and b follow the codes as in the
 // setting solver, from the constants that the cancel bench fits at its corner.
 //
-// tx is sampled on each rising point of sample, a whole number of steps after time 0, and is
+// tx is sampled on each rising edge of sample, a whole number of steps after time 0, and is
 // taken as linear between samples. rx is the mean over one step, whose middle is rx_time.
 
 module canceller #(

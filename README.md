@@ -17,42 +17,44 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run signoff/canceller.toml` in the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), whose verdict was SIGNOFF OPEN: every transistor row is met at every corner that it names, and what stays open is the model, the control logic and their rows. Every figure comes from transistor-level simulation of the whole circuit with the drawn n-path core extracted (its merged extraction, which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because the other blocks are schematics. The n-path core's own configuration, signoff/npath_core.toml, ended SIGNOFF PASS in the same run (DRC, LVS and its on-resistance row). Later commits change documents alone. The model and the control logic are not built, so their rows have no figure.
+The table holds the worst figure of each row at each corner from `signoff run` in the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), whose verdict was SIGNOFF PASS for signoff/canceller.toml and for signoff/npath_core.toml. Every row of the specification is met at every corner that it names, and so are the project's own rows. The transistor figures come from the whole circuit with every analog block as transistors, the drawn n-path core from its merged extraction (which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads; signoff labels these rows "met on the schematic" because the other blocks are schematics. The model rows come from the real-number model (model/canceller.sv) in Icarus, whose constants the cancel bench fits to the canceller in place at each corner, and the control logic's rows from its RTL in Icarus and its layout from the stock OpenROAD flow.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| atten_min | ≤ 23 | dB | 21.3 | 20.5 | 21.5 |
-| atten_max | ≥ 38 | dB | 42.4 | 40.0 | 43.0 |
-| delay_long | ≥ 10 | ns | 13.9 | 15.5 | 12.2 |
-| delay_short | ≤ 3 | ns | 1.91 | 1.24 | 1.33 |
-| compression | ≤ 1 | dB | 0.30 | 0.60 | 0.34 |
-| shift_up | ≥ 8 | MHz | 11.25 | 9.23 | 13.69 |
-| shift_down | ≥ 8 | MHz | 11.26 | 8.99 | 13.84 |
-| shift_drift_up | ≥ -15 and ≤ 15 | % | 0 | -1.29 | -1.50 |
-| shift_drift_down | ≥ -15 and ≤ 15 | % | 0 | -3.16 | -0.31 |
-| phase_overlap | ≥ 0 | ps | 21.2 (20 samples) | 35.0 (20 samples) | 18.5 (20 samples) |
-| loop_stable | ≥ 10 | dB | 39.8 | 29.7 | 48.0 |
-| cmfb_stable | ≥ 60 | deg | 78.1 | 77.7 | 80.8 |
-| fine_ref_stable | ≥ 60 | deg | 101.1 | 90.4 | 109.5 |
-| bias_startup | ≤ 2 | us | 0.003 | 0.007 | 0 |
-| power | ≤ 30 | mW | 17.2 | – | – |
-| cancel_band | ≥ 20 | dB | 23.5 (spread 2.3) | – | – |
-| cancel_center | ≥ 20 | dB | 24.1 (spread 4.7) | 27.5 (spread 4.7) | 25.9 (spread 0.9) |
-| cancel_model | ≥ 20 | dB | – | – | – |
-| cancel_model_wide (stretch) | ≥ 20 | dB | – | – | – |
-| model_agreement | ≤ 1.0 | dB | – | – | – |
-| logic_bench | ≤ 0 |  | – | – | – |
-| logic_reset | ≤ 0 |  | – | – | – |
-| flow_routing | ≤ 0 |  | – | – | – |
-| flow_setup | ≥ 0 |  | – | – | – |
-| flow_hold | ≥ 0 |  | – | – | – |
-| shift_zero_dn (own row) | ≤ 1.5 | MHz | 0.0004 | 0.005 | 0.149 |
-| fine_duty (own row) | ≤ 5 | % | 0.93 | 3.29 | 0.61 |
-| switch_ron (own row, signoff/npath_core.toml, TX switch of the extracted core) | ≤ 15 | ohm | 4.87 | 7.62 | 4.69 |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| atten_min | ≤ 23 | dB | 21.3 | 20.5 | 21.5 | whole circuit, extracted core |
+| atten_max | ≥ 38 | dB | 42.4 | 40.0 | 43.0 | whole circuit, extracted core |
+| delay_long | ≥ 10 | ns | 13.86 | 15.49 | 12.17 | whole circuit, extracted core |
+| delay_short | ≤ 3 | ns | 1.91 | 1.24 | 1.33 | whole circuit, extracted core |
+| compression | ≤ 1 | dB | 0.30 | 0.60 | 0.34 | whole circuit, extracted core |
+| shift_up | ≥ 8 | MHz | 11.25 | 9.23 | 13.69 | whole circuit, extracted core |
+| shift_down | ≥ 8 | MHz | 11.26 | 8.99 | 13.84 | whole circuit, extracted core |
+| shift_drift_up | −15 to 15 | % | 0.00 | −1.29 | −1.50 | whole circuit, extracted core |
+| shift_drift_down | −15 to 15 | % | 0.00 | −3.16 | −0.31 | whole circuit, extracted core |
+| phase_overlap | ≥ 0 | ps | 21.2 (20 samples) | 35.0 (20 samples) | 18.5 (20 samples) | clock path and extracted core, least of 20 mismatch samples |
+| loop_stable | ≥ 10 | dB | 39.8 | 29.7 | 48.0 | whole circuit, extracted core |
+| cmfb_stable | ≥ 60 | deg | 78.1 | 77.7 | 80.8 | gm_cell schematic |
+| fine_ref_stable | ≥ 60 | deg | 101.1 | 90.4 | 109.5 | fine_delay reference schematic |
+| bias_startup | ≤ 2 | µs | 0.003 | 0.007 | 0.000 | bias_gm schematic |
+| power | ≤ 30 | mW | 17.2 | – | – | whole circuit, extracted core |
+| cancel_band | ≥ 20 | dB | 23.5 | – | – | whole circuit, extracted core |
+| cancel_center | ≥ 20 | dB | 24.1 | 27.5 | 25.9 | whole circuit, extracted core |
+| cancel_model | ≥ 20 | dB | 24.9 | 28.0 | 27.0 | model |
+| cancel_model_wide | ≥ 20 (stretch) | dB | 20.4 | 20.5 | 21.8 | model |
+| model_agreement | ≤ 1.0 | dB | 0.52 | – | – | model against the whole circuit, extracted core |
+| logic_bench | ≤ 0 |  | 0 (no corners) | – | – | RTL and model in Icarus |
+| logic_reset | ≤ 0 |  | 0 (no corners) | – | – | RTL in Icarus |
+| flow_routing | ≤ 0 |  | 0 (no corners) | – | – | routed control logic |
+| flow_setup | ≥ 0 | ns | 6.86 (no corners) | – | – | routed control logic, slow and fast Liberty |
+| flow_hold | ≥ 0 | ns | 0.187 (no corners) | – | – | routed control logic, slow and fast Liberty |
+| shift_zero_dn (own) | ≤ 1.5 | MHz | 0.000 | 0.005 | 0.149 | whole circuit, extracted core |
+| fine_duty (own) | ≤ 5 | % | 0.93 | 3.29 | 0.61 | clock path and extracted core |
+| model_in_place (own) | ≤ 0.1 |  | 0.021 | – | – | model against the whole circuit, extracted core |
+| model_pole (own) | ≤ 1.0 | dB | 0.31 | – | – | model pole from blocks against the whole circuit, extracted core |
+| switch_ron (own, npath_core) | ≤ 15 | Ω | 4.87 | 7.62 | 4.69 | extracted core alone |
 
-The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Each cancellation figure is the worst of four fits of the same runs (the whole window, with 770 and 790 MHz added, and the window shortened by 20 ns at either end), and the spread beside it is the worst less the best. At tt the final codes cancel the leakage by 23.5, 24.1 and 25.8 dB at 775, 780 and 785 MHz in the worst reading. The bench, its readings, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners, where every row is met, in doc/crossed_corners.rst.
+The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Each cancellation figure is the worst of four fits of the same runs (the whole window, with 770 and 790 MHz added, and the window shortened by 20 ns at either end), and the bench prints the spread beside it. At tt the final codes cancel the leakage by 23.5, 24.1 and 25.8 dB at 775, 780 and 785 MHz in the worst reading. The model, at the same codes, cancels the sampled isolation by at least 24.9 dB over 10 MHz and 20.4 dB over 15 MHz, and lies within 0.021 of the transistors' complex transfer in place at the three tones. The bench, its readings, the model rows, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners, where every row is met, in doc/crossed_corners.rst.
 
-Rows that are not met, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints at the end of every run. Only SIGNOFF PASS is signed off, and this design is not.
+Three items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification. With the codes chosen on the nominal circuit, one of five mismatch samples at tt cancels 19.8 dB at 780 MHz in its worst reading. The fine delay's σ at full code is 6.4 ps against the plan's 3 ps. The harsher duplexer, whose RX port is near a short, asks for more gain than the canceller's strongest setting. The CI run itself misses the project's budget of 240 CPU-minutes: two clean-clone runs of the same work took 241.7 and 280.2 CPU-minutes (56 and 60 minutes on 8 cores), because the same decks cost up to 60 % more CPU from one run to the next on the shared host (doc/cpu.rst). Only SIGNOFF PASS is signed off.
 
 ## Tools
 
