@@ -194,48 +194,33 @@ lassign [tonefit::spread [dict get $depths 780e6] min] pick value spread
 harness::figure cancel_center_db $value
 harness::figure cancel_center_spread_db $spread
 
-# the model, from the constants of the fit in place, at the final codes. its cancellation is
-# read over a 0.5 MHz grid from 770 to 790 MHz against the duplexer's sampled isolation, and
-# it is held against the transistors in place at the three tones at the final codes and,
-# at 770 and 790 MHz, in the characterisation's reference run into a short
+# the model at the final codes, from the constants of the fit in place, once for each of
+# the look's four readings. its cancellation is read over a 1 MHz grid from 770 to 790 MHz,
+# with the edges of the 15 MHz band added, against the duplexer's sampled isolation, and it is held against the transistors in place
+# at the three tones at the final codes under the same reading and, at 770 and 790 MHz,
+# against the characterisation's reference run into a short. each figure is the worst of
+# the four, printed with its spread
 if {[info exists constants]} {
     set folder [file join [harness::folder] model]
     set grid {}
-    for {set step -20} {$step <= 20} {incr step} {
-        lappend grid [expr {780e6 + $step * 0.5e6}]
+    for {set step -10} {$step <= 10} {incr step} {
+        lappend grid [expr {780e6 + $step * 1e6}]
     }
-    set predicted [model::transfers $constants $codes $grid $folder final]
+    set grid [lsort -real [concat $grid {772.5e6 787.5e6}]]
     set isolations [lmap frequency $grid {lrange [solver::sample_at $response $frequency] 1 2}]
-    set depths [model::cancellation $predicted $isolations]
-    set handle [open [file join $folder cancellation.csv] w]
-    puts $handle "frequency_hz,isolation_db,model_db,cancellation_db"
-    foreach frequency $grid isolation $isolations transfer $predicted depth $depths {
-        puts $handle [format "%.0f,%.4f,%.4f,%.4f" $frequency [tonefit::db $isolation] [tonefit::db $transfer] $depth]
-    }
-    close $handle
-    set band {}
-    set wide {}
-    foreach frequency $grid depth $depths {
-        if {abs($frequency - 780e6) <= 5e6 + 1.0} {
-            lappend band $depth
-        }
-        if {abs($frequency - 780e6) <= 7.5e6 + 1.0} {
-            lappend wide $depth
-        }
-        if {round($frequency) == 780000000} {
-            harness::figure model_cancel_center_db $depth
-        }
-    }
-    harness::figure cancel_model_db [tcl::mathfunc::min {*}$band]
-    harness::figure cancel_model_wide_db [tcl::mathfunc::min {*}$wide]
 
-    # the model's constants come from the whole reading of the look. each reading's own fit
-    # moves them, and the spread printed beside each model figure is how far the one-pole
-    # law at the final codes moves over the four fits; the model's fold is the same in each
-    set spreads [dict create band {} wide {} centre {}]
+    # the reference run drives 770 and 790 MHz, so its products reading is its whole one. it
+    # is fitted at all four of its tones, and read at the outer two
+    set reference_deck [file join [harness::folder] reference run.sp]
+    set reference_windows {whole {70e-9 170e-9} products {70e-9 170e-9} late_start {90e-9 170e-9} early_end {70e-9 150e-9}}
+    set outer {770e6 790e6}
+    set reference_tones $characterise::tones
+
+    set cases [dict create]
     dict for {name values} $reading_transfers {
-        set pole [solver::canceller [characterise::recentred $characterised $first [characterise::pole_of $tones $values]] $codes]
-        set depths [model::cancellation [lmap frequency $grid {solver::transfer $pole $frequency}] $isolations]
+        set fitted [characterise::recentred $characterised $first [characterise::pole_of $tones $values]]
+        set predicted [model::transfers $fitted $codes $grid $folder ${name}_final]
+        set depths [model::cancellation $predicted $isolations]
         set band {}
         set wide {}
         foreach frequency $grid depth $depths {
@@ -245,59 +230,53 @@ if {[info exists constants]} {
             if {abs($frequency - 780e6) <= 7.5e6 + 1.0} {
                 lappend wide $depth
             }
-            if {round($frequency) == 780000000} {
-                dict lappend spreads centre $name $depth
+        }
+        dict set cases $name cancel_model_db [tcl::mathfunc::min {*}$band]
+        dict set cases $name cancel_model_wide_db [tcl::mathfunc::min {*}$wide]
+        dict set cases $name model_cancel_center_db [lindex $depths [lsearch -exact -real $grid 780e6]]
+        if {$name eq "whole"} {
+            set handle [open [file join $folder cancellation.csv] w]
+            puts $handle "frequency_hz,isolation_db,model_db,cancellation_db"
+            foreach frequency $grid isolation $isolations transfer $predicted depth $depths {
+                puts $handle [format "%.0f,%.4f,%.4f,%.4f" $frequency [tonefit::db $isolation] [tonefit::db $transfer] $depth]
             }
+            close $handle
         }
-        dict lappend spreads band $name [tcl::mathfunc::min {*}$band]
-        dict lappend spreads wide $name [tcl::mathfunc::min {*}$wide]
-    }
-    foreach {key figure} {centre model_cancel_center band cancel_model wide cancel_model_wide} {
-        harness::figure ${figure}_spread_db [lindex [tonefit::spread [dict get $spreads $key] min] 2]
-    }
 
-    # transistors in place at the final codes, under each reading
-    set errors [dict create]
-    set magnitudes [dict create]
-    foreach tone $tones index {0 1 2} {
-        set mhz [expr {round($tone / 1e6)}]
-        set model_transfer [lindex $predicted [lsearch -exact -real $grid $tone]]
-        set isolation [lrange [solver::sample_at $response $tone] 1 2]
-        dict for {name values} $reading {
-            set left [lindex [dict get $values residual] $index]
-            set alone [lindex [dict get $values leakage] $index]
+        # transistors in place at the final codes
+        set errors {}
+        set magnitudes {}
+        foreach tone $tones index {0 1 2} {
+            set model_transfer [lindex $predicted [lsearch -exact -real $grid $tone]]
+            set isolation [lrange [solver::sample_at $response $tone] 1 2]
+            set left [lindex [dict get $reading $name residual] $index]
+            set alone [lindex [dict get $reading $name leakage] $index]
             set transistors [tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]]
-            dict set errors $name $mhz [model::complex_error $model_transfer $transistors]
-            dict set magnitudes $name $mhz [model::magnitude_error_db $model_transfer $transistors]
+            lappend errors [model::complex_error $model_transfer $transistors]
+            lappend magnitudes [model::magnitude_error_db $model_transfer $transistors]
         }
-    }
 
-    # the reference run into a short at 770 and 790 MHz, over the window of its fit and that
-    # window shortened by 20 ns at either end. it drives 770 and 790 MHz, so its products
-    # reading is its whole one
-    set reference_deck [file join [harness::folder] reference run.sp]
-    set outer {770e6 790e6}
-    set reference_tones $characterise::tones
-    set reference_model [model::transfers $constants $characterise::reference $reference_tones $folder reference]
-    foreach {name from to} {whole 70e-9 170e-9 products 70e-9 170e-9 late_start 90e-9 170e-9 early_end 70e-9 150e-9} {
+        # the reference run into a short at 770 and 790 MHz
+        lassign [dict get $reference_windows $name] from to
         set currents [harness::phasors $reference_deck i(vshort) $reference_tones $from $to]
         set emfs [harness::phasors $reference_deck v(tx_src) $reference_tones $from $to]
-        foreach tone $reference_tones current $currents emf $emfs model_transfer $reference_model {
-            if {$tone ni $outer} continue
-            set transistors [tonefit::div [tonefit::mul {50.0 0.0} $current] $emf]
-            dict set magnitudes $name [expr {round($tone / 1e6)}] [model::magnitude_error_db $model_transfer $transistors]
+        set reference_model [model::transfers $fitted $characterise::reference $outer $folder ${name}_reference]
+        foreach tone $outer model_transfer $reference_model {
+            set index [lsearch -exact -real $reference_tones $tone]
+            set transistors [tonefit::div [tonefit::mul {50.0 0.0} [lindex $currents $index]] [lindex $emfs $index]]
+            lappend magnitudes [model::magnitude_error_db $model_transfer $transistors]
         }
+        dict set cases $name model_error_in_place [tcl::mathfunc::max {*}$errors]
+        dict set cases $name model_error_db [tcl::mathfunc::max {*}$magnitudes]
     }
 
-    # each figure is the worst over the readings, with its spread
-    foreach {figure cases} [list model_error_in_place $errors model_error_db $magnitudes] {
-        set worst [dict map {name values} $cases {tcl::mathfunc::max {*}[dict values $values]}]
-        foreach mhz [dict keys [dict get $cases whole]] {
-            lassign [tonefit::spread [dict map {name values} $cases {dict get $values $mhz}] max] pick value spread
-            harness::figure ${figure}_${mhz} $value
+    foreach {figure sense} {cancel_model_db min cancel_model_wide_db min model_cancel_center_db min model_error_in_place max model_error_db max} {
+        set values [dict map {name figures} $cases {dict get $figures $figure}]
+        dict for {name value} $values {
+            harness::figure [regsub {_db$} $figure ""]_${name}[expr {[string match *_db $figure] ? "_db" : ""}] $value
         }
-        lassign [tonefit::spread $worst max] pick value spread
+        lassign [tonefit::spread $values $sense] pick value spread
         harness::figure $figure $value
-        harness::figure ${figure}_spread $spread
+        harness::figure [regsub {_db$} $figure ""]_spread[expr {[string match *_db $figure] ? "_db" : ""}] $spread
     }
 }
