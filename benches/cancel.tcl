@@ -196,10 +196,10 @@ harness::figure cancel_center_spread_db $spread
 
 # the model at the final codes, from the constants of the fit in place, once for each of
 # the look's four readings. its cancellation is read over a 1 MHz grid from 770 to 790 MHz,
-# with the edges of the 15 MHz band added, against the duplexer's sampled isolation, and it is held against the transistors in place
-# at the three tones at the final codes under the same reading and, at 770 and 790 MHz,
-# against the characterisation's reference run into a short. each figure is the worst of
-# the four, printed with its spread
+# with the edges of the 15 MHz band added, against the duplexer's sampled isolation. it is
+# held against the transistors in place at the three tones at the final codes under the
+# same reading and, at 770 and 790 MHz, against the characterisation's reference run into a
+# short. each figure is the worst of the four, printed with its spread
 if {[info exists constants]} {
     set folder [file join [harness::folder] model]
     set grid {}

@@ -192,7 +192,7 @@ Every run starts from an operating point that the simulator finds by a transient
 Present figures
 ---------------
 
-The figures of the present circuits come from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted, in dB. The CI run of 2026-12-21 04:39 (commit 1bf046b) read every one of them again to the last digit. The tables above come from earlier runs on the schematic core and the circuits before the repairs of fine_delay and gm_cell, and show how the readings behave. cancel_band is a row at tt alone, and at the other corners it is printed for information.
+The figures of the present circuits come from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted, in dB. The CI runs of 2026-12-21 04:39 (commit 1bf046b) and 05:55 (commit 35159dd) read every one of them again to the last digit. The tables above come from earlier runs on the schematic core and the circuits before the repairs of fine_delay and gm_cell, and show how the readings behave. cancel_band is a row at tt alone, and at the other corners it is printed for information.
 
 .. list-table::
    :header-rows: 1
@@ -415,9 +415,9 @@ No clock-only run is subtracted from the image runs. The clock feedthrough is pe
 Model
 -----
 
-The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus at the final codes, with the constants of the fit in place at the first codes. The model's transfer is read from its time-domain output over whole cycles of every tone. The bench prints the model's cancellation of the duplexer's sampled isolation over a 0.5 MHz grid from 770 to 790 MHz (written to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and at 780 MHz beside the transistors' cancel_center. It compares the model with the transistors in place at 775, 780 and 785 MHz under each of the four readings, and with the characterisation's reference run into a short at 770 and 790 MHz. The model's constants come from the whole reading of the look, and the spread beside each model cancellation figure is how far the one-pole law at the final codes moves when the look's other three readings are fitted instead.
+The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus at the final codes. It fits the model's pole to the canceller in place once for each of the look's four readings, so the model is run four times, and every model figure is the worst of the four with its spread printed beside it, as for the transistors. The model's transfer is read from its time-domain output over whole cycles of every tone. The bench prints the model's cancellation of the duplexer's sampled isolation over a 1 MHz grid from 770 to 790 MHz with 772.5 and 787.5 MHz added (written for the whole reading to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and its value at 780 MHz beside the transistors' cancel_center. Under each reading it compares the model with the transistors in place at 775, 780 and 785 MHz at the final codes, and with the characterisation's reference run into a short at 770 and 790 MHz, read over the same window as that reading.
 
-Figures of the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), the model at each corner's final codes:
+Figures of the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), the model at each corner's final codes, each the worst of four readings with its spread:
 
 .. list-table::
    :header-rows: 1
@@ -426,32 +426,32 @@ Figures of the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), the mode
      - tt
      - ss_cold
      - ff_hot
-   * - cancel_model, least over 775 to 785 MHz (spread)
-     - 24.9 dB (1.7)
-     - 28.0 dB (2.4)
-     - 27.0 dB (3.4)
-   * - cancel_model_wide, least over 772.5 to 787.5 MHz (spread)
-     - 20.4 dB (0.7)
-     - 20.5 dB (1.1)
-     - 21.8 dB (0.7)
-   * - model_cancel_center, the model at 780 MHz (spread)
-     - 26.6 dB (1.4)
-     - 31.7 dB (5.3)
-     - 27.5 dB (3.4)
-   * - cancel_center, the transistors at 780 MHz, worst reading (spread)
+   * - cancel_model, least over 775 to 785 MHz
+     - 24.0 dB (2.0)
+     - 25.8 dB (2.8)
+     - 26.4 dB (2.0)
+   * - cancel_model_wide, least over 772.5 to 787.5 MHz
+     - 20.2 dB (0.8)
+     - 19.6 dB (1.1)
+     - 21.1 dB (0.7)
+   * - model_cancel_center, the model at 780 MHz
+     - 25.8 dB (1.1)
+     - 30.6 dB (1.9)
+     - 26.7 dB (3.6)
+   * - cancel_center, the transistors at 780 MHz
      - 24.1 dB (4.7)
      - 27.5 dB (4.7)
      - 25.9 dB (0.9)
-   * - model_in_place, largest complex error in place (spread)
-     - 0.021 (0.005)
-     - 0.051 (0.034)
-     - 0.022 (0.012)
-   * - model_agreement, largest magnitude error at 770 to 790 MHz (spread)
-     - 0.52 dB (0.40)
-     - 0.91 dB (0.73)
-     - 0.48 dB (0.15)
+   * - model_in_place, largest complex error in place
+     - 0.018 (0.004)
+     - 0.026 (0.007)
+     - 0.028 (0.016)
+   * - model_agreement, largest magnitude error at 770 to 790 MHz
+     - 0.46 dB (0.31)
+     - 0.88 dB (0.70)
+     - 0.47 dB (0.23)
 
-model_in_place and model_agreement are rows at tt alone. At every corner the largest magnitude error is at 770 or 790 MHz, in the reference run into a short, whose codes (att 3, cc 1, cb 30, quad 3, fine 10, shift 2) the model reaches from the fit in place through its tables. At 775 to 785 MHz in place it is 0.11 to 0.15 dB at tt, 0.24 to 0.38 dB at ss_cold and 0.08 to 0.16 dB at ff_hot. The model predicts 0.5 to 4.2 dB more cancellation at 780 MHz than the transistors' worst reading gives, within the spread of the two. The stretch row cancel_model_wide is met by 0.4 to 1.8 dB, within its spread at tt and ss_cold.
+model_in_place and model_agreement are rows at tt alone. The largest magnitude error is at 770 or 790 MHz in the reference run into a short, whose codes (att 3, cc 1, cb 30, quad 3, fine 10, shift 2) the model reaches from the fit in place through its tables, and in the readings of that run that are shortened by 20 ns. The model predicts 0.8 to 3.1 dB more cancellation at 780 MHz than the transistors' worst reading gives, within the spread of the two. The stretch row cancel_model_wide is met at tt and ff_hot and missed at ss_cold by 0.4 dB in its worst reading (the products reading, 19.58 dB, with 20.49 dB in the whole reading), so the model holds 20 dB over 15 MHz only within its reading spread.
 
 Mismatch
 --------

@@ -38,34 +38,42 @@ Whole-circuit transient per corner, as the benches are written:
    :header-rows: 1
 
    * - Bench
+     - 05:55
      - Runs
      - ns at tt
      - ns at ss_cold and ff_hot
    * - attenuation
+     - 15.9
      - 2 settings and their clock-only runs, 40 ns each
      - 160
      - 160
    * - group_delay
+     - 25.1
      - 160 and 110 ns
      - 270
      - 270
    * - compression
+     - 39.9
      - 3 cases at −20 and +6 dBm, 60 to 70 ns
      - 400
      - 400
    * - shift
+     - 32.4
      - up and down at 62 ns, code 0 with shift_dn low and high at 45 ns, and 3 centre runs of 45 ns at 1.2 V and 27 °C away from tt
      - 214
      - 349
    * - power
+     - 1.1
      - 30 ns
      - 30
      - –
    * - cancel
+     - 98.5
      - reference 205 ns, zero shift 45 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes
      - 1100
      - 1100
    * - model_pole
+     - 1.1
      - one burst of 47 ns, and again under the Gm output-swap fault
      - 94
      - –
@@ -79,66 +87,79 @@ The cancel bench also runs an AC analysis of the attenuator, switch, bank and co
 Table
 -----
 
-CPU minutes of each bench in the clean-clone CI runs of 2026-12-21 04:39 (commit 1bf046b), 03:28 (commit 91b49e1) and 00:13 (commit 9ca3e63), summed over the corners, as the benches printed them (cpu_s, ngspice alone). The run of 03:28 differs from that of 04:39 only in the shift bench's centre runs, which were 62 ns long, and in documents. The run of 00:13 had no model, control logic or model_pole, and the same decks otherwise. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
+CPU minutes of each bench in the clean-clone CI runs of 2026-12-21 05:55 (commit 35159dd, the run of record), 04:39 (commit 1bf046b), 03:28 (commit 91b49e1) and 00:13 (commit 9ca3e63), summed over the corners, as the benches printed them (cpu_s, ngspice alone). The run of 04:39 differs from that of 05:55 only in the model part of the cancel bench, which ran the model once rather than once for each of four readings, and in documents, and the run of 03:28 also in the shift bench's centre runs, which were 62 ns long. The run of 00:13 had no model, control logic or model_pole, and the same decks otherwise. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - 05:55
      - 04:39
      - 03:28
      - 00:13
    * - attenuation
+     - 15.9
      - 21.6
      - 13.6
      - 15.0
    * - group_delay
+     - 25.1
      - 30.8
      - 20.4
      - 21.9
    * - compression
+     - 39.9
      - 45.5
      - 33.6
      - 34.4
    * - shift
+     - 32.4
      - 35.9
      - 32.2
      - 33.3
    * - phases (20 samples a corner)
+     - 28.6
      - 29.2
      - 20.4
      - 24.6
    * - fine_duty
+     - 1.0
      - 1.4
      - 1.3
      - 0.9
    * - power
      - 1.1
      - 1.1
+     - 1.1
      - 0.8
    * - cancel
+     - 98.5
      - 102.6
      - 106.4
      - 93.0
    * - model_pole
+     - 1.1
      - 1.7
      - 1.8
      - –
    * - all benches that print it
+     - 243.6
      - 269.8
      - 230.8
      - 223.9
    * - .ci/run, user and system time
+     - 255.7
      - 280.2
      - 241.7
      - 228.4
    * - .ci/run, wall time on 8 cores
+     - 57.5 min
      - 59.7 min
      - 56.3 min
      - 50.6 min
 
-The run of record, 04:39, took 280.2 CPU-minutes, 40.2 over the budget of 240, and the run of 03:28 took 241.7, 1.7 over it. Both miss. The work did not grow between them: the same decks, with 204 ns less of whole-circuit transient in the run of 04:39, read the same figures to the last digit. What moved is the CPU time that the same work costs on this machine, a virtual machine whose host is shared. The attenuation bench's decks at tt took 291.6, 261.5 and 418.1 CPU-s in the three runs, and the power deck 50.0, 68.2 and 65.1 CPU-s, so one run's CPU figure can sit 40 to 60 % above another's for the same simulation. Nothing else ran on the machine during the two runs of 2026-12-21 03:28 and 04:39, apart from a test run of about 40 CPU-s at the start of the latter.
+The run of record, 05:55, took 255.7 CPU-minutes, 15.7 over the budget of 240. The run of 04:39 took 280.2, 40.2 over, and the run of 03:28 took 241.7, 1.7 over. All three miss. The work barely moved between them: the same decks, with 204 ns less of whole-circuit transient from 04:39 on and about 1 CPU-minute more of the model from 05:55 on, read the same transistor figures to the last digit. What moved is the CPU time that the same work costs on this machine, a virtual machine whose host is shared. The attenuation bench's decks at tt took 291.6, 261.5 and 418.1 CPU-s in the three runs, and the power deck 50.0, 68.2 and 65.1 CPU-s, so one run's CPU figure can sit 40 to 60 % above another's for the same simulation. Nothing else ran on the machine during the runs of 2026-12-21 03:28, 04:39 and 05:55, apart from a test run of about 40 CPU-s at the start of the run of 04:39.
 
-Measured in simulated time, which does not depend on the host, the whole-circuit transient of one CI run is 6826 ns (2268 at tt with the fault's rerun of model_pole, 2279 at each of ss_cold and ff_hot), against 6936 ns in the run of 00:13, which cost 228.4 CPU-minutes. At that run's cost per ns, and with about 4 CPU-minutes for the model, the control logic's bench and flow and the new fault, the present work comes to about 230 CPU-minutes, inside the budget. At the rates of 03:28 and 04:39 it does not. On a machine with 2 cores the run would take about 115 to 140 minutes, against CI's 120.
+Measured in simulated time, which does not depend on the host, the whole-circuit transient of one CI run is 6826 ns (2268 at tt with the fault's rerun of model_pole, 2279 at each of ss_cold and ff_hot), against 6936 ns in the run of 00:13, which cost 228.4 CPU-minutes. At that run's cost per ns, and with about 4 CPU-minutes for the model, the control logic's bench and flow and the new fault, the present work comes to about 230 CPU-minutes, inside the budget. At the rates of 03:28, 04:39 and 05:55 it does not. On a machine with 2 cores the run would take about 115 to 140 minutes, against CI's 120.
 
 The cancel bench is the largest cost and sets the end of the run: it starts last and runs its decks one after another at each corner, for about 35 minutes of wall time. The largest levers left are in that bench, whose look in place makes three 170 ns runs at each corner, and in the operating-point transient, about 12 CPU-s for each of the about 85 whole-circuit runs. Neither was cut here, because each would move every cancellation figure and needs its own trial at every corner.

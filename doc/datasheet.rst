@@ -115,7 +115,7 @@ The logic testbench (benches/logic_tb.sv) writes 102 words through the port arou
 Code tables
 -----------
 
-Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads about 1 ns above the group_delay row at cb 31 at tt (the Tuning section).
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads about 1 ns above the group_delay row at cb 31 at tt (the Tuning section).
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ Blocks
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-21 04:39 (commit 1bf046b), whose verdict was SIGNOFF PASS for both configurations. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), whose verdict was SIGNOFF PASS for both configurations. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -333,21 +333,21 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - cancel_model
      - ≥ 20
      - dB
-     - 24.9
-     - 28.0
-     - 27.0
+     - 24.0
+     - 25.8
+     - 26.4
      - model
    * - cancel_model_wide
      - ≥ 20 (stretch)
      - dB
-     - 20.4
-     - 20.5
-     - 21.8
+     - 20.2
+     - 19.6
+     - 21.1
      - model
    * - model_agreement
      - ≤ 1.0
      - dB
-     - 0.52
+     - 0.46
      - –
      - –
      - model against the whole circuit, extracted core
@@ -403,7 +403,7 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - model_in_place (own)
      - ≤ 0.1
      - 
-     - 0.021
+     - 0.018
      - –
      - –
      - model against the whole circuit, extracted core
@@ -485,15 +485,15 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - power bench
    * - CPU of one CI run
      - 240 CPU-minutes
-     - 241.7 and 280.2 CPU-minutes, 56.3 and 59.7 minutes on 8 cores, for the same work
-     - CI runs of 2026-12-21 03:28 and 04:39 (doc/cpu.rst)
+     - 255.7 CPU-minutes and 57.5 minutes on 8 cores, and 241.7 and 280.2 CPU-minutes in two earlier runs of nearly the same work
+     - CI runs of 2026-12-21 05:55, 03:28 and 04:39 (doc/cpu.rst), missed
 
 The gain compression at +6 dBm is 0.30, 0.60 and 0.34 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.50 and 0.63 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63) on the extracted core. The CI run of 2026-12-21 04:39 (commit 1bf046b) read the same figures to the last digit.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63) on the extracted core. The CI runs of 2026-12-21 04:39 (commit 1bf046b) and 05:55 (commit 35159dd) read the same figures to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -524,13 +524,13 @@ Every tone keeps more than the specification's 20 dB at every corner in its wors
 The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 38.1 dB below its direct output at tt, 48.4 dB at ss_cold and 44.5 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 41.5, 42.8 and 49.1 dB below. The image limits the cancellation of a wideband TX signal to about 38 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-21 01:03).
 
 
-The real-number model at each corner's final codes, with its constants fitted to the canceller in place, cancels the sampled isolation by at least 24.9, 28.0 and 27.0 dB over 775 to 785 MHz at tt, ss_cold and ff_hot (cancel_model), and by at least 20.4, 20.5 and 21.8 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row), from the CI run of 04:39. The figure below sets the model's cancellation over 770 to 790 MHz beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
+The real-number model at each corner's final codes, with its constants fitted to the canceller in place under each of the look's four readings, cancels the sampled isolation by at least 24.0, 25.8 and 26.4 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in its worst reading (cancel_model), and by at least 20.2, 19.6 and 21.1 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at ss_cold in one reading), from the CI run of 05:55. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
 
 .. figure:: cancellation.png
 
    Cancellation of the duplexer leakage against frequency at each corner's final codes, the model as markers and the transistors' worst reading as T.
 
-The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 04:39 (`make spectrum` of 2026-12-21 05:45 on commit 1bf046b), the leakage of −16.4 dBm falls to −43.5 dBm at tt (27.1 dB, 24.9 to 29.4 dB a tone), −49.5 dBm at ss_cold (33.1 dB, 28.1 to 44.2 dB) and −45.6 dBm at ff_hot (29.2 dB, 27.1 to 34.5 dB). tt is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
+The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 05:55 (`make spectrum` of 2026-12-21 07:00 on commit 35159dd), the leakage of −16.4 dBm falls to −43.5 dBm at tt (27.1 dB, 24.9 to 29.4 dB a tone), −49.5 dBm at ss_cold (33.1 dB, 28.1 to 44.2 dB) and −45.6 dBm at ff_hot (29.2 dB, 27.1 to 34.5 dB). tt is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
 
 .. figure:: spectrum.png
 
@@ -549,7 +549,7 @@ Near the clock this gives T(f) = (4/π²)·d·c·e^(−j2πf_clk·τ)/(1 + j(f �
 
 The constants come from the cancel bench at each corner, never from a transfer into a short (finding 21 of the design review). The step tables come from its characterisation: AC runs of the attenuator, coupler and bank, the RX-set timing on the clock path, and the free decays of the whole circuit at two shift codes. The pole itself (gain, phase, centre and half width) is fitted to the canceller's transfer in place, with the duplexer on the RX node, at the solver's first codes. The model is then run at the solver's final codes, which are those of the transistor figures. Its own tests (tests/model.test) hold its transfer within 1.5 times the fold term of the closed form at two sets of codes, and catch a doubled gain, a flipped shift direction, a phase step of the wrong sign and a missing or garbled constant.
 
-The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 0.5 MHz grid. model_agreement is the largest magnitude error at 770 to 790 MHz. Its 775, 780 and 785 MHz come from the transistors in place at the final codes, and 770 and 790 MHz from the characterisation's reference run into a short, the only runs with those tones, which the model also runs at the reference codes. model_in_place is the largest complex error |T_model − T|/|T| at the three tones in place. Each of them takes the worst of the cancel bench's readings of the same runs and prints the spread.
+The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 1 MHz grid with the edges of the 15 MHz band added. model_agreement is the largest magnitude error at 770 to 790 MHz. Its 775, 780 and 785 MHz come from the transistors in place at the final codes, and 770 and 790 MHz from the characterisation's reference run into a short, the only runs with those tones, which the model also runs at the reference codes. model_in_place is the largest complex error |T_model − T|/|T| at the three tones in place. The model's pole is fitted in place once for each of the cancel bench's four readings of the look, each model figure is read against the transistors under the same reading, and each row takes the worst of the four and prints the spread.
 
 model_pole holds the model's pole at full shift up and cb 31 against one whole-circuit burst at the same codes (att 0, cc 7, cb 31, shift 7). The model's rotation is Gm/C from block runs at 10 MHz: the differential transconductance of gm_cell at shift 7 less that at shift 0, over the bank at cb 31 with the Gm cells' input and output capacitance on a baseband node. Its half width is the burst's own, because the charge shared through the switch nodes, most of the baseband conductance, is not in any block run to the 10 % that this row needs. Both poles are taken at unit gain, and the row is the largest magnitude difference at 770, 775, 780, 785 and 790 MHz over three spans of the decay. A Gm cell with its outputs swapped no longer turns the state, which this row shows where the codes of a cancellation hide it (finding 17).
 

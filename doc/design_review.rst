@@ -251,8 +251,8 @@ The landing that added the setting solver, cancellation at every corner, the dra
    * - 25
      - The landing's CI run cost 209.5 CPU-minutes, and a clean-clone rerun 300 with other runs beside it. The model rows, the model fault and the flow add about 30 to 45 CPU-minutes, and a 2-core machine holds about 240 in CI's 120 minutes.
      - blocks landing on a small machine
-     - The extracted core is in every whole-circuit bench, at about 6 % more CPU a run. The cancellation spread is read from fits of the runs the bench makes anyway, and the characterisation's reference and zero-shift runs end 3 ns after the decay they read. The model rows take their transistor side from the cancel bench's own runs, the model fault reruns one 47 ns burst, and the shift bench's centre runs end 3 ns after their window. One CI run is now 6826 ns of whole-circuit transient against 6936 before the model, but the two clean-clone runs of 2026-12-21 took 241.7 and 280.2 CPU-minutes for the same work, because the same decks cost up to 60 % more CPU from one run to the next on the shared host. Both miss the budget, by 1.7 and 40.2 CPU-minutes.
-     - doc/cpu.rst, with the CI runs of 2026-12-21 03:28 and 04:39
+     - The extracted core is in every whole-circuit bench, at about 6 % more CPU a run. The cancellation spread is read from fits of the runs the bench makes anyway, and the characterisation's reference and zero-shift runs end 3 ns after the decay they read. The model rows take their transistor side from the cancel bench's own runs, the model fault reruns one 47 ns burst, and the shift bench's centre runs end 3 ns after their window. One CI run is now 6826 ns of whole-circuit transient against 6936 before the model, but three clean-clone runs of 2026-12-21 took 241.7, 280.2 and 255.7 CPU-minutes for nearly the same work, because the same decks cost up to 60 % more CPU from one run to the next on the shared host. All three miss the budget, by 1.7, 40.2 and 15.7 CPU-minutes.
+     - doc/cpu.rst, with the CI runs of 2026-12-21 03:28, 04:39 and 05:55
    * - 26
      - The cancellation figures moved by several dB with the fit. With 770 and 790 MHz added to the fit, tt read 27.8, 32.3 and 29.3 dB where the bench printed 30.6, 37.5 and 28.3, and the window moved by 20 ns moved cancel_center at ss_cold over 21.6 to 22.8 dB. A lone 775 MHz tone left an image at 785 MHz 35.4 dB below the canceller's direct output at tt.
      - costs margin
