@@ -79,6 +79,14 @@ proc place_readings {decks} {
     return $result
 }
 
+# the canceller's transfer in place at one tone under one reading: its share of the rx
+# voltage over the leakage, times the duplexer's short-circuit isolation there
+proc in_place {values index isolation} {
+    set left [lindex [dict get $values residual] $index]
+    set alone [lindex [dict get $values leakage] $index]
+    tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]
+}
+
 # cancellation at each tone under each reading, printed with the worst and its spread
 proc cancellation {reading label} {
     global tones
@@ -112,8 +120,6 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
         harness::figure first_$name $value
     }
 
-    # the canceller's share of the rx voltage, over the leakage's, scaled by the duplexer's
-    # short-circuit transfer
     set look [place_decks look_ $first]
     harness::run_all $look
     # the solver takes the transfers of the whole window, and the spread of each is printed
@@ -123,11 +129,7 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     foreach tone $tones index {0 1 2} {
         set mhz [expr {round($tone / 1e6)}]
         set isolation [lrange [solver::sample_at $response $tone] 1 2]
-        set transfer_of [dict map {name values} $reading {
-            set left [lindex [dict get $values residual] $index]
-            set alone [lindex [dict get $values leakage] $index]
-            tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]
-        }]
+        set transfer_of [dict map {name values} $reading {in_place $values $index $isolation}]
         set magnitudes [dict map {name transfer} $transfer_of {tonefit::db $transfer}]
         set angles [dict map {name transfer} $transfer_of {
             expr {[tonefit::angle [tonefit::div $transfer [dict get $transfer_of whole]]] * 180.0 / acos(-1.0)}
@@ -249,9 +251,7 @@ if {[info exists constants]} {
         foreach tone $tones index {0 1 2} {
             set model_transfer [lindex $predicted [lsearch -exact -real $grid $tone]]
             set isolation [lrange [solver::sample_at $response $tone] 1 2]
-            set left [lindex [dict get $reading $name residual] $index]
-            set alone [lindex [dict get $reading $name leakage] $index]
-            set transistors [tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]]
+            set transistors [in_place [dict get $reading $name] $index $isolation]
             lappend errors [model::complex_error $model_transfer $transistors]
             lappend magnitudes [model::magnitude_error_db $model_transfer $transistors]
         }

@@ -175,11 +175,6 @@ proc harness::canceller_deck {name settings args} {
     return $deck
 }
 
-# one channel of the clock path of the top, driving its own switch array, whose switch
-# nodes sit at the common mode as in the whole circuit. the gm cells' sense resistors hold
-# the banks at the common mode in the whole circuit; without them the banks float while the
-# switches are off and the operating point fails
-
 # a deck in its own folder under the run's, opened with its title, the corner, the cells and
 # the supply; the caller writes the rest and closes it
 
@@ -227,6 +222,11 @@ proc harness::ac_phasor {table name frequency} {
     }
     list [lindex [tonefit::column $table ${name}_re] 1] [lindex [tonefit::column $table ${name}_im] 1]
 }
+
+# one channel of the clock path of the top, driving its own switch array, whose switch
+# nodes sit at the common mode as in the whole circuit. the gm cells' sense resistors hold
+# the banks at the common mode in the whole circuit; without them the banks float while the
+# switches are off and the operating point fails
 
 proc harness::clock_channel {handle name fine quad} {
     set fine_bits [lmap bit {0 1 2 3 4} {expr {($fine >> $bit) & 1 ? "high" : "0"}}]
