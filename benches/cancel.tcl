@@ -33,11 +33,80 @@ set leakage_only "rdup_src tx_src dup_tx 50\nrcan_src 0 tx_in 50"
 # quite periodic at this level
 set options [list length 170e-9 from 70e-9 load $receiver]
 
-proc place_decks {label codes} {
+# every run of the bench integrates with trap at a largest step of 5 ps. the duplexer's
+# phase in transient errs as the square of the step: alone, gear at the 20 ps of the
+# other benches read it 10 degrees late at 780 mhz, and trap at 5 ps 0.16 degrees. two
+# rows check the step, the duplexer alone against its ac response and the final readings
+# against a second set at half the step
+set integration {method trap tmax 5e-12}
+
+proc place_decks {label codes integration {leakage_codes ""}} {
     global stimulus both leakage_only options
-    list [harness::canceller_deck ${label}with $codes tones $stimulus drive $both {*}$options] \
-         [harness::canceller_deck ${label}without $codes tones $stimulus drive $leakage_only {*}$options] \
-         [harness::canceller_deck ${label}clock $codes drive $both {*}$options]
+    if {$leakage_codes eq ""} {
+        set leakage_codes $codes
+    }
+    list [harness::canceller_deck ${label}with $codes tones $stimulus drive $both {*}$options {*}$integration] \
+         [harness::canceller_deck ${label}without $leakage_codes tones $stimulus drive $leakage_only {*}$options {*}$integration] \
+         [harness::canceller_deck ${label}clock $codes drive $both {*}$options {*}$integration]
+}
+
+# the duplexer alone between its 50 ohm ports, in transient over the runs' window at their
+# integration, and in ac at the tones
+proc duplexer_decks {} {
+    global duplexer stimulus options integration tones
+    set ports "rdup_src tx_src dup_tx 50\nxduplexer dup_tx antenna rx_out duplexer\nrantenna antenna 0 50\nrrx rx_out 0 50\n.include \"$duplexer\""
+    set vectors {v(rx_out) v(tx_src)}
+
+    lassign [harness::open_deck duplexer_tran "duplexer alone in transient"] handle transient
+    puts $handle ".option klu"
+    harness::integration $handle [dict get $integration method]
+    puts $handle [harness::tone_source $stimulus ""]
+    puts $handle $ports
+    puts $handle ".save [join $vectors]"
+    puts $handle [harness::transient 20e-12 [dict get $options length] [dict get $options from] [dict get $integration tmax]]
+    harness::tran_table $handle [file dirname $transient] $vectors
+    close $handle
+
+    lassign [harness::open_deck duplexer_ac "duplexer alone in ac"] handle ac
+    puts $handle "vtx tx_src 0 dc 0 ac 1"
+    puts $handle $ports
+    set first [lindex $tones 0]
+    set last [lindex $tones end]
+    harness::ac_table $handle [file dirname $ac] "lin [llength $tones] $first $last" {{rx v(rx_out)}}
+    close $handle
+    list $transient $ac
+}
+
+# the duplexer's transient transfer against its ac transfer at each tone, and the worst
+proc duplexer_step {decks} {
+    global tones
+    lassign $decks transient ac
+    set outputs [harness::phasors $transient v(rx_out) $tones]
+    set emfs [harness::phasors $transient v(tx_src) $tones]
+    set table [harness::table $ac]
+    set frequencies [tonefit::column $table frequency]
+    set angles [dict create]
+    set magnitudes [dict create]
+    foreach tone $tones output $outputs emf $emfs {
+        set row -1
+        for {set index 0} {$index < [llength $frequencies]} {incr index} {
+            if {abs([lindex $frequencies $index] - $tone) < 1.0} {
+                set row $index
+            }
+        }
+        if {$row < 0} {
+            error "cancel: the duplexer's ac table has no row at $tone Hz"
+        }
+        set reference [list [lindex [tonefit::column $table rx_re] $row] [lindex [tonefit::column $table rx_im] $row]]
+        lassign [tonefit::departure [tonefit::div $output $emf] $reference] db deg
+        set mhz [expr {round($tone / 1e6)}]
+        harness::figure duplexer_step_${mhz}_db $db
+        harness::figure duplexer_step_${mhz}_deg $deg
+        dict set magnitudes $mhz [expr {abs($db)}]
+        dict set angles $mhz [expr {abs($deg)}]
+    }
+    harness::figure duplexer_step_db [lindex [tonefit::worst $magnitudes max] 1]
+    harness::figure duplexer_step_deg [lindex [tonefit::worst $angles max] 1]
 }
 
 # every reading is made four ways from the same runs: over the whole window, with 770 and
@@ -107,12 +176,13 @@ proc cancellation {reading label} {
     return $depths
 }
 
+set duplexer_alone [duplexer_decks]
 if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     set codes $env(CANCEL_CODES)
-    set decks [place_decks "" $codes]
-    harness::run_all $decks
+    set decks [place_decks "" $codes $integration]
+    harness::run_all [concat $decks $duplexer_alone]
 } else {
-    harness::run_all [characterise::decks]
+    harness::run_all [concat [characterise::decks $integration] $duplexer_alone]
     set constants [solver::read_constants [characterise::constants]]
     set response [solver::read_response [duplexer_response [file join [harness::folder] duplexer] $duplexer]]
     set first [dict get [solver::choose $response $constants 780e6] codes]
@@ -120,7 +190,7 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
         harness::figure first_$name $value
     }
 
-    set look [place_decks look_ $first]
+    set look [place_decks look_ $first $integration]
     harness::run_all $look
     # the solver takes the transfers of the whole window, and the spread of each is printed
     set reading [place_readings $look]
@@ -171,7 +241,7 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     if {$codes eq [solver::ordered $first]} {
         set decks $look
     } else {
-        lassign [place_decks "" $codes] with without clock
+        lassign [place_decks "" $codes $integration] with without clock
         harness::run_all [list $with $clock]
         set decks [list $with [lindex $look 1] $clock]
     }
@@ -179,6 +249,7 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
 dict for {name value} $codes {
     harness::figure code_$name $value
 }
+duplexer_step $duplexer_alone
 set reading [place_readings $decks]
 set leakage [dict get $reading whole leakage]
 harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage 1]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
@@ -195,6 +266,27 @@ harness::figure cancel_band_spread_db $spread
 lassign [tonefit::spread [dict get $depths 780e6] min] pick value spread
 harness::figure cancel_center_db $value
 harness::figure cancel_center_spread_db $spread
+
+# the final readings again at half the largest step, with the leakage at the look's codes as
+# above, each tone under each reading. it is made on the solver's codes at the typical
+# corner alone: trials that name their codes and the other corners skip it, because its
+# three runs cost about as much as the rest of the bench
+proc by_case {depths} {
+    set cases [dict create]
+    dict for {tone readings} $depths {
+        dict for {name depth} $readings {
+            dict set cases [expr {round($tone / 1e6)}]_$name $depth
+        }
+    }
+    return $cases
+}
+if {[info exists first] && [harness::setting SIGNOFF_CORNER] eq "tt"} {
+    set half [dict replace $integration tmax [expr {[dict get $integration tmax] / 2.0}]]
+    set halved [place_decks half_ $codes $half $first]
+    harness::run_all $halved
+    set half_depths [cancellation [place_readings $halved] half_cancel]
+    harness::figure step_halving_db [lindex [tonefit::largest_change [by_case $depths] [by_case $half_depths]] 1]
+}
 
 # the model at the final codes, from the constants of the fit in place, once for each of
 # the look's four readings. its cancellation is read over a 1 MHz grid from 770 to 790 MHz,

@@ -80,7 +80,7 @@ proc characterise::blocks_deck {} {
 # rx-set timing against the tx set on the clock path with the core's gate loads, for the
 # reference code, for fine 31 and for the next quad code
 
-proc characterise::clock_deck {} {
+proc characterise::clock_deck {integration} {
     variable reference
     set quad [dict get $reference quad]
     set channels [dict create base [list 0 $quad] fine [list 31 $quad] quad [list 0 [expr {($quad + 1) % 4}]]]
@@ -88,6 +88,7 @@ proc characterise::clock_deck {} {
     set folder [file dirname $deck]
     set saved {}
     puts $handle "vhigh high 0 {vdd}"
+    harness::integration $handle [dict get $integration method]
     harness::clock_sources $handle
     puts $handle "ven en_src 0 {vdd}"
     dict for {name codes} $channels {
@@ -97,15 +98,8 @@ proc characterise::clock_deck {} {
         lappend saved v(tx1_b_$name) v(rx1_b_$name)
     }
     puts $handle ".save [join $saved]"
-    puts $handle ".tran 10p 20n 10n"
-    puts $handle ".control"
-    puts $handle "set wr_vecnames"
-    puts $handle "set wr_singlescale"
-    puts $handle "run"
-    puts $handle "linearize [join $saved]"
-    puts $handle "wrdata [file join $folder table.txt] [join $saved]"
-    puts $handle ".endc"
-    puts $handle ".end"
+    puts $handle [harness::transient 10p 20n 10n [dict get $integration tmax]]
+    harness::tran_table $handle $folder $saved
     close $handle
     return $deck
 }
@@ -113,7 +107,7 @@ proc characterise::clock_deck {} {
 # the canceller alone into a short at the rx port: four tones about the clock, then the free
 # decay of the baseband state; and a short burst and decay at shift 0 for the zero-code centre
 
-proc characterise::transfer_decks {} {
+proc characterise::transfer_decks {integration} {
     variable reference
     variable tones
     variable decay
@@ -124,12 +118,12 @@ proc characterise::transfer_decks {} {
     # each run ends 3 ns after the decay that centre_from_decay reads, 2 ns after the stop
     set reference_length [format %.4g [expr {170e-9 + 2e-9 + $decay + 3e-9}]]
     set zero_length [format %.4g [expr {10e-9 + 2e-9 + $decay + 3e-9}]]
-    list [harness::canceller_deck reference $reference tones $stimulus stop 170e-9 length $reference_length from 0 save $save load $short] \
-         [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length $zero_length from 0 save $save load $short]
+    list [harness::canceller_deck reference $reference tones $stimulus stop 170e-9 length $reference_length from 0 save $save load $short {*}$integration] \
+         [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length $zero_length from 0 save $save load $short {*}$integration]
 }
 
-proc characterise::decks {} {
-    concat [list [blocks_deck] [clock_deck]] [transfer_decks]
+proc characterise::decks {integration} {
+    concat [list [blocks_deck] [clock_deck $integration]] [transfer_decks $integration]
 }
 
 proc characterise::complex {table name} {

@@ -116,18 +116,18 @@ proc harness::tone_source {tones stop} {
 proc harness::canceller_deck {name settings args} {
     variable defaults
     variable root
-    set options [dict merge {tones {} stop "" length 130e-9 from 30e-9 save {v(rx_out) v(tx_src)} vdd "" temp "" step 20e-12 drive "rtx tx_src tx_in 50" load "rrx rx_out 0 50"} $args]
+    set options [dict merge {tones {} stop "" length 130e-9 from 30e-9 save {v(rx_out) v(tx_src)} vdd "" temp "" step 20e-12 tmax "" method "" drive "rtx tx_src tx_in 50" load "rrx rx_out 0 50"} $args]
     set settings [dict merge $defaults $settings]
     set folder [file join [folder] $name]
     file mkdir $folder
     set deck [file join $folder run.sp]
-    set table [file join $folder table.txt]
     set handle [open $deck w]
     puts $handle "canceller run $name"
     puts $handle [header [dict get $options vdd] [dict get $options temp]]
     # klu only where the operating point comes from optran below: under klu, gmin stepping
     # stopped on a singular matrix in clk_div2 in clock-path decks at ss_cold
     puts $handle ".option klu"
+    integration $handle [dict get $options method]
     puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
     puts $handle ".include \"[file join $root circuits canceller.spice]\""
     puts $handle "vdd vdd 0 {vdd}"
@@ -153,26 +153,28 @@ proc harness::canceller_deck {name settings args} {
     # may not use it
     set level [expr {[dict get $options vdd] ne "" ? [dict get $options vdd] : [setting SIGNOFF_VDD]}]
     puts $handle [divider_nodeset xdut.xdivider $level]
-    set step [dict get $options step]
-    set length [dict get $options length]
-    set from [dict get $options from]
     puts $handle ".save [join [dict get $options save]]"
-    puts $handle ".tran $step $length $from"
-    puts $handle ".control"
+    puts $handle [transient [dict get $options step] [dict get $options length] [dict get $options from] [dict get $options tmax]]
     # the operating point comes from a transient with the supplies ramped over 100 ns and
     # held to 1 us. newton and gmin stepping failed at ss_cold with en high, and where they
     # converged they left the divider at mid-rail. a hold of 300 ns left the rx delay line
     # in another state at ss_cold, which the clocked run kept
-    puts $handle "optran 0 0 0 1n [hold] 100n"
-    puts $handle "set wr_vecnames"
-    puts $handle "set wr_singlescale"
-    puts $handle "run"
-    puts $handle "linearize [join [dict get $options save]]"
-    puts $handle "wrdata $table [join [dict get $options save]]"
-    puts $handle ".endc"
-    puts $handle ".end"
+    tran_table $handle $folder [dict get $options save] "optran 0 0 0 1n [hold] 100n"
     close $handle
     return $deck
+}
+
+# a bench's own integration method, after the corner header's, which it overrides
+proc harness::integration {handle method} {
+    if {$method ne ""} {
+        puts $handle ".option method=$method"
+    }
+}
+
+# the transient line, with the largest step where one is given; the output step stays
+# as given, so the tables keep their size
+proc harness::transient {step length from {tmax ""}} {
+    string trim ".tran $step $length $from $tmax"
 }
 
 # a deck in its own folder under the run's, opened with its title, the corner, the cells and
@@ -211,6 +213,22 @@ proc harness::ac_table {handle folder sweep vectors} {
     puts $handle "set wr_vecnames"
     puts $handle "set wr_singlescale"
     puts $handle "wrdata [file join $folder table.txt] [join $names]"
+    puts $handle ".endc"
+    puts $handle ".end"
+}
+
+# the control block of a transient whose vectors go to FOLDER/table.txt on the output step,
+# after any commands given; the deck ends here
+proc harness::tran_table {handle folder vectors {before ""}} {
+    puts $handle ".control"
+    if {$before ne ""} {
+        puts $handle $before
+    }
+    puts $handle "set wr_vecnames"
+    puts $handle "set wr_singlescale"
+    puts $handle "run"
+    puts $handle "linearize [join $vectors]"
+    puts $handle "wrdata [file join $folder table.txt] [join $vectors]"
     puts $handle ".endc"
     puts $handle ".end"
 }

@@ -386,6 +386,33 @@ proc tonefit::spread {cases sense} {
     list $pick $value [expr {abs($other - $value)}]
 }
 
+# a phasor against its reference, as the ratio's magnitude in dB and angle in degrees
+
+proc tonefit::departure {value reference} {
+    variable pi
+    set ratio [div $value $reference]
+    list [db $ratio] [expr {[angle $ratio] * 180.0 / $pi}]
+}
+
+# the largest move of any figure between two readings of the same cases, with its case
+
+proc tonefit::largest_change {before after} {
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        error "tonefit: the readings hold the cases [lsort [dict keys $before]] and [lsort [dict keys $after]]"
+    }
+    set moves [dict create]
+    dict for {name value} $before {
+        set other [dict get $after $name]
+        foreach number [list $value $other] {
+            if {![string is double -strict $number]} {
+                error "tonefit: case $name has the value '$number', which is no number"
+            }
+        }
+        dict set moves $name [expr {abs($other - $value)}]
+    }
+    worst $moves max
+}
+
 # the shortest window that holds whole cycles of every frequency, from their greatest common
 # divisor in whole Hz
 

@@ -307,6 +307,43 @@ test spread-sense {a sense other than min or max fails} -body {
 
 # whole cycles
 
+test departure-known {a phasor 1.1 times and 5 degrees ahead of its reference reads +0.828 dB and +5 degrees} {
+    set reference [list [expr {0.3 * cos(-1.2)}] [expr {0.3 * sin(-1.2)}]]
+    set value [list [expr {0.33 * cos(-1.2 + 5.0 * $pi / 180.0)}] [expr {0.33 * sin(-1.2 + 5.0 * $pi / 180.0)}]]
+    lassign [tonefit::departure $value $reference] db deg
+    list [near $db 0.8279 1e-4] [near $deg 5.0 1e-9]
+} {1 1}
+
+test departure-order {the reference against the phasor reads the opposite sign} {
+    set reference [list [expr {0.3 * cos(-1.2)}] [expr {0.3 * sin(-1.2)}]]
+    set value [list [expr {0.33 * cos(-1.2 + 5.0 * $pi / 180.0)}] [expr {0.33 * sin(-1.2 + 5.0 * $pi / 180.0)}]]
+    lassign [tonefit::departure $reference $value] db deg
+    list [near $db -0.8279 1e-4] [near $deg -5.0 1e-9]
+} {1 1}
+
+test departure-zero {a zero reference fails} -body {
+    tonefit::departure {0.1 0.2} {0.0 0.0}
+} -returnCodes error -match glob -result {*zero phasor*}
+
+test largest-change-picks {the case that moved most is picked, whichever way it moved} {
+    lassign [tonefit::largest_change {a 20.0 b 25.0 c 30.0} {a 20.1 b 24.2 c 30.5}] down down_move
+    lassign [tonefit::largest_change {a 20.1 b 24.2 c 30.5} {a 20.0 b 25.0 c 30.0}] up up_move
+    list $down [near $down_move 0.8 1e-9] $up [near $up_move 0.8 1e-9]
+} {b 1 b 1}
+
+test largest-change-order {the largest move is found in either order of the cases} {
+    list [lindex [tonefit::largest_change {a 20.0 b 25.0} {a 21.0 b 25.5}] 0] \
+         [lindex [tonefit::largest_change {b 25.0 a 20.0} {b 25.5 a 21.0}] 0]
+} {a a}
+
+test largest-change-missing {a case read only once fails} -body {
+    tonefit::largest_change {a 20.0 b 25.0} {a 20.1}
+} -returnCodes error -match glob -result {*hold the cases*}
+
+test largest-change-garbled {a case that is no number fails} -body {
+    tonefit::largest_change {a 20.0 b 25.0} {a 20.1 b 2x}
+} -returnCodes error -match glob -result {*no number*}
+
 test whole-cycles-tones {tones 5 MHz apart about a 780 MHz clock repeat together every 200 ns} {
     list [near [tonefit::whole_cycles {775e6 780e6 785e6 1560e6}] 200e-9 1e-18] \
          [near [tonefit::whole_cycles {1560e6 785e6 775e6}] 200e-9 1e-18]
