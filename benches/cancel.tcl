@@ -268,9 +268,12 @@ harness::figure cancel_center_db $value
 harness::figure cancel_center_spread_db $spread
 
 # the final readings again at half the largest step, with the leakage at the look's codes as
-# above, each tone under each reading. it is made on the solver's codes at the typical
-# corner alone: trials that name their codes and the other corners skip it, because its
-# three runs cost about as much as the rest of the bench
+# above, each tone under each reading. the row takes the residual's move over the leakage,
+# referred to a reading at the specification's 20 dB, because a null's own reading moves
+# without bound as its residual shrinks. the largest move of a reading itself is printed
+# with its depth. it is made on the solver's codes at the typical corner alone: trials that
+# name their codes and the other corners skip it, because its three runs cost about as much
+# as the rest of the bench
 proc by_case {depths} {
     set cases [dict create]
     dict for {tone readings} $depths {
@@ -280,12 +283,26 @@ proc by_case {depths} {
     }
     return $cases
 }
+proc ratios {reading} {
+    global tones
+    set cases [dict create]
+    dict for {name values} $reading {
+        foreach tone $tones residual [dict get $values residual] leakage [dict get $values leakage] {
+            dict set cases [expr {round($tone / 1e6)}]_$name [tonefit::div $residual $leakage]
+        }
+    }
+    return $cases
+}
 if {[info exists first] && [harness::setting SIGNOFF_CORNER] eq "tt"} {
     set half [dict replace $integration tmax [expr {[dict get $integration tmax] / 2.0}]]
     set halved [place_decks half_ $codes $half $first]
     harness::run_all $halved
-    set half_depths [cancellation [place_readings $halved] half_cancel]
-    harness::figure step_halving_db [lindex [tonefit::largest_change [by_case $depths] [by_case $half_depths]] 1]
+    set halved_reading [place_readings $halved]
+    set half_depths [cancellation $halved_reading half_cancel]
+    lassign [tonefit::largest_change [by_case $depths] [by_case $half_depths]] case move
+    harness::figure step_halving_reading_db $move
+    harness::figure step_halving_reading_depth_db [dict get [by_case $depths] $case]
+    harness::figure step_halving_db [lindex [tonefit::referred_move [ratios $reading] [ratios $halved_reading] 20.0] 1]
 }
 
 # the model at the final codes, from the constants of the fit in place, once for each of

@@ -413,6 +413,31 @@ proc tonefit::largest_change {before after} {
     worst $moves max
 }
 
+# the largest move between two readings of the same cases, each case a residual over its
+# leakage, as the move in dB of a reading at depth_db. a deep null's own reading moves
+# without bound as its residual shrinks, so every move is referred to one depth
+
+proc tonefit::referred_move {before after depth_db} {
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        error "tonefit: the readings hold the cases [lsort [dict keys $before]] and [lsort [dict keys $after]]"
+    }
+    if {![string is double -strict $depth_db] || $depth_db <= 0.0} {
+        error "tonefit: a depth of '$depth_db' dB is no positive number"
+    }
+    set moves [dict create]
+    dict for {name ratio} $before {
+        set other [dict get $after $name]
+        foreach phasor [list $ratio $other] {
+            if {[llength $phasor] != 2 || ![string is double -strict [lindex $phasor 0]] || ![string is double -strict [lindex $phasor 1]]} {
+                error "tonefit: case $name has '$phasor', which is no phasor"
+            }
+        }
+        set shift [magnitude [sub $other $ratio]]
+        dict set moves $name [expr {20.0 * log10(1.0 + $shift * pow(10.0, $depth_db / 20.0))}]
+    }
+    worst $moves max
+}
+
 # the shortest window that holds whole cycles of every frequency, from their greatest common
 # divisor in whole Hz
 

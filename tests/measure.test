@@ -344,6 +344,35 @@ test largest-change-garbled {a case that is no number fails} -body {
     tonefit::largest_change {a 20.0 b 25.0} {a 20.1 b 2x}
 } -returnCodes error -match glob -result {*no number*}
 
+test referred-move-known {a residual that moves by a thousandth of the leakage moves a 20 dB reading by 0.0864 dB} {
+    lassign [tonefit::referred_move {a {0.01 0.0} b {0.02 0.01}} {a {0.01 0.001} b {0.02 0.0105}} 20] name move
+    list $name [near $move 0.08643 1e-4]
+} {a 1}
+
+test referred-move-order {the largest move is found whichever reading comes first} {
+    list [lindex [tonefit::referred_move {a {0.01 0.0} b {0.02 0.01}} {a {0.01 0.001} b {0.02 0.0105}} 20] 0] \
+         [lindex [tonefit::referred_move {a {0.01 0.001} b {0.02 0.0105}} {a {0.01 0.0} b {0.02 0.01}} 20] 0] \
+         [lindex [tonefit::referred_move {a {0.01 0.0} b {0.02 0.01}} {a {0.0105 0.0} b {0.02 0.012}} 20] 0]
+} {a a b}
+
+test referred-move-depth {the same move referred to 26 dB reads about twice as far as at 20 dB} {
+    set at_20 [lindex [tonefit::referred_move {a {0.01 0.0}} {a {0.01 0.001}} 20] 1]
+    set at_26 [lindex [tonefit::referred_move {a {0.01 0.0}} {a {0.01 0.001}} 26] 1]
+    near [expr {$at_26 / $at_20}] 1.986 0.01
+} 1
+
+test referred-move-missing {a case read only once fails} -body {
+    tonefit::referred_move {a {0.01 0.0} b {0.02 0.01}} {a {0.01 0.001}} 20
+} -returnCodes error -match glob -result {*hold the cases*}
+
+test referred-move-garbled {a case that is no phasor fails} -body {
+    tonefit::referred_move {a {0.01 0.0}} {a {0.01}} 20
+} -returnCodes error -match glob -result {*no phasor*}
+
+test referred-move-depth-garbled {a depth that is no positive number fails} -body {
+    tonefit::referred_move {a {0.01 0.0}} {a {0.01 0.001}} x
+} -returnCodes error -match glob -result {*no positive number*}
+
 test whole-cycles-tones {tones 5 MHz apart about a 780 MHz clock repeat together every 200 ns} {
     list [near [tonefit::whole_cycles {775e6 780e6 785e6 1560e6}] 200e-9 1e-18] \
          [near [tonefit::whole_cycles {1560e6 785e6 775e6}] 200e-9 1e-18]
