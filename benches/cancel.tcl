@@ -323,7 +323,9 @@ if {[info exists constants]} {
     # the reference run drives 770 and 790 MHz, so its products reading is its whole one. it
     # is fitted at all four of its tones, and read at the outer two
     set reference_deck [file join [harness::folder] reference run.sp]
-    set reference_windows {whole {70e-9 170e-9} products {70e-9 170e-9} late_start {90e-9 170e-9} early_end {70e-9 150e-9}}
+    lassign $characterise::window start stop
+    set reference_windows [dict create whole [list $start $stop] products [list $start $stop] \
+        late_start [list [expr {$start + 20e-9}] $stop] early_end [list $start [expr {$stop - 20e-9}]]]
     set outer {770e6 790e6}
     set reference_tones $characterise::tones
 

@@ -9,6 +9,7 @@ namespace eval characterise {
     variable reference {att 3 cc 1 cb 30 quad 3 fine 10 shift 2 dn 0}
     variable tones {770e6 775e6 785e6 790e6}
     variable decay 30e-9
+    variable window {70e-9 270e-9}
 }
 
 proc characterise::bits {name value width} {
@@ -111,14 +112,18 @@ proc characterise::transfer_decks {integration} {
     variable reference
     variable tones
     variable decay
+    variable window
     set save {i(vshort) v(tx_src) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4)}
     set short "vshort rx_out 0 0"
     set stimulus [lmap tone $tones {list $tone -16 0}]
 
+    # the reference tones are read over 200 ns, whole cycles of their 5 MHz spacing: over
+    # 100 ns the fit parts them so poorly that 80 ns of the same run read 4 dB off at 775 MHz.
     # each run ends 3 ns after the decay that centre_from_decay reads, 2 ns after the stop
-    set reference_length [format %.4g [expr {170e-9 + 2e-9 + $decay + 3e-9}]]
+    set stop [lindex $window 1]
+    set reference_length [format %.4g [expr {$stop + 2e-9 + $decay + 3e-9}]]
     set zero_length [format %.4g [expr {10e-9 + 2e-9 + $decay + 3e-9}]]
-    list [harness::canceller_deck reference $reference tones $stimulus stop 170e-9 length $reference_length from 0 save $save load $short {*}$integration] \
+    list [harness::canceller_deck reference $reference tones $stimulus stop $stop length $reference_length from 0 save $save load $short {*}$integration] \
          [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length $zero_length from 0 save $save load $short {*}$integration]
 }
 
@@ -176,6 +181,7 @@ proc characterise::wrap {degrees} {
 
 proc characterise::constants {} {
     variable reference
+    variable window
     set folder [harness::folder]
     set pi [expr {acos(-1.0)}]
     set omega [expr {2.0 * $pi * $harness::clock}]
@@ -203,13 +209,13 @@ proc characterise::constants {} {
     set couplers [lmap cc {0 1 2 3 4 5 6 7} {tonefit::magnitude [complex $blocks coupler_$cc]}]
 
     # transfer at the reference codes
-    set fit [pole_fit reference 70e-9 170e-9 reference]
+    set fit [pole_fit reference {*}$window reference]
     set peak [dict get $fit peak]
     set centre [dict get $fit centre]
     set halfwidth [dict get $fit halfwidth]
 
     # the pole itself, and the baseband conductance that it implies
-    set decay [centre_from_decay reference 170e-9]
+    set decay [centre_from_decay reference [lindex $window 1]]
     set zero [centre_from_decay zero 10e-9]
     harness::figure reference_pole_mhz [expr {([dict get $decay centre] - $harness::clock) / 1e6}]
     harness::figure reference_pole_halfwidth_mhz [expr {[dict get $decay halfwidth] / 1e6}]
