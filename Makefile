@@ -65,10 +65,11 @@ cancel-harsh:
 	$(SIGNOFF) sim $(CONFIG) cancel --corner tt --out build/cancel_harsh
 
 # cancellation over fixed-seed mismatch samples with each corner's untrimmed codes. with
-# MISMATCH_REUSE=1 the nominal runs left in build/cancel_mismatch are read again
+# MISMATCH_REUSE=1 the nominal runs left in build/cancel_mismatch are read again. each
+# sample runs its three decks at once
 MISMATCH_SAMPLES ?= 5
 MISMATCH_CORNERS ?= tt ss_cold
-MISMATCH_JOBS ?= 4
+MISMATCH_JOBS ?= 2
 cancel-mismatch:
 	MISMATCH_JOBS=$(MISMATCH_JOBS) $(TCLSH) benches/cancel_mismatch.tcl build/cancel_mismatch $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS)
 
