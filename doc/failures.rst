@@ -357,3 +357,21 @@ The first runs of the real-number model differed from the setting solver's one-p
 Cause: not the time step. The model samples the real TX signal in quadrature, and the negative-frequency half of each tone lands 1.56 GHz from the pole's centre, where the pole passes about b/(2·f_clk) of it. The RX set folds that back onto the tone. A 4-path filter of transistors does the same, and the cancel bench's fit in place already holds it at the first codes.
 
 Fix: none in the model, which keeps what a 4-path filter does. Its tests hold the error to the closed form within 1.5 times b/(2·f_clk), and the model's own error in place (model_in_place) counts it.
+
+Cancellation read at an unconverged time step
+---------------------------------------------
+
+The clean-clone CI run of 2026-12-21 05:55 (commit 35159dd) read cancel_band 23.5 dB and cancel_center 24.1 dB at tt. At its final codes (att 2, cc 1, cb 25, quad 2, fine 22, shift 2) the same bench with trap and a 5 ps largest step read 18.4 dB at 775 MHz and 21.3 dB at 780 MHz in the worst reading (`signoff sim` with those codes in CANCEL_CODES, run of 2026-12-21 20:41 on commit 11fa316), and trial runs of the same decks read 18.3 dB at 775 MHz under gear at 2.5 ps.
+
+Cause: every run of the cancel bench used the harness's gear integration with a largest step of 20 ps. The duplexer's coils of Q 40 give it about 11 ns of group delay, so the small frequency error of the integration turns its phase by many degrees. Alone between 50 Ω ports, at the bench's options, it read 9.9 to 10.0° late against its AC response at 775 to 785 MHz under gear at 20 ps, 2.5° at 10 ps, 0.6° at 5 ps and 0.1° at 2 ps, the error falling as the square of the step, and under trap a quarter of that (trials of 2026-12-21 19:00). In the channel, where the clock edges hold the step nearer 10 ps, the leakage at those codes turned by 4.2 to 4.4° and the canceller's transfer by 0.6 to 0.7° between gear at 20 ps and at 2 ps (trial runs of 2026-12-21 19:00 to 20:40 on the decks of commit 9002945). The look in place read the canceller against the turned leakage, so the solver chose codes for a leakage about 3.5° from the real one, and the final readings, made at the same step, agreed with those codes.
+
+Fix: every run of the cancel bench (the characterisation, the clock path, the look and the final readings) integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.16° from its AC response and the channel's leakage 0.05° from gear at 2 ps, and the codes at every corner are chosen from those runs. Two own rows check the step. duplexer_step holds the duplexer alone, at the runs' integration and window, within 0.5° of its AC response at every corner. cancel_step holds the final readings at tt against a second set at 2.5 ps. Its first form, the largest move of any reading in dB, read 1.5 dB at tt at a reading of 39.4 dB, where a turn of 0.13° of the leakage moves the reading by up to that much (`signoff sim` at tt of 2026-12-21 20:41 on commit 11fa316). The row now refers the residual's move over the leakage to a reading at 20 dB, and the present code reads 0.18 dB from that run's tables. The bench with the old integration and the new rows read duplexer_step 10.0° and that move 3.2 dB at tt (the same run with gear at 20 ps). A 170 ns run of the channel at trap and 5 ps takes about 126,000 Newton iterations against 89,000 at gear and 10 ps (1.42 times), and one at 2.5 ps 218,000 (2.45 times) (trials of 2026-12-21 19:00 to 20:40).
+
+Reference run read over too short a window
+------------------------------------------
+
+With the cancel bench at trap and 5 ps, model_agreement read 1.93 dB at tt, over its limit of 1.0 dB, in the early_end reading of the characterisation's reference run into a short, against 0.07 dB in its whole reading (`signoff sim` at tt of 2026-12-21 20:41 on commit 11fa316). The CI run of 05:55 had read 0.46 dB.
+
+Cause: the reference run drives four tones 5 MHz apart, and they were fitted over 100 ns and, in the shortened readings, 80 ns, where the fit parts them poorly and enlarges whatever the fit leaves out. Over 70 to 150 ns the same run read 775 MHz 4.0 dB and 790 MHz 1.6 dB above its reading over 70 to 170 ns. The 0.46 dB of the earlier run came from the same readings and had the same weakness.
+
+Fix: the reference run drives its tones to 270 ns and is read over 70 to 270 ns, whole cycles of the 5 MHz spacing, and over 90 to 270 and 70 to 250 ns for the shortened readings. In a trial run of the tt reference deck (2026-12-21 23:05) those readings agree within 0.04 dB and 0.2° at every tone. The characterisation's pole is fitted over the same window, and the run is 100 ns longer at every corner.
