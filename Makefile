@@ -74,8 +74,8 @@ cancel-mismatch:
 	MISMATCH_JOBS=$(MISMATCH_JOBS) $(TCLSH) benches/cancel_mismatch.tcl build/cancel_mismatch $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS)
 
 # image rejection of the canceller in place at each corner, at the codes of that corner's cancel
-# run in IMAGE_OUT/CORNER/cancel. signoff sim ends in an error on the cancel bench, whose model
-# rows are not built, so the run is judged by the codes in its log. with IMAGE_REUSE=1 a cancel
+# run in IMAGE_OUT/CORNER/cancel. signoff sim ends in an error on the cancel bench when a row of
+# that run is missed, so the run is judged by the codes in its log. with IMAGE_REUSE=1 a cancel
 # run left there is read again, which is only right on the same sources
 IMAGE_OUT ?= build/image
 IMAGE_CORNERS ?= tt ss_cold ff_hot

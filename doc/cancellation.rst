@@ -36,10 +36,45 @@ The cancel bench drives the duplexer and the canceller from two 50 Ω sources wi
 
 The bench first characterises the canceller at the corner and lets the setting solver pick codes (first_att and so on). It then makes the three runs at that first choice, the look in place, and reads from them the canceller's transfer with the duplexer on the RX node. The solver chooses again from that reading with cb and cc held, and the bench runs both paths and the clock feedthrough at the final codes (code_att and so on). The leakage run of the look serves the final codes, because with cb and cc unchanged it moved by under 0.04 dB and 0.3° between first and final codes in trial runs at tt and ss_cold.
 
+Every run starts from an operating point that the simulator finds by a transient with the supplies ramped over 100 ns and held to 1 µs, with en high. Newton iteration and gmin stepping failed on some decks at ss_cold and, where they converged, left the divider at mid-rail.
+
+Time step
+---------
+
+Every whole-circuit run of the bench (the characterisation's reference and zero-shift runs, the look in place and the final readings) and the clock path integrate with trap at a largest step of 5 ps. The other benches of the project use gear with the time step that the clock edges set, near 10 ps, and a largest step of 20 ps. The duplexer's coils of Q 40 give it about 11 ns of group delay, so the small frequency error of the integration turns its phase by many degrees, and a cancellation of 20 dB needs the leakage and the canceller within about 6° of each other.
+
+The duplexer alone between its 50 Ω ports, run in transient over the bench's window with the project's options (reltol 1e-3), read the phase lag below against its own AC response at 780 MHz (trial runs of 2026-12-21 19:00). The error falls as the square of the step, and trap's is a quarter of gear's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - gear
+     - trap
+   * - 20 ps
+     - 9.96°
+     - 2.48°
+   * - 10 ps
+     - 2.49°
+     - 0.62°
+   * - 5 ps
+     - 0.62°
+     - 0.16°
+   * - 4 ps
+     - 0.40°
+     - 0.10°
+   * - 2 ps
+     - 0.10°
+     - 0.03°
+
+In the channel, at the final codes that an earlier form of the bench chose at tt with gear at 20 ps (att 2, cc 1, cb 25, quad 2, fine 22, shift 2), the cancellation at 775 MHz in the worst of the four readings fell with the step and settled near 18.3 dB: 23.4 dB under gear at 20 ps, 20.3 at 10 ps, 18.8 at 5 ps, 18.6 at 4 ps and 18.3 at 2.5 ps, and under trap 18.5 dB at 7 ps, 18.4 at 5 ps, 18.3 at 3.5 ps and 18.2 at 2.5 ps (trial runs of 2026-12-21 19:00 to 20:40). Between gear at 20 ps and at 2 ps the leakage turned by 4.2 to 4.4° and the canceller's transfer by 0.6 to 0.7°, and under trap at 5 ps the leakage lies 0.05° from gear at 2 ps. A 170 ns run with its 1 µs operating-point transient takes about 79,000 Newton iterations under trap at 10 ps, 89,000 under gear at 10 ps, 126,000 at 5 ps under either method and 218,000 at 2.5 ps, so trap at 5 ps is the cheapest setting within 0.1 dB of the converged reading.
+
+Two own rows hold the step. duplexer_step runs the duplexer alone at the bench's integration and window at every corner and holds its transfer within 0.5° of its AC response at 775, 780 and 785 MHz; the CI run of 2026-12-22 01:49 (commit 5cd0747) read 0.157° at every corner (the duplexer does not depend on temperature or process). cancel_step makes the three final runs again at tt at a largest step of 2.5 ps, the leakage at the look's codes as in the bench, and takes for each tone and reading the change of the residual over the leakage between the two steps, |r₂/l₂ − r₁/l₁|, as the most that it could move a reading at the specification's 20 dB, 20·log₁₀(1 + 10·|r₂/l₂ − r₁/l₁|). The largest over the tones and readings must be at most 0.5 dB. A reading near a null moves without bound as its residual shrinks, so the move of the reading itself is printed beside it (step_halving_reading_db) with the depth at which it was read. In the same CI run the halved step read 33.6, 33.6 and 25.4 dB at 775, 780 and 785 MHz in the worst reading, against 34.0, 32.8 and 25.3 dB; the largest move of a reading was 1.39 dB, at 780 MHz in the late_start reading at 39.1 dB, and the referred move 0.18 dB. The halved runs cost 1701 CPU-s of the bench's 3924 at tt.
+
 Reading
 -------
 
-Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 100 ns window a least-squares fit of the tones and of the clock's harmonics and images still parts them, but content that the fit leaves out (the canceller's own settling near 780 MHz, third-order products at 770 and 790 MHz) leaks into a residual of only 67 to 234 µV against 2.6 to 2.9 mV of leakage. The bench therefore reads every figure four ways from the same runs and takes the worst:
+Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 100 ns window a least-squares fit of the tones and of the clock's harmonics and images still parts them, but content that the fit leaves out (the canceller's own settling near 780 MHz, third-order products at 770 and 790 MHz) leaks into a residual of only about 55 to 260 µV against about 2.8 mV of leakage. The bench therefore reads every figure four ways from the same runs and takes the worst:
 
 .. list-table::
    :header-rows: 1
@@ -62,137 +97,12 @@ Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 1
 
 Each of the residual, the leakage and the clock feedthrough is read the same way before they are combined. The bench prints the cancellation at each tone under every reading (cancel_780_late_start_db and so on), the worst of the four (cancel_780_db) and their spread, the worst less the best (cancel_780_spread_db). cancel_center_db is the worst at 780 MHz. cancel_band_db is the worst, over the readings, of each reading's worst tone, and cancel_band_spread_db its spread. The look in place is read the same way (look_cancel_780_db and its spread), and for each tone the bench prints the spread of the canceller's transfer in place in dB and degrees (in_place_780_spread_db, in_place_780_spread_deg). The solver takes the transfers of the whole reading.
 
-The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. Reading both stages of the tt run above took 10.7 CPU-s in place of 5.8 CPU-s for the single reading. The characterisation's reference and zero-shift runs now end 3 ns after the 30 ns of decay that they are read over, 44 ns a corner less than before (the tables of the tt run are identical up to their last sample), so the bench simulates 1100 ns a corner in place of 1144 ns. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner or 44 % more simulated time. The image bench's 270 ns runs took 1.1 to 1.7 CPU-s per simulated ns, so that is 9 to 14 CPU-minutes a corner.
-
-The readings of the cancel runs of 2026-12-20 at 21:14 (commit 6e54dc5, `signoff sim signoff/canceller.toml cancel --corner CORNER --out build/base_CORNER`), refitted from their own tables by the reading of commit 244cc4e, are below in dB. That commit changes only the reading, and the solver takes the same whole reading as before, so its bench makes exactly these runs and prints these figures. The whole reading is the figure that the bench printed before. The bench of commit cc4d2f8, with the shorter characterisation runs, printed every tt figure of the table to the last digit in its own run of 2026-12-20 at 22:16 (`signoff sim signoff/canceller.toml cancel --corner tt --out build/new_tt`).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Figure
-     - whole
-     - products
-     - late_start
-     - early_end
-     - Worst (the row's figure)
-     - Spread
-   * - tt
-     - 775 MHz
-     - 31.45
-     - 35.54
-     - 28.57
-     - 37.33
-     - 28.57
-     - 8.75
-   * - tt
-     - 780 MHz (cancel_center)
-     - 32.66
-     - 31.61
-     - 27.40
-     - 38.26
-     - 27.40
-     - 10.87
-   * - tt
-     - 785 MHz
-     - 28.17
-     - 34.48
-     - 25.72
-     - 28.36
-     - 25.72
-     - 8.77
-   * - tt
-     - cancel_band
-     - 28.17
-     - 31.61
-     - 25.72
-     - 28.36
-     - 25.72
-     - 5.89
-   * - ss_cold
-     - 775 MHz
-     - 26.01
-     - 23.92
-     - 25.01
-     - 26.89
-     - 23.92
-     - 2.97
-   * - ss_cold
-     - 780 MHz (cancel_center)
-     - 24.16
-     - 30.18
-     - 23.14
-     - 23.82
-     - 23.14
-     - 7.04
-   * - ss_cold
-     - 785 MHz
-     - 21.87
-     - 23.89
-     - 21.50
-     - 22.07
-     - 21.50
-     - 2.39
-   * - ss_cold
-     - cancel_band
-     - 21.87
-     - 23.89
-     - 21.50
-     - 22.07
-     - 21.50
-     - 2.39
-
-At ff_hot the bench of commit 244cc4e printed the figures itself, in its run of 2026-12-20 at 22:12 (`signoff sim signoff/canceller.toml cancel --corner ff_hot --out build/image/ff_hot/cancel`), at the final codes att 1, cc 1, cb 31, quad 3, fine 6, shift 2, dn 0:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - whole
-     - products
-     - late_start
-     - early_end
-     - Worst (the row's figure)
-     - Spread
-   * - 775 MHz
-     - 37.72
-     - 28.69
-     - 32.47
-     - 48.68
-     - 28.69
-     - 19.99
-   * - 780 MHz (cancel_center)
-     - 28.57
-     - 29.12
-     - 33.75
-     - 24.73
-     - 24.73
-     - 9.02
-   * - 785 MHz
-     - 25.19
-     - 24.61
-     - 26.56
-     - 23.49
-     - 23.49
-     - 3.07
-   * - worst tone (cancel_band, a row at tt alone)
-     - 25.19
-     - 24.61
-     - 26.56
-     - 23.49
-     - 23.49
-     - 3.07
-
-The spread is several dB wherever the residual is small, because the four readings differ by a few microvolts on a residual of 67 to 114 µV at tt and 132 to 234 µV at ss_cold. No reading is always the lowest. At tt and ss_cold late_start, which keeps the last 80 ns of the window, is lowest in five of the six cases and products in the sixth (775 MHz at ss_cold), but at ff_hot early_end is lowest at 780 and 785 MHz and products at 775 MHz. The look in place spreads the same way: its cancellation at the first codes spread by 3.5 to 11.6 dB at tt and 0.8 to 1.0 dB at ss_cold, and the canceller's transfer in place, which sets the final codes, by up to 0.17 dB and 2.3° at tt, 0.48 dB and 1.0° at ss_cold and 0.33 dB and 1.9° at ff_hot. An error of 0.48 dB or 2.3° alone limits a cancellation to about 25 or 28 dB, so the final codes are chosen from a reading no steadier than the margin that they aim at. At tt the solver, fed the transfers of late_start, keeps the first codes and predicts 30.8 dB over the band, and fed those of whole it moves to the final codes and predicts 27.0 dB (the same look refitted and passed to the solver, with no new simulation). Read in the look, the first codes cancelled 29.6 dB at their worst tone in the whole reading and 27.5 dB at the worst reading, and the final codes 28.2 and 25.7 dB.
-
-Refitting the same tables with every clock harmonic and image up to 24.5 GHz in place of 6 GHz moved no worst figure of either corner by more than 0.15 dB and no single reading by more than 0.3 dB, so the spread does not come from the clock's harmonics.
-
-Every run starts from an operating point that the simulator finds by a transient with the supplies ramped over 100 ns and held to 1 µs, with en high. Newton iteration and gmin stepping failed on some decks at ss_cold and, where they converged, left the divider at mid-rail.
+The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner, about 15 CPU-minutes a corner at the 1.8 CPU-s per simulated ns that these runs took in the CI run of 2026-12-22 01:49.
 
 Present figures
 ---------------
 
-The figures of the present circuits come from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), on the whole circuit with the drawn n-path core extracted, in dB. The CI runs of 2026-12-21 04:39 (commit 1bf046b) and 05:55 (commit 35159dd) read every one of them again to the last digit. The tables above come from earlier runs on the schematic core and the circuits before the repairs of fine_delay and gm_cell, and show how the readings behave. cancel_band is a row at tt alone, and at the other corners it is printed for information.
+The figures come from the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), on the whole circuit with the drawn n-path core extracted, in dB. cancel_band is a row at tt alone, and at the other corners it is printed for information.
 
 .. list-table::
    :header-rows: 1
@@ -207,102 +117,104 @@ The figures of the present circuits come from the clean-clone CI run of 2026-12-
      - Spread
    * - tt
      - 775 MHz
-     - 24.28
-     - 25.86
-     - 23.50
-     - 25.08
-     - 23.50
-     - 2.37
+     - 34.92
+     - 33.95
+     - 36.08
+     - 35.25
+     - 33.95
+     - 2.13
    * - tt
      - 780 MHz (cancel_center)
-     - 25.28
-     - 28.76
-     - 24.11
-     - 25.98
-     - 24.11
-     - 4.65
+     - 35.44
+     - 32.85
+     - 39.10
+     - 32.89
+     - 32.85
+     - 6.25
    * - tt
      - 785 MHz
-     - 27.07
-     - 25.81
-     - 28.32
-     - 26.67
-     - 25.81
-     - 2.51
+     - 25.83
+     - 25.99
+     - 25.94
+     - 25.30
+     - 25.30
+     - 0.69
    * - tt
      - worst tone (cancel_band)
      - –
      - –
      - –
      - –
-     - 23.50
-     - 2.31
+     - 25.30
+     - 0.69
    * - ss_cold
      - 775 MHz
-     - 29.18
-     - 24.36
-     - 28.69
-     - 30.64
-     - 24.36
-     - 6.28
+     - 25.40
+     - 20.85
+     - 24.95
+     - 26.61
+     - 20.85
+     - 5.76
    * - ss_cold
      - 780 MHz (cancel_center)
-     - 31.21
-     - 27.51
-     - 30.90
-     - 32.20
-     - 27.51
-     - 4.70
+     - 28.00
+     - 22.47
+     - 27.61
+     - 28.90
+     - 22.47
+     - 6.42
    * - ss_cold
      - 785 MHz
-     - 27.41
-     - 24.02
-     - 27.38
-     - 27.60
-     - 24.02
-     - 3.58
+     - 28.14
+     - 23.42
+     - 27.03
+     - 29.55
+     - 23.42
+     - 6.13
    * - ss_cold
      - worst tone (cancel_band)
      - –
      - –
      - –
      - –
-     - 24.02
-     - 3.58
+     - 20.85
+     - 5.76
    * - ff_hot
      - 775 MHz
-     - 28.69
-     - 28.92
-     - 27.34
-     - 29.54
-     - 27.34
-     - 2.19
+     - 24.32
+     - 24.43
+     - 23.95
+     - 24.82
+     - 23.95
+     - 0.86
    * - ff_hot
      - 780 MHz (cancel_center)
-     - 26.63
-     - 26.24
-     - 25.94
-     - 26.88
-     - 25.94
-     - 0.94
+     - 30.08
+     - 30.52
+     - 28.97
+     - 30.19
+     - 28.97
+     - 1.54
    * - ff_hot
      - 785 MHz
-     - 35.26
-     - 35.31
-     - 37.27
-     - 33.03
-     - 33.03
-     - 4.24
+     - 31.89
+     - 31.07
+     - 33.59
+     - 30.81
+     - 30.81
+     - 2.78
    * - ff_hot
      - worst tone (cancel_band)
      - –
      - –
      - –
      - –
-     - 25.94
-     - 0.94
+     - 23.95
+     - 0.86
 
-The final codes were att 2, cc 1, cb 25, quad 2, fine 22, shift 2 at tt, att 10, cc 2, cb 31, quad 1, fine 11, shift 2 at ss_cold and att 2, cc 1, cb 31, quad 3, fine 11, shift 1 at ff_hot, all with shift_dn low. The solver predicted 23.7, 29.4 and 27.5 dB at the worst tone. The canceller's transfer in place, which sets the final codes, spread by at most 0.09 dB and 0.9° at tt, 0.26 dB and 0.8° at ss_cold and 0.13 dB and 0.6° at ff_hot over the four readings of the look.
+The final codes were att 3, cc 1, cb 29, quad 2, fine 21, shift 2 at tt, att 3, cc 1, cb 25, quad 0, fine 29, shift 3 at ss_cold and att 1, cc 1, cb 29, quad 3, fine 12, shift 2 at ff_hot, all with shift_dn low, and the first codes att 3, cc 1, cb 29, quad 2, fine 22, shift 2, att 3, cc 1, cb 25, quad 0, fine 27, shift 2 and att 2, cc 1, cb 29, quad 3, fine 10, shift 1. The solver predicted 25.6, 25.7 and 26.2 dB at the worst tone. The look at the first codes had cancelled 22.8, 18.4 and 24.1 dB at the worst tone in its worst reading. The canceller's transfer in place, which sets the final codes, spread by at most 0.10 dB and 0.8° at tt, 0.24 dB and 1.2° at ss_cold and 0.07 dB and 0.7° at ff_hot over the four readings of the look.
+
+The spread is several dB wherever the residual is small, and no reading is always the lowest: products is lowest at every tone at ss_cold (20.85 dB at 775 MHz against 25.40 in the whole reading), late_start at 775 and 780 MHz and early_end at 785 MHz at ff_hot, and products at 775 and 780 MHz and early_end at 785 MHz at tt. ss_cold has the least margin, 0.9 dB at 775 MHz in its worst reading.
 
 Characterisation
 ----------------
@@ -318,7 +230,7 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
      - the Thevenin source and resistance of the attenuator at every att code, the switch's on-resistance, C_u and C_0, the coupler's short-circuit admittance at every cc code
    * - clock path with the core's gate loads, three channels, 20 ns
      - the RX-set lag against the TX set at the reference codes, at fine 31 and at the next quad code
-   * - whole circuit at the reference codes, canceller alone into a short, four tones at 770, 775, 785 and 790 MHz, then the free decay of the baseband state, 205 ns
+   * - whole circuit at the reference codes, canceller alone into a short, four tones at 770, 775, 785 and 790 MHz read over 70 to 270 ns (whole cycles of their 5 MHz spacing), then the free decay of the baseband state, 305 ns
      - g, θ, f_c and b at the reference codes, and the pole itself
    * - the same codes at shift 0, a 10 ns burst and free decay, 45 ns
      - the zero-code centre, and so the centre step per shift code
@@ -327,7 +239,7 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
 
 The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseband conductance follows from the pole's half width and the bank, b = G/(2π·4·C_B), and what the attenuator does not supply is taken as fixed, so the gain and the half width at every att code follow from its Thevenin source. The cc gains are the coupler's admittances, because its unselected units are grounded and rx_sw sees the same load at every cc code. The Gm cells load the baseband more at each shift code, in either direction: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner. The two decays give that load per shift code, and it adds to the baseband conductance, so a lower shift code raises the gain and narrows the pole. The fine phase is linear between fine 0 and fine 31, and one quad code turns T by the measured step (near −90°).
 
-The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.05 dB and 0.7° in trial runs at tt and ss_cold). The final choice minimises the worst of the three tones with those factors.
+The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.03 dB and 0.2° at every corner in the CI run of 2026-12-22 01:49). The final choice minimises the worst of the three tones with those factors.
 
 The look replaced a second look into a short. Into a short, the canceller at the final codes of the CI run of 2026-12-20 11:49 read within 0.3 dB and 1.1° of the duplexer at every tone, which predicts 30 dB, but in place the same codes left 19.7 dB. Its share in place was 0.35 dB and 5.4° from the leakage at 780 MHz (trial runs of 2026-12-20 14:00 on the sources of commit 8e33c36). The cause of the difference was not isolated. A likely one is that a short also shorts the N-path output at the clock's harmonics, where the duplexer and the 50 Ω load do not.
 
@@ -336,57 +248,7 @@ Image rejection
 
 A 4-path filter folds its input about the clock, so a tone at 775 MHz also leaves an output at 785 MHz, and the reverse. The tones of the cancel bench sit symmetrically about the clock, so each one's image lands on the other's residual, and the image limits the cancellation of a wideband TX signal. `make image` measures it at each corner at that corner's final codes. It runs the cancel bench (or, with IMAGE_REUSE=1, reads a cancel run left in IMAGE_OUT/CORNER/cancel), takes the code_* figures from its log and passes them to the image bench in CANCEL_CODES. The image bench keeps the canceller in place, with the duplexer and the 50 Ω load on the RX node and the duplexer's source grounded through its 50 Ω, and drives the canceller alone with one tone at 775 MHz at −10 dBm and then with one at 785 MHz. Each run settles for 70 ns and is read over the next 200 ns, which holds whole cycles of the tone, its mirror and every clock harmonic, so the fit parts them exactly. The image rejection is the direct output at the tone over the output at its mirror.
 
-The figures below come from `make image IMAGE_CORNERS=CORNER IMAGE_REUSE=1`, run on 2026-12-20 at 21:47 (ss_cold) and 21:53 (tt) on commit f3261f1 with the codes of the cancel runs of 21:14 on commit 6e54dc5 at the same corner (build/base_CORNER, linked as IMAGE_OUT/CORNER/cancel), and at 22:44 (ff_hot) on commit e02818b, whose image bench is that of f3261f1, with the codes of the cancel run of 22:12 on commit 244cc4e.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Codes (att, cc, cb, quad, fine, shift, dn)
-     - Tone
-     - Direct output
-     - Image
-     - Image rejection
-   * - tt
-     - 3, 1, 30, 2, 21, 2, 0
-     - 775 MHz
-     - 2676 µV
-     - 62.7 µV at 785 MHz
-     - 32.6 dB
-   * - tt
-     - 3, 1, 30, 2, 21, 2, 0
-     - 785 MHz
-     - 2848 µV
-     - 26.3 µV at 775 MHz
-     - 40.7 dB
-   * - ss_cold
-     - 2, 1, 25, 1, 14, 3, 0
-     - 775 MHz
-     - 2613 µV
-     - 16.8 µV at 785 MHz
-     - 43.8 dB
-   * - ss_cold
-     - 2, 1, 25, 1, 14, 3, 0
-     - 785 MHz
-     - 2965 µV
-     - 16.6 µV at 775 MHz
-     - 45.0 dB
-   * - ff_hot
-     - 1, 1, 31, 3, 6, 2, 0
-     - 775 MHz
-     - 2692 µV
-     - 28.2 µV at 785 MHz
-     - 39.6 dB
-   * - ff_hot
-     - 1, 1, 31, 3, 6, 2, 0
-     - 785 MHz
-     - 2945 µV
-     - 6.8 µV at 775 MHz
-     - 52.8 dB
-
-At tt the image of the 775 MHz tone is about half the residual that the same codes leave at 785 MHz (113.5 µV in the whole reading), so it is part of that residual and limits the cancellation of a wideband TX signal to about 33 dB. The image bench took 789 CPU-s at tt, 764 CPU-s at ss_cold and 827 CPU-s at ff_hot for its two 270 ns runs, beside the cancel run whose codes it takes.
-
-On the present circuits, at the final codes of the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63), `make image IMAGE_REUSE=1 IMAGE_OUT=build/image_ci` read the image rejection below, with the CI run's cancel logs copied into IMAGE_OUT (runs of 2026-12-21 01:03 on commit e0af2f4, whose circuits and benches are those of 9ca3e63). The table above comes from the circuits before the repairs of fine_delay and gm_cell.
+The image runs integrate as the benches other than cancel do, under gear with a largest step of 20 ps. The image rejection is the ratio of two outputs of the canceller in the same run, and the duplexer, whose phase that step turns, is only a load there. The figures below come from `make image IMAGE_REUSE=1 IMAGE_OUT=build/image_ci IMAGE_CORNERS=CORNER`, run at each corner on 2026-12-22 at 03:13 on commit 5cd0747, with the cancel logs of the CI run of 2026-12-22 01:49 copied into IMAGE_OUT, so at that run's final codes:
 
 .. list-table::
    :header-rows: 1
@@ -396,28 +258,30 @@ On the present circuits, at the final codes of the clean-clone CI run of 2026-12
      - 775 MHz tone, image at 785 MHz
      - 785 MHz tone, image at 775 MHz
    * - tt
-     - 2, 1, 25, 2, 22, 2, 0
-     - 38.1 dB (2807 against 35.0 µV)
-     - 41.5 dB (3018 against 25.4 µV)
+     - 3, 1, 29, 2, 21, 2, 0
+     - 36.3 dB (2635 against 40.3 µV)
+     - 40.6 dB (2848 against 26.5 µV)
    * - ss_cold
-     - 10, 2, 31, 1, 11, 2, 0
-     - 48.4 dB (2495 against 9.4 µV)
-     - 42.8 dB (2723 against 19.6 µV)
+     - 3, 1, 25, 0, 29, 3, 0
+     - 34.1 dB (2457 against 48.3 µV)
+     - 34.0 dB (2823 against 56.0 µV)
    * - ff_hot
-     - 2, 1, 31, 3, 11, 1, 0
-     - 44.5 dB (2789 against 16.5 µV)
-     - 49.1 dB (2926 against 10.3 µV)
+     - 1, 1, 29, 3, 12, 2, 0
+     - 48.2 dB (2695 against 10.5 µV)
+     - 52.0 dB (3012 against 7.6 µV)
 
-The image bench took 747, 653 and 706 CPU-s at tt, ss_cold and ff_hot. At tt the leakage is about 2.9 mV at each tone (−40.8 dBm at 780 MHz) and the worst reading leaves 25.8 dB at 785 MHz, about 150 µV, so the 35 µV image of the 775 MHz tone is about a quarter of that residual. The image alone limits the cancellation of a wideband TX signal to about 38 dB at tt.
+The image bench took 635, 556 and 580 CPU-s at tt, ss_cold and ff_hot for its two 270 ns runs. At tt the worst reading leaves 25.3 dB at 785 MHz, about 150 µV of a leakage near 2.8 mV, so the 40 µV image of the 775 MHz tone is about a quarter of that residual. At ss_cold the images are 48 and 56 µV against residuals of about 190 to 260 µV. The image alone limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold.
 
-No clock-only run is subtracted from the image runs. The clock feedthrough is periodic at 780 MHz and its harmonics, which the window parts exactly, but the cancel bench's clock-only runs at the final codes, fitted over their 100 ns window, held 10.7 and 13.2 µV at 775 and 785 MHz at tt and 5.9 and 0.8 µV at ss_cold. If as much lay under the image runs' window, an image of 17 µV could read a few dB off, so the ss_cold figures are the least certain.
+No clock-only run is subtracted from the image runs. The clock feedthrough is periodic at 780 MHz and its harmonics, which the window parts exactly, but if some of it lay under the image runs' window, an image of 10 µV could read a few dB off, so the ff_hot figures are the least certain.
 
 Model
 -----
 
-The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus at the final codes. It fits the model's pole to the canceller in place once for each of the look's four readings, so the model is run four times, and every model figure is the worst of the four with its spread printed beside it, as for the transistors. The model's transfer is read from its time-domain output over whole cycles of every tone. The bench prints the model's cancellation of the duplexer's sampled isolation over a 1 MHz grid from 770 to 790 MHz with 772.5 and 787.5 MHz added (written for the whole reading to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and its value at 780 MHz beside the transistors' cancel_center. Under each reading it compares the model with the transistors in place at 775, 780 and 785 MHz at the final codes, and with the characterisation's reference run into a short at 770 and 790 MHz, read over the same window as that reading.
+The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus at the final codes. It fits the model's pole to the canceller in place once for each of the look's four readings, so the model is run four times, and every model figure is the worst of the four with its spread printed beside it, as for the transistors. The model's transfer is read from its time-domain output over whole cycles of every tone. The bench prints the model's cancellation of the duplexer's sampled isolation over a 1 MHz grid from 770 to 790 MHz with 772.5 and 787.5 MHz added (written for the whole reading to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and its value at 780 MHz beside the transistors' cancel_center. Under each reading it compares the model with the transistors in place at 775, 780 and 785 MHz at the final codes, and with the characterisation's reference run into a short at 770 and 790 MHz, under the matching reading of that run.
 
-Figures of the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), the model at each corner's final codes, each the worst of four readings with its spread:
+The reference run's readings are its windows of 70 to 270 ns, 90 to 270 ns and 70 to 250 ns, and its products reading is its whole one, because it drives 770 and 790 MHz itself.
+
+Figures of the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), the model at each corner's final codes, each the worst of four readings with its spread:
 
 .. list-table::
    :header-rows: 1
@@ -427,36 +291,38 @@ Figures of the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), the mode
      - ss_cold
      - ff_hot
    * - cancel_model, least over 775 to 785 MHz
-     - 24.0 dB (2.0)
-     - 25.8 dB (2.8)
-     - 26.4 dB (2.0)
+     - 23.6 dB (1.3)
+     - 21.8 dB (3.4)
+     - 24.8 dB (1.4)
    * - cancel_model_wide, least over 772.5 to 787.5 MHz
-     - 20.2 dB (0.8)
-     - 19.6 dB (1.1)
-     - 21.1 dB (0.7)
+     - 18.9 dB (0.9)
+     - 19.9 dB (1.8)
+     - 21.8 dB (0.5)
    * - model_cancel_center, the model at 780 MHz
-     - 25.8 dB (1.1)
-     - 30.6 dB (1.9)
-     - 26.7 dB (3.6)
+     - 28.6 dB (3.4)
+     - 23.0 dB (3.0)
+     - 26.6 dB (0.4)
    * - cancel_center, the transistors at 780 MHz
-     - 24.1 dB (4.7)
-     - 27.5 dB (4.7)
-     - 25.9 dB (0.9)
+     - 32.8 dB (6.3)
+     - 22.5 dB (6.4)
+     - 29.0 dB (1.5)
    * - model_in_place, largest complex error in place
+     - 0.016 (0.002)
      - 0.018 (0.004)
-     - 0.026 (0.007)
-     - 0.028 (0.016)
+     - 0.038 (0.004)
    * - model_agreement, largest magnitude error at 770 to 790 MHz
-     - 0.46 dB (0.31)
-     - 0.88 dB (0.70)
-     - 0.47 dB (0.23)
+     - 0.15 dB (0.13)
+     - 0.55 dB (0.11)
+     - 0.22 dB (0.11)
 
-model_in_place and model_agreement are rows at tt alone. The largest magnitude error is at 770 or 790 MHz in the reference run into a short, whose codes (att 3, cc 1, cb 30, quad 3, fine 10, shift 2) the model reaches from the fit in place through its tables, and in the readings of that run that are shortened by 20 ns. The model predicts 0.8 to 3.1 dB more cancellation at 780 MHz than the transistors' worst reading gives, within the spread of the two. The stretch row cancel_model_wide is met at tt and ff_hot and missed at ss_cold by 0.4 dB in its worst reading (the products reading, 19.58 dB, with 20.49 dB in the whole reading), so the model holds 20 dB over 15 MHz only within its reading spread.
+model_in_place and model_agreement are rows at tt alone; the bench prints the largest of the five magnitude errors and not which frequency gives it. The model predicts 4.2 dB less cancellation at 780 MHz than the transistors' worst reading at tt, 0.5 dB more at ss_cold and 2.4 dB less at ff_hot, within the spread of the two at tt and ss_cold. The stretch row cancel_model_wide is met at ff_hot and missed at tt, by 1.1 dB in its worst reading (early_end, 18.87 dB, with 19.21 dB in the whole reading), and at ss_cold, by 0.1 dB in its worst reading (products, 19.86 dB, with 21.19 dB in the whole reading). The model therefore holds 20 dB over 15 MHz at ff_hot alone, and over 10 MHz at every corner.
 
 Mismatch
 --------
 
-`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim. Each figure is the worst of the bench's four readings. At tt five samples ran on the extracted core and the present circuits (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_CORNERS=tt MISMATCH_JOBS=3`, runs of 2026-12-21 from 02:52 on the sources of commit ec3816e, whose circuits are those of the CI run of 00:13). The nominal run is the cancel bench's own run at tt of 2026-12-20 23:11 on commit cf2fdfb, whose circuits and cancel bench are those of the CI run and which read the same figures, at its final codes att 2, cc 1, cb 25, quad 2, fine 22, shift 2:
+`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim, at the bench's integration (trap, 5 ps). Each figure is the worst of the bench's four readings. Five samples ran at tt and five at ss_cold, the corner with least nominal margin, on the extracted core (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_JOBS=2`, runs of 2026-12-22 from 02:40 on commit 5cd0747, 168 CPU-minutes). The nominal runs are those of the CI run of 2026-12-22 01:49 on the same commit, whose logs were copied into build/cancel_mismatch, at the final codes att 3, cc 1, cb 29, quad 2, fine 21, shift 2 at tt and att 3, cc 1, cb 25, quad 0, fine 29, shift 3 at ss_cold.
+
+At tt:
 
 .. list-table::
    :header-rows: 1
@@ -465,60 +331,56 @@ Mismatch
      - cancel_center
      - cancel_band (worst of 775, 780, 785 MHz)
    * - nominal
-     - 24.1 dB
-     - 23.5 dB
+     - 32.8 dB
+     - 25.3 dB
    * - seed 1
-     - 26.0 dB
-     - 25.2 dB
+     - 30.8 dB
+     - 23.2 dB
    * - seed 2
-     - 25.9 dB
-     - 22.4 dB
+     - 23.4 dB
+     - 20.1 dB
    * - seed 3
-     - 22.3 dB
-     - 22.1 dB
+     - 36.5 dB
+     - 26.8 dB
    * - seed 4
-     - 23.4 dB
-     - 23.4 dB
+     - 29.8 dB
+     - 25.1 dB
    * - seed 5
-     - 19.8 dB
-     - 19.8 dB
-
-Seed 5 misses 20 dB at 780 MHz in its late_start reading, 19.84 dB, with 20.50 dB in the whole window and 19.84 to 21.04 dB over the four readings, and 775 MHz reads 19.93 to 20.87 dB. With the codes chosen on the nominal circuit, mismatch costs up to 4.3 dB at tt, against 4.2 dB at ss_cold below, and the nominal tt figure has the least margin of the three corners. The earlier tt samples (run of 2026-12-20 17:45 on commit f2983fa, on the schematic core, with the circuits before the repairs of fine_delay and gm_cell and a single reading) read 28.0 to 37.4 dB at 780 MHz from a nominal 37.5 dB, and are not comparable.
-
-At ss_cold, the worse of ss_cold and ff_hot, five samples ran on the extracted core and the present circuits, each figure the worst of the bench's four readings (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_CORNERS=ss_cold MISMATCH_JOBS=4`, runs of 2026-12-20 from 23:45 on the sources of commit fccd1de). The nominal run is the cancel bench's own run at ss_cold of 23:12 on commit cf2fdfb, whose circuits and benches are those of fccd1de, at its final codes att 10, cc 2, cb 31, quad 1, fine 11, shift 2:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - cancel_center
-     - cancel_band (worst of 775, 780, 785 MHz)
-   * - nominal
-     - 27.5 dB
-     - 24.0 dB
-   * - seed 1
-     - 26.0 dB
-     - 22.5 dB
-   * - seed 2
-     - 23.3 dB
-     - 22.9 dB
-   * - seed 3
      - 28.5 dB
-     - 22.2 dB
-   * - seed 4
-     - 27.0 dB
-     - 23.6 dB
-   * - seed 5
-     - 28.8 dB
-     - 22.4 dB
+     - 28.5 dB
 
-Every sample keeps more than 20 dB at ss_cold with the untrimmed codes, least 23.3 dB at 780 MHz and 22.2 dB over the band. No sample failed. A first run of the target passed every sample the first sample's settings, because the script unset Tcl's env array, after which Tcl no longer handed changes of env to its children; every tt sample then read as seed 1, and the ss_cold samples ran with the tt codes. The script now passes each run's settings through env(1), and that first run is not counted.
+At ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - cancel_center
+     - cancel_band (worst of 775, 780, 785 MHz)
+   * - nominal
+     - 22.5 dB
+     - 20.9 dB
+   * - seed 1
+     - 21.5 dB
+     - 19.7 dB
+   * - seed 2
+     - 20.3 dB
+     - 20.3 dB
+   * - seed 3
+     - 19.6 dB
+     - 17.3 dB
+   * - seed 4
+     - 25.2 dB
+     - 25.2 dB
+   * - seed 5
+     - 27.5 dB
+     - 21.1 dB
+
+At tt every sample keeps 20 dB at every tone with the untrimmed codes, least 20.1 dB at 785 MHz (seed 2). At ss_cold seed 3 misses at 780 MHz, 19.6 dB in its products reading (24.2 to 27.9 dB in the other three), and at 775 MHz, 17.3 dB in the products reading and 20.0 to 21.2 dB in the others, and seed 1 reads 19.7 dB at 775 MHz in its products reading. With the codes chosen on the nominal circuit, mismatch costs up to 9.5 dB at 780 MHz at tt, where the nominal null is deep, and up to 3.6 dB over the band at ss_cold, which has 0.9 dB of nominal margin. cancel_band is a row at tt alone, so at ss_cold the band figure is printed for information, and cancel_center at ss_cold is missed by one sample of five. No row of the specification reads the cancellation of mismatch samples, and these samples stand in signoff/pending as the project's own item.
 
 Harsher case
 ------------
 
-`make cancel-harsh` runs the same bench on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-20 16:13 (commit 555d205) the solver put the canceller at its strongest gain (att 0, cc 7) with cb 25, quad 2, fine 22 and shift 2, and the bench cancelled the leakage by 23.2, 24.5 and 20.4 dB at 775, 780 and 785 MHz, where the solver had predicted 21.9 dB at the worst tone. No gain is left for a harsher case. The target ends with an error, because signoff sim also reports the model rows of the bench, which are not built.
-
-On the present circuits, in its run of 2026-12-21 01:03 (commit e0af2f4, whose circuits and benches are those of the CI run's commit 9ca3e63), the solver again chose the strongest gain (att 0, cc 7) with cb 22, quad 2, fine 23 and shift 2 and predicted 17.6 dB at the worst tone, and the bench cancelled 18.0, 20.2 and 17.5 dB at 775, 780 and 785 MHz in the worst of its four readings, with spreads of 0.5 to 0.6 dB. The canceller's strongest gain fell by about 0.4 dB with the repairs (atten_min 21.3 dB at tt, 20.9 dB before), and this case asks for more than that gain, so the solver's choice is already short of its target and the band misses 20 dB.
+`make cancel-harsh` runs the same bench, at its integration (trap, 5 ps), on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-22 02:40 on commit 5cd0747 the solver put the canceller at its strongest gain (att 0, cc 7) with cb 23, quad 2, fine 23 and shift 2 and predicted 17.4 dB at the worst tone, and the bench cancelled the leakage by 16.3, 18.2 and 16.7 dB at 775, 780 and 785 MHz in the worst of its four readings, with spreads of 0.2 to 0.5 dB. The look at the first codes (att 0, cc 7, cb 23, quad 3, fine 0, shift 2) had left 17.1, 19.5 and 17.4 dB. The case asks for more gain than the canceller's strongest setting, so the solver's choice is already short of its target and the band misses 20 dB. At half the step the readings moved by at most 0.12 dB, and cancel_step reads 0.22 dB. The model at the same codes cancels 16.8 dB over 10 MHz and agrees with the transistors within 0.37 dB (model_agreement) and 0.083 (model_in_place). The run took 68.2 CPU-minutes, and the target ends with an error because signoff sim reports the missed cancel rows of this case.
 
 Before the solver's model held the Gm cells' load per shift code, it refused this case (run of 2026-12-20 15:18): "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". With the load in the model, lower shift codes give more gain, and the reach takes them in. The case stays in signoff/pending under its own key.

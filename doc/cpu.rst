@@ -6,7 +6,7 @@ Every whole-circuit run is one ngspice process on one thread, and each bench run
 Cost of one run
 ---------------
 
-One sg13_lv transistor costs about 12 µs per Newton iteration with the kit's PSP model, measured on a chain of 500 inverters. The canceller has 469 transistors, and its clock edges hold the time step near 10 ps through the whole run, at about 3.3 iterations a step. A whole-circuit transient takes about 1.7 to 2.5 s of CPU per ns of simulated time, less when one process runs on each core and more when two share one.
+One sg13_lv transistor costs about 12 µs per Newton iteration with the kit's PSP model, measured on a chain of 500 inverters. The canceller has 469 transistors, and its clock edges hold the time step near 10 ps through the whole run, at about 3.3 iterations a step. A whole-circuit transient takes about 1.3 to 2.5 s of CPU per ns of simulated time, less when one process runs on each core and more when two share one. The cancel bench integrates with trap at a largest step of 5 ps, where the duplexer's phase is converged (the cancellation note, Time step), and a 170 ns run there takes about 126,000 Newton iterations against 89,000 under gear at 10 ps. In the CI run of 2026-12-22 01:49 its runs took 1.8 to 1.9 CPU-s per simulated ns, its runs at 2.5 ps 3.3, and the attenuation, group_delay and compression benches, under gear, 1.3 to 1.5.
 
 Every whole-circuit bench simulates the drawn n-path core from its merged extraction, which holds the schematic's 44 instances and every extracted capacitor. That costs about 6 % more a run than the schematic core: the power bench at tt took 93.0 CPU-s against 87.6 on the schematic core, its 1 µs operating-point transient included. An earlier estimate of 23 % came from one 40 ns run of the core as first drawn.
 
@@ -23,7 +23,8 @@ The cost is in simulated ns, so the benches were cut there:
 - Compression reads each tone 20 MHz from the clock over exactly 50 ns, so the tone, every clock harmonic and all their products fall on a 20 MHz grid that the window parts exactly.
 - Attenuation keeps its 30 ns window on the clock grid, with the clock-only run over the same window, because at −62 dBm the feedthrough is not quite periodic and two different windows read as signal.
 - The short group delay is read with 0 dBm tones, because at 42 dB of attenuation the −20 dBm tones were near the simulator's own noise.
-- The cancel bench reads its spread from four fits of the runs that it makes anyway (the cancellation note), at about 5 CPU-s a corner in Tcl. A window of whole cycles of every tone would have added 500 simulated ns a corner. The characterisation's reference and zero-shift runs end 3 ns after the decay that they are read over.
+- The cancel bench reads its spread from four fits of the runs that it makes anyway (the cancellation note), at about 5 CPU-s a corner in Tcl. A window of whole cycles of every tone would have added 500 simulated ns a corner. The characterisation's reference run drives its tones to 270 ns, because its four tones 5 MHz apart are read over 200 ns of whole cycles, and it and the zero-shift run end 3 ns after the decay that they are read over.
+- The cancel bench runs each stage's decks three at once, because at tt it is the longest bench of the run and sets its end, and it halves the step for its final runs at tt alone (cancel_step), where they cost about as much as the rest of the bench. The duplexer alone, in transient at every corner for duplexer_step, costs a few CPU-s.
 - fine_duty runs 20 ns of the clock path, one channel at fine 31.
 - The model rows take their transistor side from runs that the cancel bench makes anyway. The model itself runs in Icarus, about 25 CPU-s a corner for a 0.5 MHz grid over 2.1 µs of model time and the reference codes' tones.
 - model_pole makes one 47 ns whole-circuit burst at tt and an AC run of the Gm cells and the bank, about 110 CPU-s, and the Gm output-swap fault runs that bench again, so the fault does not rerun the cancel command.
@@ -38,128 +39,94 @@ Whole-circuit transient per corner, as the benches are written:
    :header-rows: 1
 
    * - Bench
-     - 05:55
      - Runs
      - ns at tt
      - ns at ss_cold and ff_hot
    * - attenuation
-     - 15.9
      - 2 settings and their clock-only runs, 40 ns each
      - 160
      - 160
    * - group_delay
-     - 25.1
      - 160 and 110 ns
      - 270
      - 270
    * - compression
-     - 39.9
      - 3 cases at −20 and +6 dBm, 60 to 70 ns
      - 400
      - 400
    * - shift
-     - 32.4
      - up and down at 62 ns, code 0 with shift_dn low and high at 45 ns, and 3 centre runs of 45 ns at 1.2 V and 27 °C away from tt
      - 214
      - 349
    * - power
-     - 1.1
      - 30 ns
      - 30
      - –
    * - cancel
-     - 98.5
-     - reference 205 ns, zero shift 45 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes
-     - 1100
-     - 1100
+     - reference 305 ns, zero shift 45 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes, and at tt the three final runs again at half the step
+     - 1710
+     - 1200
    * - model_pole
-     - 1.1
      - one burst of 47 ns, and again under the Gm output-swap fault
      - 94
      - –
    * - total
      -
-     - 2268
-     - 2279
+     - 2878
+     - 2379
 
-The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s) and 20 ns of the clock path in three channels. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel.
+The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s), 20 ns of the clock path in three channels and the duplexer alone for 170 ns. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel. The cancel bench skips its final runs when the solver keeps its first codes, which it did at no corner of the run below.
 
 Table
 -----
 
-CPU minutes of each bench in the clean-clone CI runs of 2026-12-21 05:55 (commit 35159dd, the run of record), 04:39 (commit 1bf046b), 03:28 (commit 91b49e1) and 00:13 (commit 9ca3e63), summed over the corners, as the benches printed them (cpu_s, ngspice alone). The run of 04:39 differs from that of 05:55 only in the model part of the cancel bench, which ran the model once rather than once for each of four readings, and in documents, and the run of 03:28 also in the shift bench's centre runs, which were 62 ns long. The run of 00:13 had no model, control logic or model_pole, and the same decks otherwise. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
+CPU minutes of each bench in the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747, the run of record) and in that of 2026-12-21 05:55 (commit 35159dd), summed over the corners, as the benches printed them (cpu_s, ngspice alone). Between the two, the cancel bench moved from gear at a largest step of 20 ps to trap at 5 ps, gained the duplexer alone and the halved runs at tt and lengthened its reference run by 100 ns, and the decks of every other bench stayed the same. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - 05:55
-     - 04:39
-     - 03:28
-     - 00:13
+     - 2026-12-22 01:49
+     - 2026-12-21 05:55
    * - attenuation
+     - 12.1
      - 15.9
-     - 21.6
-     - 13.6
-     - 15.0
    * - group_delay
+     - 17.7
      - 25.1
-     - 30.8
-     - 20.4
-     - 21.9
    * - compression
+     - 27.0
      - 39.9
-     - 45.5
-     - 33.6
-     - 34.4
    * - shift
+     - 20.3
      - 32.4
-     - 35.9
-     - 32.2
-     - 33.3
    * - phases (20 samples a corner)
+     - 17.0
      - 28.6
-     - 29.2
-     - 20.4
-     - 24.6
    * - fine_duty
-     - 1.0
-     - 1.4
-     - 1.3
      - 0.9
+     - 1.0
    * - power
+     - 0.7
      - 1.1
-     - 1.1
-     - 1.1
-     - 0.8
    * - cancel
+     - 138.9 (tt 65.4, of which 28.4 at half the step; ss_cold 35.7; ff_hot 37.8)
      - 98.5
-     - 102.6
-     - 106.4
-     - 93.0
    * - model_pole
+     - 0.9
      - 1.1
-     - 1.7
-     - 1.8
-     - –
    * - all benches that print it
+     - 235.4
      - 243.6
-     - 269.8
-     - 230.8
-     - 223.9
    * - .ci/run, user and system time
+     - 245.8
      - 255.7
-     - 280.2
-     - 241.7
-     - 228.4
    * - .ci/run, wall time on 8 cores
+     - 45.1 min
      - 57.5 min
-     - 59.7 min
-     - 56.3 min
-     - 50.6 min
 
-The run of record, 05:55, took 255.7 CPU-minutes, 15.7 over the budget of 240. The run of 04:39 took 280.2, 40.2 over, and the run of 03:28 took 241.7, 1.7 over. All three miss. The work barely moved between them: the same decks, with 204 ns less of whole-circuit transient from 04:39 on and about 1 CPU-minute more of the model from 05:55 on, read the same transistor figures to the last digit. What moved is the CPU time that the same work costs on this machine, a virtual machine whose host is shared. The attenuation bench's decks at tt took 291.6, 261.5 and 418.1 CPU-s in the three runs, and the power deck 50.0, 68.2 and 65.1 CPU-s, so one run's CPU figure can sit 40 to 60 % above another's for the same simulation. Nothing else ran on the machine during the runs of 2026-12-21 03:28, 04:39 and 05:55, apart from a test run of about 40 CPU-s at the start of the run of 04:39.
+The run of record took 245.8 CPU-minutes for 7636 ns of whole-circuit transient (2878 at tt, 2379 at each of ss_cold and ff_hot). The plan's cost of the proof (architecture, Cost of the proof) is at most 6000 ns and 220 CPU-minutes, so the run misses by 1636 ns and 25.8 CPU-minutes. The converged step is kept: the cancel bench's runs at trap and 5 ps take about 1.4 times the Newton iterations of the same runs under gear with the step near 10 ps that the clock edges set at 20 ps, and its runs at 2.5 ps about 2.5 times, and they are what the cancel rows need (the cancellation note, Time step).
 
-Measured in simulated time, which does not depend on the host, the whole-circuit transient of one CI run is 6826 ns (2268 at tt with the fault's rerun of model_pole, 2279 at each of ss_cold and ff_hot), against 6936 ns in the run of 00:13, which cost 228.4 CPU-minutes. At that run's cost per ns, and with about 4 CPU-minutes for the model, the control logic's bench and flow and the new fault, the present work comes to about 230 CPU-minutes, inside the budget. At the rates of 03:28, 04:39 and 05:55 it does not. On a machine with 2 cores the run would take about 115 to 140 minutes, against CI's 120.
+The CPU figure depends on the host as much as on the work. The benches other than cancel ran the same decks in both runs and printed the same figures to the digits of the results table, but took 96.5 CPU-minutes in the run of record against 145.1 in that of 05:55, 0.67 times as much, on a virtual machine whose host is shared. At the rates of 05:55 the run of record would have taken about 370 CPU-minutes. Nothing else ran on the machine during the run of record.
 
-The cancel bench is the largest cost and sets the end of the run: it starts last and runs its decks one after another at each corner, for about 35 minutes of wall time. The largest levers left are in that bench, whose look in place makes three 170 ns runs at each corner, and in the operating-point transient, about 12 CPU-s for each of the about 85 whole-circuit runs. Neither was cut here, because each would move every cancellation figure and needs its own trial at every corner.
+The cancel bench at tt is the longest bench and sets the end of the run: it started 11 minutes into the run and took 31.6 minutes of wall time with its decks three at once, against 20.8 and 22.2 minutes at ss_cold and ff_hot. On a machine with 2 cores the run would take at least 123 minutes at the rates of the run of record, its CPU over two cores, against CI's 120, and more at the rates of 05:55. The largest levers are in the cancel bench: the model of block runs that the plan names would replace the characterisation's reference and zero-shift runs (350 ns a corner), and the look in place makes three 170 ns runs at each corner.

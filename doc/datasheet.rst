@@ -115,7 +115,7 @@ The logic testbench (benches/logic_tb.sv) writes 102 words through the port arou
 Code tables
 -----------
 
-Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads about 1 ns above the group_delay row at cb 31 at tt (the Tuning section).
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 0.8 to 2.3 ns above the group_delay row at cb 31 (the Tuning section).
 
 .. list-table::
    :header-rows: 1
@@ -127,34 +127,34 @@ Each code moves one degree of freedom of the canceller's one-pole transfer. The 
      - ff_hot
    * - att[4:0]
      - gain, 0 strongest
-     - 0.19 to 0.54 dB a code, 9.6 dB over 31 codes
-     - 0.20 to 0.57 dB, 10.0 dB
+     - 0.19 to 0.53 dB a code, 9.5 dB over 31 codes
+     - 0.19 to 0.56 dB, 9.9 dB
      - 0.19 to 0.54 dB, 9.6 dB
    * - cc[2:0]
      - gain, 0 weakest
      - 1.0 to 3.5 dB a code, 13.1 dB over 7 codes
      - 1.0 to 3.5 dB, 13.0 dB
-     - 1.0 to 3.5 dB, 13.1 dB
+     - 1.0 to 3.5 dB, 13.0 dB
    * - cb[4:0]
      - bank, so delay and bandwidth
-     - 1.64 pF a code, delay 1.9 to 14.9 ns (0.42 ns a code)
-     - 1.78 pF, 2.3 to 18.2 ns (0.51 ns)
-     - 1.47 pF, 1.7 to 12.8 ns (0.36 ns)
+     - 1.64 pF a code, delay 2.0 to 15.2 ns (0.43 ns a code)
+     - 1.78 pF, 2.3 to 17.8 ns (0.50 ns)
+     - 1.47 pF, 1.8 to 13.0 ns (0.36 ns)
    * - quad[1:0]
      - phase in quarter turns
-     - −89.4°
-     - −87.9°
+     - −89.5°
+     - −88.0°
      - −89.8°
    * - fine[4:0]
      - phase
      - −3.76° a code
      - −4.67°
-     - −3.20°
+     - −3.21°
    * - shift[2:0], shift_dn
      - centre, up with shift_dn low
-     - 1.59 MHz a code at cb 31
-     - 1.23 MHz
-     - 1.87 MHz
+     - 1.62 MHz a code at cb 31
+     - 1.29 MHz
+     - 1.92 MHz
 
 Blocks
 ------
@@ -199,7 +199,7 @@ Blocks
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-21 05:55 (commit 35159dd), whose verdict was SIGNOFF PASS for both configurations. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), whose verdict was SIGNOFF PASS for both configurations; the stretch row cancel_model_wide is missed at tt and ss_cold. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +277,9 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - phase_overlap
      - ≥ 0
      - ps
-     - 21.2
-     - 35.0
-     - 18.5
+     - 21.2 (20 samples)
+     - 35.0 (20 samples)
+     - 18.5 (20 samples)
      - clock path and extracted core, least of 20 mismatch samples
    * - loop_stable
      - ≥ 10
@@ -319,70 +319,70 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - cancel_band
      - ≥ 20
      - dB
-     - 23.5
+     - 25.3
      - –
      - –
      - whole circuit, extracted core
    * - cancel_center
      - ≥ 20
      - dB
-     - 24.1
-     - 27.5
-     - 25.9
+     - 32.8
+     - 22.5
+     - 29.0
      - whole circuit, extracted core
    * - cancel_model
      - ≥ 20
      - dB
-     - 24.0
-     - 25.8
-     - 26.4
+     - 23.6
+     - 21.8
+     - 24.8
      - model
    * - cancel_model_wide
      - ≥ 20 (stretch)
      - dB
-     - 20.2
-     - 19.6
-     - 21.1
+     - 18.9
+     - 19.9
+     - 21.8
      - model
    * - model_agreement
      - ≤ 1.0
      - dB
-     - 0.46
+     - 0.15
      - –
      - –
      - model against the whole circuit, extracted core
    * - logic_bench
      - ≤ 0
-     - 
-     - 0 (one run, no corners)
+     -
+     - 0 (no corners)
      - –
      - –
      - RTL and model in Icarus
    * - logic_reset
      - ≤ 0
-     - 
-     - 0 (one run, no corners)
+     -
+     - 0 (no corners)
      - –
      - –
      - RTL in Icarus
    * - flow_routing
      - ≤ 0
-     - 
-     - 0 (one run, no corners)
+     -
+     - 0 (no corners)
      - –
      - –
      - routed control logic
    * - flow_setup
      - ≥ 0
      - ns
-     - 6.86 (one run, no corners)
+     - 6.86 (no corners)
      - –
      - –
      - routed control logic, slow and fast Liberty
    * - flow_hold
      - ≥ 0
      - ns
-     - 0.187 (one run, no corners)
+     - 0.187 (no corners)
      - –
      - –
      - routed control logic, slow and fast Liberty
@@ -400,10 +400,24 @@ Every row of the specification and the project's own rows, at each corner, from 
      - 3.29
      - 0.61
      - clock path and extracted core
+   * - duplexer_step (own)
+     - ≤ 0.5
+     - deg
+     - 0.157
+     - 0.157
+     - 0.157
+     - the duplexer alone, transient at the cancel runs' step against AC
+   * - cancel_step (own)
+     - ≤ 0.5
+     - dB
+     - 0.18
+     - –
+     - –
+     - whole circuit, extracted core, at the cancel runs' step and at half of it
    * - model_in_place (own)
      - ≤ 0.1
-     - 
-     - 0.018
+     -
+     - 0.016
      - –
      - –
      - model against the whole circuit, extracted core
@@ -483,17 +497,17 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - 16.7 mW
      - 17.2 mW
      - power bench
-   * - CPU of one CI run
-     - 240 CPU-minutes
-     - 255.7 CPU-minutes and 57.5 minutes on 8 cores, and 241.7 and 280.2 CPU-minutes in two earlier runs of nearly the same work
-     - CI runs of 2026-12-21 05:55, 03:28 and 04:39 (doc/cpu.rst), missed
+   * - cost of one CI run
+     - 6000 ns of whole-circuit transient and 220 CPU-minutes
+     - 7636 ns, 245.8 CPU-minutes and 45.1 minutes on 8 cores
+     - CI run of 2026-12-22 01:49 (doc/cpu.rst), missed
 
 The gain compression at +6 dBm is 0.30, 0.60 and 0.34 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.50 and 0.63 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-21 00:13 (commit 9ca3e63) on the extracted core. The CI runs of 2026-12-21 04:39 (commit 1bf046b) and 05:55 (commit 35159dd) read the same figures to the last digit.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer's phase in transient is within 0.16° of its AC response, and at tt its final readings are made again at half the step (the cancellation note, Time step). Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747) on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -504,33 +518,32 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
      - 780 MHz (cancel_center)
      - 785 MHz
    * - tt
-     - 2, 1, 25, 2, 22, 2, 0
-     - 23.5 dB (spread 2.4)
-     - 24.1 dB (spread 4.7)
-     - 25.8 dB (spread 2.5)
+     - 3, 1, 29, 2, 21, 2, 0
+     - 34.0 dB (spread 2.1)
+     - 32.8 dB (spread 6.3)
+     - 25.3 dB (spread 0.7)
    * - ss_cold
-     - 10, 2, 31, 1, 11, 2, 0
-     - 24.4 dB (spread 6.3)
-     - 27.5 dB (spread 4.7)
-     - 24.0 dB (spread 3.6)
+     - 3, 1, 25, 0, 29, 3, 0
+     - 20.9 dB (spread 5.8)
+     - 22.5 dB (spread 6.4)
+     - 23.4 dB (spread 6.1)
    * - ff_hot
-     - 2, 1, 31, 3, 11, 1, 0
-     - 27.3 dB (spread 2.2)
-     - 25.9 dB (spread 0.9)
-     - 33.0 dB (spread 4.2)
+     - 1, 1, 29, 3, 12, 2, 0
+     - 24.0 dB (spread 0.9)
+     - 29.0 dB (spread 1.5)
+     - 30.8 dB (spread 2.8)
 
-Every tone keeps more than the specification's 20 dB at every corner in its worst reading. Over five fixed-seed mismatch samples at ss_cold with that corner's untrimmed codes, cancel_center stays between 23.3 and 28.8 dB and the worst tone between 22.2 and 23.6 dB (doc/cancellation.rst). The cases, the bench, its readings, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 0.9 dB at 775 MHz in the products reading (25.4 dB in the whole reading). Over five fixed-seed mismatch samples at each of tt and ss_cold with that corner's untrimmed codes, cancel_center stays between 23.4 and 36.5 dB at tt and between 19.6 and 27.5 dB at ss_cold, where one sample misses 20 dB at 780 MHz and two at 775 MHz in one reading each (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
-The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 38.1 dB below its direct output at tt, 48.4 dB at ss_cold and 44.5 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 41.5, 42.8 and 49.1 dB below. The image limits the cancellation of a wideband TX signal to about 38 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-21 01:03).
+The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 36.3 dB below its direct output at tt, 34.1 dB at ss_cold and 48.2 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.6, 34.0 and 52.0 dB below. The image limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-22 03:13 on commit 5cd0747, under gear at a largest step of 20 ps).
 
-
-The real-number model at each corner's final codes, with its constants fitted to the canceller in place under each of the look's four readings, cancels the sampled isolation by at least 24.0, 25.8 and 26.4 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in its worst reading (cancel_model), and by at least 20.2, 19.6 and 21.1 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at ss_cold in one reading), from the CI run of 05:55. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
+The real-number model at each corner's final codes, with its constants fitted to the canceller in place under each of the look's four readings, cancels the sampled isolation by at least 23.59, 21.85 and 24.80 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in its worst reading (cancel_model), and by at least 18.87, 19.86 and 21.79 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at tt and ss_cold), from the same CI run. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
 
 .. figure:: cancellation.png
 
    Cancellation of the duplexer leakage against frequency at each corner's final codes, the model as markers and the transistors' worst reading as T.
 
-The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 05:55 (`make spectrum` of 2026-12-21 07:00 on commit 35159dd), the leakage of −16.4 dBm falls to −43.5 dBm at tt (27.1 dB, 24.9 to 29.4 dB a tone), −49.5 dBm at ss_cold (33.1 dB, 28.1 to 44.2 dB) and −45.6 dBm at ff_hot (29.2 dB, 27.1 to 34.5 dB). tt is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
+The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 2026-12-22 01:49 (`make spectrum` of 2026-12-22 02:43 on commit 5cd0747), the leakage of −16.4 dBm falls to −45.8 dBm at tt (29.4 dB, 24.3 to 35.7 dB a tone), −42.2 dBm at ss_cold (25.8 dB, 24.9 to 27.1 dB) and −44.0 dBm at ff_hot (27.6 dB, 25.8 to 36.5 dB). ss_cold is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
 
 .. figure:: spectrum.png
 
@@ -556,7 +569,7 @@ model_pole holds the model's pole at full shift up and cb 31 against one whole-c
 Tuning
 ------
 
-The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-21 00:13 (commit 9ca3e63), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.6 dB of attenuation at tt, against 21.3 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 14.9, 18.2 and 12.8 ns of delay at tt, ss_cold and ff_hot, against 13.9, 15.5 and 12.2 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.1 and −11.1 MHz in the model at tt against +11.25 and −11.26 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
+The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-22 01:49 (commit 5cd0747), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.3 dB of attenuation at tt, against 21.3 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 15.2, 17.8 and 13.0 ns of delay at tt, ss_cold and ff_hot, against 13.9, 15.5 and 12.2 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.35 and −11.35 MHz in the model at tt against +11.25 and −11.26 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
 
 .. figure:: tuning_attenuation.png
 
@@ -581,7 +594,7 @@ Noise
 
 The figures in this section are an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench replaces the switch array by its time-averaged equivalent. A bank that is connected to a switch node of resistance R for a quarter of each period sees, for baseband signals and white noise, a resistor of 4R at the same temperature. The banks, the Gm cells, bias_gm and vcm_gen stay transistors, with every switch held open, and one resistor from each bank to vcm makes up the conductance that the corner's cancel run measured from its pole at that corner's final codes. The RX switch set turns the four bank voltages into a staircase on rx_sw whose fundamental is √2/π times the complex bank voltage, and the kit's rx_coupler at the cc code carries it into the 50 Ω RX load. The equivalent resistors carry the thermal noise of every conductance on the switch nodes, the 50 Ω terminations included, so the estimate is slightly high.
 
-At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise` of 2026-12-21 02:50 on commit 7825bc7, at the codes and baseband conductance of the CI run of 2026-12-21 00:13 (commit 9ca3e63), and took 0.9 CPU-minutes in all, of which ngspice used 6 CPU-s.
+At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise NOISE_RUN=...` of 2026-12-22 02:43 on commit 5cd0747, at the codes and baseband conductance of the CI run of 2026-12-22 01:49 (commit 5cd0747), and took 0.8 CPU-minutes in all, of which ngspice used 5 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -592,22 +605,22 @@ At exactly the clock frequency the baseband noise is at DC, where the flicker no
      - 5 MHz from the clock
      - Largest sources at 1 MHz
    * - tt
-     - 2, 1, 25, 2
-     - 0.40 nV/√Hz, −174.8 dBm/Hz (0.8 dB below −174)
-     - 0.30 nV/√Hz, −177.5 dBm/Hz
-     - sinks xka and xkb 34 %, re-centring tails xtrca and xtrcb 25 %, slice 1 tails 22 %
+     - 3, 1, 29, 2
+     - 0.39 nV/√Hz, −175.2 dBm/Hz (1.2 dB below −174)
+     - 0.29 nV/√Hz, −177.9 dBm/Hz
+     - sinks xka and xkb 33 %, re-centring tails xtrca and xtrcb 25 %, slice 1 tails 22 %
    * - ss_cold
-     - 10, 2, 31, 2
-     - 0.37 nV/√Hz, −175.5 dBm/Hz (1.5 dB below)
-     - 0.29 nV/√Hz, −177.8 dBm/Hz
-     - sinks 31 %, re-centring tails 22 %, switch-node conductances 13 %
+     - 3, 1, 25, 3
+     - 0.37 nV/√Hz, −175.7 dBm/Hz (1.7 dB below)
+     - 0.28 nV/√Hz, −178.0 dBm/Hz
+     - sinks 35 %, re-centring tails 18 %, slice 1 tails 16 %
    * - ff_hot
-     - 2, 1, 31, 1
-     - 0.43 nV/√Hz, −174.3 dBm/Hz (0.3 dB below)
-     - 0.31 nV/√Hz, −177.1 dBm/Hz
-     - re-centring tails 35 %, sinks 31 %, slice 0 tails 16 %
+     - 1, 1, 29, 2
+     - 0.47 nV/√Hz, −173.6 dBm/Hz (0.4 dB above)
+     - 0.34 nV/√Hz, −176.4 dBm/Hz
+     - sinks 33 %, re-centring tails 27 %, slice 1 tails 24 %
 
-The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources are the largest sources at every corner, and at 5 MHz the sinks alone give 37 to 42 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
+The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources are the largest sources at every corner, and at 5 MHz the sinks alone give 41 to 43 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
 
 Area
 ----
@@ -714,13 +727,13 @@ The design ported here is the canceller of "Integrated Wideband Self-Interferenc
      - 360° in four quadrants of 31 fine steps of 3.86 to 3.94°
    * - Cancellation
      - 20 dB over 17 MHz with one filter on an LC duplexer of 30 dB isolation, measured (section V-B, Table II)
-     - at least 23.5 dB at 775, 780 and 785 MHz on a lumped duplexer model of 30 dB isolation
+     - at least 20.85 dB at 775, 780 and 785 MHz at every corner (25.3 dB at tt) on a lumped duplexer model of 30 dB isolation
    * - Power
      - Gm cells 0 to 47 mW and LO 44 mW at 1.35 GHz, for one filter (Table II)
      - 17.2 mW for the channel, switch gates 1.54 mW
    * - Noise
      - filter noise figure 16 dB in simulation (Table I), RX noise figure 0.5 dB worse with one filter for FDD (Table II)
-     - −174.8 dBm/Hz added into 50 Ω 1 MHz from the clock, an estimate (Noise)
+     - −175.2 dBm/Hz added into 50 Ω 1 MHz from the clock at tt, an estimate (Noise)
    * - Area
      - 4.8 mm² for the receiver and two filters (section V, Table II)
      - about 0.40 mm², of which the drawn core is 0.31 mm² (Area)

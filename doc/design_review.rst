@@ -258,3 +258,21 @@ The landing that added the setting solver, cancellation at every corner, the dra
      - costs margin
      - The bench fits each run four ways (the whole window, with 770 and 790 MHz added, and with the window shortened by 20 ns at either end), prints every reading and the spread beside each figure, and each row takes the worst. The look in place prints the same spread. make image measures the image rejection in place at each corner's codes, over 200 ns of whole cycles.
      - cancel_center at every corner and cancel_band at tt, as worst readings; make image, recorded in the cancellation note and the datasheet
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 27
+     - Cancel runs used gear at 20 ps, turning the duplexer 10° late; at a converged step the tt codes cancelled 18.4 dB at 775 MHz.
+     - blocks cancel_band
+     - Every cancel run at trap, 5 ps; codes chosen there.
+     - duplexer_step; cancel_step

@@ -365,7 +365,7 @@ The clean-clone CI run of 2026-12-21 05:55 (commit 35159dd) read cancel_band 23.
 
 Cause: every run of the cancel bench used the harness's gear integration with a largest step of 20 ps. The duplexer's coils of Q 40 give it about 11 ns of group delay, so the small frequency error of the integration turns its phase by many degrees. Alone between 50 Ω ports, at the bench's options, it read 9.9 to 10.0° late against its AC response at 775 to 785 MHz under gear at 20 ps, 2.5° at 10 ps, 0.6° at 5 ps and 0.1° at 2 ps, the error falling as the square of the step, and under trap a quarter of that (trials of 2026-12-21 19:00). In the channel, where the clock edges hold the step nearer 10 ps, the leakage at those codes turned by 4.2 to 4.4° and the canceller's transfer by 0.6 to 0.7° between gear at 20 ps and at 2 ps (trial runs of 2026-12-21 19:00 to 20:40 on the decks of commit 9002945). The look in place read the canceller against the turned leakage, so the solver chose codes for a leakage about 3.5° from the real one, and the final readings, made at the same step, agreed with those codes.
 
-Fix: every run of the cancel bench (the characterisation, the clock path, the look and the final readings) integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.16° from its AC response and the channel's leakage 0.05° from gear at 2 ps, and the codes at every corner are chosen from those runs. Two own rows check the step. duplexer_step holds the duplexer alone, at the runs' integration and window, within 0.5° of its AC response at every corner. cancel_step holds the final readings at tt against a second set at 2.5 ps. Its first form, the largest move of any reading in dB, read 1.5 dB at tt at a reading of 39.4 dB, where a turn of 0.13° of the leakage moves the reading by up to that much (`signoff sim` at tt of 2026-12-21 20:41 on commit 11fa316). The row now refers the residual's move over the leakage to a reading at 20 dB, and the present code reads 0.18 dB from that run's tables. The bench with the old integration and the new rows read duplexer_step 10.0° and that move 3.2 dB at tt (the same run with gear at 20 ps). A 170 ns run of the channel at trap and 5 ps takes about 126,000 Newton iterations against 89,000 at gear and 10 ps (1.42 times), and one at 2.5 ps 218,000 (2.45 times) (trials of 2026-12-21 19:00 to 20:40).
+Fix: every run of the cancel bench (the characterisation, the clock path, the look and the final readings) integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.16° from its AC response and the channel's leakage 0.05° from gear at 2 ps, and the codes at every corner are chosen from those runs. Two own rows check the step. duplexer_step holds the duplexer alone, at the runs' integration and window, within 0.5° of its AC response at every corner. cancel_step holds the final readings at tt against a second set at 2.5 ps. Its first form, the largest move of any reading in dB, read 1.5 dB at tt at a reading of 39.4 dB, where a turn of 0.13° of the leakage moves the reading by up to that much (`signoff sim` at tt of 2026-12-21 20:41 on commit 11fa316). The row now refers the residual's move over the leakage to a reading at 20 dB, and the present code reads 0.18 dB from that run's tables. The bench with the old integration and the new rows read duplexer_step 10.0° and that move 3.2 dB at tt (the same run with gear at 20 ps). A 170 ns run of the channel at trap and 5 ps takes about 126,000 Newton iterations against 89,000 at gear and 10 ps (1.42 times), and one at 2.5 ps 218,000 (2.45 times) (trials of 2026-12-21 19:00 to 20:40). With the codes chosen at the converged step, the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747) read cancel_band 25.3 dB at tt, cancel_center 32.8, 22.5 and 29.0 dB at tt, ss_cold and ff_hot, duplexer_step 0.157° and cancel_step 0.18 dB, and took 245.8 CPU-minutes against the plan's 220 (doc/cpu.rst).
 
 Reference run read over too short a window
 ------------------------------------------
