@@ -56,7 +56,7 @@ The table holds the worst figure of each row at each corner from `signoff run` i
 
 The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.16° from its AC response (duplexer_step), and at tt the final readings are made again at 2.5 ps, where the residual over the leakage moves by no more than would move a reading at 20 dB by 0.18 dB (cancel_step). Each cancellation figure is the worst of four fits of the same runs (the whole window, with 770 and 790 MHz added, and the window shortened by 20 ns at either end), and the bench prints the spread beside it. At tt the final codes cancel the leakage by 34.0, 32.8 and 25.3 dB at 775, 780 and 785 MHz in the worst reading, with spreads of 2.1, 6.3 and 0.7 dB; at ss_cold, the corner with least margin, 20.9, 22.5 and 23.4 dB with spreads of 5.8 to 6.4 dB. The model, at the same codes, cancels the sampled isolation by at least 23.59 dB over 10 MHz at tt in its worst reading and lies within 0.016 of the transistors' complex transfer in place at the three tones. Over 15 MHz, the stretch row, it reads 18.9 dB at tt and 19.9 dB at ss_cold in the worst of four readings, 19.2 and 21.2 dB in the whole reading. The bench, its readings, its time step, the model rows, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners in doc/crossed_corners.rst.
 
-Four items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification that signoff fails: with the codes chosen on the nominal circuit, one of five mismatch samples at ss_cold cancels 19.6 dB at 780 MHz and 17.3 dB at 775 MHz in its worst reading; the fine delay's σ at full code is 6.4 ps against the plan's 3 ps; the harsher duplexer, whose RX port is near a short, asks for more gain than the canceller's strongest setting; and the stretch row cancel_model_wide is missed at tt and ss_cold. The CI run misses the plan's cost of 220 CPU-minutes and 6000 ns of whole-circuit transient: it took 245.8 CPU-minutes (45.1 minutes on 8 cores) for 7636 ns, of which the cancel bench, at the finer step, takes 138.9 CPU-minutes, and on a machine with 2 cores it would take over CI's 120 minutes (doc/cpu.rst). Only SIGNOFF PASS is signed off.
+Five items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification that signoff fails: the model's constants come from whole-circuit runs in place rather than from the block runs that the specification names, so model_agreement is not yet a comparison on independent data; with the codes chosen on the nominal circuit, one of five mismatch samples at ss_cold cancels 19.6 dB at 780 MHz and 17.3 dB at 775 MHz in its worst reading; the fine delay's σ at full code is 6.4 ps against the plan's 3 ps; the harsher duplexer, whose RX port is near a short, asks for more gain than the canceller's strongest setting; and the stretch row cancel_model_wide is missed at tt and ss_cold. The CI run misses the plan's cost of 220 CPU-minutes and 6000 ns of whole-circuit transient: it took 245.8 CPU-minutes (45.1 minutes on 8 cores) for 7636 ns, of which the cancel bench, at the finer step, takes 138.9 CPU-minutes, and on a machine with 2 cores it would take over CI's 120 minutes (doc/cpu.rst). Only SIGNOFF PASS is signed off.
 
 ## Tools
 
