@@ -24,12 +24,13 @@ vdd vdd 0 {vdd}
 * At the loop's frequencies, 1 to 100 MHz, each baseband node reaches the rest of the
 * channel through its switches for a quarter of each clock period. Its load is that
 * path's time average: a quarter of the path's conductance, drawn here as each resistor
-* four times longer, each switch a quarter as wide and each capacitor a quarter as large.
+* and each switch a quarter as wide and each capacitor a quarter as large.
 * The RX path is the RX switch and r_l to vcm. The TX path is the TX switch to tx_sw,
 * then r_s, the 10 pF input coupling and the 50 ohm source to ground, and at att 31 also
-* the five shunt legs, all on, to vcm. The coupler's 2.25 pF at cc 7 to the 50 ohm RX
-* load is a quarter of that, about 14 kohm at 20 MHz against r_l's 880 ohm, and is left
-* out. So are the junctions of the averaged devices, which are no part of the load.
+* the five shunt legs, all on, to vcm. The coupler, 2.25 pF at cc 7 into the 50 ohm RX
+* load, would add a quarter of that, 0.56 pF or about 14 kohm at 20 MHz against r_l's
+* 880 ohm, and is left out. The averaged devices are given no junction areas, since
+* their junctions are no part of the load.
 
 * one baseband node's averaged path at att 0
 .subckt bb_load_att0 bb vcm vdd vss

@@ -73,22 +73,27 @@ xka outp ngate vss vss sg13_lv_nmos w=1200u ng=120 ad=228p as=231p pd=1246u ps=1
 xkb outn ngate vss vss sg13_lv_nmos w=1200u ng=120 ad=228p as=231p pd=1246u ps=1266u l=0.3u
 
 * common-mode sense
-xrsa outp cm_mid vss rppd w=0.5u l=38u b=0 $ 20 kohm, light against the 67 ohm baseband load
+xrsa outp cm_mid vss rppd w=0.5u l=38u b=0 $ 20 kohm, light against the node's 880 ohm or less to vcm
 xrsb outn cm_mid vss rppd w=0.5u l=38u b=0
 
 * cmfb amplifier
-xct ctail pbias vdd vdd sg13_lv_pmos w=40u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u l=0.25u $ 100 uA, slews ngate in about 20 ns after en
+* At the loop's frequencies each baseband node reaches vcm only through its switches, about
+* 880 ohm at att 0, and a 61 pF bank there is a pole near 3 MHz. The loop crosses below it,
+* with ngate its dominant pole: a small tail and a heavily degenerated pair give the amplifier
+* about 40 uS, and a mirror at low current gives ngate about 180 kohm, so the dc gain stays
+* while the crossover falls to 1 to 4.5 MHz over cb, att, shift and corners.
+xct ctail pbias vdd vdd sg13_lv_pmos w=4u ng=2 ad=0.76p as=2.26p pd=5.52u ps=9.36u l=0.25u $ 10 uA, a fifth of the bias reference's 50 uA
 xcs csrc en_b ctail vdd sg13_lv_pmos w=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u l=0.13u
-xrca csrc csa vss rppd w=0.5u l=2u b=0 $ sets loop crossover near 15 MHz
-xrcb csrc csb vss rppd w=0.5u l=2u b=0
+xrca csrc csa vss rppd w=0.5u l=30u b=0 $ about 15 kohm against 1/gm near 9 kohm, sets the amplifier's 40 uS and so the crossover
+xrcb csrc csb vss rppd w=0.5u l=30u b=0
 xcia mir cm_in csa csa sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.5u $ weak inversion, low offset
 xcib ngate vcm csb csb sg13_lv_pmos w=20u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u l=0.5u
 
-* the mirror is long so that it hardly sees its drain voltage. ngate sits up to 90 mV
-* below mir at code 0, and a 0.3 um mirror turned that into a common mode 12 mV low at
-* tt and 31 mV low at ff_hot, which the +6 dBm trough then took out of the sinks.
-xcma mir mir vss vss sg13_lv_nmos w=120u ng=12 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=1u
-xcmb ngate mir vss vss sg13_lv_nmos w=120u ng=12 ad=22.8p as=24.3p pd=129.1u ps=139.7u l=1u
+* the mirror is long so that it hardly sees its drain voltage: ngate sits up to 70 mV from
+* mir between codes 0 and 7. a 0.3 um mirror had held the common mode 12 mV low at tt and
+* 31 mV low at ff_hot, which the +6 dBm trough then took out of the sinks.
+xcma mir mir vss vss sg13_lv_nmos w=12u ng=2 ad=2.28p as=3.78p pd=13.52u ps=25.12u l=1u
+xcmb ngate mir vss vss sg13_lv_nmos w=12u ng=2 ad=2.28p as=3.78p pd=13.52u ps=25.12u l=1u
 xcoff ngate en_b vss vss sg13_lv_nmos w=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u l=0.13u $ holds the sinks off while en is low
 
 * wire estimates

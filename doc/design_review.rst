@@ -276,3 +276,8 @@ Later findings
      - blocks cancel_band
      - Every cancel run at trap, 5 ps; codes chosen there.
      - duplexer_step; cancel_step
+   * - 28
+     - The CMFB deck loaded each output with 67 Ω to an ideal vcm; on the channel's switch-averaged load the loop kept 37.5° at ss_cold.
+     - blocks cmfb_stable
+     - The loop crosses below the bank's pole: a 10 µA, 40 µS amplifier.
+     - cmfb_stable

@@ -375,3 +375,16 @@ With the cancel bench at trap and 5 ps, model_agreement read 1.93 dB at tt, over
 Cause: the reference run drives four tones 5 MHz apart, and they were fitted over 100 ns and, in the shortened readings, 80 ns, where the fit parts them poorly and enlarges whatever the fit leaves out. Over 70 to 150 ns the same run read 775 MHz 4.0 dB and 790 MHz 1.6 dB above its reading over 70 to 170 ns. The 0.46 dB of the earlier run came from the same readings and had the same weakness.
 
 Fix: the reference run drives its tones to 270 ns and is read over 70 to 270 ns, whole cycles of the 5 MHz spacing, and over 90 to 270 and 70 to 250 ns for the shortened readings. In a trial run of the tt reference deck (2026-12-21 23:05) those readings agree within 0.04 dB and 0.2° at every tone. The characterisation's pole is fitted over the same window, and the run is 100 ns longer at every corner.
+
+Common-mode loop on the channel's load
+--------------------------------------
+
+cmfb_stable read 78.1, 77.7 and 80.8° at tt, ss_cold and ff_hot on a deck that loaded each Gm output with about 67 Ω to an ideal source at 0.17·vdd. With the loop as the channel wires it, both Gm cells cross-coupled, vcm from vcm_gen, the extracted banks at cb 0 and cb 31 and each baseband node's switch-averaged path to vcm and the TX source at att 0 and att 31 (benches/cmfb.sp of commit 48e6520), the same gm_cell kept 40.1, 37.5 and 51.4°, worst at cb 31, att 0 and shift 0, with crossovers of 6 to 30 MHz (`signoff sim` at each corner, runs of 2026-12-22 05:43). In a whole-channel run at tt (att 0, cc 7, shift 7, cb 31), 100 fC of common-mode charge into bb2 and bb4 came back with an undershoot of 38 % of its peak (trial runs of 2026-12-22 05:48 and 06:01, with the charge and without it).
+
+Cause: at the loop's frequencies a baseband node reaches vcm only through its switches, a quarter of each period, which at att 0 is about 880 Ω through r_l. A 61 pF bank on that is a pole near 3 MHz, below the crossover, and the pole at ngate lay beside it, about 20 kΩ from a 1 µm mirror at 50 µA against the sinks' gates. The old deck's 67 Ω loads put the bank's pole near 40 MHz.
+
+The first reading of the new deck, −v(cm_mid)/v(cm_in), gave 35.2, 32.8 and 45.8°. vcm, the amplifier's reference, moves with the load current through vcm_gen's source of about 70 Ω, so with cm_in alone opened the reference path stays closed as a second loop of positive sign, whose gain at tt is about 5, and the figure is not the loop's margin. The deck reads the loop gain at the amplifier's input difference, −(v(cm_mid) − v(vcm))/(v(cm_in) − v(vcm)), which holds the reference path inside the loop that it measures.
+
+Fix: the loop now crosses below the bank's pole, with ngate its dominant pole. The amplifier's tail is 10 µA rather than 100 µA, its degeneration about 15 kΩ rather than 1.1 kΩ and its mirror 12 µm rather than 120 µm wide at the same length and current density, so the amplifier gives about 40 µS rather than 0.27 mS into about 180 kΩ. The dc loop gain stays at 11 to 39 dB over cb, att, shift and the three corners, the crossover falls to 1.0 to 4.5 MHz, and cmfb_stable reads 73.7, 70.7 and 78.6° (`signoff sim` at each corner, runs of 2026-12-22 05:45). The same charge at tt comes back with an undershoot of 9 % at cb 31 and has settled within 5 % of its peak 58 ns after it, against 34 ns before. After the clock starts, the common mode moves by up to 0.7 mV between 40 and 200 ns, against less than 0.02 mV before (trial runs of 2026-12-22 05:48 and 06:01). In the DC runs of the cmfb deck's cases, the common mode of the cell's outputs sits +0.2 and +7.5 mV from vcm at shift 0 and 7 at tt, +2.8 and +6.9 mV at ss_cold and −11.7 and +6.6 mV at ff_hot, against +2.7, +11.7, +5.4, +10.5, −9.1 and +12.4 mV before. Compression reads 0.59 and 0.35 dB at ss_cold and ff_hot, and the shift bench 9.18 and 8.98 MHz at ss_cold and 13.70 and 13.78 MHz at ff_hot, with loop_stable 29.4 and 48.2 dB (`signoff sim`, runs of 2026-12-22 from 05:44).
+
+Two other forms were tried on the same deck. A resistor and capacitor in series from ngate to ground, a zero below the crossover, needed about 300 Ω against the sinks' gates at the old amplifier's 0.27 mS, and so over 100 pF for a zero near 2 MHz; with a 10 µA amplifier, 1.6 kΩ and 9.6 pF gave 67.6° at ss_cold with crossovers up to 7 MHz. Making ngate fast, so that the bank is the dominant pole, would take the crossover to the dc loop gain times the bank's pole, 32 MHz at cb 0 and att 0, and so leave a dc loop gain of about 3 there.
