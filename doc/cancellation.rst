@@ -69,12 +69,12 @@ The duplexer alone between its 50 Ω ports, run in transient over the bench's wi
 
 In the channel, at the final codes that an earlier form of the bench chose at tt with gear at 20 ps (att 2, cc 1, cb 25, quad 2, fine 22, shift 2), the cancellation at 775 MHz in the worst of the four readings fell with the step and settled near 18.3 dB: 23.4 dB under gear at 20 ps, 20.3 at 10 ps, 18.8 at 5 ps, 18.6 at 4 ps and 18.3 at 2.5 ps, and under trap 18.5 dB at 7 ps, 18.4 at 5 ps, 18.3 at 3.5 ps and 18.2 at 2.5 ps (trial runs of 2026-12-21 19:00 to 20:40). Between gear at 20 ps and at 2 ps the leakage turned by 4.2 to 4.4° and the canceller's transfer by 0.6 to 0.7°, and under trap at 5 ps the leakage lies 0.05° from gear at 2 ps. A 170 ns run with its 1 µs operating-point transient takes about 79,000 Newton iterations under trap at 10 ps, 89,000 under gear at 10 ps, 126,000 at 5 ps under either method and 218,000 at 2.5 ps, so trap at 5 ps is the cheapest setting within 0.1 dB of the converged reading.
 
-Two own rows hold the step. duplexer_step runs the duplexer alone at the bench's integration and window at every corner and holds its transfer within 0.5° of its AC response at 775, 780 and 785 MHz; the CI run of 2026-12-22 01:49 (commit 5cd0747) read 0.157° at every corner (the duplexer does not depend on temperature or process). cancel_step makes the three final runs again at tt at a largest step of 2.5 ps, the leakage at the look's codes as in the bench, and takes for each tone and reading the change of the residual over the leakage between the two steps, |r₂/l₂ − r₁/l₁|, as the most that it could move a reading at the specification's 20 dB, 20·log₁₀(1 + 10·|r₂/l₂ − r₁/l₁|). The largest over the tones and readings must be at most 0.5 dB. A reading near a null moves without bound as its residual shrinks, so the move of the reading itself is printed beside it (step_halving_reading_db) with the depth at which it was read. In the same CI run the halved step read 33.6, 33.6 and 25.4 dB at 775, 780 and 785 MHz in the worst reading, against 34.0, 32.8 and 25.3 dB; the largest move of a reading was 1.39 dB, at 780 MHz in the late_start reading at 39.1 dB, and the referred move 0.18 dB. The halved runs cost 1701 CPU-s of the bench's 3924 at tt.
+Two own rows hold the step. duplexer_step runs the duplexer alone at the bench's integration and window at every corner and holds its transfer within 0.5° of its AC response at 775, 780 and 785 MHz; the CI run of 2026-12-22 06:17 (commit 6f0df4b) read 0.157° at every corner (the duplexer does not depend on temperature or process). cancel_step makes the three final runs again at tt at a largest step of 2.5 ps, the leakage at the look's codes as in the bench, and takes for each tone and reading the change of the residual over the leakage between the two steps, |r₂/l₂ − r₁/l₁|, as the most that it could move a reading at the specification's 20 dB, 20·log₁₀(1 + 10·|r₂/l₂ − r₁/l₁|). The largest over the tones and readings must be at most 0.5 dB. A reading near a null moves without bound as its residual shrinks, so the move of the reading itself is printed beside it (step_halving_reading_db) with the depth at which it was read. In the same CI run the halved step read 28.4, 25.2 and 42.7 dB at 775, 780 and 785 MHz in the worst reading, against 28.6, 25.2 and 41.1 dB; the largest move of a reading was 2.42 dB, at 785 MHz in the products reading at 41.9 dB, and the referred move 0.19 dB. The halved runs cost 1746 CPU-s of the bench's 4592 at tt.
 
 Reading
 -------
 
-Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 100 ns window a least-squares fit of the tones and of the clock's harmonics and images still parts them, but content that the fit leaves out (the canceller's own settling near 780 MHz, third-order products at 770 and 790 MHz) leaks into a residual of only about 55 to 260 µV against about 2.8 mV of leakage. The bench therefore reads every figure four ways from the same runs and takes the worst:
+Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 100 ns window a least-squares fit of the tones and of the clock's harmonics and images still parts them, but content that the fit leaves out (the canceller's own settling near 780 MHz, third-order products at 770 and 790 MHz) leaks into a residual of only about 25 to 265 µV against about 2.8 mV of leakage. The bench therefore reads every figure four ways from the same runs and takes the worst:
 
 .. list-table::
    :header-rows: 1
@@ -97,12 +97,12 @@ Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 1
 
 Each of the residual, the leakage and the clock feedthrough is read the same way before they are combined. The bench prints the cancellation at each tone under every reading (cancel_780_late_start_db and so on), the worst of the four (cancel_780_db) and their spread, the worst less the best (cancel_780_spread_db). cancel_center_db is the worst at 780 MHz. cancel_band_db is the worst, over the readings, of each reading's worst tone, and cancel_band_spread_db its spread. The look in place is read the same way (look_cancel_780_db and its spread), and for each tone the bench prints the spread of the canceller's transfer in place in dB and degrees (in_place_780_spread_db, in_place_780_spread_deg). The solver takes the transfers of the whole reading.
 
-The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner, about 15 CPU-minutes a corner at the 1.8 CPU-s per simulated ns that these runs took in the CI run of 2026-12-22 01:49.
+The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner, about 18 CPU-minutes a corner at the 2.2 CPU-s per simulated ns that these runs took in the CI run of 2026-12-22 06:17.
 
 Present figures
 ---------------
 
-The figures come from the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), on the whole circuit with the drawn n-path core extracted, in dB. cancel_band is a row at tt alone, and at the other corners it is printed for information.
+The figures come from the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), on the whole circuit with the drawn n-path core extracted, in dB. cancel_band is a row at tt alone, and at the other corners it is printed for information.
 
 .. list-table::
    :header-rows: 1
@@ -117,104 +117,104 @@ The figures come from the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747
      - Spread
    * - tt
      - 775 MHz
-     - 34.92
-     - 33.95
-     - 36.08
-     - 35.25
-     - 33.95
-     - 2.13
+     - 30.04
+     - 31.02
+     - 28.61
+     - 30.76
+     - 28.61
+     - 2.42
    * - tt
      - 780 MHz (cancel_center)
-     - 35.44
-     - 32.85
-     - 39.10
-     - 32.89
-     - 32.85
-     - 6.25
+     - 25.76
+     - 25.29
+     - 25.23
+     - 26.04
+     - 25.23
+     - 0.82
    * - tt
      - 785 MHz
-     - 25.83
-     - 25.99
-     - 25.94
-     - 25.30
-     - 25.30
-     - 0.69
+     - 46.68
+     - 41.86
+     - 46.94
+     - 41.12
+     - 41.12
+     - 5.82
    * - tt
      - worst tone (cancel_band)
      - –
      - –
      - –
      - –
-     - 25.30
-     - 0.69
+     - 25.23
+     - 0.82
    * - ss_cold
      - 775 MHz
-     - 25.40
-     - 20.85
-     - 24.95
-     - 26.61
-     - 20.85
-     - 5.76
+     - 24.69
+     - 20.54
+     - 24.37
+     - 25.76
+     - 20.54
+     - 5.21
    * - ss_cold
      - 780 MHz (cancel_center)
-     - 28.00
-     - 22.47
+     - 27.89
+     - 22.67
+     - 27.58
+     - 28.72
+     - 22.67
+     - 6.05
+   * - ss_cold
+     - 785 MHz
+     - 28.81
+     - 24.09
      - 27.61
-     - 28.90
-     - 22.47
-     - 6.42
-   * - ss_cold
-     - 785 MHz
-     - 28.14
-     - 23.42
-     - 27.03
-     - 29.55
-     - 23.42
-     - 6.13
+     - 30.43
+     - 24.09
+     - 6.34
    * - ss_cold
      - worst tone (cancel_band)
      - –
      - –
      - –
      - –
-     - 20.85
-     - 5.76
+     - 20.54
+     - 5.21
    * - ff_hot
      - 775 MHz
-     - 24.32
-     - 24.43
-     - 23.95
-     - 24.82
-     - 23.95
+     - 24.35
+     - 24.48
+     - 23.99
+     - 24.85
+     - 23.99
      - 0.86
    * - ff_hot
      - 780 MHz (cancel_center)
-     - 30.08
-     - 30.52
-     - 28.97
-     - 30.19
-     - 28.97
-     - 1.54
+     - 30.73
+     - 31.08
+     - 29.55
+     - 30.81
+     - 29.55
+     - 1.53
    * - ff_hot
      - 785 MHz
-     - 31.89
-     - 31.07
-     - 33.59
-     - 30.81
-     - 30.81
-     - 2.78
+     - 31.47
+     - 30.67
+     - 33.06
+     - 30.38
+     - 30.38
+     - 2.69
    * - ff_hot
      - worst tone (cancel_band)
      - –
      - –
      - –
      - –
-     - 23.95
+     - 23.99
      - 0.86
 
-The final codes were att 3, cc 1, cb 29, quad 2, fine 21, shift 2 at tt, att 3, cc 1, cb 25, quad 0, fine 29, shift 3 at ss_cold and att 1, cc 1, cb 29, quad 3, fine 12, shift 2 at ff_hot, all with shift_dn low, and the first codes att 3, cc 1, cb 29, quad 2, fine 22, shift 2, att 3, cc 1, cb 25, quad 0, fine 27, shift 2 and att 2, cc 1, cb 29, quad 3, fine 10, shift 1. The solver predicted 25.6, 25.7 and 26.2 dB at the worst tone. The look at the first codes had cancelled 22.8, 18.4 and 24.1 dB at the worst tone in its worst reading. The canceller's transfer in place, which sets the final codes, spread by at most 0.10 dB and 0.8° at tt, 0.24 dB and 1.2° at ss_cold and 0.07 dB and 0.7° at ff_hot over the four readings of the look.
+The final codes were att 2, cc 1, cb 29, quad 2, fine 21, shift 2 at tt, att 3, cc 1, cb 26, quad 0, fine 29, shift 3 at ss_cold and att 1, cc 1, cb 29, quad 3, fine 12, shift 2 at ff_hot, all with shift_dn low, and the first codes att 2, cc 1, cb 29, quad 2, fine 22, shift 2, att 3, cc 1, cb 26, quad 0, fine 27, shift 2 and att 2, cc 1, cb 29, quad 3, fine 10, shift 1. The solver predicted 25.6, 24.8 and 26.3 dB at the worst tone. The look at the first codes had cancelled 21.3, 17.8 and 24.3 dB at the worst tone in its worst reading. The canceller's transfer in place, which sets the final codes, spread by at most 0.11 dB and 0.8° at tt, 0.23 dB and 1.1° at ss_cold and 0.07 dB and 0.7° at ff_hot over the four readings of the look.
 
-The spread is several dB wherever the residual is small, and no reading is always the lowest: products is lowest at every tone at ss_cold (20.85 dB at 775 MHz against 25.40 in the whole reading), late_start at 775 and 780 MHz and early_end at 785 MHz at ff_hot, and products at 775 and 780 MHz and early_end at 785 MHz at tt. ss_cold has the least margin, 0.9 dB at 775 MHz in its worst reading.
+The spread is several dB wherever the residual is small, and no reading is always the lowest: products is lowest at every tone at ss_cold (20.54 dB at 775 MHz against 24.69 in the whole reading), and late_start at 775 and 780 MHz and early_end at 785 MHz at tt and ff_hot. ss_cold has the least margin, 0.5 dB at 775 MHz in its worst reading.
 
 Characterisation
 ----------------
@@ -239,7 +239,7 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
 
 The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseband conductance follows from the pole's half width and the bank, b = G/(2π·4·C_B), and what the attenuator does not supply is taken as fixed, so the gain and the half width at every att code follow from its Thevenin source. The cc gains are the coupler's admittances, because its unselected units are grounded and rx_sw sees the same load at every cc code. The Gm cells load the baseband more at each shift code, in either direction: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner. The two decays give that load per shift code, and it adds to the baseband conductance, so a lower shift code raises the gain and narrows the pole. The fine phase is linear between fine 0 and fine 31, and one quad code turns T by the measured step (near −90°).
 
-The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.03 dB and 0.2° at every corner in the CI run of 2026-12-22 01:49). The final choice minimises the worst of the three tones with those factors.
+The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.03 dB and 0.2° at every corner in the CI run of 2026-12-22 06:17). The final choice minimises the worst of the three tones with those factors.
 
 The look replaced a second look into a short. Into a short, the canceller at the final codes of the CI run of 2026-12-20 11:49 read within 0.3 dB and 1.1° of the duplexer at every tone, which predicts 30 dB, but in place the same codes left 19.7 dB. Its share in place was 0.35 dB and 5.4° from the leakage at 780 MHz (trial runs of 2026-12-20 14:00 on the sources of commit 8e33c36). The cause of the difference was not isolated. A likely one is that a short also shorts the N-path output at the clock's harmonics, where the duplexer and the 50 Ω load do not.
 
@@ -248,7 +248,7 @@ Image rejection
 
 A 4-path filter folds its input about the clock, so a tone at 775 MHz also leaves an output at 785 MHz, and the reverse. The tones of the cancel bench sit symmetrically about the clock, so each one's image lands on the other's residual, and the image limits the cancellation of a wideband TX signal. `make image` measures it at each corner at that corner's final codes. It runs the cancel bench (or, with IMAGE_REUSE=1, reads a cancel run left in IMAGE_OUT/CORNER/cancel), takes the code_* figures from its log and passes them to the image bench in CANCEL_CODES. The image bench keeps the canceller in place, with the duplexer and the 50 Ω load on the RX node and the duplexer's source grounded through its 50 Ω, and drives the canceller alone with one tone at 775 MHz at −10 dBm and then with one at 785 MHz. Each run settles for 70 ns and is read over the next 200 ns, which holds whole cycles of the tone, its mirror and every clock harmonic, so the fit parts them exactly. The image rejection is the direct output at the tone over the output at its mirror.
 
-The image runs integrate as the benches other than cancel do, under gear with a largest step of 20 ps. The image rejection is the ratio of two outputs of the canceller in the same run, and the duplexer, whose phase that step turns, is only a load there. The figures below come from `make image IMAGE_REUSE=1 IMAGE_OUT=build/image_ci IMAGE_CORNERS=CORNER`, run at each corner on 2026-12-22 at 03:13 on commit 5cd0747, with the cancel logs of the CI run of 2026-12-22 01:49 copied into IMAGE_OUT, so at that run's final codes:
+The image runs integrate as the benches other than cancel do, under gear with a largest step of 20 ps. The image rejection is the ratio of two outputs of the canceller in the same run, and the duplexer, whose phase that step turns, is only a load there. The figures below come from `make image IMAGE_REUSE=1 IMAGE_OUT=build/image_ci IMAGE_CORNERS=CORNER`, run at each corner on 2026-12-22 from 07:23 on the circuits of commit 6f0df4b, with the cancel logs of the CI run of 2026-12-22 06:17 copied into IMAGE_OUT, so at that run's final codes:
 
 .. list-table::
    :header-rows: 1
@@ -258,19 +258,19 @@ The image runs integrate as the benches other than cancel do, under gear with a 
      - 775 MHz tone, image at 785 MHz
      - 785 MHz tone, image at 775 MHz
    * - tt
-     - 3, 1, 29, 2, 21, 2, 0
-     - 36.3 dB (2635 against 40.3 µV)
-     - 40.6 dB (2848 against 26.5 µV)
+     - 2, 1, 29, 2, 21, 2, 0
+     - 36.2 dB (2754 against 42.5 µV)
+     - 40.2 dB (2974 against 29.1 µV)
    * - ss_cold
-     - 3, 1, 25, 0, 29, 3, 0
-     - 34.1 dB (2457 against 48.3 µV)
-     - 34.0 dB (2823 against 56.0 µV)
+     - 3, 1, 26, 0, 29, 3, 0
+     - 34.3 dB (2451 against 47.2 µV)
+     - 33.7 dB (2817 against 58.2 µV)
    * - ff_hot
      - 1, 1, 29, 3, 12, 2, 0
-     - 48.2 dB (2695 against 10.5 µV)
-     - 52.0 dB (3012 against 7.6 µV)
+     - 48.3 dB (2691 against 10.3 µV)
+     - 52.8 dB (3004 against 6.9 µV)
 
-The image bench took 635, 556 and 580 CPU-s at tt, ss_cold and ff_hot for its two 270 ns runs. At tt the worst reading leaves 25.3 dB at 785 MHz, about 150 µV of a leakage near 2.8 mV, so the 40 µV image of the 775 MHz tone is about a quarter of that residual. At ss_cold the images are 48 and 56 µV against residuals of about 190 to 260 µV. The image alone limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold.
+The image bench took 882, 831 and 769 CPU-s at tt, ss_cold and ff_hot for its two 270 ns runs, with up to twelve other simulations on the machine. At tt the worst readings leave about 100 µV at 775 MHz and 25 µV at 785 MHz of a leakage near 2.8 mV, so the images of 29 and 42 µV that land there are a large part of those residuals. At ss_cold the images are 47 and 58 µV against residuals of about 175 to 265 µV. The image alone limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold.
 
 No clock-only run is subtracted from the image runs. The clock feedthrough is periodic at 780 MHz and its harmonics, which the window parts exactly, but if some of it lay under the image runs' window, an image of 10 µV could read a few dB off, so the ff_hot figures are the least certain.
 
@@ -281,7 +281,7 @@ The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-
 
 The reference run's readings are its windows of 70 to 270 ns, 90 to 270 ns and 70 to 250 ns, and its products reading is its whole one, because it drives 770 and 790 MHz itself.
 
-Figures of the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), the model at each corner's final codes, each the worst of four readings with its spread:
+Figures of the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), the model at each corner's final codes, each the worst of four readings with its spread:
 
 .. list-table::
    :header-rows: 1
@@ -291,96 +291,96 @@ Figures of the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), the mode
      - ss_cold
      - ff_hot
    * - cancel_model, least over 775 to 785 MHz
-     - 23.6 dB (1.3)
-     - 21.8 dB (3.4)
-     - 24.8 dB (1.4)
+     - 24.4 dB (1.2)
+     - 21.3 dB (3.2)
+     - 24.6 dB (1.8)
    * - cancel_model_wide, least over 772.5 to 787.5 MHz
-     - 18.9 dB (0.9)
-     - 19.9 dB (1.8)
-     - 21.8 dB (0.5)
+     - 22.8 dB (1.6)
+     - 19.6 dB (1.8)
+     - 21.5 dB (0.4)
    * - model_cancel_center, the model at 780 MHz
-     - 28.6 dB (3.4)
-     - 23.0 dB (3.0)
-     - 26.6 dB (0.4)
+     - 24.5 dB (1.3)
+     - 23.1 dB (3.0)
+     - 27.3 dB (0.6)
    * - cancel_center, the transistors at 780 MHz
-     - 32.8 dB (6.3)
-     - 22.5 dB (6.4)
-     - 29.0 dB (1.5)
+     - 25.2 dB (0.8)
+     - 22.7 dB (6.0)
+     - 29.5 dB (1.5)
    * - model_in_place, largest complex error in place
-     - 0.016 (0.002)
-     - 0.018 (0.004)
-     - 0.038 (0.004)
+     - 0.016 (0.003)
+     - 0.017 (0.005)
+     - 0.036 (0.005)
    * - model_agreement, largest magnitude error at 770 to 790 MHz
-     - 0.15 dB (0.13)
-     - 0.55 dB (0.11)
-     - 0.22 dB (0.11)
+     - 0.19 dB (0.14)
+     - 0.57 dB (0.12)
+     - 0.21 dB (0.12)
 
-model_in_place and model_agreement are rows at tt alone; the bench prints the largest of the five magnitude errors and not which frequency gives it. The model predicts 4.2 dB less cancellation at 780 MHz than the transistors' worst reading at tt, 0.5 dB more at ss_cold and 2.4 dB less at ff_hot, within the spread of the two at tt and ss_cold. The stretch row cancel_model_wide is met at ff_hot and missed at tt, by 1.1 dB in its worst reading (early_end, 18.87 dB, with 19.21 dB in the whole reading), and at ss_cold, by 0.1 dB in its worst reading (products, 19.86 dB, with 21.19 dB in the whole reading). The model therefore holds 20 dB over 15 MHz at ff_hot alone, and over 10 MHz at every corner.
+model_in_place and model_agreement are rows at tt alone; the bench prints the largest of the five magnitude errors and not which frequency gives it. The model predicts 0.7 dB less cancellation at 780 MHz than the transistors' worst reading at tt, 0.4 dB more at ss_cold and 2.2 dB less at ff_hot, within the spread of the two at tt and ss_cold. The stretch row cancel_model_wide is met at tt and ff_hot and missed at ss_cold, by 0.4 dB in its worst reading (products, 19.58 dB, with 20.94 dB in the whole reading). The model therefore holds 20 dB over 15 MHz at tt and ff_hot, and over 10 MHz at every corner.
 
 Mismatch
 --------
 
-`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim, at the bench's integration (trap, 5 ps). Each figure is the worst of the bench's four readings. Five samples ran at tt and five at ss_cold, the corner with least nominal margin, on the extracted core (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_JOBS=2`, runs of 2026-12-22 from 02:40 on commit 5cd0747, 168 CPU-minutes). The nominal runs are those of the CI run of 2026-12-22 01:49 on the same commit, whose logs were copied into build/cancel_mismatch, at the final codes att 3, cc 1, cb 29, quad 2, fine 21, shift 2 at tt and att 3, cc 1, cb 25, quad 0, fine 29, shift 3 at ss_cold.
+`make cancel-mismatch` runs the cancel bench on fixed-seed mismatch samples of the kit's mismatch model sections, with the codes that the solver chose on the corner's nominal circuit and no trim, at the bench's integration (trap, 5 ps). Each figure is the worst of the bench's four readings. Five samples ran at tt and five at ss_cold, the corner with least nominal margin, on the extracted core (`MISMATCH_REUSE=1 make cancel-mismatch MISMATCH_JOBS=2`, runs of 2026-12-22 from 07:17 on the circuits of commit 6f0df4b, 196 CPU-minutes beside other simulations). The nominal runs are those of the CI run of 2026-12-22 06:17 on commit 6f0df4b, whose logs were copied into build/cancel_mismatch, at the final codes att 2, cc 1, cb 29, quad 2, fine 21, shift 2 at tt and att 3, cc 1, cb 26, quad 0, fine 29, shift 3 at ss_cold.
 
 At tt:
 
-.. list-table::
+.. list-table:: 
    :header-rows: 1
 
    * - Sample
      - cancel_center
      - cancel_band (worst of 775, 780, 785 MHz)
    * - nominal
-     - 32.8 dB
-     - 25.3 dB
+     - 25.2 dB
+     - 25.2 dB
    * - seed 1
-     - 30.8 dB
-     - 23.2 dB
+     - 29.1 dB
+     - 29.1 dB
    * - seed 2
-     - 23.4 dB
-     - 20.1 dB
+     - 25.2 dB
+     - 24.7 dB
    * - seed 3
-     - 36.5 dB
-     - 26.8 dB
+     - 23.4 dB
+     - 23.4 dB
    * - seed 4
-     - 29.8 dB
-     - 25.1 dB
+     - 24.9 dB
+     - 24.9 dB
    * - seed 5
-     - 28.5 dB
-     - 28.5 dB
+     - 21.1 dB
+     - 21.1 dB
 
 At ss_cold:
 
-.. list-table::
+.. list-table:: 
    :header-rows: 1
 
    * - Sample
      - cancel_center
      - cancel_band (worst of 775, 780, 785 MHz)
    * - nominal
-     - 22.5 dB
-     - 20.9 dB
+     - 22.7 dB
+     - 20.5 dB
    * - seed 1
      - 21.5 dB
-     - 19.7 dB
+     - 19.3 dB
    * - seed 2
      - 20.3 dB
      - 20.3 dB
    * - seed 3
-     - 19.6 dB
-     - 17.3 dB
+     - 19.7 dB
+     - 17.1 dB
    * - seed 4
-     - 25.2 dB
-     - 25.2 dB
+     - 24.5 dB
+     - 24.5 dB
    * - seed 5
-     - 27.5 dB
-     - 21.1 dB
+     - 28.1 dB
+     - 20.9 dB
 
-At tt every sample keeps 20 dB at every tone with the untrimmed codes, least 20.1 dB at 785 MHz (seed 2). At ss_cold seed 3 misses at 780 MHz, 19.6 dB in its products reading (24.2 to 27.9 dB in the other three), and at 775 MHz, 17.3 dB in the products reading and 20.0 to 21.2 dB in the others, and seed 1 reads 19.7 dB at 775 MHz in its products reading. With the codes chosen on the nominal circuit, mismatch costs up to 9.5 dB at 780 MHz at tt, where the nominal null is deep, and up to 3.6 dB over the band at ss_cold, which has 0.9 dB of nominal margin. cancel_band is a row at tt alone, so at ss_cold the band figure is printed for information, and cancel_center at ss_cold is missed by one sample of five. No row of the specification reads the cancellation of mismatch samples, and these samples stand in signoff/pending as the project's own item.
+At tt every sample keeps 20 dB at every tone with the untrimmed codes, least 21.1 dB (seed 5). At ss_cold seed 3 misses at every tone in its products reading, 17.1, 19.7 and 19.6 dB at 775, 780 and 785 MHz, and at 775 MHz also in its late_start reading (19.7 dB), and seed 1 reads 19.3 dB at 775 MHz in its products reading. With the codes chosen on the nominal circuit, mismatch costs up to 4.1 dB at tt and up to 3.4 dB over the band at ss_cold, which has 0.5 dB of nominal margin. cancel_band is a row at tt alone, so at ss_cold the band figure is printed for information, and cancel_center at ss_cold is missed by one sample of five. No row of the specification reads the cancellation of mismatch samples, and these samples stand in signoff/pending as the project's own item.
 
 Harsher case
 ------------
 
-`make cancel-harsh` runs the same bench, at its integration (trap, 5 ps), on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-22 02:40 on commit 5cd0747 the solver put the canceller at its strongest gain (att 0, cc 7) with cb 23, quad 2, fine 23 and shift 2 and predicted 17.4 dB at the worst tone, and the bench cancelled the leakage by 16.3, 18.2 and 16.7 dB at 775, 780 and 785 MHz in the worst of its four readings, with spreads of 0.2 to 0.5 dB. The look at the first codes (att 0, cc 7, cb 23, quad 3, fine 0, shift 2) had left 17.1, 19.5 and 17.4 dB. The case asks for more gain than the canceller's strongest setting, so the solver's choice is already short of its target and the band misses 20 dB. At half the step the readings moved by at most 0.12 dB, and cancel_step reads 0.22 dB. The model at the same codes cancels 16.8 dB over 10 MHz and agrees with the transistors within 0.37 dB (model_agreement) and 0.083 (model_in_place). The run took 68.2 CPU-minutes, and the target ends with an error because signoff sim reports the missed cancel rows of this case.
+`make cancel-harsh` runs the same bench, at its integration (trap, 5 ps), on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-22 from 07:24 on the circuits of commit 6f0df4b the solver put the canceller at its strongest gain (att 0, cc 7) with cb 22, quad 2, fine 23 and shift 2 and predicted 17.2 dB at the worst tone, and the bench cancelled the leakage by 16.0, 18.2 and 16.8 dB at 775, 780 and 785 MHz in the worst of its four readings, and the model by 16.6 dB over 10 MHz. In the run of 2026-12-22 02:40 on commit 5cd0747, before the present Gm cells, the spreads were 0.2 to 0.5 dB and the look at the first codes (att 0, cc 7, cb 23, quad 3, fine 0, shift 2) had left 17.1, 19.5 and 17.4 dB. The case asks for more gain than the canceller's strongest setting, so the solver's choice is already short of its target and the band misses 20 dB. At half the step the readings moved by at most 0.12 dB, and cancel_step reads 0.22 dB. The model at the same codes cancels 16.8 dB over 10 MHz and agrees with the transistors within 0.37 dB (model_agreement) and 0.083 (model_in_place). The run took 68.2 CPU-minutes, and the target ends with an error because signoff sim reports the missed cancel rows of this case.
 
 Before the solver's model held the Gm cells' load per shift code, it refused this case (run of 2026-12-20 15:18): "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". With the load in the model, lower shift codes give more gain, and the reach takes them in. The case stays in signoff/pending under its own key.

@@ -80,7 +80,7 @@ Results
 
 Every row is met at every crossing on the present circuits. The figures are the worst of each row at each corner, from the runs listed under Runs. The whole-circuit benches simulate the drawn n-path core from its merged extraction, with the other blocks as schematics. The power row binds at tt alone, so its figures at the crossings are for information.
 
-fine_duty and phases ran again on commit 24d1db1, whose circuits are the present ones, with the vcm_gen that their switch nodes sit at (`make crossed CROSSED_BENCHES="fine_duty phases"`, runs of 2026-12-21 from 03:11, 24 runs and 43.7 CPU-minutes in all). The tables below give those figures. fine_ref ran on commit edd5e15, which holds the present fine_delay, and its loop does not reach vcm. Every other bench ran on commit fccd1de, whose circuits are the present ones, except attenuation at ff_wcs_hot, which ran again on the harness of commit b341a56 (see below).
+fine_duty and phases ran again on commit 24d1db1, whose circuits are the present ones, with the vcm_gen that their switch nodes sit at (`make crossed CROSSED_BENCHES="fine_duty phases"`, runs of 2026-12-21 from 03:11, 24 runs and 43.7 CPU-minutes in all). The tables below give those figures. fine_ref ran on commit edd5e15, which holds the present fine_delay, and its loop does not reach vcm. startup, cmfb, power, attenuation, shift and compression, whose decks hold the Gm cells, ran again on commit 6f0df4b, whose circuits are the present ones (`make crossed` with CROSSED_BENCHES set, runs of 2026-12-22 from 06:45, 38 runs).
 
 .. list-table:: Clock path, present circuits (runs of 2026-12-21 from 03:11)
    :header-rows: 1
@@ -154,76 +154,76 @@ Where the tables below give other figures for fine_duty and phase_overlap, those
      - power (mW)
    * - ss_cold_high
      - 0.007
-     - 74.7
+     - 71.7
      - 79.7
      - 0.99
      - 18.3 (6 samples)
      - 20.98
-     - 41.70
-     - 16.7
+     - 41.81
+     - 16.5
    * - ss_hot_low
      - 0
-     - 79.9
+     - 72.4
      - 109.2
      - 2.34
      - 39.2 (20 samples)
-     - 21.27
-     - 40.57
-     - 13.9
+     - 21.28
+     - 40.58
+     - 13.7
    * - ff_hot_low
      - 0
-     - 82.7
+     - 78.7
      - 107.0
      - 1.20
      - 32.0 (6 samples)
-     - 22.00
-     - 43.46
-     - 18.6
+     - 22.03
+     - 43.41
+     - 18.4
    * - ff_cold_high
      - 0.003
-     - 77.4
+     - 75.3
      - 81.5
      - 0.65
      - 19.4 (6 samples)
-     - 20.96
-     - 42.68
-     - 22.1
+     - 21.01
+     - 42.69
+     - 21.9
    * - ss_bcs_cold
      - 0.003
-     - 79.3
+     - 73.3
      - 89.6
      - 2.46
      - 28.3 (6 samples)
-     - 21.23
-     - 42.87
-     - 16.2
+     - 21.28
+     - 42.99
+     - 16.0
    * - ss_bcs_hot
      - 0
-     - 81.8
+     - 74.0
      - 107.1
      - 2.19
      - 29.8 (6 samples)
-     - 22.28
-     - 43.06
-     - 20.7
+     - 22.30
+     - 43.23
+     - 20.5
    * - ff_wcs_cold
      - 0.007
-     - 74.8
+     - 73.1
      - 81.5
      - 0.78
      - 24.0 (6 samples)
-     - 21.02
-     - 41.66
-     - 15.3
+     - 21.01
+     - 41.88
+     - 15.1
    * - ff_wcs_hot
      - 0.001
-     - 78.7
+     - 77.9
      - 111.7
      - 1.24
      - 20.2 (20 samples)
-     - 21.57
-     - 42.05
-     - 19.1
+     - 21.60
+     - 42.06
+     - 18.9
 
 .. list-table:: Skewed MOS, clock path, present fine_delay
    :header-rows: 1
@@ -255,50 +255,50 @@ Where the tables below give other figures for fine_duty and phase_overlap, those
      - ff_cold_high
    * - shift_up
      - ≥ 8 MHz
-     - 9.62
-     - 9.06
-     - 13.44
-     - 14.22
+     - 9.50
+     - 9.04
+     - 13.46
+     - 14.27
    * - shift_down
      - ≥ 8 MHz
-     - 9.54
-     - 8.92
-     - 13.49
-     - 14.51
+     - 9.61
+     - 8.91
+     - 13.48
+     - 14.52
    * - shift_drift_up
      - ±15 %
-     - 2.90
-     - −3.16
-     - −3.27
-     - 2.32
+     - 2.02
+     - −2.92
+     - −3.40
+     - 2.40
    * - shift_drift_down
      - ±15 %
-     - 2.79
-     - −3.84
-     - −2.81
-     - 4.54
+     - 4.14
+     - −3.40
+     - −2.99
+     - 4.48
    * - loop_stable
      - ≥ 10 dB
-     - 35.5
+     - 35.6
      - 31.5
-     - 43.3
-     - 48.2
+     - 43.7
+     - 48.4
    * - shift_zero_dn
      - ≤ 1.5 MHz
-     - 0.005
+     - 0.037
+     - 0.006
+     - 0.148
      - 0.002
-     - 0.151
-     - 0.012
    * - compression
      - ≤ 1 dB
      - not run
-     - 0.50
-     - 0.63
+     - 0.47
+     - 0.62
      - not run
 
-Both loops keep more than 74° of phase margin and the fine-delay duty stays within 3.2 % of 50 % at every crossing. RX phase 4 toggles in all 20 samples at ff_wcs_hot and ss_hot_low, where it was lost before. The full-code shift holds 8.9 MHz or more at every supply and temperature crossing, least downward at ss_hot_low, and compression is 0.63 dB at most at the 1.08 V crossings. atten_min comes closest to its limit at ss_bcs_hot (22.28 dB), where the MOS is slow and the passives fast.
+The CMFB loop keeps more than 71° of phase margin and the fine-delay reference loop more than 79°, and the fine-delay duty stays within 3.2 % of 50 % at every crossing. RX phase 4 toggles in all 20 samples at ff_wcs_hot and ss_hot_low, where it was lost before. The full-code shift holds 8.9 MHz or more at every supply and temperature crossing, least downward at ss_hot_low, and compression is 0.62 dB at most at the 1.08 V crossings. atten_min comes closest to its limit at ss_bcs_hot (22.30 dB), where the MOS is slow and the passives fast.
 
-At ff_wcs_hot both att 31 decks of the attenuation bench stopped at the first time point of their operating-point transient under KLU, and ran to the end with the sparse solver. The harness now runs such a deck again without KLU and says so in the bench's log (commit b341a56). The figures above come from that run (2026-12-21 00:00).
+In the run of 2026-12-21 00:00 at ff_wcs_hot, on the circuits before the present Gm cells, both att 31 decks of the attenuation bench stopped at the first time point of their operating-point transient under KLU, and ran to the end with the sparse solver. The harness now runs such a deck again without KLU and says so in the bench's log (commit b341a56). In the run of 2026-12-22 on commit 6f0df4b both decks ran under KLU.
 
 First runs
 ----------
@@ -584,7 +584,7 @@ Mended: the direction swap selects the gate inputs of the binary slices, where n
 Runs
 ----
 
-Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` with CROSSED_BENCHES set, in the project's working tree at the commit named. Times are UTC. The clock-path set (fine_ref, fine_duty and phases) ran three at a time, the rest five at a time beside other simulations of the machine. The run of 2026-12-21 00:00 was made on the harness change that commit b341a56 then took up unchanged. The 71 runs on the present circuits took 183 CPU-minutes.
+Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` with CROSSED_BENCHES set, in the project's working tree at the commit named. Times are UTC. The clock-path set (fine_ref, fine_duty and phases) ran three at a time. The runs of startup, cmfb and power ran one at a time beside the CI run of 2026-12-22 06:17, and those of attenuation, shift and compression three at a time beside other simulations of the machine. The 70 runs on the present circuits took 162 CPU-minutes.
 
 .. list-table:: Runs on the present circuits
    :header-rows: 1
@@ -787,240 +787,234 @@ Every run used `signoff sim -j 1` on corners/crossed.toml, from `make crossed` w
      - fine_duty, phases
      - met
      - 162
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_bcs_cold
+   * - 2026-12-22 06:45
+     - 6f0df4b
+     - ss_cold_high
+     - startup
+     - met
+     - 13
+   * - 2026-12-22 06:45
+     - 6f0df4b
+     - ss_hot_low
+     - startup
+     - met
+     - 16
+   * - 2026-12-22 06:46
+     - 6f0df4b
+     - ff_hot_low
      - startup
      - met
      - 12
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_cold_high
-     - startup
-     - met
-     - 14
-   * - 2026-12-20 23:30
-     - fccd1de
+   * - 2026-12-22 06:46
+     - 6f0df4b
      - ff_cold_high
-     - startup
-     - met
-     - 14
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ff_hot_low
      - startup
      - met
      - 16
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_hot_low
+   * - 2026-12-22 06:46
+     - 6f0df4b
+     - ss_bcs_cold
      - startup
      - met
-     - 16
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_cold_high
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_hot_low
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ff_hot_low
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ff_cold_high
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_bcs_cold
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
+     - 15
+   * - 2026-12-22 06:47
+     - 6f0df4b
      - ss_bcs_hot
-     - cmfb
+     - startup
      - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ff_wcs_cold
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ff_wcs_hot
-     - cmfb
-     - met
-     - 2
-   * - 2026-12-20 23:30
-     - fccd1de
+     - 14
+   * - 2026-12-22 06:47
+     - 6f0df4b
      - ff_wcs_cold
      - startup
      - met
      - 14
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ss_bcs_hot
+   * - 2026-12-22 06:47
+     - 6f0df4b
+     - ff_wcs_hot
      - startup
      - met
      - 16
-   * - 2026-12-20 23:30
-     - fccd1de
-     - ff_wcs_hot
-     - startup
+   * - 2026-12-22 06:47
+     - 6f0df4b
+     - ss_cold_high
+     - cmfb
+     - met
+     - 58
+   * - 2026-12-22 06:49
+     - 6f0df4b
+     - ss_hot_low
+     - cmfb
+     - met
+     - 16
+   * - 2026-12-22 06:49
+     - 6f0df4b
+     - ff_hot_low
+     - cmfb
+     - met
+     - 10
+   * - 2026-12-22 06:49
+     - 6f0df4b
+     - ff_cold_high
+     - cmfb
+     - met
+     - 54
+   * - 2026-12-22 06:50
+     - 6f0df4b
+     - ss_bcs_cold
+     - cmfb
+     - met
+     - 57
+   * - 2026-12-22 06:52
+     - 6f0df4b
+     - ss_bcs_hot
+     - cmfb
      - met
      - 14
-   * - 2026-12-20 23:31
-     - fccd1de
-     - ss_hot_low
-     - power
+   * - 2026-12-22 06:52
+     - 6f0df4b
+     - ff_wcs_cold
+     - cmfb
      - met
-     - 62
-   * - 2026-12-20 23:31
-     - fccd1de
-     - ff_hot_low
-     - power
+     - 13
+   * - 2026-12-22 06:52
+     - 6f0df4b
+     - ff_wcs_hot
+     - cmfb
      - met
-     - 70
-   * - 2026-12-20 23:31
-     - fccd1de
-     - ss_bcs_cold
-     - power
-     - met
-     - 75
-   * - 2026-12-20 23:31
-     - fccd1de
+     - 12
+   * - 2026-12-22 06:52
+     - 6f0df4b
      - ss_cold_high
      - power
      - met
-     - 92
-   * - 2026-12-20 23:31
-     - fccd1de
+     - 56
+   * - 2026-12-22 06:53
+     - 6f0df4b
+     - ss_hot_low
+     - power
+     - met
+     - 40
+   * - 2026-12-22 06:54
+     - 6f0df4b
+     - ff_hot_low
+     - power
+     - met
+     - 38
+   * - 2026-12-22 06:55
+     - 6f0df4b
      - ff_cold_high
      - power
      - met
-     - 94
-   * - 2026-12-20 23:32
-     - fccd1de
+     - 56
+   * - 2026-12-22 06:56
+     - 6f0df4b
+     - ss_bcs_cold
+     - power
+     - met
+     - 45
+   * - 2026-12-22 06:56
+     - 6f0df4b
      - ss_bcs_hot
      - power
      - met
-     - 62
-   * - 2026-12-20 23:32
-     - fccd1de
+     - 41
+   * - 2026-12-22 06:57
+     - 6f0df4b
      - ff_wcs_cold
      - power
      - met
-     - 78
-   * - 2026-12-20 23:32
-     - fccd1de
+     - 59
+   * - 2026-12-22 06:58
+     - 6f0df4b
      - ff_wcs_hot
      - power
      - met
-     - 74
-   * - 2026-12-20 23:32
-     - fccd1de
-     - ss_hot_low
-     - attenuation
-     - met
-     - 244
-   * - 2026-12-20 23:32
-     - fccd1de
-     - ss_cold_high
-     - attenuation
-     - met
-     - 307
-   * - 2026-12-20 23:33
-     - fccd1de
+     - 53
+   * - 2026-12-22 07:08
+     - 6f0df4b
      - ff_hot_low
      - attenuation
      - met
-     - 243
-   * - 2026-12-20 23:33
-     - fccd1de
+     - 264
+   * - 2026-12-22 07:08
+     - 6f0df4b
+     - ss_hot_low
+     - attenuation
+     - met
+     - 277
+   * - 2026-12-22 07:08
+     - 6f0df4b
+     - ss_cold_high
+     - attenuation
+     - met
+     - 329
+   * - 2026-12-22 07:12
+     - 6f0df4b
      - ss_bcs_cold
      - attenuation
      - met
-     - 291
-   * - 2026-12-20 23:33
-     - fccd1de
+     - 261
+   * - 2026-12-22 07:12
+     - 6f0df4b
      - ff_cold_high
-     - attenuation
-     - met
-     - 349
-   * - 2026-12-20 23:36
-     - fccd1de
-     - ss_bcs_hot
-     - attenuation
-     - met
-     - 253
-   * - 2026-12-20 23:37
-     - fccd1de
-     - ff_wcs_hot
-     - attenuation
-     - stopped under KLU, run again below
-     - 133
-   * - 2026-12-20 23:37
-     - fccd1de
-     - ff_wcs_cold
      - attenuation
      - met
      - 345
-   * - 2026-12-20 23:38
-     - fccd1de
+   * - 2026-12-22 07:13
+     - 6f0df4b
+     - ss_bcs_hot
+     - attenuation
+     - met
+     - 237
+   * - 2026-12-22 07:17
+     - 6f0df4b
+     - ff_wcs_hot
+     - attenuation
+     - met
+     - 267
+   * - 2026-12-22 07:17
+     - 6f0df4b
+     - ff_wcs_cold
+     - attenuation
+     - met
+     - 371
+   * - 2026-12-22 07:18
+     - 6f0df4b
      - ss_cold_high
      - shift
      - met
-     - 926
-   * - 2026-12-20 23:39
-     - fccd1de
+     - 710
+   * - 2026-12-22 07:24
+     - 6f0df4b
      - ss_hot_low
      - shift
      - met
-     - 834
-   * - 2026-12-20 23:39
-     - fccd1de
+     - 618
+   * - 2026-12-22 07:26
+     - 6f0df4b
      - ff_hot_low
      - shift
      - met
-     - 822
-   * - 2026-12-20 23:40
-     - fccd1de
+     - 612
+   * - 2026-12-22 07:37
+     - 6f0df4b
      - ff_cold_high
      - shift
      - met
-     - 1036
-   * - 2026-12-20 23:42
-     - fccd1de
+     - 720
+   * - 2026-12-22 07:40
+     - 6f0df4b
      - ss_hot_low
      - compression
      - met
-     - 710
-   * - 2026-12-20 23:55
-     - fccd1de
+     - 578
+   * - 2026-12-22 07:42
+     - 6f0df4b
      - ff_hot_low
      - compression
      - met
-     - 610
-   * - 2026-12-21 00:00
-     - b341a56 (sources)
-     - ff_wcs_hot
-     - attenuation
-     - met, att 31 decks without KLU
-     - 303
+     - 561
 
 The first runs follow. Every run used the configuration corners/crossed.toml, commit 4b1c461, and `signoff sim -j 1`. Times are UTC on 2026-12-20. The set was started at 13:54 in the project's working tree. From 14:08 that tree held uncommitted changes to benches/harness.tcl that change the start of every whole-circuit deck, and the attenuation runs at the four passive crossings and the shift and compression runs took them up. Those runs were stopped or set aside, and attenuation, shift and compression were run again from 14:31 from a clean clone of commit 4b1c461. The attenuation runs at the four supply and temperature crossings, which had started before 14:08, gave the same figures in both sets. The figures under First runs come from the runs below, and the trial decks named under Failures of the first runs are copies of these runs' decks.
 
@@ -1444,7 +1438,7 @@ The first runs follow. Every run used the configuration corners/crossed.toml, co
 CPU time
 --------
 
-The 71 runs on the present circuits took 183 CPU-minutes, 34 of them for the clock-path set and 149 for the rest, on a machine shared with up to four other simulations.
+The 70 runs on the present circuits took 162 CPU-minutes, 47 of them for the clock-path set and 115 for the rest, on a machine shared with up to twelve other simulations.
 
 In the first runs, the 58 runs listed took 142 CPU-minutes, by the user and system time of each signoff sim: 35 for the 44 block runs and 107 for the 14 whole-circuit runs. Every run used one core. The block runs took 10 minutes of wall time at three at once, and the whole-circuit runs 57 minutes at two at once on a machine shared with other jobs, so the whole of `make crossed` takes about an hour at three at once.
 

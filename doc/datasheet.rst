@@ -115,7 +115,7 @@ The logic testbench (benches/logic_tb.sv) writes 102 words through the port arou
 Code tables
 -----------
 
-Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 0.8 to 2.3 ns above the group_delay row at cb 31 (the Tuning section).
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 0.9 to 2.2 ns above the group_delay row at cb 31 (the Tuning section).
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +152,9 @@ Each code moves one degree of freedom of the canceller's one-pole transfer. The 
      - −3.21°
    * - shift[2:0], shift_dn
      - centre, up with shift_dn low
-     - 1.62 MHz a code at cb 31
-     - 1.29 MHz
-     - 1.92 MHz
+     - 1.61 MHz a code at cb 31
+     - 1.28 MHz
+     - 1.91 MHz
 
 Blocks
 ------
@@ -199,7 +199,7 @@ Blocks
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), whose verdict was SIGNOFF PASS for both configurations; the stretch row cancel_model_wide is missed at tt and ss_cold. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for both configurations; the stretch row cancel_model_wide is missed at ss_cold. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -221,58 +221,58 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - atten_max
      - ≥ 38
      - dB
-     - 42.4
+     - 42.5
      - 40.0
-     - 43.0
+     - 42.9
      - whole circuit, extracted core
    * - delay_long
      - ≥ 10
      - ns
-     - 13.86
-     - 15.49
-     - 12.17
+     - 13.84
+     - 15.60
+     - 12.15
      - whole circuit, extracted core
    * - delay_short
      - ≤ 3
      - ns
      - 1.91
-     - 1.24
-     - 1.33
+     - 1.26
+     - 1.38
      - whole circuit, extracted core
    * - compression
      - ≤ 1
      - dB
-     - 0.30
-     - 0.60
-     - 0.34
+     - 0.31
+     - 0.59
+     - 0.35
      - whole circuit, extracted core
    * - shift_up
      - ≥ 8
      - MHz
-     - 11.25
-     - 9.23
+     - 11.23
+     - 9.18
      - 13.69
      - whole circuit, extracted core
    * - shift_down
      - ≥ 8
      - MHz
-     - 11.26
-     - 8.99
-     - 13.84
+     - 11.24
+     - 8.98
+     - 13.78
      - whole circuit, extracted core
    * - shift_drift_up
      - −15 to 15
      - %
      - 0.00
-     - −1.29
-     - −1.50
+     - −1.38
+     - −1.72
      - whole circuit, extracted core
    * - shift_drift_down
      - −15 to 15
      - %
      - 0.00
-     - −3.16
-     - −0.31
+     - −2.64
+     - −0.79
      - whole circuit, extracted core
    * - phase_overlap
      - ≥ 0
@@ -284,17 +284,17 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - loop_stable
      - ≥ 10
      - dB
-     - 39.8
-     - 29.7
-     - 48.0
+     - 40.0
+     - 29.4
+     - 48.2
      - whole circuit, extracted core
    * - cmfb_stable
      - ≥ 60
      - deg
-     - 78.1
-     - 77.7
-     - 80.8
-     - gm_cell schematic
+     - 73.7
+     - 70.7
+     - 78.6
+     - Gm cells, bias_gm and vcm_gen schematics on the extracted banks and the switches' averaged load
    * - fine_ref_stable
      - ≥ 60
      - deg
@@ -312,42 +312,42 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - power
      - ≤ 30
      - mW
-     - 17.2
+     - 17.0
      - –
      - –
      - whole circuit, extracted core
    * - cancel_band
      - ≥ 20
      - dB
-     - 25.3
+     - 25.2
      - –
      - –
      - whole circuit, extracted core
    * - cancel_center
      - ≥ 20
      - dB
-     - 32.8
-     - 22.5
-     - 29.0
+     - 25.2
+     - 22.7
+     - 29.5
      - whole circuit, extracted core
    * - cancel_model
      - ≥ 20
      - dB
-     - 23.6
-     - 21.8
-     - 24.8
+     - 24.4
+     - 21.3
+     - 24.6
      - model
    * - cancel_model_wide
      - ≥ 20 (stretch)
      - dB
-     - 18.9
-     - 19.9
-     - 21.8
+     - 22.8
+     - 19.6
+     - 21.5
      - model
    * - model_agreement
      - ≤ 1.0
      - dB
-     - 0.15
+     - 0.19
      - –
      - –
      - model against the whole circuit, extracted core
@@ -389,9 +389,9 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - shift_zero_dn (own)
      - ≤ 1.5
      - MHz
-     - 0.000
-     - 0.005
-     - 0.149
+     - 0.002
+     - 0.031
+     - 0.165
      - whole circuit, extracted core
    * - fine_duty (own)
      - ≤ 5
@@ -410,7 +410,7 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - cancel_step (own)
      - ≤ 0.5
      - dB
-     - 0.18
+     - 0.19
      - –
      - –
      - whole circuit, extracted core, at the cancel runs' step and at half of it
@@ -424,7 +424,7 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - model_pole (own)
      - ≤ 1.0
      - dB
-     - 0.31
+     - 0.32
      - –
      - –
      - model pole from blocks against the whole circuit, extracted core
@@ -451,11 +451,11 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - shift bench (free decay)
    * - full-code shift, cb 31
      - 10.5 MHz at tt
-     - +11.25 and −11.26 MHz at tt, +9.23 and −8.99 MHz at ss_cold
+     - +11.23 and −11.24 MHz at tt, +9.18 and −8.98 MHz at ss_cold
      - shift bench (free decay)
    * - longest delay
      - 16 ns at tt, at least 12 ns at ff_hot
-     - 13.9 ns at tt, 12.2 ns at ff_hot
+     - 13.8 ns at tt, 12.1 ns at ff_hot
      - group_delay bench
    * - attenuation at att 0, cc 7
      - 20 dB at tt
@@ -463,7 +463,7 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - attenuation bench
    * - attenuation at att 31, cc 0
      - 41 dB at tt
-     - 42.4 dB at tt, 40.0 dB at ss_cold
+     - 42.5 dB at tt, 40.0 dB at ss_cold
      - attenuation bench
    * - fine LSB
      - 3.6° tt, at least 3.0° ff_hot, at most 4.4° ss_cold
@@ -487,7 +487,7 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - DC runs of vcm_gen alone while it was designed (block test)
    * - CMFB phase margin
      - at least 60°
-     - 78.1° tt, 77.7° ss_cold, 80.8° ff_hot
+     - 73.7° tt, 70.7° ss_cold, 78.6° ff_hot
      - cmfb bench
    * - fine-delay reference phase margin
      - at least 60°
@@ -495,19 +495,19 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - fine_ref bench
    * - power at tt
      - 16.7 mW
-     - 17.2 mW
+     - 17.0 mW
      - power bench
    * - cost of one CI run
      - 6000 ns of whole-circuit transient and 220 CPU-minutes
-     - 7636 ns, 245.8 CPU-minutes and 45.1 minutes on 8 cores
-     - CI run of 2026-12-22 01:49 (doc/cpu.rst), missed
+     - 7636 ns, 296.6 CPU-minutes of user time and 55.0 minutes on 8 cores
+     - CI run of 2026-12-22 06:17 (doc/cpu.rst), missed
 
-The gain compression at +6 dBm is 0.30, 0.60 and 0.34 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.50 and 0.63 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
+The gain compression at +6 dBm is 0.31, 0.59 and 0.35 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.47 and 0.62 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer's phase in transient is within 0.16° of its AC response, and at tt its final readings are made again at half the step (the cancellation note, Time step). Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747) on the extracted core.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer's phase in transient is within 0.16° of its AC response, and at tt its final readings are made again at half the step (the cancellation note, Time step). Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b) on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -518,32 +518,32 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
      - 780 MHz (cancel_center)
      - 785 MHz
    * - tt
-     - 3, 1, 29, 2, 21, 2, 0
-     - 34.0 dB (spread 2.1)
-     - 32.8 dB (spread 6.3)
-     - 25.3 dB (spread 0.7)
+     - 2, 1, 29, 2, 21, 2, 0
+     - 28.6 dB (spread 2.4)
+     - 25.2 dB (spread 0.8)
+     - 41.1 dB (spread 5.8)
    * - ss_cold
-     - 3, 1, 25, 0, 29, 3, 0
-     - 20.9 dB (spread 5.8)
-     - 22.5 dB (spread 6.4)
-     - 23.4 dB (spread 6.1)
+     - 3, 1, 26, 0, 29, 3, 0
+     - 20.5 dB (spread 5.2)
+     - 22.7 dB (spread 6.0)
+     - 24.1 dB (spread 6.3)
    * - ff_hot
      - 1, 1, 29, 3, 12, 2, 0
      - 24.0 dB (spread 0.9)
-     - 29.0 dB (spread 1.5)
-     - 30.8 dB (spread 2.8)
+     - 29.5 dB (spread 1.5)
+     - 30.4 dB (spread 2.7)
 
-Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 0.9 dB at 775 MHz in the products reading (25.4 dB in the whole reading). Over five fixed-seed mismatch samples at each of tt and ss_cold with that corner's untrimmed codes, cancel_center stays between 23.4 and 36.5 dB at tt and between 19.6 and 27.5 dB at ss_cold, where one sample misses 20 dB at 780 MHz and two at 775 MHz in one reading each (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 0.5 dB at 775 MHz in the products reading (24.7 dB in the whole reading). Over five fixed-seed mismatch samples at each of tt and ss_cold with that corner's untrimmed codes, cancel_center stays between 21.1 and 29.1 dB at tt and between 19.7 and 28.1 dB at ss_cold, where one sample misses 20 dB at every tone and another at 775 MHz in one reading each (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
-The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 36.3 dB below its direct output at tt, 34.1 dB at ss_cold and 48.2 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.6, 34.0 and 52.0 dB below. The image limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-22 03:13 on commit 5cd0747, under gear at a largest step of 20 ps).
+The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 36.2 dB below its direct output at tt, 34.3 dB at ss_cold and 48.3 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.2, 33.7 and 52.8 dB below. The image limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-22 from 07:23 on the circuits of commit 6f0df4b, under gear at a largest step of 20 ps).
 
-The real-number model at each corner's final codes, with its constants fitted to the canceller in place under each of the look's four readings, cancels the sampled isolation by at least 23.59, 21.85 and 24.80 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in its worst reading (cancel_model), and by at least 18.87, 19.86 and 21.79 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at tt and ss_cold), from the same CI run. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
+The real-number model at each corner's final codes, with its constants fitted to the canceller in place under each of the look's four readings, cancels the sampled isolation by at least 24.44, 21.32 and 24.65 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in its worst reading (cancel_model), and by at least 22.85, 19.58 and 21.55 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at ss_cold), from the same CI run. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
 
 .. figure:: cancellation.png
 
    Cancellation of the duplexer leakage against frequency at each corner's final codes, the model as markers and the transistors' worst reading as T.
 
-The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 2026-12-22 01:49 (`make spectrum` of 2026-12-22 02:43 on commit 5cd0747), the leakage of −16.4 dBm falls to −45.8 dBm at tt (29.4 dB, 24.3 to 35.7 dB a tone), −42.2 dBm at ss_cold (25.8 dB, 24.9 to 27.1 dB) and −44.0 dBm at ff_hot (27.6 dB, 25.8 to 36.5 dB). ss_cold is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
+The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 2026-12-22 06:17 (`make spectrum` of 2026-12-22 07:20 on the circuits of commit 6f0df4b), the leakage of −16.4 dBm falls to −44.3 dBm at tt (28.0 dB, 25.5 to 38.8 dB a tone), −42.2 dBm at ss_cold (25.8 dB, 24.0 to 28.2 dB) and −44.5 dBm at ff_hot (28.1 dB, 25.7 to 38.4 dB). ss_cold is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
 
 .. figure:: spectrum.png
 
@@ -569,7 +569,7 @@ model_pole holds the model's pole at full shift up and cb 31 against one whole-c
 Tuning
 ------
 
-The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-22 01:49 (commit 5cd0747), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.3 dB of attenuation at tt, against 21.3 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 15.2, 17.8 and 13.0 ns of delay at tt, ss_cold and ff_hot, against 13.9, 15.5 and 12.2 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.35 and −11.35 MHz in the model at tt against +11.25 and −11.26 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
+The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-22 06:17 (commit 6f0df4b), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.2 dB of attenuation at tt, against 21.3 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 15.2, 17.8 and 13.0 ns of delay at tt, ss_cold and ff_hot, against 13.8, 15.6 and 12.1 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.28 and −11.28 MHz in the model at tt against +11.23 and −11.24 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
 
 .. figure:: tuning_attenuation.png
 
@@ -594,7 +594,7 @@ Noise
 
 The figures in this section are an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench replaces the switch array by its time-averaged equivalent. A bank that is connected to a switch node of resistance R for a quarter of each period sees, for baseband signals and white noise, a resistor of 4R at the same temperature. The banks, the Gm cells, bias_gm and vcm_gen stay transistors, with every switch held open, and one resistor from each bank to vcm makes up the conductance that the corner's cancel run measured from its pole at that corner's final codes. The RX switch set turns the four bank voltages into a staircase on rx_sw whose fundamental is √2/π times the complex bank voltage, and the kit's rx_coupler at the cc code carries it into the 50 Ω RX load. The equivalent resistors carry the thermal noise of every conductance on the switch nodes, the 50 Ω terminations included, so the estimate is slightly high.
 
-At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise NOISE_RUN=...` of 2026-12-22 02:43 on commit 5cd0747, at the codes and baseband conductance of the CI run of 2026-12-22 01:49 (commit 5cd0747), and took 0.8 CPU-minutes in all, of which ngspice used 5 CPU-s.
+At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise NOISE_RUN=...` of 2026-12-22 07:19 on the circuits of commit 6f0df4b, at the codes and baseband conductance of the CI run of 2026-12-22 06:17 (commit 6f0df4b), and ngspice used 6 CPU-s in all.
 
 .. list-table::
    :header-rows: 1
@@ -605,27 +605,27 @@ At exactly the clock frequency the baseband noise is at DC, where the flicker no
      - 5 MHz from the clock
      - Largest sources at 1 MHz
    * - tt
-     - 3, 1, 29, 2
-     - 0.39 nV/√Hz, −175.2 dBm/Hz (1.2 dB below −174)
-     - 0.29 nV/√Hz, −177.9 dBm/Hz
-     - sinks xka and xkb 33 %, re-centring tails xtrca and xtrcb 25 %, slice 1 tails 22 %
+     - 2, 1, 29, 2
+     - 0.40 nV/√Hz, −174.9 dBm/Hz (0.9 dB below −174)
+     - 0.30 nV/√Hz, −177.6 dBm/Hz
+     - sinks xka and xkb 34 %, re-centring tails xtrca and xtrcb 25 %, slice 1 tails 22 %
    * - ss_cold
-     - 3, 1, 25, 3
+     - 3, 1, 26, 3
      - 0.37 nV/√Hz, −175.7 dBm/Hz (1.7 dB below)
      - 0.28 nV/√Hz, −178.0 dBm/Hz
-     - sinks 35 %, re-centring tails 18 %, slice 1 tails 16 %
+     - sinks 36 %, re-centring tails 18 %, slice 1 tails 16 %
    * - ff_hot
      - 1, 1, 29, 2
      - 0.47 nV/√Hz, −173.6 dBm/Hz (0.4 dB above)
      - 0.34 nV/√Hz, −176.4 dBm/Hz
      - sinks 33 %, re-centring tails 27 %, slice 1 tails 24 %
 
-The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources are the largest sources at every corner, and at 5 MHz the sinks alone give 41 to 43 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
+The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources are the largest sources at every corner, and at 5 MHz the sinks alone give 42 to 43 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
 
 Area
 ----
 
-The drawn n-path core is measured from its layout, and every other block is estimated from the device areas of its schematic. `make area` (layout/area.tcl) reads the core's bounding box from build/layout/npath_core.gds with the klayout module and counts each device of the other blocks: a MOS as its fingers at the gate pitch of the kit's generator (L + 0.38 µm) with poly end caps, an rppd or rhigh resistor as W × L with a 0.5 µm head at each end, and a cap_cmim as its plate with 0.6 µm of enclosure. The estimate is that device area times 2. The drawn core's own box is 1.8 times its device area counted the same way, and the other blocks hold more small devices and wiring. The figures below are from `make area` on commit 187e756.
+The drawn n-path core is measured from its layout, and every other block is estimated from the device areas of its schematic. `make area` (layout/area.tcl) reads the core's bounding box from build/layout/npath_core.gds with the klayout module and counts each device of the other blocks: a MOS as its fingers at the gate pitch of the kit's generator (L + 0.38 µm) with poly end caps, an rppd or rhigh resistor as W × L with a 0.5 µm head at each end, and a cap_cmim as its plate with 0.6 µm of enclosure. The estimate is that device area times 2. The drawn core's own box is 1.8 times its device area counted the same way, and the other blocks hold more small devices and wiring. The figures below are from `make area` on the circuits of commit 6f0df4b.
 
 .. list-table::
    :header-rows: 1
@@ -647,8 +647,8 @@ The drawn n-path core is measured from its layout, and every other block is esti
      - estimate
    * - gm_cell
      - 2
-     - 8568
-     - 0.017
+     - 7951
+     - 0.016
      - estimate
    * - rtx_atten
      - 1
@@ -673,7 +673,7 @@ The drawn n-path core is measured from its layout, and every other block is esti
    * - total
      -
      -
-     - 0.403
+     - 0.402
      -
 
 The channel's area is 0.31 mm² drawn and about 0.09 mm² estimated, about 0.40 mm² in all, without pads or routing between the blocks. The small clock blocks are undercounted by this method, but together they stay well under 0.01 mm².
@@ -690,7 +690,7 @@ layout/npath_core.tcl draws the core in Magic from the kit's generators. The C_B
 Comparison with the 65 nm design
 --------------------------------
 
-The design ported here is the canceller of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless", built in a 65 nm CMOS process as a bank of two filters beside a 0.8 to 1.4 GHz receiver on one chip. Its figures are mostly measurements of that chip. The figures of this design are simulations of one channel, from the README's results table (the clean-clone CI run of 2026-12-21 00:13 on commit 9ca3e63) at tt unless a corner is named, or from the sections above with their runs.
+The design ported here is the canceller of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless", built in a 65 nm CMOS process as a bank of two filters beside a 0.8 to 1.4 GHz receiver on one chip. Its figures are mostly measurements of that chip. The figures of this design are simulations of one channel, from the README's results table (the clean-clone CI run of 2026-12-22 06:17 on commit 6f0df4b) at tt unless a corner is named, or from the sections above with their runs.
 
 .. list-table::
    :header-rows: 1
@@ -715,25 +715,25 @@ The design ported here is the canceller of "Integrated Wideband Self-Interferenc
      - R_s about 300 Ω with shunt legs, R_L 220 Ω
    * - Attenuation
      - 20 to 40 dB with the 10 dB RX coupling, as designed (section IV)
-     - 21.3 to 42.4 dB
+     - 21.3 to 42.5 dB
    * - Group delay
      - 1 to 28 ns, as designed (section IV)
-     - 1.91 to 13.9 ns
+     - 1.91 to 13.8 ns
    * - Frequency shift at the longest delay
      - −10 to +10 MHz (section IV)
-     - +11.25 and −11.26 MHz, +9.23 and −8.99 MHz at ss_cold
+     - +11.23 and −11.24 MHz, +9.18 and −8.98 MHz at ss_cold
    * - Phase
      - full 360° (section IV)
      - 360° in four quadrants of 31 fine steps of 3.86 to 3.94°
    * - Cancellation
      - 20 dB over 17 MHz with one filter on an LC duplexer of 30 dB isolation, measured (section V-B, Table II)
-     - at least 20.85 dB at 775, 780 and 785 MHz at every corner (25.3 dB at tt) on a lumped duplexer model of 30 dB isolation
+     - at least 20.54 dB at 775, 780 and 785 MHz at every corner (25.2 dB at tt) on a lumped duplexer model of 30 dB isolation
    * - Power
      - Gm cells 0 to 47 mW and LO 44 mW at 1.35 GHz, for one filter (Table II)
-     - 17.2 mW for the channel, switch gates 1.54 mW
+     - 17.0 mW for the channel, switch gates 1.54 mW
    * - Noise
      - filter noise figure 16 dB in simulation (Table I), RX noise figure 0.5 dB worse with one filter for FDD (Table II)
-     - −175.2 dBm/Hz added into 50 Ω 1 MHz from the clock at tt, an estimate (Noise)
+     - −174.9 dBm/Hz added into 50 Ω 1 MHz from the clock at tt, an estimate (Noise)
    * - Area
      - 4.8 mm² for the receiver and two filters (section V, Table II)
      - about 0.40 mm², of which the drawn core is 0.31 mm² (Area)
@@ -741,19 +741,19 @@ The design ported here is the canceller of "Integrated Wideband Self-Interferenc
 Switch width against clock power
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The 65 nm design keeps its switches at 3.3 Ω, well below its R_TX and R_RX, so that they hardly affect the canceller's linearity (section IV). The paper gives neither their width nor the power of their gates. Its LO path (a divider, slew-rate control filters, vector-interpolation phase shifters and 25 % generators, section IV) takes 44 mW at 1.35 GHz for one filter (Table II). Here R_s and R_L are about 300 and 220 Ω, so 4.87 and 7.4 Ω are a smaller part of each port than 3.3 Ω are of 50 Ω. The eight switches hold 1200 µm of gate at L = 0.13 µm. The gate_charge deck (benches/gate_charge.sp, run by `signoff sim signoff/canceller.toml gate_charge` at each corner on 2026-12-21 02:50, commit 7825bc7) gives 0.246 pC a cycle for a TX switch and 0.165 pC for an RX switch at tt, so the switch gates draw 1.54 mW at 780 MHz, 1.13 mW at ss_cold and 2.03 mW at ff_hot. That is 9 % of the channel's 17.2 mW at tt, before the final drivers' own junctions and the clock path that feeds them, and no run splits the rest of the power by block. Since on-resistance scales as 1/W, 3.3 Ω on both sets would need about 266 µm (TX) and 269 µm (RX) and about 2.7 mW of gate power. The RX switches stay at 120 µm because their capacitance on rx_sw costs more gain than their overdrive buys, and the TX switches are 1.5 times wider because a 120 µm switch at ss_cold and +6 dBm could not pass the source current.
+The 65 nm design keeps its switches at 3.3 Ω, well below its R_TX and R_RX, so that they hardly affect the canceller's linearity (section IV). The paper gives neither their width nor the power of their gates. Its LO path (a divider, slew-rate control filters, vector-interpolation phase shifters and 25 % generators, section IV) takes 44 mW at 1.35 GHz for one filter (Table II). Here R_s and R_L are about 300 and 220 Ω, so 4.87 and 7.4 Ω are a smaller part of each port than 3.3 Ω are of 50 Ω. The eight switches hold 1200 µm of gate at L = 0.13 µm. The gate_charge deck (benches/gate_charge.sp, run by `signoff sim signoff/canceller.toml gate_charge` at each corner on 2026-12-21 02:50, commit 7825bc7) gives 0.246 pC a cycle for a TX switch and 0.165 pC for an RX switch at tt, so the switch gates draw 1.54 mW at 780 MHz, 1.13 mW at ss_cold and 2.03 mW at ff_hot. That is 9 % of the channel's 17.0 mW at tt, before the final drivers' own junctions and the clock path that feeds them, and no run splits the rest of the power by block. Since on-resistance scales as 1/W, 3.3 Ω on both sets would need about 266 µm (TX) and 269 µm (RX) and about 2.7 mW of gate power. The RX switches stay at 120 µm because their capacitance on rx_sw costs more gain than their overdrive buys, and the TX switches are 1.5 times wider because a 120 µm switch at ss_cold and +6 dBm could not pass the source current.
 
 Headroom at 1.08 V
 ^^^^^^^^^^^^^^^^^^
 
-The 65 nm design runs its Gm cells from 1.5 V for linearity and the rest of its chip from 1.2 V (section IV), and the paper gives no baseband common mode or switch overdrive. Here every block runs from one supply that falls to 1.08 V at ss_cold. vcm_gen holds the baseband common mode low, at 0.17 V at ss_cold, 0.24 V at tt and 0.36 V at ff_hot, so a switch gate driven to the supply has 0.91 V of Vgs at the common mode at ss_cold and 0.96 V at tt and ff_hot, and the TX switch still measures 7.62 Ω at ss_cold. The common mode rises with temperature because hot sinks need drain voltage at the baseband trough and cold switches need overdrive at the crest. In the Gm cells no tail current crosses the degeneration, which leaves the PMOS tails about 0.3 V at ss_cold, and the NMOS sinks work near weak inversion under CMFB. Gain compression at +6 dBm is then 0.60 dB at ss_cold and 0.63 dB at the 1.08 V crossing ff_hot_low, against the specification's 1 dB.
+The 65 nm design runs its Gm cells from 1.5 V for linearity and the rest of its chip from 1.2 V (section IV), and the paper gives no baseband common mode or switch overdrive. Here every block runs from one supply that falls to 1.08 V at ss_cold. vcm_gen holds the baseband common mode low, at 0.17 V at ss_cold, 0.24 V at tt and 0.36 V at ff_hot, so a switch gate driven to the supply has 0.91 V of Vgs at the common mode at ss_cold and 0.96 V at tt and ff_hot, and the TX switch still measures 7.62 Ω at ss_cold. The common mode rises with temperature because hot sinks need drain voltage at the baseband trough and cold switches need overdrive at the crest. In the Gm cells no tail current crosses the degeneration, which leaves the PMOS tails about 0.3 V at ss_cold, and the NMOS sinks work near weak inversion under CMFB. Gain compression at +6 dBm is then 0.59 dB at ss_cold and 0.62 dB at the 1.08 V crossing ff_hot_low, against the specification's 1 dB.
 
 Capacitor density
 ^^^^^^^^^^^^^^^^^
 
-The paper uses C_B = 200 pF in its simulated examples (Fig. 10 and the caption of Fig. 13) and gives neither the capacitor type of its banks nor their size or area. The kit's cap_cmim has 1.5 fF/µm² of plate and 0.04 fF/µm of perimeter in its ngspice model, 10 % less or more at the capacitor corners. Each C_B bank here is a 5 pF C_0 (57.7 µm square) and 31 units of 1.77 pF (34.34 µm square), 60 pF at cb 31 on 0.040 mm² of plate, and the four banks hold 0.160 mm² of plate. At the 37 µm unit pitch of the drawn array the banks cover about 0.21 mm², 1.1 fF/µm² over the array and about two thirds of the core's box. The 60 pF of a bank sets the longest delay, 13.9 ns at tt. Four paths of 200 pF, as in the paper's examples, would need 0.53 mm² of cmim plate for one filter.
+The paper uses C_B = 200 pF in its simulated examples (Fig. 10 and the caption of Fig. 13) and gives neither the capacitor type of its banks nor their size or area. The kit's cap_cmim has 1.5 fF/µm² of plate and 0.04 fF/µm of perimeter in its ngspice model, 10 % less or more at the capacitor corners. Each C_B bank here is a 5 pF C_0 (57.7 µm square) and 31 units of 1.77 pF (34.34 µm square), 60 pF at cb 31 on 0.040 mm² of plate, and the four banks hold 0.160 mm² of plate. At the 37 µm unit pitch of the drawn array the banks cover about 0.21 mm², 1.1 fF/µm² over the array and about two thirds of the core's box. The 60 pF of a bank sets the longest delay, 13.8 ns at tt. Four paths of 200 pF, as in the paper's examples, would need 0.53 mm² of cmim plate for one filter.
 
 Bias tracking of Gm/C
 ^^^^^^^^^^^^^^^^^^^^^
 
-The paper's Gm cells are source-degenerated (section IV), and it gives no bias circuit and no figure for the shift over temperature. Here bias_gm is a constant-gm beta multiplier whose R_B is rppd, and the Gm cells are degenerated with rppd as well, so Gm follows 1/R of one material. cap_cmim has a temperature coefficient of 3.6 ppm/K in the kit's model, so Gm/C_B follows rppd's 170 ppm/K, which moves it by about +1 % at −40 °C and −2 % at 125 °C against 27 °C. The shift_drift rows compare the full-code shift with its value at 1.2 V and 27 °C on the same process corner. They read −1.29 % up and −3.16 % down at ss_cold, and −1.50 % and −0.31 % at ff_hot, against the specification's ±15 %.
+The paper's Gm cells are source-degenerated (section IV), and it gives no bias circuit and no figure for the shift over temperature. Here bias_gm is a constant-gm beta multiplier whose R_B is rppd, and the Gm cells are degenerated with rppd as well, so Gm follows 1/R of one material. cap_cmim has a temperature coefficient of 3.6 ppm/K in the kit's model, so Gm/C_B follows rppd's 170 ppm/K, which moves it by about +1 % at −40 °C and −2 % at 125 °C against 27 °C. The shift_drift rows compare the full-code shift with its value at 1.2 V and 27 °C on the same process corner. They read −1.38 % up and −2.64 % down at ss_cold, and −1.72 % and −0.79 % at ff_hot, against the specification's ±15 %.

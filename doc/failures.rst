@@ -385,6 +385,6 @@ Cause: at the loop's frequencies a baseband node reaches vcm only through its sw
 
 The first reading of the new deck, −v(cm_mid)/v(cm_in), gave 35.2, 32.8 and 45.8°. vcm, the amplifier's reference, moves with the load current through vcm_gen's source of about 70 Ω, so with cm_in alone opened the reference path stays closed as a second loop of positive sign, whose gain at tt is about 5, and the figure is not the loop's margin. The deck reads the loop gain at the amplifier's input difference, −(v(cm_mid) − v(vcm))/(v(cm_in) − v(vcm)), which holds the reference path inside the loop that it measures.
 
-Fix: the loop now crosses below the bank's pole, with ngate its dominant pole. The amplifier's tail is 10 µA rather than 100 µA, its degeneration about 15 kΩ rather than 1.1 kΩ and its mirror 12 µm rather than 120 µm wide at the same length and current density, so the amplifier gives about 40 µS rather than 0.27 mS into about 180 kΩ. The dc loop gain stays at 11 to 39 dB over cb, att, shift and the three corners, the crossover falls to 1.0 to 4.5 MHz, and cmfb_stable reads 73.7, 70.7 and 78.6° (`signoff sim` at each corner, runs of 2026-12-22 05:45). The same charge at tt comes back with an undershoot of 9 % at cb 31 and has settled within 5 % of its peak 58 ns after it, against 34 ns before. After the clock starts, the common mode moves by up to 0.7 mV between 40 and 200 ns, against less than 0.02 mV before (trial runs of 2026-12-22 05:48 and 06:01). In the DC runs of the cmfb deck's cases, the common mode of the cell's outputs sits +0.2 and +7.5 mV from vcm at shift 0 and 7 at tt, +2.8 and +6.9 mV at ss_cold and −11.7 and +6.6 mV at ff_hot, against +2.7, +11.7, +5.4, +10.5, −9.1 and +12.4 mV before. Compression reads 0.59 and 0.35 dB at ss_cold and ff_hot, and the shift bench 9.18 and 8.98 MHz at ss_cold and 13.70 and 13.78 MHz at ff_hot, with loop_stable 29.4 and 48.2 dB (`signoff sim`, runs of 2026-12-22 from 05:44).
+Fix: the loop now crosses below the bank's pole, with ngate its dominant pole. The amplifier's tail is 10 µA rather than 100 µA, its degeneration about 15 kΩ rather than 1.1 kΩ and its mirror 12 µm rather than 120 µm wide at the same length and current density, so the amplifier gives about 40 µS rather than 0.27 mS into about 180 kΩ. The dc loop gain stays at 11 to 39 dB over cb, att, shift and the three corners, the crossover falls to 1.0 to 4.5 MHz, and cmfb_stable reads 73.7, 70.7 and 78.6° (`signoff sim` at each corner, runs of 2026-12-22 05:45). The same charge at tt comes back with an undershoot of 9 % at cb 31 and has settled within 5 % of its peak 58 ns after it, against 34 ns before. After the clock starts, the common mode moves by up to 0.7 mV between 40 and 200 ns, against less than 0.02 mV before (trial runs of 2026-12-22 05:48 and 06:01). In the DC runs of the cmfb deck's cases, the common mode of the cell's outputs sits +0.2 and +7.5 mV from vcm at shift 0 and 7 at tt, +2.8 and +6.9 mV at ss_cold and −11.7 and +6.6 mV at ff_hot, against +2.7, +11.7, +5.4, +10.5, −9.1 and +12.4 mV before. Compression reads 0.59 and 0.35 dB at ss_cold and ff_hot, and the shift bench 9.18 and 8.98 MHz at ss_cold and 13.70 and 13.78 MHz at ff_hot, with loop_stable 29.4 and 48.2 dB (`signoff sim`, runs of 2026-12-22 from 05:46).
 
 Two other forms were tried on the same deck. A resistor and capacitor in series from ngate to ground, a zero below the crossover, needed about 300 Ω against the sinks' gates at the old amplifier's 0.27 mS, and so over 100 pF for a zero near 2 MHz; with a 10 µA amplifier, 1.6 kΩ and 9.6 pF gave 67.6° at ss_cold with crossovers up to 7 MHz. Making ngate fast, so that the bank is the dominant pole, would take the crossover to the dc loop gain times the bank's pole, 32 MHz at cb 0 and att 0, and so leave a dc loop gain of about 3 there.

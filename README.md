@@ -17,46 +17,46 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run` in the clean-clone CI run of 2026-12-22 01:49 (commit 5cd0747), whose verdict was SIGNOFF PASS for signoff/canceller.toml and for signoff/npath_core.toml. Every row of the specification is met at every corner that it names, and so are the project's own rows; the stretch row cancel_model_wide is missed at tt and ss_cold. The transistor figures come from the whole circuit with every analog block as transistors, the drawn n-path core from its merged extraction (which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads; signoff labels these rows "met on the schematic" because the other blocks are schematics. The model rows come from the real-number model (model/canceller.sv) in Icarus, whose constants the cancel bench fits to the canceller in place at each corner, and the control logic's rows from its RTL in Icarus and its layout from the stock OpenROAD flow.
+The table holds the worst figure of each row at each corner from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for signoff/canceller.toml and for signoff/npath_core.toml. Every row of the specification is met at every corner that it names, and so are the project's own rows; the stretch row cancel_model_wide is missed at ss_cold. The transistor figures come from the whole circuit with every analog block as transistors, the drawn n-path core from its merged extraction (which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads; signoff labels these rows "met on the schematic" because the other blocks are schematics. The model rows come from the real-number model (model/canceller.sv) in Icarus, whose constants the cancel bench fits to the canceller in place at each corner, and the control logic's rows from its RTL in Icarus and its layout from the stock OpenROAD flow.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | atten_min | ≤ 23 | dB | 21.3 | 20.5 | 21.5 | whole circuit, extracted core |
-| atten_max | ≥ 38 | dB | 42.4 | 40.0 | 43.0 | whole circuit, extracted core |
-| delay_long | ≥ 10 | ns | 13.86 | 15.49 | 12.17 | whole circuit, extracted core |
-| delay_short | ≤ 3 | ns | 1.91 | 1.24 | 1.33 | whole circuit, extracted core |
-| compression | ≤ 1 | dB | 0.30 | 0.60 | 0.34 | whole circuit, extracted core |
-| shift_up | ≥ 8 | MHz | 11.25 | 9.23 | 13.69 | whole circuit, extracted core |
-| shift_down | ≥ 8 | MHz | 11.26 | 8.99 | 13.84 | whole circuit, extracted core |
-| shift_drift_up | −15 to 15 | % | 0.00 | −1.29 | −1.50 | whole circuit, extracted core |
-| shift_drift_down | −15 to 15 | % | 0.00 | −3.16 | −0.31 | whole circuit, extracted core |
+| atten_max | ≥ 38 | dB | 42.5 | 40.0 | 42.9 | whole circuit, extracted core |
+| delay_long | ≥ 10 | ns | 13.84 | 15.60 | 12.15 | whole circuit, extracted core |
+| delay_short | ≤ 3 | ns | 1.91 | 1.26 | 1.38 | whole circuit, extracted core |
+| compression | ≤ 1 | dB | 0.31 | 0.59 | 0.35 | whole circuit, extracted core |
+| shift_up | ≥ 8 | MHz | 11.23 | 9.18 | 13.69 | whole circuit, extracted core |
+| shift_down | ≥ 8 | MHz | 11.24 | 8.98 | 13.78 | whole circuit, extracted core |
+| shift_drift_up | −15 to 15 | % | 0.00 | −1.38 | −1.72 | whole circuit, extracted core |
+| shift_drift_down | −15 to 15 | % | 0.00 | −2.64 | −0.79 | whole circuit, extracted core |
 | phase_overlap | ≥ 0 | ps | 21.2 (20 samples) | 35.0 (20 samples) | 18.5 (20 samples) | clock path and extracted core, least of 20 mismatch samples |
-| loop_stable | ≥ 10 | dB | 39.8 | 29.7 | 48.0 | whole circuit, extracted core |
-| cmfb_stable | ≥ 60 | deg | 78.1 | 77.7 | 80.8 | gm_cell schematic |
+| loop_stable | ≥ 10 | dB | 40.0 | 29.4 | 48.2 | whole circuit, extracted core |
+| cmfb_stable | ≥ 60 | deg | 73.7 | 70.7 | 78.6 | Gm cells, bias_gm and vcm_gen schematics on the extracted banks and the switches' averaged load |
 | fine_ref_stable | ≥ 60 | deg | 101.1 | 90.4 | 109.5 | fine_delay reference schematic |
 | bias_startup | ≤ 2 | µs | 0.003 | 0.007 | 0.000 | bias_gm schematic |
-| power | ≤ 30 | mW | 17.2 | – | – | whole circuit, extracted core |
-| cancel_band | ≥ 20 | dB | 25.3 | – | – | whole circuit, extracted core |
-| cancel_center | ≥ 20 | dB | 32.8 | 22.5 | 29.0 | whole circuit, extracted core |
-| cancel_model | ≥ 20 | dB | 23.6 | 21.8 | 24.8 | model |
-| cancel_model_wide | ≥ 20 (stretch) | dB | 18.9 | 19.9 | 21.8 | model |
-| model_agreement | ≤ 1.0 | dB | 0.15 | – | – | model against the whole circuit, extracted core |
+| power | ≤ 30 | mW | 17.0 | – | – | whole circuit, extracted core |
+| cancel_band | ≥ 20 | dB | 25.2 | – | – | whole circuit, extracted core |
+| cancel_center | ≥ 20 | dB | 25.2 | 22.7 | 29.5 | whole circuit, extracted core |
+| cancel_model | ≥ 20 | dB | 24.4 | 21.3 | 24.6 | model |
+| cancel_model_wide | ≥ 20 (stretch) | dB | 22.8 | 19.6 | 21.5 | model |
+| model_agreement | ≤ 1.0 | dB | 0.19 | – | – | model against the whole circuit, extracted core |
 | logic_bench | ≤ 0 |  | 0 (no corners) | – | – | RTL and model in Icarus |
 | logic_reset | ≤ 0 |  | 0 (no corners) | – | – | RTL in Icarus |
 | flow_routing | ≤ 0 |  | 0 (no corners) | – | – | routed control logic |
 | flow_setup | ≥ 0 | ns | 6.86 (no corners) | – | – | routed control logic, slow and fast Liberty |
 | flow_hold | ≥ 0 | ns | 0.187 (no corners) | – | – | routed control logic, slow and fast Liberty |
-| shift_zero_dn (own) | ≤ 1.5 | MHz | 0.000 | 0.005 | 0.149 | whole circuit, extracted core |
+| shift_zero_dn (own) | ≤ 1.5 | MHz | 0.002 | 0.031 | 0.165 | whole circuit, extracted core |
 | fine_duty (own) | ≤ 5 | % | 0.93 | 3.29 | 0.61 | clock path and extracted core |
 | duplexer_step (own) | ≤ 0.5 | deg | 0.157 | 0.157 | 0.157 | the duplexer alone, transient at the cancel runs' step against AC |
-| cancel_step (own) | ≤ 0.5 | dB | 0.18 | – | – | whole circuit, extracted core, at the cancel runs' step and at half of it |
+| cancel_step (own) | ≤ 0.5 | dB | 0.19 | – | – | whole circuit, extracted core, at the cancel runs' step and at half of it |
 | model_in_place (own) | ≤ 0.1 |  | 0.016 | – | – | model against the whole circuit, extracted core |
-| model_pole (own) | ≤ 1.0 | dB | 0.31 | – | – | model pole from blocks against the whole circuit, extracted core |
+| model_pole (own) | ≤ 1.0 | dB | 0.32 | – | – | model pole from blocks against the whole circuit, extracted core |
 | switch_ron (own, npath_core) | ≤ 15 | Ω | 4.87 | 7.62 | 4.69 | extracted core alone |
 
-The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.16° from its AC response (duplexer_step), and at tt the final readings are made again at 2.5 ps, where the residual over the leakage moves by no more than would move a reading at 20 dB by 0.18 dB (cancel_step). Each cancellation figure is the worst of four fits of the same runs (the whole window, with 770 and 790 MHz added, and the window shortened by 20 ns at either end), and the bench prints the spread beside it. At tt the final codes cancel the leakage by 34.0, 32.8 and 25.3 dB at 775, 780 and 785 MHz in the worst reading, with spreads of 2.1, 6.3 and 0.7 dB; at ss_cold, the corner with least margin, 20.9, 22.5 and 23.4 dB with spreads of 5.8 to 6.4 dB. The model, at the same codes, cancels the sampled isolation by at least 23.59 dB over 10 MHz at tt in its worst reading and lies within 0.016 of the transistors' complex transfer in place at the three tones. Over 15 MHz, the stretch row, it reads 18.9 dB at tt and 19.9 dB at ss_cold in the worst of four readings, 19.2 and 21.2 dB in the whole reading. The bench, its readings, its time step, the model rows, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners in doc/crossed_corners.rst.
+The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.16° from its AC response (duplexer_step), and at tt the final readings are made again at 2.5 ps, where the residual over the leakage moves by no more than would move a reading at 20 dB by 0.19 dB (cancel_step). Each cancellation figure is the worst of four fits of the same runs (the whole window, with 770 and 790 MHz added, and the window shortened by 20 ns at either end), and the bench prints the spread beside it. At tt the final codes cancel the leakage by 28.6, 25.2 and 41.1 dB at 775, 780 and 785 MHz in the worst reading, with spreads of 2.4, 0.8 and 5.8 dB; at ss_cold, the corner with least margin, 20.5, 22.7 and 24.1 dB with spreads of 5.2 to 6.3 dB. The model, at the same codes, cancels the sampled isolation by at least 24.44 dB over 10 MHz at tt in its worst reading and lies within 0.016 of the transistors' complex transfer in place at the three tones. Over 15 MHz, the stretch row, it reads 22.8 dB at tt and 19.6 dB at ss_cold in the worst of four readings, 23.4 and 20.9 dB in the whole reading. The bench, its readings, its time step, the model rows, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners in doc/crossed_corners.rst.
 
-Five items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification that signoff fails: the model's constants come from whole-circuit runs in place rather than from the block runs that the specification names, so model_agreement is not yet a comparison on independent data; with the codes chosen on the nominal circuit, one of five mismatch samples at ss_cold cancels 19.6 dB at 780 MHz and 17.3 dB at 775 MHz in its worst reading; the fine delay's σ at full code is 6.4 ps against the plan's 3 ps; the harsher duplexer, whose RX port is near a short, asks for more gain than the canceller's strongest setting; and the stretch row cancel_model_wide is missed at tt and ss_cold. The CI run misses the plan's cost of 220 CPU-minutes and 6000 ns of whole-circuit transient: it took 245.8 CPU-minutes (45.1 minutes on 8 cores) for 7636 ns, of which the cancel bench, at the finer step, takes 138.9 CPU-minutes, and on a machine with 2 cores it would take over CI's 120 minutes (doc/cpu.rst). Only SIGNOFF PASS is signed off.
+Five items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification that signoff fails: the model's constants come from whole-circuit runs in place rather than from the block runs that the specification names, so model_agreement is not yet a comparison on independent data; with the codes chosen on the nominal circuit, one of five mismatch samples at ss_cold cancels 17.1 to 19.7 dB at the three tones in its worst reading; the fine delay's σ at full code is 6.4 ps against the plan's 3 ps; the harsher duplexer, whose RX port is near a short, asks for more gain than the canceller's strongest setting; and the stretch row cancel_model_wide is missed at ss_cold. The CI run misses the plan's cost of 220 CPU-minutes and 6000 ns of whole-circuit transient: the run of record took 296.6 CPU-minutes of user time (55.0 minutes on 8 cores, part of it beside other simulations) for 7636 ns, of which the cancel bench, at the finer step, takes 169.5 CPU-minutes, and the same work took 245.8 CPU-minutes in the run of 2026-12-22 01:49; on a machine with 2 cores it would take over CI's 120 minutes (doc/cpu.rst). Only SIGNOFF PASS is signed off.
 
 ## Tools
 
