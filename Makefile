@@ -124,7 +124,7 @@ plots: build/layout/npath_core.gds
 	$(KLAYOUT) -b -r doc/npath_core_layout.py
 
 # the long record: the model's rx spectrum of a 10 MHz tx signal with and without the
-# canceller, at the constants and final codes of the cancel runs in PLOT_RUN at each corner,
+# canceller, at the model's constants and codes of the cancel runs in PLOT_RUN at each corner,
 # so at tt and at the worst; then the plots of cancellation and spectrum in doc/
 SPECTRUM_OUT ?= build/spectrum
 SPECTRUM_CORNERS ?= tt ss_cold ff_hot

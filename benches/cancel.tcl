@@ -152,6 +152,47 @@ proc place_readings {decks} {
     return $result
 }
 
+# the model's comparison: both paths driven and the leakage alone, at the final codes, with
+# five tones 5 MHz apart over a 200 ns window, where they are orthogonal. the difference of the
+# two runs holds no clock feedthrough. the leakage sheds it at 780 MHz alone, from the final
+# clock-only run fitted on the clock's harmonics over its window of whole clock cycles: fitted
+# there with the tones, 5 MHz apart over 100 ns, the switching harmonics above the fit's 6 GHz
+# moved it from 68 to 186 uV at tt
+set agreement_tones {770e6 775e6 780e6 785e6 790e6}
+set agreement_window {70e-9 270e-9}
+proc agreement_decks {codes} {
+    global agreement_tones agreement_window both leakage_only receiver integration
+    set stimulus [lmap tone $agreement_tones {list $tone -10 0}]
+    lassign $agreement_window from to
+    set options [list length $to from $from load $receiver {*}$integration]
+    list [harness::canceller_deck agree_with $codes tones $stimulus drive $both {*}$options] \
+         [harness::canceller_deck agree_without $codes tones $stimulus drive $leakage_only {*}$options]
+}
+
+# the canceller's transfer in place at the five tones under each reading of the agreement
+# runs: the whole window and the window less 20 ns at its start or at its end
+proc agreement_transfers {decks clock response} {
+    global agreement_tones agreement_window
+    lassign $agreement_window from to
+    set windows [dict create whole [list $from $to] late_start [list [expr {$from + 20e-9}] $to] \
+        early_end [list $from [expr {$to - 20e-9}]]]
+    set frequencies [harness::fit_frequencies $agreement_tones]
+    lassign [lmap deck $decks {
+        set table [harness::table $deck]
+        set fits [tonefit::fit_each [tonefit::column $table time] [tonefit::column $table v(rx_out)] \
+            [dict map {name window} $windows {list $frequencies {*}$window}]]
+        dict map {name fit} $fits {lmap tone $agreement_tones {tonefit::phasor $fit $tone}}
+    }] with without
+    set feed [lindex [harness::phasors $clock v(rx_out) {780e6}] 0]
+    set feedthrough [lmap tone $agreement_tones {expr {$tone == 780e6 ? $feed : {0.0 0.0}}}]
+    dict map {name phasors} $with {
+        lmap tone $agreement_tones residual $phasors alone [dict get $without $name] feed $feedthrough {
+            set isolation [lrange [solver::sample_at $response $tone] 1 2]
+            tonefit::mul $isolation [tonefit::div [tonefit::sub $residual $alone] [tonefit::sub $alone $feed]]
+        }
+    }
+}
+
 # the canceller's transfer in place at one tone under one reading: its share of the rx
 # voltage over the leakage, times the duplexer's short-circuit isolation there
 proc in_place {values index isolation} {
@@ -186,7 +227,7 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     set decks [place_decks "" $codes $integration]
     harness::run_all [concat $decks $duplexer_alone]
 } else {
-    harness::run_all [concat [characterise::decks $integration] $duplexer_alone]
+    harness::run_all [concat [characterise::decks $integration] $duplexer_alone [list [characterise::gm_deck]]]
     set constants [solver::read_constants [characterise::constants]]
     set response [solver::read_response [duplexer_response [file join [harness::folder] duplexer] $duplexer]]
     set first [dict get [solver::choose $response $constants 780e6] codes]
@@ -194,8 +235,11 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
         harness::figure first_$name $value
     }
 
+    # the core run of the model's blocks takes its clock edges from the clock-path run, and runs
+    # beside the look
     set look [place_decks look_ $first $integration]
-    harness::run_all $look
+    harness::run_all [concat $look [list [characterise::core_deck $integration]]]
+    set block [characterise::block_constants]
     # the solver takes the transfers of the whole window, and the spread of each is printed
     set reading [place_readings $look]
     cancellation $reading look_cancel
@@ -211,12 +255,8 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
         harness::figure in_place_${mhz}_spread_db [lindex [tonefit::spread $magnitudes min] 2]
         harness::figure in_place_${mhz}_spread_deg [lindex [tonefit::spread $angles min] 2]
         lappend transfers [dict get $transfer_of whole]
-        dict for {name transfer} $transfer_of {
-            dict lappend reading_transfers $name $transfer
-        }
     }
     set fit [characterise::fit_transfers $tones $transfers in_place]
-    set characterised $constants
     set constants [solver::read_constants [characterise::recentre $constants $first $fit]]
 
     # the final choice is made on the three tones, each with its own factor over the fitted
@@ -297,10 +337,12 @@ proc ratios {reading} {
     }
     return $cases
 }
-if {[info exists first] && [harness::setting SIGNOFF_CORNER] eq "tt"} {
+set typical [expr {[info exists first] && [harness::setting SIGNOFF_CORNER] eq "tt"}]
+if {$typical} {
     set half [dict replace $integration tmax [expr {[dict get $integration tmax] / 2.0}]]
     set halved [place_decks half_ $codes $half $first]
-    harness::run_all $halved
+    set agreement [agreement_decks $codes]
+    harness::run_all [concat $halved $agreement]
     set halved_reading [place_readings $halved]
     set half_depths [cancellation $halved_reading half_cancel]
     lassign [tonefit::largest_change [by_case $depths] [by_case $half_depths]] case move
@@ -309,13 +351,14 @@ if {[info exists first] && [harness::setting SIGNOFF_CORNER] eq "tt"} {
     harness::figure step_halving_db [lindex [tonefit::referred_move [ratios $reading] [ratios $halved_reading] 20.0] 1]
 }
 
-# the model at the final codes, from the constants of the fit in place, once for each of
-# the look's four readings. its cancellation is read over a 1 MHz grid from 770 to 790 MHz,
-# with the edges of the 15 MHz band added, against the duplexer's sampled isolation. it is
-# held against the transistors in place at the three tones at the final codes under the
-# same reading and, at 770 and 790 MHz, against the characterisation's reference run into a
-# short. each figure is the worst of the four, printed with its spread
-if {[info exists constants]} {
+# the model, from the block runs' constants under each reading of the core run, with its
+# own codes from the setting solver. its cancellation is read over a 1 MHz grid from 770 to
+# 790 MHz, with the edges of the 15 MHz band added, against the duplexer's sampled isolation.
+# at tt the model at the transistors' final codes is held against the agreement runs at their
+# five tones under the same reading, in magnitude and as a complex error, and so is the
+# solver's pole that set those codes. each figure is the worst of the three, printed with its
+# spread
+if {[info exists block]} {
     set folder [file join [harness::folder] model]
     set grid {}
     for {set step -10} {$step <= 10} {incr step} {
@@ -323,20 +366,26 @@ if {[info exists constants]} {
     }
     set grid [lsort -real [concat $grid {772.5e6 787.5e6}]]
     set isolations [lmap frequency $grid {lrange [solver::sample_at $response $frequency] 1 2}]
-
-    # the reference run drives 770 and 790 MHz, so its products reading is its whole one. it
-    # is fitted at all four of its tones, and read at the outer two
-    set reference_deck [file join [harness::folder] reference run.sp]
-    lassign $characterise::window start stop
-    set reference_windows [dict create whole [list $start $stop] products [list $start $stop] \
-        late_start [list [expr {$start + 20e-9}] $stop] early_end [list $start [expr {$stop - 20e-9}]]]
-    set outer {770e6 790e6}
-    set reference_tones $characterise::tones
+    if {$typical} {
+        set agreed [agreement_transfers $agreement [lindex $decks 2] $response]
+        dict for {name transfers} $agreed {
+            foreach tone $agreement_tones transfer $transfers {
+                harness::figure agreement_[expr {round($tone / 1e6)}]_${name}_db [tonefit::db $transfer]
+                harness::figure agreement_[expr {round($tone / 1e6)}]_${name}_deg [expr {[tonefit::angle $transfer] * 180.0 / acos(-1.0)}]
+            }
+        }
+    }
 
     set cases [dict create]
-    dict for {name values} $reading_transfers {
-        set fitted [characterise::recentred $characterised $first [characterise::pole_of $tones $values]]
-        set predicted [model::transfers $fitted $codes $grid $folder ${name}_final]
+    dict for {name path} $block {
+        set model_constants [solver::read_constants $path]
+        set model_choice [solver::choose $response $model_constants 780e6]
+        set model_codes [dict get $model_choice codes]
+        dict for {code value} $model_codes {
+            harness::figure model_code_${code}_$name $value
+        }
+        harness::figure model_predicted_band_${name}_db [dict get $model_choice worst_db]
+        set predicted [model::transfers $model_constants $model_codes $grid $folder ${name}_model]
         set depths [model::cancellation $predicted $isolations]
         set band {}
         set wide {}
@@ -359,33 +408,37 @@ if {[info exists constants]} {
             }
             close $handle
         }
+        if {!$typical} {
+            continue
+        }
 
-        # transistors in place at the final codes
+        # against the transistors in place at their final codes
+        set final [model::transfers $model_constants $codes $agreement_tones $folder ${name}_final]
         set errors {}
         set magnitudes {}
-        foreach tone $tones index {0 1 2} {
-            set model_transfer [lindex $predicted [lsearch -exact -real $grid $tone]]
-            set isolation [lrange [solver::sample_at $response $tone] 1 2]
-            set transistors [in_place [dict get $reading $name] $index $isolation]
+        foreach tone $agreement_tones model_transfer $final transistors [dict get $agreed $name] {
+            set mhz [expr {round($tone / 1e6)}]
+            lassign [tonefit::departure $model_transfer $transistors] db deg
+            harness::figure model_error_${mhz}_${name}_db $db
+            harness::figure model_error_${mhz}_${name}_deg $deg
             lappend errors [model::complex_error $model_transfer $transistors]
-            lappend magnitudes [model::magnitude_error_db $model_transfer $transistors]
+            lappend magnitudes [expr {abs($db)}]
         }
-
-        # the reference run into a short at 770 and 790 MHz
-        lassign [dict get $reference_windows $name] from to
-        set currents [harness::phasors $reference_deck i(vshort) $reference_tones $from $to]
-        set emfs [harness::phasors $reference_deck v(tx_src) $reference_tones $from $to]
-        set reference_model [model::transfers $fitted $characterise::reference $outer $folder ${name}_reference]
-        foreach tone $outer model_transfer $reference_model {
-            set index [lsearch -exact -real $reference_tones $tone]
-            set transistors [tonefit::div [tonefit::mul {50.0 0.0} [lindex $currents $index]] [lindex $emfs $index]]
-            lappend magnitudes [model::magnitude_error_db $model_transfer $transistors]
-        }
-        dict set cases $name model_error_in_place [tcl::mathfunc::max {*}$errors]
+        dict set cases $name model_complex_error [tcl::mathfunc::max {*}$errors]
         dict set cases $name model_error_db [tcl::mathfunc::max {*}$magnitudes]
+
+        # the setting solver's pole, fitted in place at the first codes, at the same tones
+        set solver_pole [solver::canceller $constants $codes]
+        dict set cases $name model_error_in_place [tcl::mathfunc::max {*}[lmap tone $agreement_tones transistors [dict get $agreed $name] {
+            model::complex_error [solver::transfer $solver_pole $tone] $transistors
+        }]]
     }
 
-    foreach {figure sense} {cancel_model_db min cancel_model_wide_db min model_cancel_center_db min model_error_in_place max model_error_db max} {
+    set read {cancel_model_db min cancel_model_wide_db min model_cancel_center_db min}
+    if {$typical} {
+        lappend read model_error_db max model_complex_error max model_error_in_place max
+    }
+    foreach {figure sense} $read {
         set values [dict map {name figures} $cases {dict get $figures $figure}]
         dict for {name value} $values {
             harness::figure [regsub {_db$} $figure ""]_${name}[expr {[string match *_db $figure] ? "_db" : ""}] $value

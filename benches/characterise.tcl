@@ -96,7 +96,13 @@ proc characterise::clock_deck {integration} {
         lassign $codes fine quad
         harness::clock_channel $handle $name $fine $quad
         puts $handle [harness::divider_nodeset x${name}_divider [harness::setting SIGNOFF_VDD]]
-        lappend saved v(tx1_b_$name) v(rx1_b_$name)
+        if {$name eq "base"} {
+            foreach k {1 2 3 4} {
+                lappend saved v(tx${k}_b_$name) v(rx${k}_b_$name)
+            }
+        } else {
+            lappend saved v(tx1_b_$name) v(rx1_b_$name)
+        }
     }
     puts $handle ".save [join $saved]"
     puts $handle [harness::transient 10p 20n 10n [dict get $integration tmax]]
@@ -125,6 +131,121 @@ proc characterise::transfer_decks {integration} {
     set zero_length [format %.4g [expr {10e-9 + 2e-9 + $decay + 3e-9}]]
     list [harness::canceller_deck reference $reference tones $stimulus stop $stop length $reference_length from 0 save $save load $short {*}$integration] \
          [harness::canceller_deck zero [dict merge $reference {shift 0 dn 0}] tones {{780e6 -10 0}} stop 10e-9 length $zero_length from 0 save $save load $short {*}$integration]
+}
+
+# the model's own block runs: the gm cells at 10 MHz, and the switch array and bank at the
+# reference codes, fed from the attenuator and its 50 ohm source, loaded by both gm cells,
+# read through the coupler into a short and clocked by pulses with the edges and widths of
+# the clock path's base channel
+
+proc characterise::gm_deck {} {
+    lassign [harness::open_deck gm_cells "gm cells at 10 MHz"] handle deck
+    puts $handle "vhigh high 0 {vdd}"
+    puts $handle "xvcm vcm_level vdd 0 vcm_gen"
+    puts $handle "evcm vcm 0 vcm_level 0 1"
+    puts $handle "xbias pbias vdd 0 bias_gm"
+    set cases {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend cases up$code $code gain
+    }
+    lappend cases input0 0 input input7 7 input output0 0 output output7 7 output
+    set vectors {}
+    foreach {name code kind} $cases {
+        puts $handle "xgm_$name inp_$name inn_$name outp_$name outn_$name vcm pbias cm_$name cm_$name [join [bits shift $code 3]] 0 high vdd 0 gm_cell"
+        # a pair driven apart, so that the common-mode loop stays still
+        set drive [dict create inp 0 inn 0 outp 0 outn 0]
+        if {$kind eq "output"} {
+            dict set drive outp "dc 0 ac 0.5"
+            dict set drive outn "dc 0 ac -0.5"
+        } else {
+            dict set drive inp "dc 0 ac 0.5"
+            dict set drive inn "dc 0 ac -0.5"
+        }
+        dict for {port value} $drive {
+            puts $handle "v${port}_$name ${port}_$name vcm $value"
+        }
+        switch $kind {
+            gain {lappend vectors [list ${name}_p i(voutp_$name)] [list ${name}_n i(voutn_$name)]}
+            input {lappend vectors [list $name i(vinp_$name)]}
+            output {lappend vectors [list $name i(voutp_$name)]}
+        }
+    }
+    harness::ac_table $handle [file dirname $deck] "lin 3 9e6 11e6" $vectors
+    close $handle
+    return $deck
+}
+
+# each phase of the base channel as a pulse: its mean low time at half the supply over the
+# last eight periods, and the 20 to 80 % times of its last whole fall and rise
+proc characterise::pulse_sources {} {
+    set table [harness::table [file join [harness::folder] clock_path run.sp]]
+    set times [tonefit::column $table time]
+    set vdd [harness::setting SIGNOFF_VDD]
+    set period [expr {1.0 / $harness::clock}]
+    set lines {}
+    foreach set {tx rx} {
+        foreach k {1 2 3 4} {
+            set values [tonefit::column $table v(${set}${k}_b_base)]
+            set falls [lrange [phasegap::crossings $times $values [expr {$vdd / 2.0}] fall] end-8 end-1]
+            set rises [phasegap::crossings $times $values [expr {$vdd / 2.0}] rise]
+            set low 0.0
+            set count 0
+            foreach fall $falls {
+                foreach rise $rises {
+                    if {$rise > $fall && $rise < $fall + $period} {
+                        set low [expr {$low + $rise - $fall}]
+                        incr count
+                    }
+                }
+            }
+            if {$count < 4} {
+                error "characterise: phase $set$k of the base channel has $count whole low times in the window"
+            }
+            set low [expr {$low / $count}]
+            set f80 [lindex [phasegap::crossings $times $values [expr {0.8 * $vdd}] fall] end-1]
+            set f20 [lindex [lmap t [phasegap::crossings $times $values [expr {0.2 * $vdd}] fall] {if {$t > $f80} {set t} else continue}] 0]
+            set r20 [lindex [phasegap::crossings $times $values [expr {0.2 * $vdd}] rise] end-1]
+            set r80 [lindex [lmap t [phasegap::crossings $times $values [expr {0.8 * $vdd}] rise] {if {$t > $r20} {set t} else continue}] 0]
+            set fall_time [expr {($f20 - $f80) / 0.6}]
+            set rise_time [expr {($r80 - $r20) / 0.6}]
+            set start [expr {[lindex $falls end] - $fall_time / 2.0}]
+            set start [expr {$start - $period * floor($start / $period)}]
+            set width [expr {$low - ($fall_time + $rise_time) / 2.0}]
+            lappend lines [format "v%s%d %s%d_b 0 pulse({vdd} 0 %.5g %.4g %.4g %.5g %.7g)" $set $k $set $k $start $fall_time $rise_time $width $period]
+        }
+    }
+    join $lines \n
+}
+
+proc characterise::core_deck {integration} {
+    variable reference
+    variable tones
+    variable window
+    lassign [harness::open_deck core "switch array and bank at the reference codes"] handle deck
+    puts $handle ".option klu"
+    harness::integration $handle [dict get $integration method]
+    puts $handle "vhigh high 0 {vdd}"
+    puts $handle "xvcm vcm vdd 0 vcm_gen"
+    puts $handle [pulse_sources]
+    puts $handle [harness::tone_source [lmap tone $tones {list $tone -16 0}] ""]
+    puts $handle "rsource tx_src tx_in 50"
+    puts $handle "xatten tx_in tx_sw vcm [join [bits att [dict get $reference att] 5]] high vdd 0 rtx_atten"
+    puts $handle "xcore tx_sw rx_sw bb1 bb2 bb3 bb4 tx1_b tx2_b tx3_b tx4_b rx1_b rx2_b rx3_b rx4_b [join [bits cb [dict get $reference cb] 5]] vdd 0 npath_core"
+    puts $handle "xcoupler rx_sw rx_out vcm [join [bits cc [dict get $reference cc] 3]] vdd 0 rx_coupler"
+    puts $handle "vshort rx_out 0 0"
+    # the gm cells' admittance at 10 MHz left the pole 1.0 MHz narrower than with the cells on
+    # the bank, because the banks' clock-rate steps reach them too
+    set shift [join [bits shift [dict get $reference shift] 3]]
+    puts $handle "xbias pbias vdd 0 bias_gm"
+    puts $handle "xgm_iq bb1 bb3 bb4 bb2 vcm pbias cm_iq cm_iq $shift 0 high vdd 0 gm_cell"
+    puts $handle "xgm_qi bb2 bb4 bb1 bb3 vcm pbias cm_qi cm_qi $shift 0 high vdd 0 gm_cell"
+    set saved {v(tx_src) i(vshort)}
+    puts $handle ".save [join $saved]"
+    lassign $window from to
+    puts $handle [harness::transient 20e-12 $to $from [dict get $integration tmax]]
+    harness::tran_table $handle [file dirname $deck] $saved "optran 0 0 0 1n [harness::hold] 100n"
+    close $handle
+    return $deck
 }
 
 proc characterise::decks {integration} {
@@ -277,6 +398,111 @@ proc characterise::constants {} {
     write $constants constants.tcl
 }
 
+# the model's constants from the block runs alone, under each reading of the core run: the
+# whole window and the window less 20 ns at its start or at its end. the core run gives the
+# pole at the reference codes, and the gm cells the shift and the conductance per code.
+# att, cc, quad and fine follow the attenuator, coupler and clock-path runs as in the
+# characterisation
+proc characterise::block_constants {} {
+    variable reference
+    variable tones
+    variable window
+    set folder [harness::folder]
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * $harness::clock}]
+    set characterised [solver::read_constants [file join $folder constants.tcl]]
+
+    # bank, attenuator and coupler as characterised
+    set blocks [harness::table [file join $folder blocks run.sp]]
+    set ron [lindex [complex $blocks ron] 0]
+    set full [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_full]] 1]))}]
+    set empty [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_empty]] 1]))}]
+    set unit [expr {($full - $empty) / 31.0}]
+    set c0_units [expr {$empty / $unit}]
+    set sources {}
+    set conductances {}
+    for {set att 0} {$att < 32} {incr att} {
+        set open [complex $blocks open_$att]
+        set short [complex $blocks short_$att]
+        lappend sources [tonefit::magnitude $open]
+        lappend conductances [expr {1.0 / [tonefit::magnitude [tonefit::add [tonefit::div $open $short] [list $ron 0.0]]]}]
+    }
+
+    # gm cells at 10 MHz: each baseband node holds one cell's input and another's output
+    set gm_table [harness::table [file join $folder gm_cells run.sp]]
+    set gm_omega [expr {2.0 * $pi * 10e6}]
+    set gms [lmap code {0 1 2 3 4 5 6 7} {
+        tonefit::magnitude [tonefit::sub [harness::ac_phasor $gm_table up${code}_n 10e6] [harness::ac_phasor $gm_table up${code}_p 10e6]]
+    }]
+    lassign [line_fit {0.0 1.0 2.0 3.0 4.0 5.0 6.0 7.0} [lmap gm $gms {list $gm 0.0}]] gm_zero gm_step
+    set gm_zero [lindex $gm_zero 0]
+    set gm_step [lindex $gm_step 0]
+    foreach code {0 7} {
+        set admittance [tonefit::mul {-2.0 0.0} [tonefit::add [harness::ac_phasor $gm_table input$code 10e6] [harness::ac_phasor $gm_table output$code 10e6]]]
+        set cell_g($code) [lindex $admittance 0]
+        set cell_c($code) [expr {[lindex $admittance 1] / $gm_omega}]
+    }
+    set shift [dict get $reference shift]
+    set cell_capacitance [expr {$cell_c(0) + ($cell_c(7) - $cell_c(0)) * $shift / 7.0}]
+    harness::figure block_gm_zero_ms [expr {$gm_zero * 1e3}]
+    harness::figure block_gm_step_ms [expr {$gm_step * 1e3}]
+    harness::figure block_cell_step_us [expr {($cell_g(7) - $cell_g(0)) / 7.0 * 1e6}]
+    harness::figure block_cell_pf [expr {$cell_capacitance * 1e12}]
+
+    # clock path: rx-set timing as characterised, the core run at the base channel's
+    set clock [harness::table [file join $folder clock_path run.sp]]
+    set base [lag $clock base]
+    set fine_step [expr {-[wrap [expr {[lag $clock fine] - $base}]] / 31.0}]
+    set quad_step [expr {-[wrap [expr {[lag $clock quad] - $base}]]}]
+    set fine_phase [lmap code [lsearch -all [lrepeat 32 0] 0] {expr {$code * $fine_step}}]
+
+    lassign $window from to
+    set readings [dict create whole [list $from $to] late_start [list [expr {$from + 20e-9}] $to] \
+        early_end [list $from [expr {$to - 20e-9}]]]
+    set core [file join $folder core run.sp]
+    set bank [expr {($c0_units + [dict get $reference cb]) * $unit}]
+    set result [dict create]
+    dict for {name span} $readings {
+        lassign $span start stop
+        set currents [harness::phasors $core i(vshort) $tones $start $stop]
+        set emfs [harness::phasors $core v(tx_src) $tones $start $stop]
+        set transfers [lmap current $currents emf $emfs {tonefit::div [tonefit::mul {50.0 0.0} $current] $emf}]
+        set pole [pole_of $tones $transfers]
+        set peak [dict get $pole peak]
+        set halfwidth [dict get $pole halfwidth]
+        set node [expr {$bank + $cell_capacitance}]
+        set shift_hz [expr {$gm_step / (2.0 * $pi * $node)}]
+        set zero_offset [expr {[dict get $pole centre] - $harness::clock - $shift * $shift_hz}]
+
+        # att and shift tables in units of the baseband conductance at att 0, four banks' worth
+        set total [expr {2.0 * $pi * 4.0 * $halfwidth * $node}]
+        set other [expr {$total - [lindex $conductances [dict get $reference att]]}]
+        if {$other <= 0.0} {
+            error "characterise: the block runs give a baseband conductance below the attenuator's own"
+        }
+        set att_conductance [lmap g $conductances {expr {($g + $other) / ([lindex $conductances 0] + $other)}}]
+        set drives [lmap source $sources g $conductances {expr {$source * $g / ($g + $other)}}]
+        set att_gain [lmap drive $drives {expr {$drive / [lindex $drives 0]}}]
+        set shift_conductance [expr {4.0 * ($cell_g(7) - $cell_g(0)) / 7.0 / ([lindex $conductances 0] + $other)}]
+
+        set constants [dict create clock_hz $harness::clock \
+            reference [dict merge $reference [dict create fine 0 dn 0]] \
+            gain [tonefit::magnitude $peak] phase_deg [expr {[tonefit::angle $peak] * 180.0 / $pi}] \
+            centre_hz [dict get $pole centre] halfwidth_hz $halfwidth \
+            c0_units [expr {$c0_units + $cell_capacitance / $unit}] \
+            att_gain $att_gain cc_gain [dict get $characterised cc_gain] att_conductance $att_conductance \
+            zero_offset_hz $zero_offset shift_hz $shift_hz shift_conductance $shift_conductance \
+            quad_step_deg $quad_step fine_phase_deg $fine_phase]
+        harness::figure block_${name}_gain_db [tonefit::db $peak]
+        harness::figure block_${name}_phase_deg [dict get $constants phase_deg]
+        harness::figure block_${name}_centre_mhz [expr {([dict get $constants centre_hz] - $harness::clock) / 1e6}]
+        harness::figure block_${name}_halfwidth_mhz [expr {$halfwidth / 1e6}]
+        harness::figure block_${name}_shift_mhz [expr {$shift_hz / 1e6}]
+        dict set result $name [write $constants block_$name.tcl]
+    }
+    return $result
+}
+
 proc characterise::write {constants name} {
     set path [file join [harness::folder] $name]
     set handle [open $path w]
@@ -354,7 +580,7 @@ proc characterise::line_fit {abscissas ordinates} {
     set count [llength $abscissas]
     set mean_f 0.0
     foreach f $abscissas {
-        set mean_f [expr {$mean_f + $f / $count}]
+        set mean_f [expr {$mean_f + double($f) / $count}]
     }
     set mean_y {0.0 0.0}
     foreach y $ordinates {

@@ -3,8 +3,8 @@ source [file join $harness_root benches model.tcl]
 
 # the model's pole at full shift up and cb 31, its rotation Gm/C from block runs of the gm
 # cells and the bank, against the pole of one whole-circuit burst at the same codes. the
-# half width comes from the burst itself, because the charge shared through the switch
-# nodes, which no block run gives to the 10 % that this comparison needs, is most of it.
+# half width comes from the burst itself, because this bench makes no run of the switch
+# array at these codes.
 # a wrong sign of either gm cell's output stops the state turning, which shows here where
 # the codes of a cancellation hide it
 set codes {att 0 cc 7 cb 31 quad 0 fine 0 shift 7 dn 0}

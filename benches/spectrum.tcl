@@ -1,8 +1,8 @@
 # the rx-port spectrum of a tx signal 10 MHz wide, with and without the canceller, from a
-# long record of the model at the codes and constants of a cancel run:
+# long record of the model at its own codes and constants from a cancel run:
 #   tclsh benches/spectrum.tcl OUT CORNER=FOLDER ...
-# FOLDER is a cancel run's folder (spec/cancel/CORNER), which holds the constants fitted in
-# place, the duplexer's sampled isolation and the final codes in its log
+# FOLDER is a cancel run's folder (spec/cancel/CORNER), which holds the model's constants from
+# the block runs, the duplexer's sampled isolation and the model's codes in its log
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 if {[llength $argv] < 2} {
@@ -29,7 +29,7 @@ proc codes_of {folder} {
     set text [read $handle]
     close $handle
     set codes [dict create]
-    foreach {all name value} [regexp -all -inline -line {^code_(\w+) = (\d+)$} $text] {
+    foreach {all name value} [regexp -all -inline -line {^model_code_(\w+)_whole = (\d+)$} $text] {
         dict set codes $name $value
     }
     solver::check_codes $codes "spectrum: codes in $path"
@@ -48,7 +48,7 @@ foreach run $runs {
     if {![regexp {^([^=]+)=(.+)$} $run -> corner folder]} {
         error "spectrum: '$run' is not CORNER=FOLDER"
     }
-    set constants [solver::read_constants [file join $folder recentred.tcl]]
+    set constants [solver::read_constants [file join $folder block_whole.tcl]]
     set response [solver::read_response [file join $folder duplexer duplexer_response.txt]]
     set codes [codes_of $folder]
     set started [clock seconds]

@@ -229,7 +229,7 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
    * - AC at 780 MHz of 32 attenuators, one conducting switch, a bank at cb 0 and 31 and 8 couplers
      - the Thevenin source and resistance of the attenuator at every att code, the switch's on-resistance, C_u and C_0, the coupler's short-circuit admittance at every cc code
    * - clock path with the core's gate loads, three channels, 20 ns
-     - the RX-set lag against the TX set at the reference codes, at fine 31 and at the next quad code
+     - the RX-set lag against the TX set at the reference codes, at fine 31 and at the next quad code, and the edges and widths of the reference channel's eight phases for the model's core run
    * - whole circuit at the reference codes, canceller alone into a short, four tones at 770, 775, 785 and 790 MHz read over 70 to 270 ns (whole cycles of their 5 MHz spacing), then the free decay of the baseband state, 305 ns
      - g, θ, f_c and b at the reference codes, and the pole itself
    * - the same codes at shift 0, a 10 ns burst and free decay, 45 ns
@@ -237,7 +237,7 @@ The solver describes the canceller by one complex pole, T(f) = g·e^(jθ)/(1 + j
    * - the look in place at the solver's first choice, three runs of 170 ns
      - g, θ, f_c and b in place, and a factor at each tone for what the one pole leaves
 
-The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseband conductance follows from the pole's half width and the bank, b = G/(2π·4·C_B), and what the attenuator does not supply is taken as fixed, so the gain and the half width at every att code follow from its Thevenin source. The cc gains are the coupler's admittances, because its unselected units are grounded and rx_sw sees the same load at every cc code. The Gm cells load the baseband more at each shift code, in either direction: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner. The two decays give that load per shift code, and it adds to the baseband conductance, so a lower shift code raises the gain and narrows the pole. The fine phase is linear between fine 0 and fine 31, and one quad code turns T by the measured step (near −90°).
+These constants set the transistors' codes, and the model has its own (Model, below). The reference codes are att 3, cc 1, cb 30, quad 3, fine 10, shift 2. The baseband conductance follows from the pole's half width and the bank, b = G/(2π·4·C_B), and what the attenuator does not supply is taken as fixed, so the gain and the half width at every att code follow from its Thevenin source. The cc gains are the coupler's admittances, because its unselected units are grounded and rx_sw sees the same load at every cc code. The Gm cells load the baseband more at each shift code, in either direction: the pole's half width at shift 2 is 9 to 10 % wider than at shift 0 at every corner. The two decays give that load per shift code, and it adds to the baseband conductance, so a lower shift code raises the gain and narrows the pole. The fine phase is linear between fine 0 and fine 31, and one quad code turns T by the measured step (near −90°).
 
 The look in place gives the canceller's transfer as it acts on the RX node. The canceller's share of the RX voltage is the run with both paths less the leakage run, and its ratio to the leakage, times the duplexer's short-circuit isolation at the tone, is T at that tone. One pole is fitted through the three tones and becomes the new reference of the tables, and each tone keeps the ratio of its reading to the fitted pole as a factor (within 0.03 dB and 0.2° at every corner in the CI run of 2026-12-22 06:17). The final choice minimises the worst of the three tones with those factors.
 
@@ -277,11 +277,11 @@ No clock-only run is subtracted from the image runs. The clock feedthrough is pe
 Model
 -----
 
-The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus at the final codes. It fits the model's pole to the canceller in place once for each of the look's four readings, so the model is run four times, and every model figure is the worst of the four with its spread printed beside it, as for the transistors. The model's transfer is read from its time-domain output over whole cycles of every tone. The bench prints the model's cancellation of the duplexer's sampled isolation over a 1 MHz grid from 770 to 790 MHz with 772.5 and 787.5 MHz added (written for the whole reading to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and its value at 780 MHz beside the transistors' cancel_center. Under each reading it compares the model with the transistors in place at 775, 780 and 785 MHz at the final codes, and with the characterisation's reference run into a short at 770 and 790 MHz, under the matching reading of that run.
+The cancel bench ends by running the real-number model (doc/datasheet.rst, Real-number model) in Icarus. Its constants come from block runs at the corner and from no run of the whole circuit: the AC runs of the attenuator, coupler and bank and the clock-path run that the characterisation makes, an AC run of the Gm cells at 10 MHz, and the core run. The core run holds the switch array and its banks at the reference codes (att 3, cc 1, cb 30, shift 2), fed from the attenuator and its 50 Ω source, loaded by both Gm cells, read through the coupler into a short and clocked by pulses with the edges, widths and timing of the clock-path run's reference channel (quad 3, fine 0). It drives 770, 775, 785 and 790 MHz for 270 ns and is read over 70 to 270 ns and over that window less 20 ns at either end, so the model is built three times. It runs beside the look in place.
 
-The reference run's readings are its windows of 70 to 270 ns, 90 to 270 ns and 70 to 250 ns, and its products reading is its whole one, because it drives 770 and 790 MHz itself.
+For each of the three, the setting solver picks the model's own codes from its constants, and the bench prints the model's cancellation of the duplexer's sampled isolation over a 1 MHz grid from 770 to 790 MHz with 772.5 and 787.5 MHz added (written for the whole reading to model/cancellation.csv in the run's folder), its least value over 10 and 15 MHz, and its value at 780 MHz. At tt the bench also runs the model at the transistors' final codes and holds it against two agreement runs at those codes, one with both paths driven and one with the leakage alone, each with 770, 775, 780, 785 and 790 MHz at −10 dBm for 270 ns. Over their 200 ns window the five tones are orthogonal. The canceller's transfer in place at each tone is its share of the RX voltage over the leakage, times the duplexer's short-circuit isolation, as in the look. The difference of the two runs holds no clock feedthrough, and the leakage sheds it at 780 MHz from the final clock-only run, fitted on the clock's harmonics alone over its window of whole clock cycles. The agreement runs are read over the same three windows as the core run, and each model figure is the worst of the three readings with its spread. model_agreement is the largest magnitude error, and model_complex_error the largest complex error |T_model − T|/|T|. model_in_place holds the setting solver's pole, fitted in place through 775, 780 and 785 MHz at the first codes, at the same five tones.
 
-Figures of the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), the model at each corner's final codes, each the worst of four readings with its spread:
+Figures of the cancel runs of 2026-12-22 from 16:10 (`signoff sim` at each corner, on the circuits of commit 6f0df4b with the model of block runs), each the worst of three readings with its spread:
 
 .. list-table::
    :header-rows: 1
@@ -291,31 +291,37 @@ Figures of the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), the mode
      - ss_cold
      - ff_hot
    * - cancel_model, least over 775 to 785 MHz
-     - 24.4 dB (1.2)
-     - 21.3 dB (3.2)
-     - 24.6 dB (1.8)
+     - 26.1 dB (0.4)
+     - 28.1 dB (1.7)
+     - 23.7 dB (0.6)
    * - cancel_model_wide, least over 772.5 to 787.5 MHz
-     - 22.8 dB (1.6)
-     - 19.6 dB (1.8)
-     - 21.5 dB (0.4)
+     - 23.1 dB (0.2)
+     - 22.1 dB (0.3)
+     - 20.1 dB (2.0)
    * - model_cancel_center, the model at 780 MHz
-     - 24.5 dB (1.3)
-     - 23.1 dB (3.0)
-     - 27.3 dB (0.6)
+     - 26.1 dB (0.4)
+     - 29.3 dB (0.7)
+     - 24.4 dB (0.3)
    * - cancel_center, the transistors at 780 MHz
      - 25.2 dB (0.8)
      - 22.7 dB (6.0)
      - 29.5 dB (1.5)
-   * - model_in_place, largest complex error in place
-     - 0.016 (0.003)
-     - 0.017 (0.005)
-     - 0.036 (0.005)
    * - model_agreement, largest magnitude error at 770 to 790 MHz
-     - 0.19 dB (0.14)
-     - 0.57 dB (0.12)
-     - 0.21 dB (0.12)
+     - 0.06 dB (0.03)
+     - –
+     - –
+   * - model_complex_error, largest complex error at 770 to 790 MHz
+     - 0.12 (0.003)
+     - –
+     - –
+   * - model_in_place, the solver's pole, largest complex error at 770 to 790 MHz
+     - 0.015 (0.002)
+     - –
+     - –
 
-model_in_place and model_agreement are rows at tt alone; the bench prints the largest of the five magnitude errors and not which frequency gives it. The model predicts 0.7 dB less cancellation at 780 MHz than the transistors' worst reading at tt, 0.4 dB more at ss_cold and 2.2 dB less at ff_hot, within the spread of the two at tt and ss_cold. The stretch row cancel_model_wide is met at tt and ff_hot and missed at ss_cold, by 0.4 dB in its worst reading (products, 19.58 dB, with 20.94 dB in the whole reading). The model therefore holds 20 dB over 15 MHz at tt and ff_hot, and over 10 MHz at every corner.
+The model's codes were att 2, cc 1, cb 30, quad 2, fine 23, shift 2 at tt, att 3, cc 1, cb 26, quad 0, fine 30, shift 3 at ss_cold and att 1, cc 1, cb 29, quad 3, fine 11, shift 1 at ff_hot, all with shift_dn low, in the whole reading. They lie within two codes of the transistors' final codes, and at tt its fine is two codes later, which is about the 6.2 to 7.0° by which the model's angle leads the transistors in place at their codes. The model's magnitude lies within 0.04 dB of theirs at every tone in the whole reading.
+
+The core run's pole at tt (whole reading) has a gain of −36.30 dB, an angle of −109.3°, its centre 1.81 MHz above the clock and a half width of 14.39 MHz, and the Gm cells step the centre by 1.74 MHz a code at cb 30. The whole circuit into a short at the same codes reads −36.28 dB, −110.2°, 1.86 MHz and 14.33 MHz (trial run of 2026-12-22 16:24). The model's lead over the transistors in place is described in the failure notes and stands in signoff/pending.
 
 Mismatch
 --------

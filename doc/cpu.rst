@@ -26,7 +26,7 @@ The cost is in simulated ns, so the benches were cut there:
 - The cancel bench reads its spread from four fits of the runs that it makes anyway (the cancellation note), at about 5 CPU-s a corner in Tcl. A window of whole cycles of every tone would have added 500 simulated ns a corner. The characterisation's reference run drives its tones to 270 ns, because its four tones 5 MHz apart are read over 200 ns of whole cycles, and it and the zero-shift run end 3 ns after the decay that they are read over.
 - The cancel bench runs each stage's decks three at once, because at tt it is the longest bench of the run and sets its end, and it halves the step for its final runs at tt alone (cancel_step), where they cost about as much as the rest of the bench. The duplexer alone, in transient at every corner for duplexer_step, costs a few CPU-s.
 - fine_duty runs 20 ns of the clock path, one channel at fine 31.
-- The model rows take their transistor side from runs that the cancel bench makes anyway. The model itself runs in Icarus, about 25 CPU-s a corner for a 0.5 MHz grid over 2.1 µs of model time and the reference codes' tones.
+- The model rows take their transistor side from the agreement runs at tt, the only whole-circuit runs made for the model, and their constants from block runs. The model itself runs in Icarus, about 25 CPU-s a corner for a 0.5 MHz grid over 2.1 µs of model time and the reference codes' tones.
 - model_pole makes one 47 ns whole-circuit burst at tt and an AC run of the Gm cells and the bank, about 110 CPU-s, and the Gm output-swap fault runs that bench again, so the fault does not rerun the cancel command.
 - The logic bench and reset test take about 7 CPU-s in Icarus, and the flow about 86 CPU-s on one core (71 s user and 15 s system, measured alone).
 
@@ -63,8 +63,8 @@ Whole-circuit transient per corner, as the benches are written:
      - 30
      - –
    * - cancel
-     - reference 305 ns, zero shift 45 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes, and at tt the three final runs again at half the step
-     - 1710
+     - reference 305 ns, zero shift 45 ns, the look in place (with, without and clock-only at 170 ns each), then with and clock-only at 170 ns each at the final codes, and at tt the three final runs again at half the step and the two agreement runs of 270 ns
+     - 2250
      - 1200
    * - model_pole
      - one burst of 47 ns, and again under the Gm output-swap fault
@@ -72,10 +72,10 @@ Whole-circuit transient per corner, as the benches are written:
      - –
    * - total
      -
-     - 2878
+     - 3418
      - 2379
 
-The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s), 20 ns of the clock path in three channels and the duplexer alone for 170 ns. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel. The cancel bench skips its final runs when the solver keeps its first codes, which it did at no corner of the run below.
+The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s), 20 ns of the clock path in three channels, the duplexer alone for 170 ns, and the model's block runs: an AC run of the Gm cells (under 2 CPU-s) and the core run, 270 ns of the switch array, banks, attenuator, coupler and Gm cells without the clock path, which took 231, 226 and 211 CPU-s at tt, ss_cold and ff_hot, 0.8 to 0.9 CPU-s per simulated ns, in the cancel runs of 2026-12-22 from 16:10. The two agreement runs took 557 and 559 CPU-s at tt in the run of 15:13. Together they add about 31 CPU-minutes to a CI run, and the cancel bench at tt took 43 minutes of wall time in the run of 16:10, with two other corners' cancel benches beside it. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel. The cancel bench skips its final runs when the solver keeps its first codes, which it did at no corner of the run below.
 
 Table
 -----
@@ -138,8 +138,8 @@ CPU minutes of each bench in the clean-clone CI runs of 2026-12-22 06:17 (commit
      - 45.1 min
      - 57.5 min
 
-The run of record took 296.6 CPU-minutes of user time for 7636 ns of whole-circuit transient (2878 at tt, 2379 at each of ss_cold and ff_hot), and the same work took 245.8 CPU-minutes in the run of 01:49. The plan's cost of the proof (architecture, Cost of the proof) is at most 6000 ns and 220 CPU-minutes, so the run misses by 1636 ns and 76.6 CPU-minutes, and that of 01:49 by 1636 ns and 25.8 CPU-minutes. The converged step is kept: the cancel bench's runs at trap and 5 ps take about 1.4 times the Newton iterations of the same runs under gear with the step near 10 ps that the clock edges set at 20 ps, and its runs at 2.5 ps about 2.5 times, and they are what the cancel rows need (the cancellation note, Time step).
+The run of record took 296.6 CPU-minutes of user time for 7636 ns of whole-circuit transient (2878 at tt, 2379 at each of ss_cold and ff_hot), and the same work took 245.8 CPU-minutes in the run of 01:49. The plan's cost of the proof (architecture, Cost of the proof) is at most 6000 ns and 220 CPU-minutes, so the run misses by 1636 ns and 76.6 CPU-minutes, and that of 01:49 by 1636 ns and 25.8 CPU-minutes. The converged step is kept: the cancel bench's runs at trap and 5 ps take about 1.4 times the Newton iterations of the same runs under gear with the step near 10 ps that the clock edges set at 20 ps, and its runs at 2.5 ps about 2.5 times, and they are what the cancel rows need (the cancellation note, Time step). The agreement runs raise a CI run to 8176 ns, 2176 over the plan.
 
 The CPU figure depends on the host as much as on the work. The benches other than cancel ran the same decks in all three runs, and in the runs of 01:49 and 05:55 printed the same figures to the digits of the results table, but took 114.4 CPU-minutes in the run of record, 96.5 in that of 01:49 and 145.1 in that of 05:55, on a virtual machine whose host is shared. At the rates of 05:55 the run of 01:49 would have taken about 370 CPU-minutes. Nothing else ran on the machine during the run of 01:49. During the run of record one single-threaded run of the crossed-corner benches shared the machine from 28 to 50 minutes into it, and three from 50 minutes to its end at 55 minutes.
 
-The cancel bench at tt is the longest bench and sets the end of the run: in the run of record it started 14 minutes into the run and took 39.4 minutes of wall time with its decks three at once, against 27.8 and 28.8 minutes at ss_cold and ff_hot (31.6, 20.8 and 22.2 minutes in the run of 01:49). On a machine with 2 cores the run would take at least 123 minutes at the rates of the run of 01:49, its CPU over two cores, and about 148 minutes at those of the run of record, against CI's 120. The largest levers are in the cancel bench: the model of block runs that the plan names would replace the characterisation's reference and zero-shift runs (350 ns a corner), and the look in place makes three 170 ns runs at each corner.
+The cancel bench at tt is the longest bench and sets the end of the run: in the run of record it started 14 minutes into the run and took 39.4 minutes of wall time with its decks three at once, against 27.8 and 28.8 minutes at ss_cold and ff_hot (31.6, 20.8 and 22.2 minutes in the run of 01:49). On a machine with 2 cores the run would take at least 123 minutes at the rates of the run of 01:49, its CPU over two cores, and about 148 minutes at those of the run of record, against CI's 120. The largest levers are in the cancel bench: the model's block runs could also give the setting solver its first choice and so replace the characterisation's reference and zero-shift runs (350 ns a corner), which they do not yet, and the look in place makes three 170 ns runs at each corner.

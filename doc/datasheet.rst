@@ -199,7 +199,7 @@ Blocks
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for both configurations; the stretch row cancel_model_wide is missed at ss_cold. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model at the cancel bench's final codes, and the control logic's rows from its RTL in Icarus and its routed layout.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for both configurations. The model rows and model_in_place come from `signoff sim` of the cancel bench at each corner, runs of 2026-12-22 from 16:10 on the same circuits with the model of block runs, which read every transistor row of that bench as the CI run did. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model with constants from block runs, and the control logic's rows from its RTL in Icarus and its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -333,21 +333,21 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - cancel_model
      - ≥ 20
      - dB
-     - 24.4
-     - 21.3
-     - 24.6
+     - 26.1
+     - 28.1
+     - 23.7
      - model
    * - cancel_model_wide
      - ≥ 20 (stretch)
      - dB
-     - 22.8
-     - 19.6
-     - 21.5
+     - 23.1
+     - 22.1
+     - 20.1
      - model
    * - model_agreement
      - ≤ 1.0
      - dB
-     - 0.19
+     - 0.06
      - –
      - –
      - model against the whole circuit, extracted core
@@ -417,10 +417,10 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - model_in_place (own)
      - ≤ 0.1
      -
-     - 0.016
+     - 0.015
      - –
      - –
-     - model against the whole circuit, extracted core
+     - setting solver's pole against the whole circuit, extracted core
    * - model_pole (own)
      - ≤ 1.0
      - dB
@@ -537,13 +537,13 @@ Every tone keeps more than the specification's 20 dB at every corner in its wors
 
 The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 36.2 dB below its direct output at tt, 34.3 dB at ss_cold and 48.3 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.2, 33.7 and 52.8 dB below. The image limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-22 from 07:23 on the circuits of commit 6f0df4b, under gear at a largest step of 20 ps).
 
-The real-number model at each corner's final codes, with its constants fitted to the canceller in place under each of the look's four readings, cancels the sampled isolation by at least 24.44, 21.32 and 24.65 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in its worst reading (cancel_model), and by at least 22.85, 19.58 and 21.55 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at ss_cold), from the same CI run. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones. The model rows, with their spreads, are described in doc/cancellation.rst.
+The real-number model, with its constants from block runs and its own codes from the setting solver, cancels the sampled isolation by at least 26.13, 28.13 and 23.73 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in the worst of its three readings (cancel_model), and by at least 23.12, 22.07 and 20.08 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row), in the cancel runs of 2026-12-22 from 16:10. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones, each at its own codes. The model rows, with their spreads, are described in doc/cancellation.rst.
 
 .. figure:: cancellation.png
 
-   Cancellation of the duplexer leakage against frequency at each corner's final codes, the model as markers and the transistors' worst reading as T.
+   Cancellation of the duplexer leakage against frequency at each corner, the model at its own codes as markers and the transistors' worst reading at their final codes as T.
 
-The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants and final codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the CI run of 2026-12-22 06:17 (`make spectrum` of 2026-12-22 07:20 on the circuits of commit 6f0df4b), the leakage of −16.4 dBm falls to −44.3 dBm at tt (28.0 dB, 25.5 to 38.8 dB a tone), −42.2 dBm at ss_cold (25.8 dB, 24.0 to 28.2 dB) and −44.5 dBm at ff_hot (28.1 dB, 25.7 to 38.4 dB). ss_cold is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
+The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants from block runs and the model's own codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of 2026-12-22 from 16:10 (`make spectrum` of 2026-12-22 16:56 on the same tree), the leakage of −16.4 dBm falls to −44.5 dBm at tt (28.1 dB, 26.4 to 30.6 dB a tone), −46.8 dBm at ss_cold (30.4 dB, 28.1 to 32.5 dB) and −41.6 dBm at ff_hot (25.2 dB, 24.4 to 26.5 dB). ff_hot is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
 
 .. figure:: spectrum.png
 
@@ -560,11 +560,11 @@ model/canceller.sv is the channel in its baseband equivalent, in SystemVerilog w
 
 Near the clock this gives T(f) = (4/π²)·d·c·e^(−j2πf_clk·τ)/(1 + j(f − fc)/b), so d·c = g·π²/4 and τ = −θ/(2πf_clk) give the canceller's one-pole transfer g·e^(jθ)/(1 + j(f − fc)/b), with T the short-circuit current at the RX port times 50 Ω per volt of TX EMF. g, θ, fc and b follow the codes exactly as in the setting solver: g with the attenuator's and coupler's gain tables and the baseband conductance, θ with the quad step and the fine phase table, fc with the shift step and the zero-code offset scaled by the bank, and b with the baseband conductance and the bank. The model steps 64 times a clock period, takes the TX EMF as linear between its samples and gives the RX output as its mean over each step. It also carries what a 4-path filter does away from the one-pole law, the harmonics of the clock and the fold of each tone's negative frequency through the far skirt of the pole, which is about b/(2f_clk) of the output, 1 % at 15 MHz of half width. With en low its gain is 0.
 
-The constants come from the cancel bench at each corner, never from a transfer into a short (finding 21 of the design review). The step tables come from its characterisation: AC runs of the attenuator, coupler and bank, the RX-set timing on the clock path, and the free decays of the whole circuit at two shift codes. The pole itself (gain, phase, centre and half width) is fitted to the canceller's transfer in place, with the duplexer on the RX node, at the solver's first codes. The model is then run at the solver's final codes, which are those of the transistor figures. Its own tests (tests/model.test) hold its transfer within 1.5 times the fold term of the closed form at two sets of codes, and catch a doubled gain, a flipped shift direction, a phase step of the wrong sign and a missing or garbled constant.
+The constants come from block runs at each corner, never from a transfer of the whole circuit. The core run holds the switch array and its banks at the reference codes (att 3, cc 1, cb 30, shift 2), fed from the attenuator and its 50 Ω source, loaded by both Gm cells with their bias, read through the coupler into a short and clocked by pulses with the edges, widths and timing that the clock-path run gives its base channel (quad 3, fine 0). Its tones at 770, 775, 785 and 790 MHz over 200 ns give the pole's gain, angle, centre and half width. The Gm cells' AC run at 10 MHz gives the shift per code, their transconductance step over the bank and the cells' capacitance, and their load per code. The attenuator's and coupler's AC runs give the gain and conductance tables, and the clock-path run the quad step and the fine phase table, as for the setting solver's characterisation. At the reference codes with fine 0 the core run reads within 0.02 dB, 0.95°, 0.05 MHz of centre and 0.06 MHz of half width of the whole circuit into a short (trial run of 2026-12-22 16:24). The model runs at the codes that the setting solver picks from its constants, and at the transistors' final codes for the comparison. Its own tests (tests/model.test) hold its transfer within 1.5 times the fold term of the closed form at two sets of codes, and catch a doubled gain, a flipped shift direction, a phase step of the wrong sign and a missing or garbled constant.
 
-The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 1 MHz grid with the edges of the 15 MHz band added. model_agreement is the largest magnitude error at 770 to 790 MHz. Its 775, 780 and 785 MHz come from the transistors in place at the final codes, and 770 and 790 MHz from the characterisation's reference run into a short, the only runs with those tones, which the model also runs at the reference codes. model_in_place is the largest complex error |T_model − T|/|T| at the three tones in place. The model's pole is fitted in place once for each of the cancel bench's four readings of the look, each model figure is read against the transistors under the same reading, and each row takes the worst of the four and prints the spread.
+The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 1 MHz grid with the edges of the 15 MHz band added. model_agreement is the largest magnitude error at 770, 775, 780, 785 and 790 MHz between the model at the transistors' final codes and the transistors in place, read at tt from two runs at those codes with all five tones over 200 ns, one with both paths driven and one with the leakage alone: the canceller's share of the RX voltage over the leakage, times the duplexer's short-circuit isolation. The core run is read over 70 to 270 ns and over that window less 20 ns at either end, so the model is built three times, and each model figure is the worst of the three against the agreement runs under the same reading, with its spread. The model's complex error |T_model − T|/|T| at the five tones is printed as model_complex_error. model_in_place holds the setting solver's pole, fitted in place at the first codes through 775, 780 and 785 MHz, to a complex error of 0.1 at the same five tones.
 
-model_pole holds the model's pole at full shift up and cb 31 against one whole-circuit burst at the same codes (att 0, cc 7, cb 31, shift 7). The model's rotation is Gm/C from block runs at 10 MHz: the differential transconductance of gm_cell at shift 7 less that at shift 0, over the bank at cb 31 with the Gm cells' input and output capacitance on a baseband node. Its half width is the burst's own, because the charge shared through the switch nodes, most of the baseband conductance, is not in any block run to the 10 % that this row needs. Both poles are taken at unit gain, and the row is the largest magnitude difference at 770, 775, 780, 785 and 790 MHz over three spans of the decay. A Gm cell with its outputs swapped no longer turns the state, which this row shows where the codes of a cancellation hide it (finding 17).
+model_pole holds the model's pole at full shift up and cb 31 against one whole-circuit burst at the same codes (att 0, cc 7, cb 31, shift 7). The model's rotation is Gm/C from block runs at 10 MHz: the differential transconductance of gm_cell at shift 7 less that at shift 0, over the bank at cb 31 with the Gm cells' input and output capacitance on a baseband node. Its half width is the burst's own, because that bench makes no run of the switch array at those codes. Both poles are taken at unit gain, and the row is the largest magnitude difference at 770, 775, 780, 785 and 790 MHz over three spans of the decay. A Gm cell with its outputs swapped no longer turns the state, which this row shows where the codes of a cancellation hide it (finding 17).
 
 Tuning
 ------

@@ -281,3 +281,8 @@ Later findings
      - blocks cmfb_stable
      - The loop crosses below the bank's pole: a 10 µA, 40 µS amplifier.
      - cmfb_stable
+   * - 29
+     - The model's pole was fitted to the canceller in place, so model_agreement read mostly that fit's leftover.
+     - blocks model_agreement
+     - Constants from block runs; five-tone agreement runs; model codes refitted.
+     - model_agreement; cancel_model

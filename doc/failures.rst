@@ -388,3 +388,25 @@ The first reading of the new deck, −v(cm_mid)/v(cm_in), gave 35.2, 32.8 and 45
 Fix: the loop now crosses below the bank's pole, with ngate its dominant pole. The amplifier's tail is 10 µA rather than 100 µA, its degeneration about 15 kΩ rather than 1.1 kΩ and its mirror 12 µm rather than 120 µm wide at the same length and current density, so the amplifier gives about 40 µS rather than 0.27 mS into about 180 kΩ. The dc loop gain stays at 11 to 39 dB over cb, att, shift and the three corners, the crossover falls to 1.0 to 4.5 MHz, and cmfb_stable reads 73.7, 70.7 and 78.6° (`signoff sim` at each corner, runs of 2026-12-22 05:45). The same charge at tt comes back with an undershoot of 9 % at cb 31 and has settled within 5 % of its peak 58 ns after it, against 34 ns before. After the clock starts, the common mode moves by up to 0.7 mV between 40 and 200 ns, against less than 0.02 mV before (trial runs of 2026-12-22 05:48 and 06:01). In the DC runs of the cmfb deck's cases, the common mode of the cell's outputs sits +0.2 and +7.5 mV from vcm at shift 0 and 7 at tt, +2.8 and +6.9 mV at ss_cold and −11.7 and +6.6 mV at ff_hot, against +2.7, +11.7, +5.4, +10.5, −9.1 and +12.4 mV before. Compression reads 0.59 and 0.35 dB at ss_cold and ff_hot, and the shift bench 9.18 and 8.98 MHz at ss_cold and 13.70 and 13.78 MHz at ff_hot, with loop_stable 29.4 and 48.2 dB (`signoff sim`, runs of 2026-12-22 from 05:46).
 
 Two other forms were tried on the same deck. A resistor and capacitor in series from ngate to ground, a zero below the crossover, needed about 300 Ω against the sinks' gates at the old amplifier's 0.27 mS, and so over 100 pF for a zero near 2 MHz; with a 10 µA amplifier, 1.6 kΩ and 9.6 pF gave 67.6° at ss_cold with crossovers up to 7 MHz. Making ngate fast, so that the bank is the dominant pole, would take the crossover to the dc loop gain times the bank's pole, 32 MHz at cb 0 and att 0, and so leave a dc loop gain of about 3 there.
+
+Model agreement read against a leaky feedthrough
+------------------------------------------------
+
+The first form of the agreement runs read model_agreement 0.38 dB at tt for the pole that the setting solver fits in place, where that pole and the same runs agree within 0.03 dB (`signoff sim` at tt from 15:13 on 2026-12-22, on the tree of commit 5b15d18 with the agreement runs added). The transistors' transfer read 0.26 to 0.30 dB high at 775 to 785 MHz.
+
+Cause: the leakage of the agreement runs, read over 200 ns, shed the clock feedthrough of the final clock-only run fitted over its own 100 ns with the five tones. The RX record holds about 3.7 mV rms of switching harmonics above the fit's 6 GHz. Over 100 ns the tones 5 MHz apart are not orthogonal, and those harmonics moved the feedthrough's reading at 780 MHz from 68 to 186 µV, and put 90 µV at 775 and 785 MHz, where the clock puts almost nothing (least-squares fits of the same table with the clock's harmonics to 24 GHz). The cancellation readings fit every run over the same window and tones, so the same leak falls out of the residual and the leakage: with the harmonics to 24 GHz, the final readings of that run move by 0.15 dB or less where they are below 31 dB.
+
+Fix: the agreement runs' leakage sheds the feedthrough at 780 MHz alone, from the clock-only run fitted on the clock's harmonics over its window of whole clock cycles. The difference of the two agreement runs holds no feedthrough.
+
+Model from block runs ahead of the transistors in place
+-------------------------------------------------------
+
+The plan reads model_in_place on the model of block runs. That model's largest complex error against the agreement runs is 0.12 at tt, over the row's 0.1, with its magnitude within 0.06 dB but its angle 6.2 to 7.0° ahead of the transistors in place at every tone. Three forms were tried, each at tt against the agreement runs of 2026-12-22 15:13 at the final codes (att 2, cc 1, cb 29, quad 2, fine 21, shift 2):
+
+#. The switch array and bank without the Gm cells, with the cells' load and capacitance added from their own AC run at 10 MHz (0.72 mS and 1.85 pF a node at shift 2). The pole came out 13.35 MHz wide where the same run with both cells on the bank reads 14.39 MHz, and its transfer 0.2 to 0.8 dB above the solver's pole in place at the final codes. The cells on the bank load it by about 1.09 mS a node. Where the extra load comes from was not isolated.
+#. Both Gm cells on the bank in the core run, read into a short (the form built): magnitude within 0.06 dB, complex error 0.12.
+#. The same core run in place, the duplexer and the receiver on its RX node, with the leakage alone run beside it, as the whole circuit is read: magnitude within 0.17 dB, complex error 0.114, the angle 5.4 to 6.4° ahead. At the reference codes its angle is 0.25° from the run into a short.
+
+The block runs themselves follow the whole circuit into a short. At the reference codes with fine 0, the core run reads within 0.02 dB, 0.95°, 0.05 MHz of centre and 0.06 MHz of half width of a whole-circuit run at the same codes into a short (trial run of 2026-12-22 16:24). The lead grows with the RX set's delay. A clock-path run at seven codes puts the linear fine law and the one quad step 0.9° off the measured RX-set timing at the final codes. The same core run in place at the final codes, clocked from a clock-path run at quad 2 and fine 21 read 10 to 20 ns after its start, still reads 3.8 to 4.1° ahead of the transistors in place at 770 to 790 MHz, with its magnitude within 0.07 dB. The clock-path run reads its timing 10 to 20 ns after a start from rest, as the characterisation's does, and read from 110 to 120 ns it puts fine 21 2.5° later against fine 0 (80.1° against 82.6°). A start from the operating-point transient that the whole-circuit runs use leaves it at 80.4°, so the fine delay settles with the clock running, over tens of ns. How far it has settled in the whole-circuit runs' window, from 70 ns, was not measured (trial runs of 2026-12-22 15:30 to 16:55 on the tree of commit 5b15d18).
+
+The form built is the second, whose magnitude error is the smallest and which needs one core run a corner. model_in_place stays on the setting solver's pole, and the block model's complex error is printed as model_complex_error and listed in signoff/pending.

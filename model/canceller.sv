@@ -13,7 +13,7 @@
 // near the clock this gives T(f) = (4/pi^2)*drive*coupling*exp(-j*2*pi*clock*tau)/(1 + j*(f - fc)/b),
 // so drive*coupling = g*pi^2/4 and tau = -theta/(2*pi*clock) reproduce the canceller's one-pole
 // transfer g*exp(j*theta)/(1 + j*(f - fc)/b). g, theta, fc and b follow the codes as in the
-// setting solver, from the constants that the cancel bench fits at its corner.
+// setting solver, from the constants of the block runs at its corner.
 //
 // tx is sampled on each rising edge of sample, a whole number of steps after time 0, and is
 // taken as linear between samples. rx is the mean over one step, whose middle is rx_time.
