@@ -115,7 +115,7 @@ The logic testbench (benches/logic_tb.sv) writes 102 words through the port arou
 Code tables
 -----------
 
-Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 0.9 to 2.2 ns above the group_delay row at cb 31 (the Tuning section).
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 0.9 to 2.2 ns above the group_delay row at cb 31 (the Tuning section). At att 0 and cb 0 the law reads well below the transistors, and the shortest delay at att 0 is over 3 ns at tt.
 
 .. list-table::
    :header-rows: 1
@@ -436,6 +436,8 @@ Every row of the specification and the project's own rows, at each corner, from 
      - 4.69
      - extracted core alone
 
+delay_long is read at att 0, cc 7 and cb 31 and delay_short at att 31, cc 0 and cb 0, each with 775 and 785 MHz driven together, so each tone's image about the clock is read with the other tone's transfer.
+
 The table below sets the plan's budgets beside what was measured. Figures marked "block test" come from block-level decks run while the blocks were designed, which are not part of the project. The others come from the CI run named above unless a run is named.
 
 .. list-table::
@@ -502,10 +504,12 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - 7636 ns, 296.6 CPU-minutes of user time and 55.0 minutes on 8 cores
      - CI run of 2026-12-22 06:17 (doc/cpu.rst), missed
 
-The gain compression at +6 dBm is 0.31, 0.59 and 0.35 dB at tt, ss_cold and ff_hot, worst at the shortest delay with no shift, and 0.47 and 0.62 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
+The gain compression at +6 dBm is 0.31, 0.59 and 0.35 dB at tt, ss_cold and ff_hot with one tone at 800 MHz, 20 MHz from the clock, where the drop is smaller than in the 775 to 785 MHz band, worst at the shortest delay with no shift, and 0.47 and 0.62 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
+
+The codes hold only near the temperature and supply at which they were chosen, and must be chosen again as either moves: codes chosen at tt and 27 °C and held at 125 °C fail the 20 dB.
 
 The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer's phase in transient is within 0.16° of its AC response, and at tt its final readings are made again at half the step (the cancellation note, Time step). Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b) on the extracted core.
 

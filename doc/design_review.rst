@@ -286,3 +286,8 @@ Later findings
      - blocks model_agreement
      - Constants from block runs; five-tone agreement runs; model codes refitted.
      - model_agreement; cancel_model
+   * - 30
+     - The datasheet left unstated the delay rows' codes and reading, that codes must be chosen again as temperature moves, and the compression row's tone.
+     - misleads a user
+     - Four sentences in the datasheet.
+     - none, documents alone
