@@ -75,7 +75,7 @@ Whole-circuit transient per corner, as the benches are written:
      - 3418
      - 2379
 
-The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s), 20 ns of the clock path in three channels, the duplexer alone for 170 ns, and the model's block runs: an AC run of the Gm cells (under 2 CPU-s) and the core run, 270 ns of the switch array, banks, attenuator, coupler and Gm cells without the clock path, which took 231, 226 and 211 CPU-s at tt, ss_cold and ff_hot, 0.8 to 0.9 CPU-s per simulated ns, in the cancel runs of 2026-12-22 from 16:10. The two agreement runs took 557 and 559 CPU-s at tt in the run of 15:13. Together they add about 31 CPU-minutes to a CI run, and the cancel bench at tt took 43 minutes of wall time in the run of 16:10, with two other corners' cancel benches beside it. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel. The cancel bench skips its final runs when the solver keeps its first codes, which it did at no corner of the run below.
+The cancel bench also runs an AC analysis of the attenuator, switch, bank and coupler (a few CPU-s), 20 ns of the clock path in three channels, the duplexer alone for 170 ns, and the model's block runs: an AC run of the Gm cells (under 2 CPU-s) and the core run, 270 ns of the switch array, banks, attenuator, coupler and Gm cells without the clock path, which took 231, 226 and 211 CPU-s at tt, ss_cold and ff_hot, 0.8 to 0.9 CPU-s per simulated ns, in the cancel runs of 2026-12-22 from 16:10. The two agreement runs took 557 and 559 CPU-s at tt in the run of 15:13. Together they add about 30 CPU-minutes to a CI run, and the cancel bench at tt took 43 minutes of wall time in the run of 16:10, with two other corners' cancel benches beside it. phases runs the clock path and switch array, 20 ns a sample, 20 samples at each corner, and fine_duty 20 ns of one channel. The cancel bench skips its final runs when the solver keeps its first codes, which it did at no corner of the run below.
 
 Table
 -----

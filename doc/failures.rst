@@ -392,9 +392,9 @@ Two other forms were tried on the same deck. A resistor and capacitor in series 
 Model agreement read against a leaky feedthrough
 ------------------------------------------------
 
-The first form of the agreement runs read model_agreement 0.38 dB at tt for the pole that the setting solver fits in place, where that pole and the same runs agree within 0.03 dB (`signoff sim` at tt from 15:13 on 2026-12-22, on the tree of commit 5b15d18 with the agreement runs added). The transistors' transfer read 0.26 to 0.30 dB high at 775 to 785 MHz.
+The first form of the agreement runs read model_agreement 0.38 dB at tt for the pole that the setting solver fits in place, where that pole and the same runs agree within 0.03 dB (`signoff sim` at tt from 15:13 on 2026-12-22, on the tree of commit 5b15d18 with the agreement runs added). The transistors' transfer read 0.22 to 0.33 dB high at 775 to 785 MHz.
 
-Cause: the leakage of the agreement runs, read over 200 ns, shed the clock feedthrough of the final clock-only run fitted over its own 100 ns with the five tones. The RX record holds about 3.7 mV rms of switching harmonics above the fit's 6 GHz. Over 100 ns the tones 5 MHz apart are not orthogonal, and those harmonics moved the feedthrough's reading at 780 MHz from 68 to 186 µV, and put 90 µV at 775 and 785 MHz, where the clock puts almost nothing (least-squares fits of the same table with the clock's harmonics to 24 GHz). The cancellation readings fit every run over the same window and tones, so the same leak falls out of the residual and the leakage: with the harmonics to 24 GHz, the final readings of that run move by 0.15 dB or less where they are below 31 dB.
+Cause: the leakage of the agreement runs, read over 200 ns, shed the clock feedthrough of the final clock-only run fitted over its own 100 ns with the five tones. The RX record holds about 3.7 mV rms of switching harmonics above the fit's 6 GHz. Over 100 ns the tones 5 MHz apart are not orthogonal, and those harmonics moved the feedthrough's reading at 780 MHz from 68 to 186 µV, and put 90 and 97 µV at 775 and 785 MHz, where the clock puts almost nothing (least-squares fits of the same table with the clock's harmonics to 24 GHz). The cancellation readings fit every run over the same window and tones, so the same leak falls out of the residual and the leakage: with the harmonics to 24 GHz, the final readings of that run move by 0.15 dB or less where they are below 31 dB.
 
 Fix: the agreement runs' leakage sheds the feedthrough at 780 MHz alone, from the clock-only run fitted on the clock's harmonics over its window of whole clock cycles. The difference of the two agreement runs holds no feedthrough.
 
