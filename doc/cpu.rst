@@ -26,7 +26,7 @@ The cost is in simulated ns, so the benches were cut there:
 - The cancel bench reads its spread from four fits of the runs that it makes anyway (the cancellation note), at about 5 CPU-s a corner in Tcl. A window of whole cycles of every tone would have added 500 simulated ns a corner. The characterisation's reference run drives its tones to 270 ns, because its four tones 5 MHz apart are read over 200 ns of whole cycles, and it and the zero-shift run end 3 ns after the decay that they are read over.
 - The cancel bench runs each stage's decks three at once, because at tt it is the longest bench of the run and sets its end, and it halves the step for its final runs at tt alone (cancel_step), where they cost about as much as the rest of the bench. The duplexer alone, in transient at every corner for duplexer_step, costs a few CPU-s.
 - fine_duty runs 20 ns of the clock path, one channel at fine 31.
-- The model rows take their transistor side from the agreement runs at tt, the only whole-circuit runs made for the model, and their constants from block runs. The model itself runs in Icarus, about 25 CPU-s a corner for a 0.5 MHz grid over 2.1 µs of model time and the reference codes' tones.
+- The model rows take their transistor side from the agreement runs at tt, the only whole-circuit runs made for the model, and their constants from block runs. The model itself runs in Icarus, once for each of its three readings at its own codes and, at tt, once more for each at the transistors' final codes. Its CPU time is not part of cpu_s and was not measured apart.
 - model_pole makes one 47 ns whole-circuit burst at tt and an AC run of the Gm cells and the bank, about 110 CPU-s, and the Gm output-swap fault runs that bench again, so the fault does not rerun the cancel command.
 - The logic bench and reset test take about 7 CPU-s in Icarus, and the flow about 86 CPU-s on one core (71 s user and 15 s system, measured alone).
 

@@ -17,7 +17,7 @@ The design, its blocks and its figures are described in doc/datasheet.rst, and t
 
 ## Results
 
-The table holds the worst figure of each row at each corner from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for signoff/canceller.toml and for signoff/npath_core.toml. Every row of the specification is met at every corner that it names, and so are the project's own rows. The transistor figures come from the whole circuit with every analog block as transistors, the drawn n-path core from its merged extraction (which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads; signoff labels these rows "met on the schematic" because the other blocks are schematics. The model rows come from the real-number model (model/canceller.sv) in Icarus, whose constants come from block runs at each corner. They and model_in_place are taken from `signoff sim` of the cancel bench at each corner, runs of 2026-12-22 from 16:10 on the circuits of commit 6f0df4b with the model of block runs, which read every transistor row of that bench as the CI run did. The control logic's rows from its RTL in Icarus and its layout from the stock OpenROAD flow.
+The table holds the worst figure of each row at each corner from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for signoff/canceller.toml and for signoff/npath_core.toml. Every row of the specification is met at every corner that it names, and so are the project's own rows. The transistor figures come from the whole circuit with every analog block as transistors, the drawn n-path core from its merged extraction (which keeps every extracted capacitor) and the other blocks as schematics with junction areas and estimated wire loads; signoff labels these rows "met on the schematic" because the other blocks are schematics. The model rows come from the real-number model (model/canceller.sv) in Icarus, whose constants come from block runs at each corner. They and model_in_place are taken from `signoff sim` of the cancel bench at each corner, runs of 2026-12-22 from 16:10 on the circuits of commit 6f0df4b with the model of block runs, which read every transistor row of that bench as the CI run did. The control logic's rows come from its RTL in Icarus and its layout from the stock OpenROAD flow.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
