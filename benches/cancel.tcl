@@ -127,8 +127,7 @@ set readings [dict create \
     late_start [list {} [expr {$from + 20e-9}] $to] \
     early_end [list {} $from [expr {$to - 20e-9}]]]
 
-proc rx_phasors {deck} {
-    global tones readings
+proc rx_phasors {deck tones readings} {
     set table [harness::table $deck]
     set fits [tonefit::fit_each [tonefit::column $table time] [tonefit::column $table v(rx_out)] \
         [dict map {name reading} $readings {
@@ -141,7 +140,8 @@ proc rx_phasors {deck} {
 # rx-port phasors with the clock feedthrough taken away, the residual and the leakage alone,
 # for each reading
 proc place_readings {decks} {
-    lassign [lmap deck $decks {rx_phasors $deck}] with without clock
+    global tones readings
+    lassign [lmap deck $decks {rx_phasors $deck $tones $readings}] with without clock
     set result [dict create]
     foreach name [dict keys $with] {
         set feedthrough [dict get $clock $name]
@@ -174,15 +174,9 @@ proc agreement_decks {codes} {
 proc agreement_transfers {decks clock response} {
     global agreement_tones agreement_window
     lassign $agreement_window from to
-    set windows [dict create whole [list $from $to] late_start [list [expr {$from + 20e-9}] $to] \
-        early_end [list $from [expr {$to - 20e-9}]]]
-    set frequencies [harness::fit_frequencies $agreement_tones]
-    lassign [lmap deck $decks {
-        set table [harness::table $deck]
-        set fits [tonefit::fit_each [tonefit::column $table time] [tonefit::column $table v(rx_out)] \
-            [dict map {name window} $windows {list $frequencies {*}$window}]]
-        dict map {name fit} $fits {lmap tone $agreement_tones {tonefit::phasor $fit $tone}}
-    }] with without
+    set windows [dict create whole [list {} $from $to] late_start [list {} [expr {$from + 20e-9}] $to] \
+        early_end [list {} $from [expr {$to - 20e-9}]]]
+    lassign [lmap deck $decks {rx_phasors $deck $agreement_tones $windows}] with without
     set feed [lindex [harness::phasors $clock v(rx_out) {780e6}] 0]
     set feedthrough [lmap tone $agreement_tones {expr {$tone == 780e6 ? $feed : {0.0 0.0}}}]
     dict map {name phasors} $with {

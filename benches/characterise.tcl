@@ -298,26 +298,17 @@ proc characterise::wrap {degrees} {
     expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}
 }
 
-# the constants from the runs, written to FOLDER/constants.tcl; the figures go to the log
-
-proc characterise::constants {} {
-    variable reference
-    variable window
-    set folder [harness::folder]
-    set pi [expr {acos(-1.0)}]
-    set omega [expr {2.0 * $pi * $harness::clock}]
-
-    # blocks
-    set blocks [harness::table [file join $folder blocks run.sp]]
+# the blocks run: the switch's on-resistance, the bank unit and C_0 in units, the attenuator's
+# Thevenin source and conductance (with the switch) at every att code, and the coupler's gain
+# at every cc code
+proc characterise::block_tables {} {
+    set omega [expr {2.0 * acos(-1.0) * $harness::clock}]
+    set blocks [harness::table [file join [harness::folder] blocks run.sp]]
     set ron [lindex [complex $blocks ron] 0]
     # series resistance of the bit switches taken out: C = 1 / (omega |Im Z|)
     set full [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_full]] 1]))}]
     set empty [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_empty]] 1]))}]
     set unit [expr {($full - $empty) / 31.0}]
-    set c0_units [expr {$empty / $unit}]
-    harness::figure switch_ron_ohm $ron
-    harness::figure cb_unit_pf [expr {$unit * 1e12}]
-    harness::figure c0_units $c0_units
     set sources {}
     set conductances {}
     for {set att 0} {$att < 32} {incr att} {
@@ -328,6 +319,24 @@ proc characterise::constants {} {
         lappend conductances [expr {1.0 / [tonefit::magnitude $impedance]}]
     }
     set couplers [lmap cc {0 1 2 3 4 5 6 7} {tonefit::magnitude [complex $blocks coupler_$cc]}]
+    dict create ron $ron unit $unit c0_units [expr {$empty / $unit}] sources $sources \
+        conductances $conductances couplers $couplers
+}
+
+# the constants from the runs, written to FOLDER/constants.tcl; the figures go to the log
+
+proc characterise::constants {} {
+    variable reference
+    variable window
+    set folder [harness::folder]
+    set pi [expr {acos(-1.0)}]
+
+    # blocks
+    set tables [block_tables]
+    dict with tables {}
+    harness::figure switch_ron_ohm $ron
+    harness::figure cb_unit_pf [expr {$unit * 1e12}]
+    harness::figure c0_units $c0_units
 
     # transfer at the reference codes
     set fit [pole_fit reference {*}$window reference]
@@ -409,24 +418,11 @@ proc characterise::block_constants {} {
     variable window
     set folder [harness::folder]
     set pi [expr {acos(-1.0)}]
-    set omega [expr {2.0 * $pi * $harness::clock}]
     set characterised [solver::read_constants [file join $folder constants.tcl]]
 
     # bank, attenuator and coupler as characterised
-    set blocks [harness::table [file join $folder blocks run.sp]]
-    set ron [lindex [complex $blocks ron] 0]
-    set full [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_full]] 1]))}]
-    set empty [expr {1.0 / ($omega * abs([lindex [tonefit::div {1.0 0.0} [complex $blocks bank_empty]] 1]))}]
-    set unit [expr {($full - $empty) / 31.0}]
-    set c0_units [expr {$empty / $unit}]
-    set sources {}
-    set conductances {}
-    for {set att 0} {$att < 32} {incr att} {
-        set open [complex $blocks open_$att]
-        set short [complex $blocks short_$att]
-        lappend sources [tonefit::magnitude $open]
-        lappend conductances [expr {1.0 / [tonefit::magnitude [tonefit::add [tonefit::div $open $short] [list $ron 0.0]]]}]
-    }
+    set tables [block_tables]
+    dict with tables {}
 
     # gm cells at 10 MHz: each baseband node holds one cell's input and another's output
     set gm_table [harness::table [file join $folder gm_cells run.sp]]
@@ -448,13 +444,6 @@ proc characterise::block_constants {} {
     harness::figure block_gm_step_ms [expr {$gm_step * 1e3}]
     harness::figure block_cell_step_us [expr {($cell_g(7) - $cell_g(0)) / 7.0 * 1e6}]
     harness::figure block_cell_pf [expr {$cell_capacitance * 1e12}]
-
-    # clock path: rx-set timing as characterised, the core run at the base channel's
-    set clock [harness::table [file join $folder clock_path run.sp]]
-    set base [lag $clock base]
-    set fine_step [expr {-[wrap [expr {[lag $clock fine] - $base}]] / 31.0}]
-    set quad_step [expr {-[wrap [expr {[lag $clock quad] - $base}]]}]
-    set fine_phase [lmap code [lsearch -all [lrepeat 32 0] 0] {expr {$code * $fine_step}}]
 
     lassign $window from to
     set readings [dict create whole [list $from $to] late_start [list [expr {$from + 20e-9}] $to] \
@@ -492,7 +481,7 @@ proc characterise::block_constants {} {
             c0_units [expr {$c0_units + $cell_capacitance / $unit}] \
             att_gain $att_gain cc_gain [dict get $characterised cc_gain] att_conductance $att_conductance \
             zero_offset_hz $zero_offset shift_hz $shift_hz shift_conductance $shift_conductance \
-            quad_step_deg $quad_step fine_phase_deg $fine_phase]
+            quad_step_deg [dict get $characterised quad_step_deg] fine_phase_deg [dict get $characterised fine_phase_deg]]
         harness::figure block_${name}_gain_db [tonefit::db $peak]
         harness::figure block_${name}_phase_deg [dict get $constants phase_deg]
         harness::figure block_${name}_centre_mhz [expr {([dict get $constants centre_hz] - $harness::clock) / 1e6}]
