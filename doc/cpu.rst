@@ -80,65 +80,78 @@ The cancel bench also runs an AC analysis of the attenuator, switch, bank and co
 Table
 -----
 
-CPU minutes of each bench in the clean-clone CI runs of 2026-12-22 06:17 (commit 6f0df4b, the run of record), 2026-12-22 01:49 (commit 5cd0747) and 2026-12-21 05:55 (commit 35159dd), summed over the corners, as the benches printed them (cpu_s, ngspice alone). Between the last two, the cancel bench moved from gear at a largest step of 20 ps to trap at 5 ps, gained the duplexer alone and the halved runs at tt and lengthened its reference run by 100 ns, and the decks of every other bench stayed the same. The run of record has the same decks as that of 01:49 and differs from it only in the Gm cells' common-mode amplifier. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
+CPU minutes of each bench in the clean-clone CI runs of 2026-12-22 17:26 (commit 5b290e2, with the model of block runs and the agreement runs), 2026-12-22 06:17 (commit 6f0df4b, the run of record), 2026-12-22 01:49 (commit 5cd0747) and 2026-12-21 05:55 (commit 35159dd), summed over the corners, as the benches printed them (cpu_s, ngspice alone). Between the last two, the cancel bench moved from gear at a largest step of 20 ps to trap at 5 ps, gained the duplexer alone and the halved runs at tt and lengthened its reference run by 100 ns, and the decks of every other bench stayed the same. The run of record has the same decks as that of 01:49 and differs from it only in the Gm cells' common-mode amplifier. cmfb, fine_ref and startup, small AC and bias runs, are not counted.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - 2026-12-22 17:26
      - 2026-12-22 06:17
      - 2026-12-22 01:49
      - 2026-12-21 05:55
    * - attenuation
+     - 13.3
      - 12.8
      - 12.1
      - 15.9
    * - group_delay
+     - 19.5
      - 19.1
      - 17.7
      - 25.1
    * - compression
+     - 34.1
      - 32.9
      - 27.0
      - 39.9
    * - shift
+     - 27.0
      - 26.5
      - 20.3
      - 32.4
    * - phases (20 samples a corner)
+     - 21.1
      - 19.8
      - 17.0
      - 28.6
    * - fine_duty
+     - 1.5
      - 1.1
      - 0.9
      - 1.0
    * - power
      - 1.0
+     - 1.0
      - 0.7
      - 1.1
    * - cancel
+     - 179.2 (tt 86.9, of which 25.0 at half the step and 15.5 in the agreement runs; ss_cold 45.3; ff_hot 47.0)
      - 169.5 (tt 76.5, of which 29.1 at half the step; ss_cold 45.6; ff_hot 47.4)
      - 138.9 (tt 65.4, of which 28.4 at half the step; ss_cold 35.7; ff_hot 37.8)
      - 98.5
    * - model_pole
+     - 1.5
      - 1.2
      - 0.9
      - 1.1
    * - all benches that print it
+     - 298.2
      - 283.9
      - 235.4
      - 243.6
    * - .ci/run, user and system time
+     - not measured
      - 296.6 (user time alone)
      - 245.8
      - 255.7
    * - .ci/run, wall time on 8 cores
+     - 61.2 min
      - 55.0 min
      - 45.1 min
      - 57.5 min
 
-The run of record took 296.6 CPU-minutes of user time for 7636 ns of whole-circuit transient (2878 at tt, 2379 at each of ss_cold and ff_hot), and the same work took 245.8 CPU-minutes in the run of 01:49. The plan's cost of the proof (architecture, Cost of the proof) is at most 6000 ns and 220 CPU-minutes, so the run misses by 1636 ns and 76.6 CPU-minutes, and that of 01:49 by 1636 ns and 25.8 CPU-minutes. The converged step is kept: the cancel bench's runs at trap and 5 ps take about 1.4 times the Newton iterations of the same runs under gear with the step near 10 ps that the clock edges set at 20 ps, and its runs at 2.5 ps about 2.5 times, and they are what the cancel rows need (the cancellation note, Time step). The agreement runs raise a CI run to 8176 ns, 2176 over the plan.
+The run of record took 296.6 CPU-minutes of user time for 7636 ns of whole-circuit transient (2878 at tt, 2379 at each of ss_cold and ff_hot), and the same work took 245.8 CPU-minutes in the run of 01:49. The plan's cost of the proof (architecture, Cost of the proof) is at most 6000 ns and 220 CPU-minutes, so the run misses by 1636 ns and 76.6 CPU-minutes, and that of 01:49 by 1636 ns and 25.8 CPU-minutes. The converged step is kept: the cancel bench's runs at trap and 5 ps take about 1.4 times the Newton iterations of the same runs under gear with the step near 10 ps that the clock edges set at 20 ps, and its runs at 2.5 ps about 2.5 times, and they are what the cancel rows need (the cancellation note, Time step). The agreement runs raise a CI run to 8176 ns, 2176 over the plan. The CI run of 17:26 on commit 5b290e2, the first with them and with the model's block runs, held those 8176 ns and took 298.2 CPU-minutes over the benches that print their CPU, against the plan's 6000 ns and 220 CPU-minutes, and 61.2 minutes of wall time on 8 cores; its user time as a whole was not measured.
 
 The CPU figure depends on the host as much as on the work. The benches other than cancel ran the same decks in all three runs, and in the runs of 01:49 and 05:55 printed the same figures to the digits of the results table, but took 114.4 CPU-minutes in the run of record, 96.5 in that of 01:49 and 145.1 in that of 05:55, on a virtual machine whose host is shared. At the rates of 05:55 the run of 01:49 would have taken about 370 CPU-minutes. Nothing else ran on the machine during the run of 01:49. During the run of record one single-threaded run of the crossed-corner benches shared the machine from 28 to 50 minutes into it, and three from 50 minutes to its end at 55 minutes.
 
