@@ -1,5 +1,12 @@
 #!/usr/bin/env tclsh
 # usage: tclsh layout/merge_fingers.tcl EXTRACTED.spice MERGED.spice
+#
+# the fingers of one device become one card with m, the count of fingers, and the mean of
+# their junction areas and perimeters, which simulates as the fingers apart do: the junction
+# charge is linear in area and perimeter. one card with ng fingers and the summed junctions
+# does not: the kit's multi-finger model gives a 24-finger switch about 1 fF less drain
+# capacitance a finger than 24 single fingers (ac run of one switch at 100 mhz), and the
+# channel cancelled 4 to 8 dB more on it than on the extraction itself
 
 namespace eval merge_fingers {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
@@ -20,7 +27,7 @@ proc merge_fingers::number {text} {
 
 proc merge_fingers::format_value {value unit} {
     set scale [dict get {u 1e-6 p 1e-12} $unit]
-    return [format %.6g [expr {$value / $scale}]]$unit
+    return [format %.9g [expr {$value / $scale}]]$unit
 }
 
 # continuation lines joined to their card
@@ -88,7 +95,7 @@ proc merge_fingers::merge {text} {
         set ends [lsort [list [dict get $device drain] [dict get $device source]]]
         set others [dict remove $params w l ad as pd ps ng m]
         set key [list [dict get $device model] [dict get $device gate] [dict get $device bulk] $ends \
-            [dict get $params l] [format %.6g [expr {[dict get $params w] / [dict_or $params ng 1]}]] [lsort -stride 2 $others]]
+            [dict get $params l] [format %.6g [dict get $params w]] [dict_or $params ng 1] [lsort -stride 2 $others]]
         if {![info exists groups($key)]} {
             lappend order [list group $key]
             set groups($key) {}
@@ -113,17 +120,15 @@ proc merge_fingers::dict_or {values key default} {
     return $default
 }
 
-# one card for a group; a finger drawn the other way round adds its drain to the source side
+# one card for a group, m fingers of the first one's width with their mean junctions; a finger
+# drawn the other way round adds its drain to the source side
 proc merge_fingers::merged_card {devices} {
     set first [lindex $devices 0]
     set drain [dict get $first drain]
-    set total_w 0.0
-    set fingers 0
+    set count [llength $devices]
     array set junction {ad 0.0 as 0.0 pd 0.0 ps 0.0}
     foreach device $devices {
         set params [dict get $device params]
-        set total_w [expr {$total_w + [dict get $params w]}]
-        incr fingers [expr {int([dict_or $params ng 1])}]
         set flipped [expr {[dict get $device drain] ne $drain}]
         foreach {own other} {ad as as ad pd ps ps pd} {
             set target [expr {$flipped ? $other : $own}]
@@ -133,9 +138,10 @@ proc merge_fingers::merged_card {devices} {
     set params [dict get $first params]
     set card [list [dict get $first name] $drain [dict get $first gate] [dict get $first source] \
         [dict get $first bulk] [dict get $first model] \
-        w=[format_value $total_w u] l=[format_value [dict get $params l] u] ng=$fingers \
-        ad=[format_value $junction(ad) p] as=[format_value $junction(as) p] \
-        pd=[format_value $junction(pd) u] ps=[format_value $junction(ps) u]]
+        w=[format_value [dict get $params w] u] l=[format_value [dict get $params l] u] \
+        ng=[expr {int([dict_or $params ng 1])}] m=$count \
+        ad=[format_value [expr {$junction(ad) / $count}] p] as=[format_value [expr {$junction(as) / $count}] p] \
+        pd=[format_value [expr {$junction(pd) / $count}] u] ps=[format_value [expr {$junction(ps) / $count}] u]]
     dict for {key value} [dict remove $params w l ad as pd ps ng m] {
         lappend card $key=$value
     }

@@ -44,19 +44,19 @@ test counts-2 {every other card is kept as written} -body {
     list [card $lines X8] [card $lines X9] [card $lines C0] [card $lines C1] [lsearch -exact $lines {.ends core}]
 } -result {{X8 bank node cap_cmim l=34.34u w=34.34u} {X9 bank node cap_cmim l=34.34u w=34.34u} {C0 out vss 1.5f} {C1 node bank 2.25f} 11}
 
-# widths, fingers and junctions
+# widths, fingers and junctions: m fingers of one width with their mean junctions
 
 test inverter-1 {two nmos fingers, one on a continuation line} -body {
     set x0 [card [lindex [merged merge_fingers_core.spice] 0] X0]
-    list [lrange $x0 0 5] [near [param $x0 w] 4e-6] [expr {[param $x0 ng] == 2}] [near [param $x0 ad] 1e-12] \
-        [near [param $x0 as] 1.6e-12] [near [param $x0 pd] 6e-6] [near [param $x0 ps] 8e-6]
-} -result {{X0 out in vss vss sg13_lv_nmos} 1 1 1 1 1 1}
+    list [lrange $x0 0 5] [near [param $x0 w] 2e-6] [expr {[param $x0 ng] == 1}] [expr {[param $x0 m] == 2}] \
+        [near [param $x0 ad] 0.5e-12] [near [param $x0 as] 0.8e-12] [near [param $x0 pd] 3e-6] [near [param $x0 ps] 4e-6]
+} -result {{X0 out in vss vss sg13_lv_nmos} 1 1 1 1 1 1 1}
 
 test switch-1 {a finger drawn the other way round adds its drain to the source side} -body {
     set x2 [card [lindex [merged merge_fingers_core.spice] 0] X2]
-    list [lrange $x2 0 5] [near [param $x2 w] 15e-6] [expr {[param $x2 ng] == 3}] [near [param $x2 ad] 6e-12] \
-        [near [param $x2 as] 7e-12] [near [param $x2 pd] 19.2e-6] [near [param $x2 ps] 20.4e-6]
-} -result {{X2 node out bank vss sg13_lv_nmos} 1 1 1 1 1 1}
+    list [lrange $x2 0 5] [near [param $x2 w] 5e-6] [expr {[param $x2 ng] == 1}] [expr {[param $x2 m] == 3}] \
+        [near [param $x2 ad] 2e-12] [near [param $x2 as] [expr {7e-12 / 3.0}]] [near [param $x2 pd] 6.4e-6] [near [param $x2 ps] 6.8e-6]
+} -result {{X2 node out bank vss sg13_lv_nmos} 1 1 1 1 1 1 1}
 
 test switch-2 {merged cards are gone} -body {
     set lines [lindex [merged merge_fingers_core.spice] 0]
@@ -67,8 +67,8 @@ test switch-2 {merged cards are gone} -body {
 
 test apart-1 {another gate or another length is another instance} -body {
     set lines [lindex [merged merge_fingers_core.spice] 0]
-    list [expr {[param [card $lines X1] ng] == 1}] [expr {[param [card $lines X6] ng] == 1}] \
-        [expr {[param [card $lines X7] ng] == 1}] [near [param [card $lines X7] l] 0.26e-6]
+    list [expr {[param [card $lines X1] m] == 1}] [expr {[param [card $lines X6] m] == 1}] \
+        [expr {[param [card $lines X7] m] == 1}] [near [param [card $lines X7] l] 0.26e-6]
 } -result {1 1 1 1}
 
 test apart-2 {pmos keeps its bulk and parameters} -body {
