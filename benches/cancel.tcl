@@ -26,16 +26,29 @@ if {![file readable $duplexer]} {
 # the duplexer and the canceller each have their own 50 ohm source with the same emf, as behind
 # a tx coupler with good isolation. a run that takes one path's drive away grounds that source
 # resistor and leaves its load on the rx node
-set tones {775e6 780e6 785e6}
-set stimulus [lmap tone $tones {list $tone -10 0}]
 set receiver "xduplexer dup_tx antenna rx_out duplexer\nrantenna antenna 0 50\nrrx rx_out 0 50\n.include \"$duplexer\""
 set both "rdup_src tx_src dup_tx 50\nrcan_src tx_src tx_in 50"
 set leakage_only "rdup_src tx_src dup_tx 50\nrcan_src 0 tx_in 50"
-# the canceller's pole has a time constant near 15 ns and the duplexer's about 10 ns, so
-# 70 ns of settling leaves under 1 % of either, and 100 ns windows part the tones 5 MHz apart.
-# the clock-only run takes the same window as the others, because its feedthrough is not
-# quite periodic at this level
-set options [list length 170e-9 from 70e-9 load $receiver]
+
+# the cancel rows read the band's three tones; the runs carry five, 5 MHz apart, at -10 dBm
+# each. the canceller folds a tone at f onto 1560 MHz - f, its image about the clock, and its
+# third-order products fall on the same 5 MHz grid. with 775, 780 and 785 MHz in one run the
+# image of 775 MHz would land on 785 MHz and the reverse, and products on every tone, where no
+# window parts them. so both paths are driven in two runs, a and b, in neither of which a
+# tone lies on another's image or on a product of two or three of them. the leakage alone
+# takes all five: the undriven canceller leaves 1 to 2 uV on the rx node at a tone's image
+# against 2.6 to 2.9 mV at the tone (one tone at a time, trial runs at ss_cold)
+set tones {775e6 780e6 785e6}
+set run_tones {770e6 775e6 780e6 785e6 790e6}
+set driven [dict create a {775e6 780e6 790e6} b {770e6 785e6}]
+
+# the canceller's pole has a time constant near 15 ns and the duplexer's about 10 ns, so 70 ns
+# of settling leaves under 1 % of either. the window of 200 ns after it holds whole cycles of
+# every tone, image, product and clock harmonic, all on the 5 MHz grid, so a fit there parts
+# them exactly
+set settle 70e-9
+set length 270e-9
+set options [list length $length from $settle load $receiver]
 
 # every run of the bench integrates with trap at a largest step of 5 ps. the duplexer's
 # phase in transient errs as the square of the step: alone, gear at the 20 ps of the
@@ -44,27 +57,40 @@ set options [list length 170e-9 from 70e-9 load $receiver]
 # against a second set at half the step
 set integration {method trap tmax 5e-12}
 
+# a set of codes is read from three runs: both paths driven with the tones of a, the same
+# with those of b, and the leakage alone with all five, by default at the same codes
+proc driven_decks {label codes integration} {
+    global driven both options
+    set decks [dict create]
+    dict for {name set} $driven {
+        dict set decks with_$name [harness::canceller_deck ${label}with_$name $codes \
+            tones [lmap tone $set {list $tone -10 0}] drive $both {*}$options {*}$integration]
+    }
+    return $decks
+}
+
 proc place_decks {label codes integration {leakage_codes ""}} {
-    global stimulus both leakage_only options
+    global run_tones leakage_only options
     if {$leakage_codes eq ""} {
         set leakage_codes $codes
     }
-    list [harness::canceller_deck ${label}with $codes tones $stimulus drive $both {*}$options {*}$integration] \
-         [harness::canceller_deck ${label}without $leakage_codes tones $stimulus drive $leakage_only {*}$options {*}$integration] \
-         [harness::canceller_deck ${label}clock $codes drive $both {*}$options {*}$integration]
+    set decks [driven_decks $label $codes $integration]
+    dict set decks without [harness::canceller_deck ${label}without $leakage_codes \
+        tones [lmap tone $run_tones {list $tone -10 0}] drive $leakage_only {*}$options {*}$integration]
+    return $decks
 }
 
 # the duplexer alone between its 50 ohm ports, in transient over the runs' window at their
 # integration, and in ac at the tones
 proc duplexer_decks {} {
-    global duplexer stimulus options integration tones
+    global duplexer run_tones options integration tones
     set ports "rdup_src tx_src dup_tx 50\nxduplexer dup_tx antenna rx_out duplexer\nrantenna antenna 0 50\nrrx rx_out 0 50\n.include \"$duplexer\""
     set vectors {v(rx_out) v(tx_src)}
 
     lassign [harness::open_deck duplexer_tran "duplexer alone in transient"] handle transient
     puts $handle ".option klu"
     harness::integration $handle [dict get $integration method]
-    puts $handle [harness::tone_source $stimulus ""]
+    puts $handle [harness::tone_source [lmap tone $run_tones {list $tone -10 0}] ""]
     puts $handle $ports
     puts $handle ".save [join $vectors]"
     puts $handle [harness::transient 20e-12 [dict get $options length] [dict get $options from] [dict get $integration tmax]]
@@ -113,93 +139,125 @@ proc duplexer_step {decks} {
     harness::figure duplexer_step_deg [lindex [tonefit::worst $angles max] 1]
 }
 
-# every reading is made four ways from the same runs: over the whole window, with 770 and
-# 790 MHz added to the fit, and over the window less 20 ns at its start or at its end. a
-# 100 ns window parts tones 5 MHz apart, but not orthogonally, so content left out of the fit
-# (the canceller's own settling near 780 MHz, products at 770 and 790 MHz) moves a residual
-# of 40 to 110 uV by several dB. each figure is the worst of the four, printed with its spread.
-# the extra tones are fitted without their own images, which keeps the fit's cost down
-set from [dict get $options from]
-set to [dict get $options length]
+# every reading is made three ways from the same runs: over the whole window, and over the
+# window less 20 ns at its start or at its end. each figure is the worst of the three, printed
+# with its spread. the shortened windows hold no whole cycles of the 5 MHz grid, so each fit
+# also takes the run's own images and third-order products near the clock
 set readings [dict create \
-    whole [list {} $from $to] \
-    products [list {770e6 790e6} $from $to] \
-    late_start [list {} [expr {$from + 20e-9}] $to] \
-    early_end [list {} $from [expr {$to - 20e-9}]]]
+    whole [list $settle $length] \
+    late_start [list [expr {$settle + 20e-9}] $length] \
+    early_end [list $settle [expr {$length - 20e-9}]]]
 
-proc rx_phasors {deck tones readings} {
-    set table [harness::table $deck]
-    set fits [tonefit::fit_each [tonefit::column $table time] [tonefit::column $table v(rx_out)] \
-        [dict map {name reading} $readings {
-            lassign $reading extra start stop
-            list [concat [harness::fit_frequencies $tones] $extra] $start $stop
-        }]]
-    dict map {name fit} $fits {lmap tone $tones {tonefit::phasor $fit $tone}}
+# the images about the clock and the third-order products of a run's tones within 50 MHz of
+# the clock, less the tones and the clock itself
+proc near_products {set} {
+    set clock $harness::clock
+    set found {}
+    foreach f $set {
+        lappend found [expr {2.0 * $clock - $f}]
+        foreach g $set {
+            if {$g == $f} continue
+            lappend found [expr {2.0 * $f - $g}]
+            foreach h $set {
+                if {$h == $f || $h == $g} continue
+                lappend found [expr {$f + $g - $h}]
+            }
+        }
+    }
+    set near {}
+    foreach frequency [lsort -real -unique $found] {
+        if {abs($frequency - $clock) > 50e6 || abs($frequency - $clock) < 1e3} continue
+        if {[lsearch -exact -real $set $frequency] >= 0} continue
+        if {[lsearch -exact -real $near $frequency] < 0} {
+            lappend near $frequency
+        }
+    }
+    return $near
 }
 
-# rx-port phasors with the clock feedthrough taken away, the residual and the leakage alone,
-# for each reading
-proc place_readings {decks} {
-    global tones readings
-    lassign [lmap deck $decks {rx_phasors $deck $tones $readings}] with without clock
+# rx-port phasors at a run's tones and at the clock, under each reading
+proc rx_phasors {deck set readings} {
+    set table [harness::table $deck]
+    set frequencies [concat [harness::fit_frequencies $set] [near_products $set]]
+    set fits [tonefit::fit_each [tonefit::column $table time] [tonefit::column $table v(rx_out)] \
+        [dict map {name reading} $readings {list $frequencies {*}$reading}]]
+    dict map {name fit} $fits {
+        set phasors [dict create]
+        foreach frequency [lsort -real -unique [concat $set $harness::clock]] {
+            dict set phasors $frequency [tonefit::phasor $fit $frequency]
+        }
+        set phasors
+    }
+}
+
+# the residual and the leakage at the five tones under each reading. the clock feeds through
+# at 780 MHz alone, read from run b, which has no tone there, at the codes of the run that it
+# is taken from: the leakage's from run b at the leakage's codes (feed), which is run b itself
+# when the codes are the same
+proc place_readings {decks {feed ""}} {
+    global driven run_tones readings
+    if {$feed eq ""} {
+        set feed [dict get $decks with_b]
+    }
+    set fitted [dict create]
+    dict for {name set} $driven {
+        dict set fitted $name [rx_phasors [dict get $decks with_$name] $set $readings]
+    }
+    set alone [rx_phasors [dict get $decks without] $run_tones $readings]
+    if {$feed eq [dict get $decks with_b]} {
+        set leakage_feed [dict get $fitted b]
+    } else {
+        set leakage_feed [rx_phasors $feed [dict get $driven b] $readings]
+    }
+    set clock $harness::clock
     set result [dict create]
-    foreach name [dict keys $with] {
-        set feedthrough [dict get $clock $name]
-        set residual [lmap a [dict get $with $name] b $feedthrough {tonefit::sub $a $b}]
-        set leakage [lmap a [dict get $without $name] b $feedthrough {tonefit::sub $a $b}]
+    foreach name [dict keys $readings] {
+        set residual {}
+        set leakage {}
+        foreach tone $run_tones {
+            dict for {run set} $driven {
+                if {[lsearch -exact -real $set $tone] >= 0} {
+                    set with [dict get $fitted $run $name $tone]
+                }
+            }
+            set without [dict get $alone $name $tone]
+            if {$tone == $clock} {
+                set with [tonefit::sub $with [dict get $fitted b $name $clock]]
+                set without [tonefit::sub $without [dict get $leakage_feed $name $clock]]
+            }
+            lappend residual $with
+            lappend leakage $without
+        }
         dict set result $name [dict create residual $residual leakage $leakage]
     }
     return $result
 }
 
-# the model's comparison: both paths driven and the leakage alone, at the final codes, with
-# five tones 5 MHz apart over a 200 ns window, where they are orthogonal. the difference of the
-# two runs holds no clock feedthrough. the leakage sheds it at 780 MHz alone, from the final
-# clock-only run fitted on the clock's harmonics over its window of whole clock cycles: fitted
-# there with the tones, 5 MHz apart over 100 ns, the switching harmonics above the fit's 6 GHz
-# moved it from 68 to 186 uV at tt
-set agreement_tones {770e6 775e6 780e6 785e6 790e6}
-set agreement_window {70e-9 270e-9}
-proc agreement_decks {codes} {
-    global agreement_tones agreement_window both leakage_only receiver integration
-    set stimulus [lmap tone $agreement_tones {list $tone -10 0}]
-    lassign $agreement_window from to
-    set options [list length $to from $from load $receiver {*}$integration]
-    list [harness::canceller_deck agree_with $codes tones $stimulus drive $both {*}$options] \
-         [harness::canceller_deck agree_without $codes tones $stimulus drive $leakage_only {*}$options]
-}
-
-# the canceller's transfer in place at the five tones under each reading of the agreement
-# runs: the whole window and the window less 20 ns at its start or at its end
-proc agreement_transfers {decks clock response} {
-    global agreement_tones agreement_window
-    lassign $agreement_window from to
-    set windows [dict create whole [list {} $from $to] late_start [list {} [expr {$from + 20e-9}] $to] \
-        early_end [list {} $from [expr {$to - 20e-9}]]]
-    lassign [lmap deck $decks {rx_phasors $deck $agreement_tones $windows}] with without
-    set feed [lindex [harness::phasors $clock v(rx_out) {780e6}] 0]
-    set feedthrough [lmap tone $agreement_tones {expr {$tone == 780e6 ? $feed : {0.0 0.0}}}]
-    dict map {name phasors} $with {
-        lmap tone $agreement_tones residual $phasors alone [dict get $without $name] feed $feedthrough {
-            set isolation [lrange [solver::sample_at $response $tone] 1 2]
-            tonefit::mul $isolation [tonefit::div [tonefit::sub $residual $alone] [tonefit::sub $alone $feed]]
-        }
-    }
-}
-
 # the canceller's transfer in place at one tone under one reading: its share of the rx
 # voltage over the leakage, times the duplexer's short-circuit isolation there
-proc in_place {values index isolation} {
+proc in_place {values tone isolation} {
+    global run_tones
+    set index [lsearch -exact -real $run_tones $tone]
     set left [lindex [dict get $values residual] $index]
     set alone [lindex [dict get $values leakage] $index]
     tonefit::mul $isolation [tonefit::div [tonefit::sub $left $alone] $alone]
 }
 
-# cancellation at each tone under each reading, printed with the worst and its spread
+# the transfer in place at the five tones under each reading
+proc in_place_transfers {reading response} {
+    global run_tones
+    dict map {name values} $reading {
+        lmap tone $run_tones {in_place $values $tone [lrange [solver::sample_at $response $tone] 1 2]}
+    }
+}
+
+# cancellation at each of the band's tones under each reading, printed with the worst and its
+# spread
 proc cancellation {reading label} {
-    global tones
+    global tones run_tones
     set depths [dict create]
-    foreach tone $tones index {0 1 2} {
+    foreach tone $tones {
+        set index [lsearch -exact -real $run_tones $tone]
         set mhz [expr {round($tone / 1e6)}]
         dict for {name values} $reading {
             set left [lindex [dict get $values residual] $index]
@@ -216,10 +274,12 @@ proc cancellation {reading label} {
 }
 
 set duplexer_alone [duplexer_decks]
+set typical 0
 if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     set codes $env(CANCEL_CODES)
     set decks [place_decks "" $codes $integration]
-    harness::run_all [concat $decks $duplexer_alone]
+    harness::run_all [concat [dict values $decks] $duplexer_alone]
+    set leakage_feed ""
 } else {
     harness::run_all [concat [characterise::decks $integration] $duplexer_alone [list [characterise::gm_deck]]]
     set constants [solver::read_constants [characterise::constants]]
@@ -232,16 +292,18 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
     # the core run of the model's blocks takes its clock edges from the clock-path run, and runs
     # beside the look
     set look [place_decks look_ $first $integration]
-    harness::run_all [concat $look [list [characterise::core_deck $integration]]]
+    harness::run_all [concat [dict values $look] [list [characterise::core_deck $integration]]]
     set block [characterise::block_constants]
-    # the solver takes the transfers of the whole window, and the spread of each is printed
+    # the solver takes the transfers of the whole window at the band's tones, and the spread
+    # of each is printed
     set reading [place_readings $look]
     cancellation $reading look_cancel
+    set look_transfers [in_place_transfers $reading $response]
     set transfers {}
-    foreach tone $tones index {0 1 2} {
+    foreach tone $tones {
         set mhz [expr {round($tone / 1e6)}]
-        set isolation [lrange [solver::sample_at $response $tone] 1 2]
-        set transfer_of [dict map {name values} $reading {in_place $values $index $isolation}]
+        set index [lsearch -exact -real $run_tones $tone]
+        set transfer_of [dict map {name values} $look_transfers {lindex $values $index}]
         set magnitudes [dict map {name transfer} $transfer_of {tonefit::db $transfer}]
         set angles [dict map {name transfer} $transfer_of {
             expr {[tonefit::angle [tonefit::div $transfer [dict get $transfer_of whole]]] * 180.0 / acos(-1.0)}
@@ -274,23 +336,34 @@ if {[info exists env(CANCEL_CODES)] && $env(CANCEL_CODES) ne ""} {
 
     # the leakage run keeps the first codes: with cb and cc unchanged, the undriven
     # canceller's load on the rx port moved the leakage by under 0.04 dB and 0.3 degrees
-    # between first and final codes in trial runs at tt and ss_cold. the clock feedthrough
-    # moved by 2 dB, so it is run again
+    # between first and final codes in trial runs at tt and ss_cold. the clock feedthrough at
+    # the leakage's codes comes from the look's run b. at tt the final runs are made again at
+    # half the largest step beside them, the leakage at the look's codes as above
+    set typical [expr {[harness::setting SIGNOFF_CORNER] eq "tt"}]
+    set half [dict replace $integration tmax [expr {[dict get $integration tmax] / 2.0}]]
     if {$codes eq [solver::ordered $first]} {
         set decks $look
+        set leakage_feed ""
+        set extra {}
     } else {
-        lassign [place_decks "" $codes $integration] with without clock
-        harness::run_all [list $with $clock]
-        set decks [list $with [lindex $look 1] $clock]
+        set final [driven_decks "" $codes $integration]
+        set decks [dict merge $look $final]
+        set leakage_feed [dict get $look with_b]
+        set extra [dict values $final]
     }
+    if {$typical} {
+        set halved [place_decks half_ $codes $half $first]
+        set extra [concat [dict values $halved] $extra]
+    }
+    harness::run_all $extra
 }
 dict for {name value} $codes {
     harness::figure code_$name $value
 }
 duplexer_step $duplexer_alone
-set reading [place_readings $decks]
+set reading [place_readings $decks $leakage_feed]
 set leakage [dict get $reading whole leakage]
-harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage 1]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
+harness::figure leakage_780_dbm [expr {[tonefit::db [lindex $leakage [lsearch -exact -real $run_tones 780e6]]] + 10.0 * log10(1e3 / (2.0 * 50.0))}]
 
 # residual against the leakage alone. the band figure under each reading is its worst tone
 set depths [cancellation $reading cancel]
@@ -322,22 +395,21 @@ proc by_case {depths} {
     return $cases
 }
 proc ratios {reading} {
-    global tones
+    global tones run_tones
     set cases [dict create]
     dict for {name values} $reading {
-        foreach tone $tones residual [dict get $values residual] leakage [dict get $values leakage] {
-            dict set cases [expr {round($tone / 1e6)}]_$name [tonefit::div $residual $leakage]
+        foreach tone $tones {
+            set index [lsearch -exact -real $run_tones $tone]
+            dict set cases [expr {round($tone / 1e6)}]_$name \
+                [tonefit::div [lindex [dict get $values residual] $index] [lindex [dict get $values leakage] $index]]
         }
     }
     return $cases
 }
-set typical [expr {[info exists first] && [harness::setting SIGNOFF_CORNER] eq "tt"}]
 if {$typical} {
-    set half [dict replace $integration tmax [expr {[dict get $integration tmax] / 2.0}]]
-    set halved [place_decks half_ $codes $half $first]
-    set agreement [agreement_decks $codes]
-    harness::run_all [concat $halved $agreement]
-    set halved_reading [place_readings $halved]
+    # the halved leakage sheds the feedthrough read at the first codes in the look, at the
+    # bench's step, for no halved run has a tone-free 780 MHz at those codes
+    set halved_reading [place_readings $halved [dict get $look with_b]]
     set half_depths [cancellation $halved_reading half_cancel]
     lassign [tonefit::largest_change [by_case $depths] [by_case $half_depths]] case move
     harness::figure step_halving_reading_db $move
@@ -348,10 +420,10 @@ if {$typical} {
 # the model, from the block runs' constants under each reading of the core run, with its
 # own codes from the setting solver. its cancellation is read over a 1 MHz grid from 770 to
 # 790 MHz, with the edges of the 15 MHz band added, against the duplexer's sampled isolation.
-# at tt the model at the transistors' final codes is held against the agreement runs at their
-# five tones under the same reading, in magnitude and as a complex error, and so is the
-# solver's pole that set those codes. each figure is the worst of the three, printed with its
-# spread
+# at tt the model at the transistors' final codes is held against the transistors in place at
+# those codes, at the final runs' five tones under the same reading, in magnitude and as a
+# complex error, and so is the solver's pole that set those codes. each figure is the worst
+# of the three, printed with its spread
 if {[info exists block]} {
     set folder [file join [harness::folder] model]
     set grid {}
@@ -361,9 +433,9 @@ if {[info exists block]} {
     set grid [lsort -real [concat $grid {772.5e6 787.5e6}]]
     set isolations [lmap frequency $grid {lrange [solver::sample_at $response $frequency] 1 2}]
     if {$typical} {
-        set agreed [agreement_transfers $agreement [lindex $decks 2] $response]
+        set agreed [in_place_transfers $reading $response]
         dict for {name transfers} $agreed {
-            foreach tone $agreement_tones transfer $transfers {
+            foreach tone $run_tones transfer $transfers {
                 harness::figure agreement_[expr {round($tone / 1e6)}]_${name}_db [tonefit::db $transfer]
                 harness::figure agreement_[expr {round($tone / 1e6)}]_${name}_deg [expr {[tonefit::angle $transfer] * 180.0 / acos(-1.0)}]
             }
@@ -407,10 +479,10 @@ if {[info exists block]} {
         }
 
         # against the transistors in place at their final codes
-        set final [model::transfers $model_constants $codes $agreement_tones $folder ${name}_final]
+        set final [model::transfers $model_constants $codes $run_tones $folder ${name}_final]
         set errors {}
         set magnitudes {}
-        foreach tone $agreement_tones model_transfer $final transistors [dict get $agreed $name] {
+        foreach tone $run_tones model_transfer $final transistors [dict get $agreed $name] {
             set mhz [expr {round($tone / 1e6)}]
             lassign [tonefit::departure $model_transfer $transistors] db deg
             harness::figure model_error_${mhz}_${name}_db $db
@@ -423,7 +495,7 @@ if {[info exists block]} {
 
         # the setting solver's pole, fitted in place at the first codes, at the same tones
         set solver_pole [solver::canceller $constants $codes]
-        dict set cases $name model_error_in_place [tcl::mathfunc::max {*}[lmap tone $agreement_tones transistors [dict get $agreed $name] {
+        dict set cases $name model_error_in_place [tcl::mathfunc::max {*}[lmap tone $run_tones transistors [dict get $agreed $name] {
             model::complex_error [solver::transfer $solver_pole $tone] $transistors
         }]]
     }

@@ -32,9 +32,11 @@ One ideal second-order bandpass, fitted by least squares to the short-circuit le
 Bench
 -----
 
-The cancel bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF, as a TX coupler with good isolation would, and joins the duplexer's RX port and the canceller's output at one RX node loaded by 50 Ω. The tones are 775, 780 and 785 MHz at −10 dBm each, read by least-squares fits over the last 100 ns of a 170 ns run, after 70 ns in which the canceller's pole (time constant near 15 ns) and the duplexer settle. Three kinds of run are made at a set of codes: both paths driven, the canceller's source grounded through its 50 Ω (the leakage), and no tone (the clock feedthrough, which is taken from every reading). The cancellation at each tone is the leakage against the residual.
+The cancel bench drives the duplexer and the canceller from two 50 Ω sources with the same EMF, as a TX coupler with good isolation would, and joins the duplexer's RX port and the canceller's output at one RX node loaded by 50 Ω. The cancel rows read 775, 780 and 785 MHz, and the runs carry five tones, 770 to 790 MHz 5 MHz apart, at −10 dBm each. Each run settles for 70 ns, in which the canceller's pole (time constant near 15 ns) and the duplexer settle, and is read over the next 200 ns. Three runs are made at a set of codes: both paths driven with 775, 780 and 790 MHz (run a), both paths driven with 770 and 785 MHz (run b), and the leakage alone with all five, the canceller's source grounded through its 50 Ω. The cancellation at each tone is the leakage against the residual.
 
-The bench first characterises the canceller at the corner and lets the setting solver pick codes (first_att and so on). It then makes the three runs at that first choice, the look in place, and reads from them the canceller's transfer with the duplexer on the RX node. The solver chooses again from that reading with cb and cc held, and the bench runs both paths and the clock feedthrough at the final codes (code_att and so on). The leakage run of the look serves the final codes, because with cb and cc unchanged it moved by under 0.04 dB and 0.3° between first and final codes in trial runs at tt and ss_cold.
+The canceller folds a tone at f onto 1560 MHz − f, its image about the clock, and its third-order products fall on the same 5 MHz grid. In neither driven run does a tone lie on another's image or on a product of two or three of them, so each tone's residual is its own. With 775, 780 and 785 MHz in one run, the image of 775 MHz lands on 785 MHz and the reverse, and products land on every tone, where no window parts them. The leakage run holds the five tones together, because the undriven canceller leaves almost no image on the RX node: in trial runs at ss_cold with one tone at a time, the leakage run held 1 to 2 µV at the image against 2.6 to 2.9 mV at the tone. The clock feeds through at 780 MHz, which run b does not drive, so run b gives the feedthrough that both run a and the leakage shed at 780 MHz, each from run b at its own codes.
+
+The bench first characterises the canceller at the corner and lets the setting solver pick codes (first_att and so on). It then makes the three runs at that first choice, the look in place, and reads from them the canceller's transfer with the duplexer on the RX node. The solver chooses again from that reading with cb and cc held, and the bench makes both driven runs at the final codes (code_att and so on). The leakage run of the look serves the final codes, because with cb and cc unchanged it moved by under 0.04 dB and 0.3° between first and final codes in trial runs at tt and ss_cold.
 
 Every run starts from an operating point that the simulator finds by a transient with the supplies ramped over 100 ns and held to 1 µs, with en high. Newton iteration and gmin stepping failed on some decks at ss_cold and, where they converged, left the divider at mid-rail.
 
@@ -74,30 +76,23 @@ Two own rows hold the step. duplexer_step runs the duplexer alone at the bench's
 Reading
 -------
 
-Tones 5 MHz apart are orthogonal only over whole multiples of 200 ns. Over the 100 ns window a least-squares fit of the tones and of the clock's harmonics and images still parts them, but content that the fit leaves out (the canceller's own settling near 780 MHz, third-order products at 770 and 790 MHz) leaks into a residual of only about 25 to 265 µV against about 2.8 mV of leakage. The bench therefore reads every figure four ways from the same runs and takes the worst:
+Tones 5 MHz apart are orthogonal over whole multiples of 200 ns, and so are their images, their products and the clock's harmonics, which all lie on the same 5 MHz grid. Over the 200 ns window a least-squares fit parts them exactly. What the fit cannot part is the canceller's own settling near 780 MHz, which decays through the window, so the bench reads every figure three ways from the same runs and takes the worst:
 
 .. list-table::
    :header-rows: 1
 
    * - Reading
-     - Fitted frequencies
      - Window
    * - whole
-     - the tones, the clock harmonics to 6 GHz and the tones' images about the 3rd, 5th and 7th harmonics
-     - 70 to 170 ns
-   * - products
-     - those of whole, and 770 and 790 MHz
-     - 70 to 170 ns
+     - 70 to 270 ns
    * - late_start
-     - those of whole
-     - 90 to 170 ns
+     - 90 to 270 ns
    * - early_end
-     - those of whole
-     - 70 to 150 ns
+     - 70 to 250 ns
 
-Each of the residual, the leakage and the clock feedthrough is read the same way before they are combined. The bench prints the cancellation at each tone under every reading (cancel_780_late_start_db and so on), the worst of the four (cancel_780_db) and their spread, the worst less the best (cancel_780_spread_db). cancel_center_db is the worst at 780 MHz. cancel_band_db is the worst, over the readings, of each reading's worst tone, and cancel_band_spread_db its spread. The look in place is read the same way (look_cancel_780_db and its spread), and for each tone the bench prints the spread of the canceller's transfer in place in dB and degrees (in_place_780_spread_db, in_place_780_spread_deg). The solver takes the transfers of the whole reading.
+Each fit takes the run's tones, the clock harmonics to 6 GHz, the tones' images about the 3rd, 5th and 7th harmonics, and the run's own images about the clock and third-order products within 50 MHz of it, which the shortened windows, of no whole number of 5 MHz cycles, would otherwise leave out. Each of the residual, the leakage and the clock feedthrough is read the same way before they are combined. The bench prints the cancellation at each tone under every reading (cancel_780_late_start_db and so on), the worst of the three (cancel_780_db) and their spread, the worst less the best (cancel_780_spread_db). cancel_center_db is the worst at 780 MHz. cancel_band_db is the worst, over the readings, of each reading's worst tone, and cancel_band_spread_db its spread. The look in place is read the same way (look_cancel_780_db and its spread), and for each tone the bench prints the spread of the canceller's transfer in place in dB and degrees (in_place_780_spread_db, in_place_780_spread_deg). The solver takes the transfers of the whole reading.
 
-The four readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the four fits of a run cost about twice one fit. A window of whole cycles (200 ns) would part 770 and 790 MHz exactly, but it would lengthen each of the five runs of the look and the final codes by 100 ns, 500 ns a corner, about 18 CPU-minutes a corner at the 2.2 CPU-s per simulated ns that these runs took in the CI run of 2026-12-22 06:17.
+The three readings cost no simulation. One pass over each table sums the samples of every window and every frequency together (tonefit::fit_each), so that the three fits of a run cost about twice one fit.
 
 Present figures
 ---------------
