@@ -36,7 +36,7 @@ set leakage_only "rdup_src tx_src dup_tx 50\nrcan_src 0 tx_in 50"
 # image of 775 MHz would land on 785 MHz and the reverse, and products on every tone, where no
 # window parts them. so both paths are driven in two runs, a and b, in neither of which a
 # tone lies on another's image or on a product of two or three of them. the leakage alone
-# takes all five: the undriven canceller leaves 1 to 2 uV on the rx node at a tone's image
+# takes all five: the undriven canceller leaves 0.4 to 2.4 uV on the rx node at a tone's image
 # against 2.6 to 2.9 mV at the tone (one tone at a time, trial runs at ss_cold)
 set tones {775e6 780e6 785e6}
 set run_tones {770e6 775e6 780e6 785e6 790e6}
@@ -148,13 +148,15 @@ set readings [dict create \
     late_start [list [expr {$settle + 20e-9}] $length] \
     early_end [list $settle [expr {$length - 20e-9}]]]
 
-# the images about the clock and the third-order products of a run's tones within 50 MHz of
-# the clock, less the tones and the clock itself
-proc near_products {set} {
+# the images about the clock of a run's tones, but for a tone's own at the clock, and their
+# third-order products of two or three tones
+proc products {set} {
     set clock $harness::clock
     set found {}
     foreach f $set {
-        lappend found [expr {2.0 * $clock - $f}]
+        if {abs($f - $clock) >= 1e3} {
+            lappend found [expr {2.0 * $clock - $f}]
+        }
         foreach g $set {
             if {$g == $f} continue
             lappend found [expr {2.0 * $f - $g}]
@@ -164,15 +166,30 @@ proc near_products {set} {
             }
         }
     }
+    lsort -real -unique $found
+}
+
+# those within 50 MHz of the clock, less the tones and the clock itself
+proc near_products {set} {
+    set clock $harness::clock
     set near {}
-    foreach frequency [lsort -real -unique $found] {
+    foreach frequency [products $set] {
         if {abs($frequency - $clock) > 50e6 || abs($frequency - $clock) < 1e3} continue
         if {[lsearch -exact -real $set $frequency] >= 0} continue
-        if {[lsearch -exact -real $near $frequency] < 0} {
-            lappend near $frequency
-        }
+        lappend near $frequency
     }
     return $near
+}
+
+# the driven runs must keep every tone clear of the others' images and products
+dict for {name set} $driven {
+    foreach frequency [products $set] {
+        foreach tone $set {
+            if {abs($frequency - $tone) < 1e3} {
+                error "cancel: in driven run $name an image or product of its tones lands on [expr {$tone / 1e6}] MHz"
+            }
+        }
+    }
 }
 
 # rx-port phasors at a run's tones and at the clock, under each reading

@@ -6,9 +6,11 @@ vbb bb 0 {vcm}
 vtx gate_tx 0 pulse(0 {vdd} 0.1n 30p 30p 0.5n 2n)
 vrx gate_rx 0 pulse(0 {vdd} 0.1n 30p 30p 0.5n 2n)
 
-* the tx and rx switches of circuits/npath_core.spice
-xtx bb gate_tx bb 0 sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.9u ps=204.5u
-xrx bb gate_rx bb 0 sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
+* the tx and rx switches of circuits/npath_core.spice as the drawn core's merged extraction
+* writes them, m single fingers of 5 um with their mean junctions: one card of ng fingers
+* holds about 1 fF less gate capacitance a finger in the kit's model
+xtx bb gate_tx bb 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=36 ad=0.95p as=0.991667p pd=5.3861u ps=5.6806u
+xrx bb gate_rx bb 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=24 ad=0.95p as=1.0125p pd=5.3792u ps=5.8208u
 
 .tran 1p 0.5n
 .control

@@ -78,7 +78,7 @@ The phase_overlap row asks for 20 mismatch samples. The phases bench runs all 20
 Results
 -------
 
-Every row is met at every crossing on the present circuits. The figures are the worst of each row at each corner, from the runs listed under Runs. The whole-circuit benches simulate the drawn n-path core from its merged extraction, with the other blocks as schematics. The power row binds at tt alone, so its figures at the crossings are for information.
+Every row was met at every crossing in the runs listed under Runs. The figures are the worst of each row at each corner, from those runs. Their whole-circuit benches simulated the drawn n-path core from its earlier merged netlist, whose multi-finger cards held less capacitance than the drawn core (the failure notes, Cancellation on a core lighter than drawn), with the other blocks as schematics. The crossings were not run again on the present netlist. The power row binds at tt alone, so its figures at the crossings are for information.
 
 fine_duty and phases ran again on commit 24d1db1, whose circuits are the present ones, with the vcm_gen that their switch nodes sit at (`make crossed CROSSED_BENCHES="fine_duty phases"`, runs of 2026-12-21 from 03:11, 24 runs and 43.7 CPU-minutes in all). The tables below give those figures. fine_ref ran on commit edd5e15, which holds the present fine_delay, and its loop does not reach vcm. startup, cmfb, power, attenuation, shift and compression, whose decks hold the Gm cells, ran again on commit 6f0df4b, whose circuits are the present ones (`make crossed` with CROSSED_BENCHES set, runs of 2026-12-22 from 06:45, 38 runs).
 

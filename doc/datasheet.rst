@@ -115,7 +115,7 @@ The logic testbench (benches/logic_tb.sv) writes 102 words through the port arou
 Code tables
 -----------
 
-Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 0.9 to 2.2 ns above the group_delay row at cb 31 (the Tuning section). At att 0 and cb 0 the law reads well below the transistors, and the shortest delay at att 0 is over 3 ns at tt.
+Each code moves one degree of freedom of the canceller's one-pole transfer. The steps below are those of the cancel bench's characterisation at each corner in the clean-clone CI run of 2026-12-23 02:13 (commit 9e18bcd), as the setting solver uses them: gain steps from AC runs of the attenuator and the coupler, the bank unit from an AC run of the core, the phase steps from the RX-set timing on the clock path, and the shift step from the free decay of the whole circuit at two shift codes. Group delay is 1/(2πb) at the centre, at att 0 with no shift, from the solver's law for b, which reads 1.0 to 2.3 ns above the group_delay row at cb 31 (the Tuning section). At att 0 and cb 0 the law reads well below the transistors, and the shortest delay at att 0 is over 3 ns at tt.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +127,9 @@ Each code moves one degree of freedom of the canceller's one-pole transfer. The 
      - ff_hot
    * - att[4:0]
      - gain, 0 strongest
-     - 0.19 to 0.53 dB a code, 9.5 dB over 31 codes
-     - 0.19 to 0.56 dB, 9.9 dB
-     - 0.19 to 0.54 dB, 9.6 dB
+     - 0.20 to 0.57 dB a code, 10.0 dB over 31 codes
+     - 0.20 to 0.60 dB, 10.4 dB
+     - 0.20 to 0.59 dB, 10.1 dB
    * - cc[2:0]
      - gain, 0 weakest
      - 1.0 to 3.5 dB a code, 13.1 dB over 7 codes
@@ -137,9 +137,9 @@ Each code moves one degree of freedom of the canceller's one-pole transfer. The 
      - 1.0 to 3.5 dB, 13.0 dB
    * - cb[4:0]
      - bank, so delay and bandwidth
-     - 1.64 pF a code, delay 2.0 to 15.2 ns (0.43 ns a code)
-     - 1.78 pF, 2.3 to 17.8 ns (0.50 ns)
-     - 1.47 pF, 1.8 to 13.0 ns (0.36 ns)
+     - 1.64 pF a code, delay 2.0 to 15.0 ns (0.42 ns a code)
+     - 1.77 pF, 2.3 to 17.7 ns (0.50 ns)
+     - 1.47 pF, 1.8 to 12.9 ns (0.36 ns)
    * - quad[1:0]
      - phase in quarter turns
      - −89.5°
@@ -152,9 +152,9 @@ Each code moves one degree of freedom of the canceller's one-pole transfer. The 
      - −3.21°
    * - shift[2:0], shift_dn
      - centre, up with shift_dn low
-     - 1.61 MHz a code at cb 31
-     - 1.28 MHz
-     - 1.91 MHz
+     - 1.63 MHz a code at cb 31
+     - 1.27 MHz
+     - 1.90 MHz
 
 Blocks
 ------
@@ -199,7 +199,7 @@ Blocks
 Results
 -------
 
-Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b), whose verdict was SIGNOFF PASS for both configurations. The model rows and model_in_place come from `signoff sim` of the cancel bench at each corner, runs of 2026-12-22 from 16:10 on the same circuits with the model of block runs, which read every transistor row of that bench as the CI run did. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction with every extracted capacitor and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model with constants from block runs, and the control logic's rows from its RTL in Icarus and its routed layout.
+Every row of the specification and the project's own rows, at each corner, from `signoff run` in the clean-clone CI run of 2026-12-23 02:13 (commit 9e18bcd), whose verdict was SIGNOFF PASS for both configurations. The stretch row cancel_model_wide is missed at ff_hot and listed in signoff/pending. Each figure is the worst at that corner. "Whole circuit, extracted core" means every analog block as transistors, the drawn n-path core from its merged extraction, with every extracted capacitor and each device's fingers as one card of m single fingers, which simulates as the fingers apart do, and the other blocks as schematics with junction areas and estimated wire loads, which signoff's table calls "schematic" because those blocks are. The model rows come from the real-number model with constants from block runs, and the control logic's rows from its RTL in Icarus and its routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -214,86 +214,86 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - atten_min
      - ≤ 23
      - dB
-     - 21.3
-     - 20.5
-     - 21.5
+     - 21.6
+     - 20.9
+     - 22.0
      - whole circuit, extracted core
    * - atten_max
      - ≥ 38
      - dB
-     - 42.5
-     - 40.0
-     - 42.9
+     - 42.8
+     - 40.4
+     - 43.3
      - whole circuit, extracted core
    * - delay_long
      - ≥ 10
      - ns
-     - 13.84
-     - 15.60
-     - 12.15
+     - 13.54
+     - 15.38
+     - 11.87
      - whole circuit, extracted core
    * - delay_short
      - ≤ 3
      - ns
-     - 1.91
-     - 1.26
-     - 1.38
+     - 1.85
+     - 1.39
+     - 1.34
      - whole circuit, extracted core
    * - compression
      - ≤ 1
      - dB
      - 0.31
-     - 0.59
-     - 0.35
+     - 0.60
+     - 0.29
      - whole circuit, extracted core
    * - shift_up
      - ≥ 8
      - MHz
-     - 11.23
-     - 9.18
-     - 13.69
+     - 11.22
+     - 9.21
+     - 13.68
      - whole circuit, extracted core
    * - shift_down
      - ≥ 8
      - MHz
-     - 11.24
+     - 11.23
      - 8.98
-     - 13.78
+     - 13.68
      - whole circuit, extracted core
    * - shift_drift_up
      - −15 to 15
      - %
      - 0.00
-     - −1.38
-     - −1.72
+     - −0.70
+     - −0.92
      - whole circuit, extracted core
    * - shift_drift_down
      - −15 to 15
      - %
      - 0.00
-     - −2.64
-     - −0.79
+     - −1.82
+     - −2.37
      - whole circuit, extracted core
    * - phase_overlap
      - ≥ 0
      - ps
-     - 21.2 (20 samples)
-     - 35.0 (20 samples)
-     - 18.5 (20 samples)
+     - 22.4 (20 samples)
+     - 37.2 (20 samples)
+     - 19.9 (20 samples)
      - clock path and extracted core, least of 20 mismatch samples
    * - loop_stable
      - ≥ 10
      - dB
-     - 40.0
-     - 29.4
-     - 48.2
+     - 39.6
+     - 28.9
+     - 49.3
      - whole circuit, extracted core
    * - cmfb_stable
      - ≥ 60
      - deg
      - 73.7
      - 70.7
-     - 78.6
+     - 78.5
      - Gm cells, bias_gm and vcm_gen schematics on the extracted banks and the switches' averaged load
    * - fine_ref_stable
      - ≥ 60
@@ -312,42 +312,42 @@ Every row of the specification and the project's own rows, at each corner, from 
    * - power
      - ≤ 30
      - mW
-     - 17.0
+     - 17.8
      - –
      - –
      - whole circuit, extracted core
    * - cancel_band
      - ≥ 20
      - dB
-     - 25.2
+     - 27.4
      - –
      - –
      - whole circuit, extracted core
    * - cancel_center
      - ≥ 20
      - dB
-     - 25.2
-     - 22.7
+     - 27.5
      - 29.5
+     - 37.1
      - whole circuit, extracted core
    * - cancel_model
      - ≥ 20
      - dB
-     - 26.1
-     - 28.1
-     - 23.7
+     - 27.5
+     - 26.9
+     - 25.4
      - model
    * - cancel_model_wide
      - ≥ 20 (stretch)
      - dB
-     - 23.1
-     - 22.1
-     - 20.1
+     - 20.6
+     - 20.7
+     - 19.5
      - model
    * - model_agreement
      - ≤ 1.0
      - dB
-     - 0.06
+     - 0.17
      - –
      - –
      - model against the whole circuit, extracted core
@@ -390,41 +390,48 @@ Every row of the specification and the project's own rows, at each corner, from 
      - ≤ 1.5
      - MHz
      - 0.002
-     - 0.031
-     - 0.165
+     - 0.012
+     - 0.156
      - whole circuit, extracted core
    * - fine_duty (own)
      - ≤ 5
      - %
      - 0.93
-     - 3.29
-     - 0.61
+     - 3.28
+     - 0.60
      - clock path and extracted core
+   * - cancel_band_corners (own)
+     - ≥ 20
+     - dB
+     - 27.4
+     - 21.7
+     - 27.3
+     - whole circuit, extracted core
    * - duplexer_step (own)
      - ≤ 0.5
      - deg
-     - 0.157
-     - 0.157
-     - 0.157
+     - 0.169
+     - 0.169
+     - 0.169
      - the duplexer alone, transient at the cancel runs' step against AC
    * - cancel_step (own)
      - ≤ 0.5
      - dB
-     - 0.19
+     - 0.20
      - –
      - –
      - whole circuit, extracted core, at the cancel runs' step and at half of it
    * - model_in_place (own)
      - ≤ 0.1
      -
-     - 0.015
+     - 0.017
      - –
      - –
      - setting solver's pole against the whole circuit, extracted core
    * - model_pole (own)
      - ≤ 1.0
      - dB
-     - 0.32
+     - 0.40
      - –
      - –
      - model pole from blocks against the whole circuit, extracted core
@@ -449,23 +456,23 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - Source
    * - zero-code centre, cb 31
      - within ±1.5 MHz
-     - 0.15 MHz or less between the two shift_dn settings at every corner
+     - 0.16 MHz or less between the two shift_dn settings at every corner
      - shift bench (free decay)
    * - full-code shift, cb 31
      - 10.5 MHz at tt
-     - +11.23 and −11.24 MHz at tt, +9.18 and −8.98 MHz at ss_cold
+     - +11.22 and −11.23 MHz at tt, +9.21 and −8.98 MHz at ss_cold
      - shift bench (free decay)
    * - longest delay
      - 16 ns at tt, at least 12 ns at ff_hot
-     - 13.8 ns at tt, 12.1 ns at ff_hot
+     - 13.5 ns at tt, 11.9 ns at ff_hot
      - group_delay bench
    * - attenuation at att 0, cc 7
      - 20 dB at tt
-     - 21.3 dB at tt
+     - 21.6 dB at tt
      - attenuation bench
    * - attenuation at att 31, cc 0
      - 41 dB at tt
-     - 42.5 dB at tt, 40.0 dB at ss_cold
+     - 42.8 dB at tt, 40.4 dB at ss_cold
      - attenuation bench
    * - fine LSB
      - 3.6° tt, at least 3.0° ff_hot, at most 4.4° ss_cold
@@ -477,7 +484,7 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - phase_sweep bench at code 31, run of 2026-12-20 22:22 on commit b98f52d (missed)
    * - phase gap
      - 20 to 30 ps at tt
-     - least 21.2 ps at tt, 35.0 ps at ss_cold, 18.5 ps at ff_hot over 20 samples each
+     - least 22.4 ps at tt, 37.2 ps at ss_cold, 19.9 ps at ff_hot over 20 samples each
      - phases bench
    * - switch Ron at 0.2 V
      - at most 8 Ω tt, 15 Ω ss_cold
@@ -489,7 +496,7 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - DC runs of vcm_gen alone while it was designed (block test)
    * - CMFB phase margin
      - at least 60°
-     - 73.7° tt, 70.7° ss_cold, 78.6° ff_hot
+     - 73.7° tt, 70.7° ss_cold, 78.5° ff_hot
      - cmfb bench
    * - fine-delay reference phase margin
      - at least 60°
@@ -497,21 +504,21 @@ The table below sets the plan's budgets beside what was measured. Figures marked
      - fine_ref bench
    * - power at tt
      - 16.7 mW
-     - 17.0 mW
+     - 17.8 mW
      - power bench
    * - cost of one CI run
      - 6000 ns of whole-circuit transient and 220 CPU-minutes
-     - 7636 ns, 296.6 CPU-minutes of user time and 55.0 minutes on 8 cores
-     - CI run of 2026-12-22 06:17 (doc/cpu.rst), missed
+     - 8896 ns, 244.5 CPU-minutes over the benches and 54.7 minutes on 8 cores
+     - CI run of 2026-12-23 02:13 (doc/cpu.rst), missed
 
-The gain compression at +6 dBm is 0.31, 0.59 and 0.35 dB at tt, ss_cold and ff_hot with one tone at 800 MHz, 20 MHz from the clock, where the drop is smaller than in the 775 to 785 MHz band, worst at the shortest delay with no shift, and 0.47 and 0.62 dB at the 1.08 V crossings ss_hot_low and ff_hot_low (the crossed corners note). Its causes and fixes are in the design failure notes.
+The gain compression at +6 dBm is 0.31, 0.60 and 0.29 dB at tt, ss_cold and ff_hot in the CI run named above, with one tone at 800 MHz, 20 MHz from the clock, where the drop is smaller than in the 775 to 785 MHz band, worst at the shortest delay with no shift, and 0.47 and 0.62 dB at the 1.08 V crossings ss_hot_low and ff_hot_low on the earlier netlist (the crossed corners note). Its causes and fixes are in the design failure notes.
 
 Cancellation
 ------------
 
 The codes hold only near the temperature and supply at which they were chosen, and must be chosen again as either moves: codes chosen at tt and 27 °C and held at 125 °C fail the 20 dB.
 
-The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer's phase in transient is within 0.16° of its AC response, and at tt its final readings are made again at half the step (the cancellation note, Time step). Each figure below is the worst of four fits of the same runs, with the spread of the four beside it, from the clean-clone CI run of 2026-12-22 06:17 (commit 6f0df4b) on the extracted core.
+The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95 ns of peak group delay in the TX band. The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, reads the canceller in place at that first choice and lets the solver choose again. Every run of the bench integrates with trap at a largest step of 5 ps, where the duplexer's phase in transient is within 0.16° of its AC response, and at tt its final readings are made again at half the step (the cancellation note, Time step). Each tone is driven in a run that holds neither its image about the clock nor a product of the others, and read over 200 ns of whole cycles. Each figure below is the worst of three fits of the same runs, with the spread of the three beside it, from the clean-clone CI run of 2026-12-23 02:13 (commit 9e18bcd) on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -522,32 +529,32 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
      - 780 MHz (cancel_center)
      - 785 MHz
    * - tt
-     - 2, 1, 29, 2, 21, 2, 0
-     - 28.6 dB (spread 2.4)
-     - 25.2 dB (spread 0.8)
-     - 41.1 dB (spread 5.8)
+     - 2, 1, 28, 2, 20, 2, 0
+     - 32.2 dB (spread 1.1)
+     - 27.5 dB (spread 1.5)
+     - 27.4 dB (spread 0.7)
    * - ss_cold
-     - 3, 1, 26, 0, 29, 3, 0
-     - 20.5 dB (spread 5.2)
-     - 22.7 dB (spread 6.0)
-     - 24.1 dB (spread 6.3)
+     - 8, 2, 31, 1, 11, 3, 0
+     - 22.9 dB (spread 0.1)
+     - 29.5 dB (spread 0.3)
+     - 21.7 dB (spread 0.1)
    * - ff_hot
-     - 1, 1, 29, 3, 12, 2, 0
-     - 24.0 dB (spread 0.9)
-     - 29.5 dB (spread 1.5)
-     - 30.4 dB (spread 2.7)
+     - 1, 1, 31, 3, 11, 2, 0
+     - 27.3 dB (spread 0.3)
+     - 37.1 dB (spread 3.8)
+     - 28.3 dB (spread 1.3)
 
-Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 0.5 dB at 775 MHz in the products reading (24.7 dB in the whole reading). Over five fixed-seed mismatch samples at each of tt and ss_cold with that corner's untrimmed codes, cancel_center stays between 21.1 and 29.1 dB at tt and between 19.7 and 28.1 dB at ss_cold, where one sample misses 20 dB at every tone and another at 775 MHz in one reading each (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 1.7 dB at 785 MHz. The own row cancel_band_corners holds the band at every corner. Mismatch samples and the harsher duplexer were run on an earlier form of the bench and netlist and not again (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
-The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same CI run, a lone tone at 775 MHz leaves an image at 785 MHz 36.2 dB below its direct output at tt, 34.3 dB at ss_cold and 48.3 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.2, 33.7 and 52.8 dB below. The image limits the cancellation of a wideband TX signal to about 36 dB at tt and 34 dB at ss_cold. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-22 from 07:23 on the circuits of commit 6f0df4b, under gear at a largest step of 20 ps).
+The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same runs, a lone tone at 775 MHz leaves an image at 785 MHz 37.4 dB below its direct output at tt, 58.9 dB at ss_cold and 47.2 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.4, 42.7 and 59.8 dB below. The image limits the cancellation of a wideband TX signal to about 37 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-23 from 02:14 on the tree of commit 9e18bcd, under gear at a largest step of 20 ps).
 
-The real-number model, with its constants from block runs and its own codes from the setting solver, cancels the sampled isolation by at least 26.13, 28.13 and 23.73 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in the worst of its three readings (cancel_model), and by at least 23.12, 22.07 and 20.08 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row), in the cancel runs of 2026-12-22 from 16:10. The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones, each at its own codes. The model rows, with their spreads, are described in doc/cancellation.rst.
+The real-number model, with its constants from block runs and its own codes from the setting solver, cancels the sampled isolation by at least 27.46, 26.93 and 25.38 dB over 775 to 785 MHz at tt, ss_cold and ff_hot in the worst of its three readings (cancel_model), and by at least 20.55, 20.73 and 19.54 dB over 772.5 to 787.5 MHz (cancel_model_wide, the stretch row, missed at ff_hot and listed in signoff/pending), in the clean-clone CI run of 2026-12-23 02:13 (commit 9e18bcd). The figure below sets the model's cancellation over 770 to 790 MHz in the whole reading beside the transistors' at the three tones, each at its own codes. The model rows, with their spreads, are described in doc/cancellation.rst.
 
 .. figure:: cancellation.png
 
    Cancellation of the duplexer leakage against frequency at each corner, the model at its own codes as markers and the transistors' worst reading at their final codes as T.
 
-The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants from block runs and the model's own codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of 2026-12-22 from 16:10 (`make spectrum` of 2026-12-22 16:56 on the same tree), the leakage of −16.4 dBm falls to −44.5 dBm at tt (28.1 dB, 26.4 to 30.6 dB a tone), −46.8 dBm at ss_cold (30.4 dB, 28.1 to 32.5 dB) and −41.6 dBm at ff_hot (25.2 dB, 24.4 to 26.5 dB). ff_hot is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
+The long record comes from the model, because ngspice would need microseconds of whole-circuit transient. `make spectrum` drives the model with 51 tones 0.2 MHz apart from 775 to 785 MHz, +20 dBm in all, over a 5 µs record of whole cycles, at each corner's constants from block runs and the model's own codes, and sets the RX-port spectrum with the canceller beside the leakage alone. With the cancel runs of the clean-clone CI run of 2026-12-23 02:13 (commit 9e18bcd) (`make spectrum` of 2026-12-23 03:14 on the tree of commit 9e18bcd), the leakage of −16.4 dBm falls to −51.1 dBm at tt (34.8 dB in all, 28.7 to 59.4 dB a tone), −50.1 dBm at ss_cold (33.7 dB, 27.0 to 44.5 dB) and −50.0 dBm at ff_hot (33.6 dB, 25.5 to 59.4 dB). ff_hot is the worst corner here, as it is for cancel_model. The model has no noise, compression or clock feedthrough, and as an ideal 4-path filter no image about the clock.
 
 .. figure:: spectrum.png
 
@@ -566,14 +573,14 @@ Near the clock this gives T(f) = (4/π²)·d·c·e^(−j2πf_clk·τ)/(1 + j(f �
 
 The constants come from block runs at each corner, never from a transfer of the whole circuit. The core run holds the switch array and its banks at the reference codes (att 3, cc 1, cb 30, shift 2), fed from the attenuator and its 50 Ω source, loaded by both Gm cells with their bias, read through the coupler into a short and clocked by pulses with the edges, widths and timing that the clock-path run gives its base channel (quad 3, fine 0). Its tones at 770, 775, 785 and 790 MHz over 200 ns give the pole's gain, angle, centre and half width. The Gm cells' AC run at 10 MHz gives the shift per code, their transconductance step over the bank and the cells' capacitance, and their load per code. The attenuator's and coupler's AC runs give the gain and conductance tables, and the clock-path run the quad step and the fine phase table, as for the setting solver's characterisation. At the reference codes with fine 0 the core run reads within 0.02 dB, 0.95°, 0.05 MHz of centre and 0.06 MHz of half width of the whole circuit into a short (trial run of 2026-12-22 16:24). The model runs at the codes that the setting solver picks from its constants, and at the transistors' final codes for the comparison. Its own tests (tests/model.test) hold its transfer within 1.5 times the fold term of the closed form at two sets of codes, and catch a doubled gain, a flipped shift direction, a phase step of the wrong sign and a missing or garbled constant.
 
-The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 1 MHz grid with the edges of the 15 MHz band added. model_agreement is the largest magnitude error at 770, 775, 780, 785 and 790 MHz between the model at the transistors' final codes and the transistors in place, read at tt from two runs at those codes with all five tones over 200 ns, one with both paths driven and one with the leakage alone: the canceller's share of the RX voltage over the leakage, times the duplexer's short-circuit isolation. The core run is read over 70 to 270 ns and over that window less 20 ns at either end, so the model is built three times, and each model figure is the worst of the three against the agreement runs under the same reading, with its spread. The model's complex error |T_model − T|/|T| at the five tones is printed as model_complex_error. model_in_place holds the setting solver's pole, fitted in place at the first codes through 775, 780 and 785 MHz, to a complex error of 0.1 at the same five tones.
+The model rows read the model's transfer from its time-domain output over whole cycles of every tone. cancel_model and cancel_model_wide are the least cancellation −20·log|1 + T/H| of the duplexer's sampled isolation H over 775 to 785 MHz and 772.5 to 787.5 MHz, on a 1 MHz grid with the edges of the 15 MHz band added. model_agreement is the largest magnitude error at 770, 775, 780, 785 and 790 MHz between the model at the transistors' final codes and the transistors in place, read at tt from the cancel bench's final runs, the two driven runs at those codes and the look's leakage run, over 200 ns of whole cycles: the canceller's share of the RX voltage over the leakage, times the duplexer's short-circuit isolation. The core run is read over 70 to 270 ns and over that window less 20 ns at either end, so the model is built three times, and each model figure is the worst of the three against the transistors under the same reading, with its spread. The model's complex error |T_model − T|/|T| at the five tones is printed as model_complex_error. model_in_place holds the setting solver's pole, fitted in place at the first codes through 775, 780 and 785 MHz, to a complex error of 0.1 at the same five tones.
 
 model_pole holds the model's pole at full shift up and cb 31 against one whole-circuit burst at the same codes (att 0, cc 7, cb 31, shift 7). The model's rotation is Gm/C from block runs at 10 MHz: the differential transconductance of gm_cell at shift 7 less that at shift 0, over the bank at cb 31 with the Gm cells' input and output capacitance on a baseband node. Its half width is the burst's own, because that bench makes no run of the switch array at those codes. Both poles are taken at unit gain, and the row is the largest magnitude difference at 770, 775, 780, 785 and 790 MHz over three spans of the decay. A Gm cell with its outputs swapped no longer turns the state, which this row shows where the codes of a cancellation hide it (finding 17).
 
 Tuning
 ------
 
-The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-22 06:17 (commit 6f0df4b), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.2 dB of attenuation at tt, against 21.3 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 15.2, 17.8 and 13.0 ns of delay at tt, ss_cold and ff_hot, against 13.8, 15.6 and 12.1 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.28 and −11.28 MHz in the model at tt against +11.23 and −11.24 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
+The figures below are the setting solver's model of each corner's characterisation constants from the cancel bench of the CI run of 2026-12-23 02:13 (commit 9e18bcd), T(f) = g·exp(jθ)/(1 + j(f − fc)/b), drawn by `make plots` (doc/tuning_plot.tcl). They show how the codes move the canceller, and they are not measurements of the rows. The model is fitted near the reference codes (att 3, cc 1, cb 30, shift 2) and extrapolates from there. At att 0 and cc 7 it reads 18.5 dB of attenuation at tt, against 21.6 dB on the attenuation row, which is measured at cb 0 where the model has no cb term for the gain. At att 0 and cb 31 it reads 15.0, 17.7 and 12.9 ns of delay at tt, ss_cold and ff_hot, against 13.5, 15.4 and 11.9 ns on the group_delay row, which reads the phase between 775 and 785 MHz. The full-code shift from code 0 at cb 31 is +11.38 and −11.38 MHz in the model at tt against +11.22 and −11.23 MHz on the shift rows. Attenuation is drawn as transducer gain into 50 Ω, twice the model's short-circuit gain, because the coupler is a high-impedance source.
 
 .. figure:: tuning_attenuation.png
 
@@ -598,7 +605,7 @@ Noise
 
 The figures in this section are an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench replaces the switch array by its time-averaged equivalent. A bank that is connected to a switch node of resistance R for a quarter of each period sees, for baseband signals and white noise, a resistor of 4R at the same temperature. The banks, the Gm cells, bias_gm and vcm_gen stay transistors, with every switch held open, and one resistor from each bank to vcm makes up the conductance that the corner's cancel run measured from its pole at that corner's final codes. The RX switch set turns the four bank voltages into a staircase on rx_sw whose fundamental is √2/π times the complex bank voltage, and the kit's rx_coupler at the cc code carries it into the 50 Ω RX load. The equivalent resistors carry the thermal noise of every conductance on the switch nodes, the 50 Ω terminations included, so the estimate is slightly high.
 
-At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise NOISE_RUN=...` of 2026-12-22 07:19 on the circuits of commit 6f0df4b, at the codes and baseband conductance of the CI run of 2026-12-22 06:17 (commit 6f0df4b), and ngspice used 6 CPU-s in all.
+At exactly the clock frequency the baseband noise is at DC, where the flicker noise of the Gm cells has no bound, so the noise is given 1 and 5 MHz from the clock, averaged over the two sidebands (779 and 781 MHz, and 775 and 785 MHz). The power is that delivered into the 50 Ω RX load, set against the −174 dBm/Hz that a matched 50 Ω source delivers. The runs are `make noise NOISE_RUN=...` of 2026-12-23 03:17 on the tree of commit 9e18bcd, at the codes and baseband conductance of the CI run of 2026-12-23 02:13 (commit 9e18bcd), and ngspice used 4 CPU-s in all.
 
 .. list-table::
    :header-rows: 1
@@ -609,22 +616,22 @@ At exactly the clock frequency the baseband noise is at DC, where the flicker no
      - 5 MHz from the clock
      - Largest sources at 1 MHz
    * - tt
-     - 2, 1, 29, 2
-     - 0.40 nV/√Hz, −174.9 dBm/Hz (0.9 dB below −174)
-     - 0.30 nV/√Hz, −177.6 dBm/Hz
+     - 2, 1, 28, 2
+     - 0.40 nV/√Hz, −175.0 dBm/Hz (1.0 dB below −174)
+     - 0.29 nV/√Hz, −177.6 dBm/Hz
      - sinks xka and xkb 34 %, re-centring tails xtrca and xtrcb 25 %, slice 1 tails 22 %
    * - ss_cold
-     - 3, 1, 26, 3
-     - 0.37 nV/√Hz, −175.7 dBm/Hz (1.7 dB below)
-     - 0.28 nV/√Hz, −178.0 dBm/Hz
-     - sinks 36 %, re-centring tails 18 %, slice 1 tails 16 %
+     - 8, 2, 31, 3
+     - 0.41 nV/√Hz, −174.7 dBm/Hz (0.7 dB below)
+     - 0.31 nV/√Hz, −177.1 dBm/Hz
+     - sinks 35 %, re-centring tails 17 %, switch nodes 10 %
    * - ff_hot
-     - 1, 1, 29, 2
-     - 0.47 nV/√Hz, −173.6 dBm/Hz (0.4 dB above)
-     - 0.34 nV/√Hz, −176.4 dBm/Hz
+     - 1, 1, 31, 2
+     - 0.46 nV/√Hz, −173.7 dBm/Hz (0.3 dB above)
+     - 0.33 nV/√Hz, −176.5 dBm/Hz
      - sinks 33 %, re-centring tails 27 %, slice 1 tails 24 %
 
-The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks and PMOS tail sources are the largest sources at every corner, and at 5 MHz the sinks alone give 42 to 43 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
+The shares add the same device in both Gm cells and on both of its sides. The Gm cells' NMOS sinks are the largest source at every corner, followed by the PMOS tail sources at tt and ff_hot and by the averaged switch nodes at ss_cold, and at 5 MHz the sinks alone give 40 to 43 %. The staircase gain takes the RX switches as ideal, and noise from the clock path's jitter, which scales with the TX signal, is not included. Within 1 MHz of the clock the canceller adds about as much noise at the RX port as a matched 50 Ω source. Far from the clock, in the RX band, the banks short the baseband and the added noise falls, which this bench does not estimate.
 
 Area
 ----
@@ -719,25 +726,25 @@ The design ported here is the canceller of "Integrated Wideband Self-Interferenc
      - R_s about 300 Ω with shunt legs, R_L 220 Ω
    * - Attenuation
      - 20 to 40 dB with the 10 dB RX coupling, as designed (section IV)
-     - 21.3 to 42.5 dB
+     - 21.6 to 42.8 dB
    * - Group delay
      - 1 to 28 ns, as designed (section IV)
-     - 1.91 to 13.8 ns
+     - 1.85 to 13.5 ns
    * - Frequency shift at the longest delay
      - −10 to +10 MHz (section IV)
-     - +11.23 and −11.24 MHz, +9.18 and −8.98 MHz at ss_cold
+     - +11.22 and −11.23 MHz, +9.21 and −8.98 MHz at ss_cold
    * - Phase
      - full 360° (section IV)
      - 360° in four quadrants of 31 fine steps of 3.86 to 3.94°
    * - Cancellation
      - 20 dB over 17 MHz with one filter on an LC duplexer of 30 dB isolation, measured (section V-B, Table II)
-     - at least 20.54 dB at 775, 780 and 785 MHz at every corner (25.2 dB at tt) on a lumped duplexer model of 30 dB isolation
+     - at least 21.7 dB at 775, 780 and 785 MHz at every corner (27.4 dB at tt) on a lumped duplexer model of 30 dB isolation
    * - Power
      - Gm cells 0 to 47 mW and LO 44 mW at 1.35 GHz, for one filter (Table II)
-     - 17.0 mW for the channel, switch gates 1.54 mW
+     - 17.8 mW for the channel, switch gates 2.06 mW
    * - Noise
      - filter noise figure 16 dB in simulation (Table I), RX noise figure 0.5 dB worse with one filter for FDD (Table II)
-     - −174.9 dBm/Hz added into 50 Ω 1 MHz from the clock at tt, an estimate (Noise)
+     - −175.0 dBm/Hz added into 50 Ω 1 MHz from the clock at tt, an estimate (Noise)
    * - Area
      - 4.8 mm² for the receiver and two filters (section V, Table II)
      - about 0.40 mm², of which the drawn core is 0.31 mm² (Area)
@@ -745,7 +752,7 @@ The design ported here is the canceller of "Integrated Wideband Self-Interferenc
 Switch width against clock power
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The 65 nm design keeps its switches at 3.3 Ω, well below its R_TX and R_RX, so that they hardly affect the canceller's linearity (section IV). The paper gives neither their width nor the power of their gates. Its LO path (a divider, slew-rate control filters, vector-interpolation phase shifters and 25 % generators, section IV) takes 44 mW at 1.35 GHz for one filter (Table II). Here R_s and R_L are about 300 and 220 Ω, so 4.87 and 7.4 Ω are a smaller part of each port than 3.3 Ω are of 50 Ω. The eight switches hold 1200 µm of gate at L = 0.13 µm. The gate_charge deck (benches/gate_charge.sp, run by `signoff sim signoff/canceller.toml gate_charge` at each corner on 2026-12-21 02:50, commit 7825bc7) gives 0.246 pC a cycle for a TX switch and 0.165 pC for an RX switch at tt, so the switch gates draw 1.54 mW at 780 MHz, 1.13 mW at ss_cold and 2.03 mW at ff_hot. That is 9 % of the channel's 17.0 mW at tt, before the final drivers' own junctions and the clock path that feeds them, and no run splits the rest of the power by block. Since on-resistance scales as 1/W, 3.3 Ω on both sets would need about 266 µm (TX) and 269 µm (RX) and about 2.7 mW of gate power. The RX switches stay at 120 µm because their capacitance on rx_sw costs more gain than their overdrive buys, and the TX switches are 1.5 times wider because a 120 µm switch at ss_cold and +6 dBm could not pass the source current.
+The 65 nm design keeps its switches at 3.3 Ω, well below its R_TX and R_RX, so that they hardly affect the canceller's linearity (section IV). The paper gives neither their width nor the power of their gates. Its LO path (a divider, slew-rate control filters, vector-interpolation phase shifters and 25 % generators, section IV) takes 44 mW at 1.35 GHz for one filter (Table II). Here R_s and R_L are about 300 and 220 Ω, so 4.87 and 7.4 Ω are a smaller part of each port than 3.3 Ω are of 50 Ω. The eight switches hold 1200 µm of gate at L = 0.13 µm. The gate_charge deck (benches/gate_charge.sp, run by `signoff sim signoff/canceller.toml gate_charge` at each corner on 2026-12-23 03:15, with each switch as the merged extraction writes it, m single fingers) gives 0.330 pC a cycle for a TX switch and 0.220 pC for an RX switch at tt, so the switch gates draw 2.06 mW at 780 MHz, 1.55 mW at ss_cold and 2.66 mW at ff_hot. That is 12 % of the channel's 17.8 mW at tt, before the final drivers' own junctions and the clock path that feeds them, and no run splits the rest of the power by block. Since on-resistance scales as 1/W, 3.3 Ω on both sets would need about 266 µm (TX) and 269 µm (RX) and about 3.7 mW of gate power. The RX switches stay at 120 µm because their capacitance on rx_sw costs more gain than their overdrive buys, and the TX switches are 1.5 times wider because a 120 µm switch at ss_cold and +6 dBm could not pass the source current.
 
 Headroom at 1.08 V
 ^^^^^^^^^^^^^^^^^^

@@ -291,3 +291,8 @@ Later findings
      - misleads a user
      - Four sentences in the datasheet.
      - none, documents alone
+   * - 31
+     - Three tones read together hid images and products; the merged core lacked finger capacitance, so ss_cold cancelled 18.4 dB.
+     - misses cancel_band at corners
+     - Tones in image-free runs over whole cycles; fingers merged as m; codes rechosen.
+     - cancel_band_corners

@@ -409,7 +409,7 @@ The plan reads model_in_place on the model of block runs. That model's largest c
 
 The block runs themselves follow the whole circuit into a short. At the reference codes with fine 0, the core run reads within 0.02 dB, 0.95°, 0.05 MHz of centre and 0.06 MHz of half width of a whole-circuit run at the same codes into a short (trial run of 2026-12-22 16:24). The lead grows with the RX set's delay. A clock-path run at seven codes puts the linear fine law and the one quad step 0.9° off the measured RX-set timing at the final codes. The same core run in place at the final codes, clocked from a clock-path run at quad 2 and fine 21 read 10 to 20 ns after its start, still reads 3.8 to 4.1° ahead of the transistors in place at 770 to 790 MHz, with its magnitude within 0.07 dB. The clock-path run reads its timing 10 to 20 ns after a start from rest, as the characterisation's does, and read from 110 to 120 ns it puts fine 21 2.5° later against fine 0 (80.1° against 82.6°). A start from the operating-point transient that the whole-circuit runs use leaves it at 80.4°, so the fine delay settles with the clock running, over tens of ns. How far it has settled in the whole-circuit runs' window, from 70 ns, was not measured (trial runs of 2026-12-22 15:30 to 16:55 on the tree of commit 5b15d18).
 
-The form built is the second, whose magnitude error is the smallest and which needs one core run a corner. model_in_place stays on the setting solver's pole, and the block model's complex error is printed as model_complex_error and listed in signoff/pending.
+The form built is the second, whose magnitude error is the smallest and which needs one core run a corner. model_in_place stays on the setting solver's pole, and the block model's complex error is printed as model_complex_error and listed in signoff/pending. On the core's present merged netlist, which holds the drawn core's full capacitance (Cancellation on a core lighter than drawn), the form built reads 0.113 at tt, its angle 5.9 to 6.5° ahead, against the transistors in place at the final codes read from the cancel bench's final runs (cancel run at tt of 2026-12-23 01:34).
 
 Cancellation on a core lighter than drawn
 -----------------------------------------
@@ -421,4 +421,4 @@ Two causes, measured apart at the ss_cold final codes (att 3, cc 1, cb 26, quad 
 #. The readings. With 775, 780 and 785 MHz in one run, the image of 775 MHz about the clock lands on 785 MHz and the reverse, and the three tones' products land on the tones, where no window parts them; over 100 ns the tones 5 MHz apart are not orthogonal either. The old bench's four readings of the same runs spread by 5.2 to 6.3 dB. Read with no tone on another's image or product, over 200 ns of whole cycles, the same netlist read 22.7, 27.6 and 27.5 dB at 775, 780 and 785 MHz in the worst of three readings, and one tone at a time 23.3 and 28.0 dB at 775 and 785 MHz (trial runs of 2026-12-23 00:55 to 01:20).
 #. The netlist. The benches simulated the drawn core from a merged netlist, which wrote each device's fingers as one card of their summed width with ng fingers and their summed junctions. The kit's multi-finger model gives that card less capacitance than the fingers apart: in an AC run at 100 MHz at tt, a switch of 24 fingers of 5 µm reads 72 fF at its drain and 70 fF at its gate off as one card, and 95 and 116 fF as 24 fingers. One tone at a time at the ss_cold codes, the merged netlist cancelled 23.3 and 28.0 dB at 775 and 785 MHz, and the extraction itself, fingers apart, 18.85 and 19.63 dB (trial runs of 2026-12-23 01:00 to 01:20).
 
-Fix: the cancel bench drives both paths in two runs, 775, 780 and 790 MHz in one and 770 and 785 MHz in the other, neither holding a tone on another's image about the clock or on a product of two or three of them, and the leakage alone in a third with all five. Each run settles for 70 ns and is read over 200 ns, the whole window and that window less 20 ns at either end, and the clock feedthrough at 780 MHz comes from the run that does not drive it. The merged netlist now writes the fingers of a device as one card of m fingers of their own width with their mean junction areas and perimeters, which at DC and AC matches the fingers apart to seven digits on the same switch, and on which the channel read 18.85 dB at 775 MHz at the ss_cold codes, as the extraction does, in 43 % of its CPU time. On it the bench at the documented codes read 18.43, 25.51 and 19.38 dB at ss_cold and 19.12, 25.41 and 31.43 dB at ff_hot in the worst reading (`signoff sim` with those codes in CANCEL_CODES, runs of 2026-12-23 from 01:55), and the own row cancel_band_corners, the band at every corner, failed there. With the codes chosen from the look in place read the same way, the bench reads the band at every corner above 20 dB (datasheet, Results). The circuits did not change.
+Fix: the cancel bench drives both paths in two runs, 775, 780 and 790 MHz in one and 770 and 785 MHz in the other, neither holding a tone on another's image about the clock or on a product of two or three of them, and the leakage alone in a third with all five. Each run settles for 70 ns and is read over 200 ns, the whole window and that window less 20 ns at either end, and the clock feedthrough at 780 MHz comes from the run that does not drive it. The merged netlist now writes the fingers of a device as one card of m fingers of their own width with their mean junction areas and perimeters, which at DC and AC matches the fingers apart to seven digits on the same switch, and on which the channel read 18.85 dB at 775 MHz at the ss_cold codes, as the extraction does, in 43 % of its CPU time. On it the bench at the documented codes read 18.43, 25.51 and 19.38 dB at ss_cold and 19.12, 25.41 and 31.43 dB at ff_hot in the worst reading (`signoff sim` with those codes in CANCEL_CODES, runs of 2026-12-23 from 01:54), and the own row cancel_band_corners, the band at every corner, failed there. With the codes chosen from the look in place read the same way, the bench read the band at 27.4, 21.7 and 27.3 dB at tt, ss_cold and ff_hot in the clean-clone CI run of 2026-12-23 02:13 (commit 9e18bcd), with spreads of 0.7, 0.1 and 0.3 dB. The circuits did not change. The stretch row cancel_model_wide, the model of block runs over 15 MHz, fell from 20.1 to 19.5 dB at ff_hot on the fuller core and stands in signoff/pending.

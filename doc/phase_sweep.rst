@@ -3,6 +3,8 @@ Phase sweep
 
 The RX set is rotated in quadrants by quad[1:0] and delayed by fine[4:0], so the 128 codes 32 quad + fine step the phase of the RX switch gates against the TX set by one fine LSB at a time. Each quadrant's 31 steps must reach past 90°, or a channel phase near a quadrant wrap lies in a gap that no code reaches. `make phase-sweep` measures the phase of every code at tt, ss_cold and ff_hot on transistors. It runs outside CI.
 
+The runs below loaded the clock path with the drawn core's earlier merged netlist, whose multi-finger cards held less gate capacitance than the drawn core (the failure notes, Cancellation on a core lighter than drawn), and were not made again on the present netlist.
+
 Bench
 -----
 
