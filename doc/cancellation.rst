@@ -371,8 +371,6 @@ At tt every sample keeps 20 dB at every tone with the untrimmed codes, least 21.
 Harsher case
 ------------
 
-Like the mismatch runs, the run below was made with the bench's earlier readings and the core's earlier merged netlist, and was not made again.
-
-`make cancel-harsh` runs the same bench, at its integration (trap, 5 ps), on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-22 from 07:24 on the circuits of commit 6f0df4b the solver put the canceller at its strongest gain (att 0, cc 7) with cb 22, quad 2, fine 23 and shift 2 and predicted 17.2 dB at the worst tone, and the bench cancelled the leakage by 16.0, 18.2 and 16.8 dB at 775, 780 and 785 MHz in the worst of its four readings, and the model by 16.6 dB over 10 MHz. In that run the readings' spreads were 0.25 to 0.53 dB, and the look at the first codes (att 0, cc 7, cb 22, quad 3, fine 0, shift 2) had left 16.8, 19.4 and 17.4 dB. The case asks for more gain than the canceller's strongest setting, so the solver's choice is already short of its target and the band misses 20 dB. At half the step the readings moved by at most 0.11 dB, and cancel_step reads 0.21 dB. The model at the same codes agrees with the transistors within 0.39 dB (model_agreement) and 0.083 (model_in_place). The run took 77.9 CPU-minutes (beside other simulations), and the target ends with an error because signoff sim reports the missed cancel rows of this case.
+`make cancel-harsh` runs the same bench, at its integration (trap, 5 ps), on duplexer_shunt_port at tt, with its codes from the setting solver. In its run of 2026-12-23 from 03:19 on commit 3dd260b the solver put the canceller at its strongest gain (att 0, cc 7) with cb 21, quad 2, fine 23 and shift 2 first and fine 21 after the look, and predicted 15.7 dB at the worst tone. The bench cancelled the leakage by 18.1, 18.5 and 15.6 dB at 775, 780 and 785 MHz in the worst of its three readings, with spreads of 0.08 to 0.49 dB, and the look at the first codes had left 13.1, 15.3 and 15.4 dB. At half the step the readings moved by at most 0.07 dB, and cancel_step reads 0.17 dB. The case asks for more gain than the canceller's strongest setting, so the solver's choice is short of its target and the band misses 20 dB. The model of block runs then finds the gain out of reach ("the channel needs -24.65 dB; att and cc reach -47.92 to -25.48 dB", beyond the 3 % that the solver allows past the end code), so the bench stops before the model rows, and the target ends with an error; signoff sim also reports the missed cancel rows of this case. The run took 98.9 CPU-minutes of ngspice, at first beside five mismatch samples that were stopped unfinished. In the earlier run of 2026-12-22 07:24, on the bench's earlier readings and the core's earlier merged netlist, the model of block runs still reached the target and cancelled 16.6 dB over 10 MHz, and the worst tone read 16.0 dB.
 
 Before the solver's model held the Gm cells' load per shift code, it refused this case (run of 2026-12-20 15:18): "gain out of reach: the channel needs -24.65 dB; att and cc reach -47.67 to -24.94 dB". With the load in the model, lower shift codes give more gain, and the reach takes them in. The case stays in signoff/pending under its own key.

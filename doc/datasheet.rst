@@ -544,7 +544,7 @@ The duplexer of the cancel rows has 30.0 dB of short-circuit isolation and 10.95
      - 37.1 dB (spread 3.8)
      - 28.3 dB (spread 1.3)
 
-Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 1.7 dB at 785 MHz. The own row cancel_band_corners holds the band at every corner. Mismatch samples and the harsher duplexer were run on an earlier form of the bench and netlist and not again (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
+Every tone keeps more than the specification's 20 dB at every corner in its worst reading, with least margin at ss_cold, 1.7 dB at 785 MHz. The own row cancel_band_corners holds the band at every corner. The mismatch samples were run on an earlier form of the bench and netlist and not again, and the harsher duplexer, which asks for more gain than the canceller's strongest setting, is cancelled by 15.6 dB at its worst tone (doc/cancellation.rst, signoff/pending). The cases, the bench, its readings and time step, the characterisation and the harsher duplexer are described in doc/cancellation.rst.
 
 The canceller, as a 4-path filter, folds its input about the 780 MHz clock. At each corner's final codes of the same runs, a lone tone at 775 MHz leaves an image at 785 MHz 37.4 dB below its direct output at tt, 58.9 dB at ss_cold and 47.2 dB at ff_hot, and a tone at 785 MHz leaves one at 775 MHz 40.4, 42.7 and 59.8 dB below. The image limits the cancellation of a wideband TX signal to about 37 dB at tt. It is measured in place, with the duplexer on the RX node and its source grounded, over 200 ns of whole cycles, by `make image` (runs of 2026-12-23 from 02:14 on the tree of commit 9e18bcd, under gear at a largest step of 20 ps).
 

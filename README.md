@@ -57,9 +57,9 @@ The table holds the worst figure of each row at each corner from `signoff run` i
 
 The cancellation is that of the duplexer in tests/cases, which has 30 dB of isolation by the short-circuit definition of "Integrated Wideband Self-Interference Cancellation in the RF Domain for FDD and Full-Duplex Wireless" (section III-A). The cancel bench characterises the canceller at each corner, takes its codes from the setting solver, looks at that first choice in place with the duplexer on the RX node and lets the solver choose again. Each set of codes is read from three runs: both paths driven with 775, 780 and 790 MHz, both paths driven with 770 and 785 MHz, so that no tone lies on another's image about the clock or on a product of the others, and the leakage alone with all five, each read over 200 ns of whole cycles. Every run integrates with trap at a largest step of 5 ps, where the duplexer alone reads 0.17° from its AC response (duplexer_step), and at tt the final readings are made again at 2.5 ps, where the residual over the leakage moves by no more than would move a reading at 20 dB by 0.20 dB (cancel_step). Each cancellation figure is the worst of three fits of the same runs (the whole window and the window shortened by 20 ns at either end), and the bench prints the spread beside it. The final codes cancel the leakage by 32.2, 27.5 and 27.4 dB at 775, 780 and 785 MHz at tt in the worst reading, with spreads of 1.1, 1.5 and 0.7 dB; at ss_cold, the corner with least margin, by 22.9, 29.5 and 21.7 dB with spreads of 0.3 dB or less; and at ff_hot by 27.3, 37.1 and 28.3 dB. The own row cancel_band_corners holds the band at every corner. The model, with its own codes from the setting solver, cancels the sampled isolation by at least 27.5, 26.9 and 25.4 dB over 10 MHz at tt, ss_cold and ff_hot in the worst of its three readings, and by 20.6, 20.7 and 19.5 dB over 15 MHz, the stretch row, missed at ff_hot. At the transistors' final codes its magnitude lies within 0.17 dB of the transistors in place at 770, 775, 780, 785 and 790 MHz (model_agreement), read from the final runs, but its angle leads theirs by about 6°. The setting solver's pole, fitted in place at the first codes, lies within 0.017 of the transistors' complex transfer at the same five tones (model_in_place). The bench, its readings, its time step, the model rows, the characterisation, the mismatch samples and the harsher duplexer are described in doc/cancellation.rst, and the crossings of supply, temperature and process corners in doc/crossed_corners.rst.
 
-Every whole-circuit bench simulates the drawn core from its extraction with each device's fingers merged into one card of m single fingers, which simulates as the fingers apart do. An earlier merge into cards of ng fingers held less capacitance than the drawn core and cancelled 4 to 8 dB more than the extraction at the same codes (the design failure notes, Cancellation on a core lighter than drawn). The crossed corners, the mismatch samples of the cancellation, the harsher duplexer and the phase sweep were run on that earlier netlist and not again, and their documents say so.
+Every whole-circuit bench simulates the drawn core from its extraction with each device's fingers merged into one card of m single fingers, which simulates as the fingers apart do. An earlier merge into cards of ng fingers held less capacitance than the drawn core and cancelled 4 to 8 dB more than the extraction at the same codes (the design failure notes, Cancellation on a core lighter than drawn). The crossed corners, the mismatch samples of the cancellation and the phase sweep were run on that earlier netlist and not again, and their documents say so.
 
-Five items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification that signoff fails: the model of block runs leads the transistors in place by about 6°, a complex error of 0.113 at tt where the plan holds model_in_place to 0.1, so that row reads the setting solver's pole; the model's cancellation over 15 MHz, the stretch row, is 19.5 dB at ff_hot; with the codes chosen on the nominal circuit, one of five mismatch samples at ss_cold cancelled 17.1 to 19.7 dB at the three tones on the earlier bench and netlist; the fine delay's σ at full code was 6.4 ps against the plan's 3 ps; and the harsher duplexer, whose RX port is near a short, asked for more gain than the canceller's strongest setting. The CI run misses the plan's cost of 220 CPU-minutes and 6000 ns of whole-circuit transient: the run of record held 8896 ns and took 244.5 CPU-minutes over the benches that print their CPU (54.7 minutes on 8 cores, beside one other simulation), of which the cancel bench, at its converged step, takes 167.5; its user time as a whole was not measured. On a machine with 2 cores it would take at least 122 minutes, its CPU over two cores, against CI's 120 (doc/cpu.rst). Only SIGNOFF PASS is signed off.
+Five items stay open in signoff/pending, which CI prints at the end of every run, and none of them is a row of the specification that signoff fails: the model of block runs leads the transistors in place by about 6°, a complex error of 0.113 at tt where the plan holds model_in_place to 0.1, so that row reads the setting solver's pole; the model's cancellation over 15 MHz, the stretch row, is 19.5 dB at ff_hot; with the codes chosen on the nominal circuit, one of five mismatch samples at ss_cold cancelled 17.1 to 19.7 dB at the three tones on the earlier bench and netlist; the fine delay's σ at full code was 6.4 ps against the plan's 3 ps; and the harsher duplexer, whose RX port is near a short, asks for more gain than the canceller's strongest setting and is cancelled by 15.6 dB at its worst tone. The CI run misses the plan's cost of 220 CPU-minutes and 6000 ns of whole-circuit transient: the run of record held 8896 ns and took 244.5 CPU-minutes over the benches that print their CPU (54.7 minutes on 8 cores, beside one other simulation), of which the cancel bench, at its converged step, takes 167.5; its user time as a whole was not measured. On a machine with 2 cores it would take at least 122 minutes, its CPU over two cores, against CI's 120 (doc/cpu.rst). Only SIGNOFF PASS is signed off.
 
 ## Tools
 
